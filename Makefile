@@ -1,0 +1,44 @@
+PYTHON ?= python3
+CONFIGS := $(wildcard signoff/*.toml)
+BENCHES := ac noise supply loop function twotone
+CORNER ?= tt
+
+.PHONY: test unit signoff typical sizing-sweeps sizing-fit sizing clean
+
+# CI ENTRY
+test: build/sizing/nfet_params.json unit signoff
+	@echo "== signoff/pending"
+	@cat signoff/pending
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	@for config in $(filter-out %.limits.toml,$(CONFIGS)); do \
+		echo "== signoff run $$config"; \
+		signoff run $$config || exit 1; \
+	done
+
+# RESULTS AT ONE CORNER
+typical:
+	@for bench in $(BENCHES); do \
+		signoff sim signoff/lna.toml $$bench --corner $(CORNER) | grep -E '^ *[a-z_0-9]+ *=|FAIL|ERROR|error' ; \
+	done
+
+clean:
+	rm -rf build spec
+
+# SIZING
+sizing-sweeps:
+	$(PYTHON) sizing/fit.py sweep
+
+sizing-fit: sizing-sweeps
+	$(PYTHON) sizing/fit.py fit
+
+sizing:
+	$(PYTHON) sizing/size.py
+
+# the fit again from fresh sweeps, beside the committed file, for signoff's rebuilt check
+build/sizing/nfet_params.json: sizing/fit.py sizing/nfet_sweep.sp
+	$(PYTHON) sizing/fit.py sweep
+	$(PYTHON) sizing/fit.py fit $@

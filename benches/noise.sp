@@ -1,0 +1,32 @@
+lna noise: noise figure at 1 GHz
+.include ../spice/lna.spice
+
+* SOURCE AND COIL
+vsrc emf 0 dc 0 ac 1
+rsrc emf coil_in 50
+lcoil coil_in coil_mid 14n
+rcoil coil_mid rfin 11
+
+* SUPPLY AND ENABLE
+vdd vdd 0 {vdd}
+ven en_drive 0 {vdd}
+ren en_drive en 1k
+
+* DEVICE AND MIXER LOAD
+xdut rfin rfout en vdd 0 lna
+xload rfout 0 sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
+
+.control
+* The noise figure is taken against a 290 K source at every corner. ngspice puts rsrc at the corner's
+* temperature (and its instance temp gives wrong densities), so rsrc's own share is swapped for
+* 4kTR at 290 K through the same gain. The coil loss and the circuit stay at the corner's temperature.
+noise v(rfout) vsrc lin 1 1e9 1e9 1
+setplot noise1
+let gain_squared = (onoise_spectrum / inoise_spectrum)^2
+let source_290k = 4 * 1.380649e-23 * 290 * 50 * gain_squared
+let added = onoise_spectrum^2 - onoise_rsrc^2
+let nf_db = 10 * log10((added + source_290k) / source_290k)
+let rf_share = onoise_r.xdut.xcore.xrfa1.rbody^2 / onoise_spectrum^2
+print nf_db rf_share
+.endc
+.end

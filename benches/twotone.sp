@@ -1,0 +1,26 @@
+lna twotone: two tones at -30 dBm each for IIP3
+.include ../spice/lna.spice
+
+* SOURCE AND COIL
+* 980 and 1020 MHz at -30 dBm each (20 mV peak of EMF); every product sits on the 20 MHz grid of the 50 ns window
+vsrc emf 0 dc 0 sin(0 20m 980meg) 
+vtone2 emf2 emf dc 0 sin(0 20m 1020meg)
+rsrc emf2 coil_in 50
+lcoil coil_in coil_mid 14n
+rcoil coil_mid rfin 11
+
+* SUPPLY AND ENABLE
+vdd vdd 0 {vdd}
+ven en_drive 0 {vdd}
+ren en_drive en 1k
+
+* DEVICE AND MIXER LOAD
+xdut rfin rfout en vdd 0 lna
+xload rfout 0 sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
+
+.control
+tran 5p 75n 0 5p
+linearize v(rfout) v(emf2)
+wrdata twotone.txt v(rfout) v(emf2)
+.endc
+.end

@@ -22,7 +22,7 @@ signoff:
 # RESULTS AT ONE CORNER
 typical:
 	@for bench in $(BENCHES); do \
-		signoff sim signoff/lna.toml $$bench --corner $(CORNER) | grep -E '^ *[a-z_0-9]+ *=|FAIL|ERROR|error' ; \
+		signoff sim signoff/lna.toml $$bench --corner $(CORNER) | grep -v '^Not a sign-off' || exit 1; \
 	done
 
 clean:

@@ -37,7 +37,7 @@ print ib_ua iref_ua itail_ua idd_ua gm_rb
 
 * DISABLED
 let window = (time ge 74u) and (time le 75u)
-let iref_off_ua = mean(iref_wave * window) / mean(window) * 1e6
+let iref_off_ua = abs(mean(iref_wave * window) / mean(window)) * 1e6
 print iref_off_ua
 
 * START AND RESTART

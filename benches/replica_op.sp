@@ -62,6 +62,11 @@ let margin[2] = @m.xdut.xmpa.msky130_fd_pr__pfet_01v8[vds][last] - @m.xdut.xmpa.
 let margin[3] = @m.xdut.xmpb.msky130_fd_pr__pfet_01v8[vds][last] - @m.xdut.xmpb.msky130_fd_pr__pfet_01v8[vdsat][last]
 let margin[4] = @m.xbias.xmt.msky130_fd_pr__nfet_01v8[vds][last] - @m.xbias.xmt.msky130_fd_pr__nfet_01v8[vdsat][last]
 let ota_margin_mv = vecmin(margin) * 1e3
+let margin_pair_ref_mv = margin[0] * 1e3
+let margin_pair_rep_mv = margin[1] * 1e3
+let margin_mirror_mv = margin[2] * 1e3
+let margin_out_mv = margin[3] * 1e3
+let margin_tail_mv = margin[4] * 1e3
 
 * SETTLED CHECK
 meas tran vbias_early find v(vbias) at=35u
@@ -69,5 +74,6 @@ let vbias_drift_mv = abs(vbias_v - vbias_early) * 1e3
 
 print d_v d_err_mv d_core_v i_core_ma i_rep_ua vbias_v itail_ua ota_margin_mv i_md_ua
 print itail_pct tail_v i_block_ua i_off_ua vbias_drift_mv
+print margin_pair_ref_mv margin_pair_rep_mv margin_mirror_mv margin_out_mv margin_tail_mv
 .endc
 .end

@@ -7,8 +7,6 @@ CORNER ?= tt
 
 # CI ENTRY
 test: build/sizing/nfet_params.json unit signoff
-	@echo "== signoff/pending"
-	@cat signoff/pending
 
 unit:
 	$(PYTHON) -m pytest -q tests

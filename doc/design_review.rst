@@ -22,11 +22,11 @@ The plan was reviewed before any design work by reviewers who took no part in it
    * - Mismatch of the bias devices alone spreads the gain by about 3 dB when MB1 is small, because its threshold enters the core current twice.
      - blocks the gain spread goal
      - MB1 is 60/1 um (60 um2) and MB2 480/1 um, with cascoded mirrors. The replica and M1 share the 6.4 um finger.
-     - Row core_current_spread (sigma over mean of the core current over 20 seeds at tt, bias and replica included): 2.4 %. Rows gain_mismatch and gain_mismatch_top and the goal gain_spread_db: 0.26 dB over corners and mismatch.
+     - Row core_current_spread (sigma over mean of the core current over 20 seeds at tt, bias and replica included): 2.4 %. Rows gain_mismatch and gain_mismatch_top and the goal gain_spread_db: 0.27 dB over corners and mismatch.
    * - With D near 0.85 V the drain pole sits near 1 GHz and turns passive corners into gain spread.
      - risks the gain spread goal
-     - D near 0.53 V at 27 C (Ro of 264 ohm at 2.0 mA). The pole is 1.3 GHz by the sizing script.
-     - The ac bench prints gain_100m_db beside gain_db at every corner; goal gain_spread_db (0.26 dB).
+     - D near 0.53 V at 27 C (Ro of 264 ohm at 2.0 mA). The pole is 1.4 GHz by the sizing script.
+     - The ac bench prints gain_100m_db beside gain_db at every corner; goal gain_spread_db (0.27 dB).
    * - At L = 0.15 um the Early voltage is near 1 V, so an uncascoded IREF mirror moves the core current over supply, and a sizing step without VA uses a gain the device cannot give.
      - risks the gain spread goal
      - Cascoded bias mirrors with 2 um pfets. The sizing script fits VA per corner and uses eq. 14 with RL = Ro in parallel with rds.
@@ -42,11 +42,11 @@ The plan was reviewed before any design work by reviewers who took no part in it
    * - Cblock of 10 pF matches only 172 ohm with 11 ohm of coil loss; Rp of 200 ohm needs 18 pF or more.
      - minor
      - Cblock is 18.9 pF (96 x 96 um MIM) with its bottom plate on RFIN.
-     - Row s11 at every corner (-14.3 dB worst, at fast_cold).
+     - Row s11 at every corner (-14.1 dB worst, at fast_cold).
    * - ngspice simulates the 50 ohm source at the corner's temperature, so a noise figure divided by that source reads low at 105 C (a true 5.8 dB reads 5.0 dB).
      - risks the nf row
      - benches/noise.sp removes the source resistor's own noise and adds 4kTR at 290 K through the same gain; the coil loss and the circuit stay at the corner's temperature.
-     - Row nf at every corner (3.48 dB worst, at slow_hot). The resistor's own temperature parameter gave wrong densities, see doc/notes/noise-source-temperature.md.
+     - Row nf at every corner (3.49 dB worst, at slow_hot). The resistor's own temperature parameter gave wrong densities, see doc/notes/noise-source-temperature.md.
    * - The replica loop closes inside lna_replica, so once lna is drawn with only its five pins no series source can open the loop for the phase-margin bench.
      - blocks loop_pm after layout
      - lna_replica has a pin RGATE for the gate of MR, joined to VBIAS in lna. benches/loop.sp instantiates the leaf blocks with the break between VBIAS and RGATE.

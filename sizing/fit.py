@@ -18,11 +18,11 @@ LIMITS = ROOT / "signoff" / "lna.limits.toml"
 BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
 
-# device of nfet_sweep.sp, at the hand cut's density (1.0 mA over 128 um)
+# device of nfet_sweep.sp, at the core's density (2.0 mA over 640 um)
 WIDTH = 12.8e-6
 LENGTH = 0.15e-6
 FINGERS = 2
-CURRENT = 100e-6
+CURRENT = 40e-6
 VDS_IDVG = 1.2
 
 # core drop, proportional to absolute temperature (0.5 V at 27 C)

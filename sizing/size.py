@@ -31,17 +31,13 @@ COIL_Q = 8.0
 C_BLOCK = 18.9e-12
 C_FEEDBACK = 3e-12
 R_BIG = 20e3
-C_DRAIN_HAND = 0.38e-12      # drain node with the 128 um device, mixer input included
-W_HAND = 128e-6
+C_DRAIN_PLAN = 0.38e-12      # the plan's drain node with a 128 um device, mixer input included;
+W_PLAN = 128e-6              # its device part is replaced by the chosen device's own
 FINGER = 6.4e-6
 REPLICA_RATIO = 20           # N: the core carries 20 x IREF and MR has 1/20 of its fingers
 UNIT_WIDTH = 2.85e-6
 UNIT_LENGTH = 8e-6           # RB of lna_bias is one such unit, so Ro and Rf take the same one
 C_ADDED_MIN = 0.2e-12        # keep a Cgs' to tune the match with
-
-# hand first cut, for comparison
-HAND = {"w": 128e-6, "id": 1.0e-3, "ro_units": (1, 2), "rf_units": (1, 1), "unit_l": 8e-6,
-        "c_gs_added": 1.3e-12}
 
 CORNER_KEYS = ("process", "vdd", "temp", "n", "i_sq", "vt", "va", "vds", "cgs_per_m", "cgd_per_m",
                "cdb_per_m", "r_unit_l8", "r_unit_l16", "mim_per_m2")
@@ -164,12 +160,16 @@ def unit_resistance(corner, length):
 
 
 def choose_units(corner, ro, rf):
-    """Ro and Rf from the bias resistor's unit, each up to 4 in series by 6 in parallel, nearest first."""
+    """Ro and Rf from the bias resistor's unit, each up to 4 in series by 6 in parallel.
+
+    Rf takes the nearest value. Ro rounds up, because the replica OTA's headroom shrinks with D
+    at the cold corners, while a larger D costs only a little of the drain pole.
+    """
     length = UNIT_LENGTH
     unit = unit_resistance(corner, length)
-    (_, _, ro_s, ro_p), (_, _, rf_s, rf_p) = [
-        min((abs(math.log(unit * s / p / target)), s * p, s, p) for s in range(1, 5) for p in range(1, 7))
-        for target in (ro, rf)]
+    combinations = [(s, p) for s in range(1, 5) for p in range(1, 7)]
+    _, _, ro_s, ro_p = min((math.log(unit * s / p / ro), s * p, s, p) for s, p in combinations if unit * s / p >= ro)
+    _, _, rf_s, rf_p = min((abs(math.log(unit * s / p / rf)), s * p, s, p) for s, p in combinations)
     return {"unit_l": length, "unit_r": unit,
             "ro_series": ro_s, "ro_parallel": ro_p, "ro": unit * ro_s / ro_p,
             "rf_series": rf_s, "rf_parallel": rf_p, "rf": unit * rf_s / rf_p}
@@ -222,7 +222,7 @@ def choose(params):
     length = params["l"]
     omega = 2 * math.pi * FREQUENCY
     gain_target = 10 ** (GAIN_CORE_DB / 20)
-    c_drain_fixed = C_DRAIN_HAND - (tt["cdb_per_m"] + tt["cgd_per_m"]) * W_HAND
+    c_drain_fixed = C_DRAIN_PLAN - (tt["cdb_per_m"] + tt["cgd_per_m"]) * W_PLAN
 
     # gm for noise, eq. 18 with the 50 ohm source at the gate (Q = 0)
     gm_noise = (GAMMA + 1 / gain_target) / (SOURCE * (10 ** (NF_MAX_DB / 10) - 1))
@@ -275,19 +275,6 @@ def best_gain_at(corner, length, c_drain_fixed, idrain):
         if core["c_gs_added"] >= C_ADDED_MIN:
             gains.append(core["gain"])
     return 20 * math.log10(max(gains)) if max(gains) > 0 else float("-inf")
-
-
-def hand_design(params):
-    tt = params["corners"]["tt"]
-    length = params["l"]
-    ut = thermal_voltage(tt["temp"])
-    unit = unit_resistance(tt, HAND["unit_l"])
-    ic = HAND["id"] * length / (HAND["w"] * tt["i_sq"])
-    return {"gm": HAND["id"] * gm_over_id(ic, tt["n"], ut), "w": HAND["w"], "l": length,
-            "ro": unit * HAND["ro_units"][0] / HAND["ro_units"][1],
-            "rf": unit * HAND["rf_units"][0] / HAND["rf_units"][1],
-            "c_gs_added": HAND["c_gs_added"],
-            "c_drain_fixed": C_DRAIN_HAND - (tt["cdb_per_m"] + tt["cgd_per_m"]) * W_HAND}
 
 
 # CORNER CHECK
@@ -344,7 +331,7 @@ def evaluate(design, corner, tt):
 
 # REPORT
 
-def report(design, checks, hand):
+def report(design, checks):
     print(f"M1      W {design['w'] * 1e6:.1f} um  L {design['l'] * 1e6:.2f} um  nf {design['nf']}  "
           f"IC {design['ic']:.2f}  gm {design['gm'] * 1e3:.1f} mS  ID {design['id'] * 1e3:.2f} mA")
     for name in ("ro", "rf"):
@@ -362,10 +349,9 @@ def report(design, checks, hand):
     print()
     print(f"{'':17s} {'gm mS':>6s} {'ID mA':>6s} {'IC':>5s} {'D V':>5s} {'Gv dB':>6s} "
           f"{'Rp ohm':>7s} {'gain dB':>8s} {'S11 dB':>7s} {'NF dB':>6s}")
-    for label, table in (("", checks), ("hand ", hand)):
-        for name, c in table.items():
-            print(f"{label + name:17s} {c['gm'] * 1e3:6.1f} {c['id'] * 1e3:6.3f} {c['ic']:5.2f} {c['d']:5.3f} "
-                  f"{c['gv_db']:6.1f} {c['rp']:7.0f} {c['gain_db']:8.1f} {c['s11_db']:7.1f} {c['nf_db']:6.2f}")
+    for name, c in checks.items():
+        print(f"{name:17s} {c['gm'] * 1e3:6.1f} {c['id'] * 1e3:6.3f} {c['ic']:5.2f} {c['d']:5.3f} "
+              f"{c['gv_db']:6.1f} {c['rp']:7.0f} {c['gain_db']:8.1f} {c['s11_db']:7.1f} {c['nf_db']:6.2f}")
 
 
 def main(argv=None):
@@ -378,15 +364,14 @@ def main(argv=None):
         design = choose(params)
         tt = params["corners"]["tt"]
         checks = {name: evaluate(design, corner, tt) for name, corner in params["corners"].items()}
-        hand = {name: evaluate(hand_design(params), corner, tt) for name, corner in params["corners"].items()}
     except SizingError as error:
         print(f"size.py: error: {error}", file=sys.stderr)
         return 1
 
-    report(design, checks, hand)
+    report(design, checks)
     out = Path(args.out)
     out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(json.dumps({"design": design, "corners": checks, "hand": hand}, indent=2) + "\n")
+    out.write_text(json.dumps({"design": design, "corners": checks}, indent=2) + "\n")
     return 0
 
 

@@ -1,5 +1,5 @@
 .subckt lna_core GATE RFOUT VDD VSS
-* sizes from sizing/size.py (IC 0.94, gm 35.6 mS at 2.03 mA); 100 fingers of 6.4 um, so MR is 5 of them
+* sizes from sizing/size.py (IC 1.0, gm 37 mS); 100 fingers of 6.4 um, so MR is 5 of them
 xm1 RFOUT GATE VSS VSS sky130_fd_pr__nfet_01v8 w=640 l=0.15 nf=100
 + ad=92.8 as=94.66 pd=669 ps=682.38
 
@@ -24,6 +24,6 @@ xrfc3 FBC2 FBC3 VSS sky130_fd_pr__res_high_po w=2.85 l=8
 xrfc4 FBC3 FB VSS sky130_fd_pr__res_high_po w=2.85 l=8
 xcfb GATE FB sky130_fd_pr__cap_mim_m3_1 w=38.7 l=38.7
 
-* added shunt Cgs', 0.68 pF from the sizing; with Cgs of M1 it sets the match with the 14 nH coil
-xcgs GATE VSS sky130_fd_pr__cap_mim_m3_1 w=18.2 l=18.2
+* added shunt Cgs', 0.69 pF from the sizing; with Cgs of M1 it sets the match with the 14 nH coil
+xcgs GATE VSS sky130_fd_pr__cap_mim_m3_1 w=18.4 l=18.4
 .ends lna_core

@@ -26,7 +26,7 @@ A plain mirror-biased stage drifts in gain and input match, because its inversio
 
 | Block | File | Contents |
 |---|---|---|
-| lna_core | spice/lna_core.spice | M1 (100 fingers of 6.4 um, L 0.15 um, 2.0 mA), Ro of four res_high_po units in parallel (264 ohm), Rf of twelve units (1.41 kohm) behind a 3 pF MIM, Cgs' of 0.68 pF |
+| lna_core | spice/lna_core.spice | M1 (100 fingers of 6.4 um, L 0.15 um, 2.0 mA), Ro of four res_high_po units in parallel (264 ohm), Rf of twelve units (1.41 kohm) behind a 3 pF MIM, Cgs' of 0.69 pF |
 | lna_bias | spice/lna_bias.spice | Cascoded beta multiplier (MB1 60/1 um, K = 8, RB one unit), start-up kick, enable, IREF and ITAIL sinks |
 | lna_replica | spice/lna_replica.spice | MR (5 fingers of M1), 20*Ro load, reference resistor, nfet-pair OTA with 5.2 pF compensation, pfet stage, diode MD, VBIAS clamp |
 | lna_gate_bias | spice/lna_gate_bias.spice | Cblock (18.9 pF MIM, bottom plate on RFIN) and Rbig (20 kohm res_high_po) |
@@ -50,15 +50,15 @@ All figures below come from `signoff run signoff/lna.toml` on the schematic, eve
 
 | Parameter | Limit | tt | slow_hot | slow_cold | fast_cold | Mismatch at tt | Unit |
 |---|---|---|---|---|---|---|---|
-| Gain at 1 GHz, Vout over half the EMF (ac) | 15 min | 17.98 | 17.91 | 17.78 | 17.96 | 17.83 to 18.04 | dB |
-| Gain spread, corners and mismatch | 2.0 max | | | | | 0.26 | dB |
-| Transient gain, -40 dBm tone (function) | 15 min | 17.98 | 17.91 | 17.77 | 17.96 | | dB |
-| S11 at 1 GHz (ac) | -10 max | -16.8 | -19.2 | -18.3 | -14.3 | | dB |
-| Least Re(Zin) at the pad, 10 MHz to 20 GHz (ac) | 0 min | 0.76 | 0.58 | 0.57 | 1.04 | | ohm |
-| Noise figure at 1 GHz, 290 K source (noise) | 5.0 max | 2.67 | 3.48 | 2.31 | 2.06 | | dB |
+| Gain at 1 GHz, Vout over half the EMF (ac) | 15 min | 17.97 | 17.89 | 17.75 | 17.95 | 17.81 to 18.02 | dB |
+| Gain spread, corners and mismatch | 2.0 max | | | | | 0.27 | dB |
+| Transient gain, -40 dBm tone (function) | 15 min | 17.96 | 17.89 | 17.75 | 17.95 | | dB |
+| S11 at 1 GHz (ac) | -10 max | -16.6 | -18.7 | -17.9 | -14.1 | | dB |
+| Least Re(Zin) at the pad, 10 MHz to 20 GHz (ac) | 0 min | 0.75 | 0.56 | 0.56 | 1.02 | | ohm |
+| Noise figure at 1 GHz, 290 K source (noise) | 5.0 max | 2.68 | 3.49 | 2.32 | 2.06 | | dB |
 | Replica loop phase margin (loop) | 60 min | 75.2 | 78.1 | 75.6 | 70.5 | | deg |
 | Supply current, enabled (supply) | 4 max | 2.39 | | | | | mA |
-| Output settled within 10 mV, from the ramp start (supply) | 20 max | 11.8 | 10.1 | 9.8 | 11.4 | | us |
+| Output settled within 10 mV, from the ramp start (supply) | 20 max | 11.8 | 10.3 | 9.7 | 11.4 | | us |
 | Bias start, worse of ramp and EN restart (supply) | 20 max | 7.8 | 7.9 | 8.4 | 8.0 | | us |
 | IIP3, two-tone transient (twotone, stretch) | -12 min | -3.9 | | | | | dBm |
 | Core current sigma over mean (replica_op) | 4 max | | | | | 2.4 | % |
@@ -74,7 +74,7 @@ make typical            # every bench at tt, with each row's verdict (CORNER=slo
 bash .ci/run            # sizing fit rebuilt, unit tests, signoff run on every configuration, pending list
 ```
 
-`make test` is the test command that `.ci/run` calls. It rebuilds the sizing fit from fresh ngspice sweeps (build/sizing/nfet_params.json), runs pytest on tests/, runs `signoff run` on each configuration in signoff/ and prints signoff/pending. `make sizing` prints the sizing script's choice and its predicted figures per corner.
+`make test` is the test command that `.ci/run` calls. It rebuilds the sizing fit from fresh ngspice sweeps (build/sizing/nfet_params.json), runs pytest on tests/, and runs `signoff run` on each configuration in signoff/. `.ci/run` then prints signoff/pending. `make sizing` prints the sizing script's choice and its predicted figures per corner.
 
 `signoff` judges the benches against the specification's limits (signoff/lna.limits.toml, an equal copy of the locked file) at every corner, with mismatch where a row asks for it, and plants the faults in tests/faults/ into a copy of the project. Its last line is the verdict. Only SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything failing is listed in signoff/pending, which is where this design stands.
 

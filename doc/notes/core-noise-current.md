@@ -12,4 +12,4 @@ nfet_01v8 at L = 0.15 um and 7.8 uA/um gives gm/ID of about 14.8 per volt in the
 
 ## Fix
 
-sizing/size.py now chooses the core from the fitted EKV parameters at 1 GHz: 640 um in 100 fingers at IC 0.94 and 2.0 mA (gm 35.6 mS), Ro of four units in parallel (264 ohm), Rf of twelve units (1.41 kohm) and Cgs' of 0.68 pF. The replica ratio N went from 10 to 20 so that IREF stays near 100 uA. `signoff run signoff/lna.toml` on the schematic gives 2.67 dB at tt and 3.48 dB at slow_hot, with the supply current at 2.39 mA.
+sizing/size.py now chooses the core from the fitted EKV parameters at 1 GHz: 640 um in 100 fingers at IC 1.0 (gm 37 mS), Ro of four units in parallel (264 ohm), Rf of twelve units (1.41 kohm) and Cgs' of 0.69 pF. The replica ratio N went from 10 to 20 so that IREF stays near 100 uA and the core carries 2.0 mA. `signoff run signoff/lna.toml` on the schematic gives 2.68 dB at tt and 3.49 dB at slow_hot, with the supply current at 2.39 mA.

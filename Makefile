@@ -1,3 +1,4 @@
+SHELL := /bin/bash
 PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 BENCHES := ac noise supply loop function twotone
@@ -19,7 +20,7 @@ signoff:
 
 # RESULTS AT ONE CORNER
 typical:
-	@for bench in $(BENCHES); do \
+	@set -o pipefail; for bench in $(BENCHES); do \
 		signoff sim signoff/lna.toml $$bench --corner $(CORNER) | grep -v '^Not a sign-off' || exit 1; \
 	done
 

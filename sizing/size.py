@@ -168,7 +168,10 @@ def choose_units(corner, ro, rf):
     length = UNIT_LENGTH
     unit = unit_resistance(corner, length)
     combinations = [(s, p) for s in range(1, 5) for p in range(1, 7)]
-    _, _, ro_s, ro_p = min((math.log(unit * s / p / ro), s * p, s, p) for s, p in combinations if unit * s / p >= ro)
+    above = [(math.log(unit * s / p / ro), s * p, s, p) for s, p in combinations if unit * s / p >= ro]
+    if not above:
+        raise SizingError(f"Ro of {ro:.0f} ohm is above four units in series")
+    _, _, ro_s, ro_p = min(above)
     _, _, rf_s, rf_p = min((abs(math.log(unit * s / p / rf)), s * p, s, p) for s, p in combinations)
     return {"unit_l": length, "unit_r": unit,
             "ro_series": ro_s, "ro_parallel": ro_p, "ro": unit * ro_s / ro_p,

@@ -1,10 +1,10 @@
 SHELL := /bin/bash
 PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
-BENCHES := ac noise supply loop function twotone
+BENCHES := ac noise poly_noise supply loop vdd_sweep function twotone
 CORNER ?= tt
 
-.PHONY: test unit signoff typical sizing-sweeps sizing-fit sizing clean
+.PHONY: test unit signoff typical crossings mismatch layout sizing-sweeps sizing-fit sizing clean
 
 # CI ENTRY
 test: build/sizing/nfet_params.json unit signoff
@@ -23,6 +23,13 @@ typical:
 	@set -o pipefail; for bench in $(BENCHES); do \
 		signoff sim signoff/lna.toml $$bench --corner $(CORNER) | grep -v '^Not a sign-off' || exit 1; \
 	done
+
+# RECORDS OUTSIDE CI
+crossings:
+	bash benches/crossings.sh
+
+mismatch:
+	bash benches/mismatch.sh
 
 clean:
 	rm -rf build spec

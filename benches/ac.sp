@@ -1,4 +1,4 @@
-lna ac: gain, match and input stability
+lna ac: gain, match and port stability
 .include ../spice/lna.spice
 
 * SOURCE AND COIL
@@ -17,6 +17,10 @@ ren en_drive en 1k
 xdut rfin rfout en vdd 0 lna
 xload rfout 0 sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
 
+* OUTPUT PROBE
+* A test current into RFOUT, used only in the second run
+iprobe 0 rfout dc 0 ac 0
+
 .control
 ac dec 50 10meg 20g
 let s11_abs = mag(2 * v(coil_in) - 1)
@@ -29,6 +33,18 @@ let gain_db = out_1g + 20 * log10(2)
 let gain_100m_db = out_100m + 20 * log10(2)
 let s11_db = 20 * log10(reflection_1g)
 let zin_re_min_ohm = vecmin(real(zpad))
-print gain_db gain_100m_db s11_db zin_re_min_ohm
+
+* IMPEDANCE INTO RFOUT
+* The core is a shunt-feedback amplifier, so its output is checked for negative resistance too,
+* with the source, coil and load in place.
+alter @vsrc[acmag] = 0
+alter @iprobe[acmag] = 1
+ac dec 50 10meg 20g
+let zout_re_min_ohm = vecmin(real(v(rfout)))
+let gain_db = ac1.gain_db
+let gain_100m_db = ac1.gain_100m_db
+let s11_db = ac1.s11_db
+let zin_re_min_ohm = ac1.zin_re_min_ohm
+print gain_db gain_100m_db s11_db zin_re_min_ohm zout_re_min_ohm
 .endc
 .end

@@ -3,6 +3,7 @@ lna_replica loop gain by voltage and current injection at RGATE
 .include ../spice/lna_replica.spice
 .include ../spice/lna_gate_bias.spice
 .include ../spice/lna_core.spice
+.include lna_joined.spice
 
 * SUPPLY AND ENABLE
 vsupply vdd 0 {vdd}
@@ -16,17 +17,8 @@ vsense_drive joint vbias 0
 vinject joint rgate 0 ac 1
 iinject 0 joint 0 ac 0
 
-* BLOCKS OF THE LNA, JOINED AS IN spice/lna.spice BUT FOR THE BREAK
-xbias iref itail en vdd 0 lna_bias
-xdut vbias rgate iref itail en vdd 0 lna_replica
-xgate rfin gate vbias 0 lna_gate_bias
-xcore gate rfout vdd 0 lna_core
-cwire_rfin rfin 0 30f
-cwire_gate gate 0 20f
-cwire_rfout rfout 0 25f
-cwire_vbias vbias 0 15f
-cwire_iref iref 0 20f
-cwire_itail itail 0 20f
+* LNA WITH THE LOOP BROKEN
+xdut rfin rfout en vdd 0 vbias rgate lna_joined
 
 * SOURCE, COIL AND MIXER LOAD
 rsrc 0 coil_in 50
@@ -41,7 +33,7 @@ set num_threads=1
 * An operating point that does not hold the replica drain on the reference node (a wrong or
 * fallback solution) prints no figures.
 op
-let d_err_mv = (v(iref) - v(xdut.drain)) * 1e3
+let d_err_mv = (v(xdut.iref) - v(xdut.xreplica.drain)) * 1e3
 
 * VOLTAGE INJECTION
 ac dec 50 1k 10g

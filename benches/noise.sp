@@ -26,7 +26,6 @@ let gain_squared = (onoise_spectrum / inoise_spectrum)^2
 let source_290k = 4 * 1.380649e-23 * 290 * 50 * gain_squared
 let added = onoise_spectrum^2 - onoise_rsrc^2
 let nf_db = 10 * log10((added + source_290k) / source_290k)
-let rf_unit_share = onoise_r.xdut.xcore.xrfa1.rbody^2 / onoise_spectrum^2
-print nf_db rf_unit_share
+print nf_db
 .endc
 .end

@@ -42,6 +42,8 @@ let start_enable_s = vecmax((t - 65u) * enable_phase * (bias_err gt 0.01))
 * IDLE CURRENT
 meas tran idd_avg avg i(vdd) from=50u to=60u
 let idd_ma = -idd_avg * 1e3
+meas tran idd_off_avg avg i(vdd) from=63u to=65u
+let idd_off_ua = -idd_off_avg * 1e6
 
 * END STATE AND OPERATING-POINT CHECKS
 * A transient that ends off the operating point, or an operating point with less than half the design drop
@@ -56,6 +58,6 @@ let start_worst_s = (start_ramp_s + start_enable_s + abs(start_ramp_s - start_en
 let bias_start_us = start_worst_s * 1e6 + 1000 * (broken gt 0)
 let bias_ref_v = op1.bias_ref
 let core_drop_v = op1.core_drop
-print idd_ma settle_us bias_start_us bias_ref_v core_drop_v
+print idd_ma settle_us bias_start_us bias_ref_v core_drop_v idd_off_ua
 .endc
 .end

@@ -1,0 +1,19 @@
+import os
+import sys
+
+import klayout.lay as lay
+
+LAYER_PROPERTIES = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/klayout/tech/sky130A.lyp")
+
+
+def render(gds, png, width=900, height=900):
+    view = lay.LayoutView()
+    view.load_layout(gds, True)
+    view.load_layer_props(LAYER_PROPERTIES)
+    view.max_hier()
+    view.zoom_fit()
+    view.save_image(png, width, height)
+
+
+if __name__ == "__main__":
+    render(sys.argv[1], sys.argv[2], *[int(size) for size in sys.argv[3:5]])

@@ -1,13 +1,14 @@
 SHELL := /bin/bash
 PYTHON ?= python3
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIGS := $(wildcard signoff/*.toml)
 BENCHES := ac noise poly_noise supply loop vdd_sweep function twotone
 CORNER ?= tt
 
-.PHONY: test unit signoff typical crossings mismatch layout sizing-sweeps sizing-fit sizing clean
+.PHONY: test unit signoff typical crossings mismatch layout plots sizing-sweeps sizing-fit sizing clean
 
 # CI ENTRY
-test: build/sizing/nfet_params.json unit signoff
+test: build/sizing/nfet_params.json layout unit signoff
 
 unit:
 	$(PYTHON) -m pytest -q tests
@@ -17,6 +18,14 @@ signoff:
 		echo "== signoff run $$config"; \
 		signoff run $$config || exit 1; \
 	done
+
+# LAYOUT
+# Every cell is redrawn each time, so a patched layout script never meets a stale GDS.
+layout:
+	cd layout && $(KLAYOUT_PYTHON) lna.py
+
+plots: layout
+	$(KLAYOUT_PYTHON) layout/render.py build/layout/lna.gds doc/lna_layout.png 1400 480
 
 # RESULTS AT ONE CORNER
 typical:

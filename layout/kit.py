@@ -82,8 +82,8 @@ class Drawing:
         if inner_w < size - 1e-9 or inner_h < size - 1e-9:
             raise ValueError(f"{lower}-{upper} cut does not fit in {area}")
         pitch = size + space
-        nx = int((inner_w - size) // pitch + 1 + 1e-9)
-        ny = int((inner_h - size) // pitch + 1 + 1e-9)
+        nx = int((inner_w - size) / pitch + 1e-9) + 1
+        ny = int((inner_h - size) / pitch + 1e-9) + 1
         x0 = snap(area.center().x - ((nx - 1) * pitch + size) / 2)
         y0 = snap(area.center().y - ((ny - 1) * pitch + size) / 2)
         for i in range(nx):

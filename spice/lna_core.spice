@@ -24,6 +24,7 @@ xrfc3 FBC2 FBC3 VSS sky130_fd_pr__res_high_po w=2.85 l=8
 xrfc4 FBC3 FB VSS sky130_fd_pr__res_high_po w=2.85 l=8
 xcfb GATE FB sky130_fd_pr__cap_mim_m3_1 w=38.7 l=38.7
 
-* added shunt Cgs', 0.69 pF from the sizing; with Cgs of M1 it sets the match with the 14 nH coil
-xcgs GATE VSS sky130_fd_pr__cap_mim_m3_1 w=18.4 l=18.4
+* added shunt Cgs', re-centred on the extracted layout with the coil held at 14 nH (the sizing gave 0.69 pF
+* against estimated wire loads)
+xcgs GATE VSS sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 .ends lna_core

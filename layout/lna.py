@@ -1,0 +1,124 @@
+import sys
+
+import kit
+import lna_bias
+import lna_core
+import lna_gate_bias
+import lna_replica
+from kit import box
+
+GAP = 6.0   # beside the bias block, for the jogs of IREF and ITAIL
+
+
+def block(drawing, module):
+    cell, pins = module.draw(drawing)
+    terminals = {name: [(metal, shape)] for name, (metal, shape) in pins.items()}
+    return kit.Device("block", cell, terminals)
+
+
+def pin_box(device, name):
+    return device[name][0][1]
+
+
+def draw(drawing):
+    gate_bias = block(drawing, lna_gate_bias)
+    core = block(drawing, lna_core)
+    replica = block(drawing, lna_replica)
+    bias = block(drawing, lna_bias)
+    top = drawing.new_cell("lna")
+
+    # FLOORPLAN
+    # RFIN and Cblock on the left, the core in the middle with RFOUT leaving downward, then the replica
+    # with MR and MD continuing M1's row, and the bias on the far right, away from the RF path.
+    # Blocks stand on one VSS line; the replica sits lower by the offset of the two rows.
+    gate_bias = drawing.place(top, gate_bias, 0, 0)
+    gb_outline = gate_bias.bbox()
+    core = drawing.place(top, core, gb_outline.right + 1.0 - core.cell.dbbox().left, 0)
+    core_outline = core.bbox()
+    row = pin_box(core, "ROW")
+    replica = drawing.place(top, replica, core_outline.right + 1.0 - replica.cell.dbbox().left,
+                            row.center().y - pin_box(replica, "ROW").center().y)
+    replica_outline = replica.bbox()
+    bias = drawing.place(top, bias, replica_outline.right + GAP - bias.cell.dbbox().left, 0)
+    bias_outline = bias.bbox()
+    blocks = [gate_bias, core, replica, bias]
+    low = min(device.bbox().bottom for device in blocks)
+    high = max(device.bbox().top for device in blocks)
+    right = bias_outline.right
+
+    # GATE
+    gate_a = pin_box(gate_bias, "GATE")
+    gate_b = pin_box(core, "GATE")
+    drawing.rect(top, "met4", box(gate_a.left, max(gate_a.bottom, gate_b.bottom), gate_b.right, min(gate_a.top, gate_b.top)))
+
+    # SUPPLIES
+    # The VSS rails of the blocks overlap in height and are joined across the gaps. The VDD rails of
+    # core and replica meet the taller bias block's through the gap beside it.
+    rails = [pin_box(device, "VSS") for device in blocks]
+    vss = box(0, max(rail.bottom for rail in rails), right, min(rail.top for rail in rails))
+    drawing.pin(top, "met2", "VSS", vss)
+    core_vdd = pin_box(core, "VDD")
+    replica_vdd = pin_box(replica, "VDD")
+    bias_vdd = pin_box(bias, "VDD")
+    drawing.rect(top, "met2", box(core_vdd.left, max(core_vdd.bottom, replica_vdd.bottom), replica_vdd.right,
+                                  min(core_vdd.top, replica_vdd.top)))
+    drawing.rect(top, "met2", box(replica_vdd.right - 1.0, replica_vdd.bottom, bias_vdd.left + 1.0, bias_vdd.top))
+    drawing.pin(top, "met2", "VDD", bias_vdd)
+
+    # IREF AND ITAIL
+    # The two pins come in opposite orders on the two sides, so ITAIL climbs to met4 at once and
+    # crosses IREF there. The bias block's pins carry met4 already.
+    itail_start = pin_box(replica, "ITAIL")
+    itail_end = pin_box(bias, "ITAIL")
+    x = replica_outline.right + 1.0
+    y = itail_start.center().y
+    drawing.wire(top, "met3", [(itail_start.right, y), (x, y)], 0.5)
+    drawing.via_at(top, "met3", "met4", x, y, 0.8, 0.8)
+    drawing.wire(top, "met4", [(x, y), (x, itail_end.center().y), (itail_end.center().x, itail_end.center().y)], 0.8)
+    drawing.label(top, "met3", "ITAIL", itail_start.right, y)
+
+    iref_start = pin_box(replica, "IREF")
+    iref_end = pin_box(bias, "IREF")
+    x = replica_outline.right + 3.5
+    drawing.wire(top, "met3", [(iref_start.right, iref_start.center().y), (x, iref_start.center().y),
+                               (x, iref_end.center().y), (iref_end.left, iref_end.center().y)], 0.5)
+    drawing.label(top, "met3", "IREF", x, iref_start.center().y)
+
+    # VBIAS, RGATE AND EN
+    # Each climbs on met3 from its top-edge pin to a met4 run above the core and replica.
+    vbias = pin_box(gate_bias, "VBIAS")
+    channel = vbias.top - 3.0
+    points = []
+    for device, name in ((replica, "VBIAS"), (replica, "RGATE"), (gate_bias, "VBIAS")):
+        shape = pin_box(device, name)
+        x = shape.center().x
+        drawing.rect(top, "met3", box(x - 0.3, shape.bottom, x + 0.3, channel + 0.5))
+        drawing.via_at(top, "met3", "met4", x, channel, 0.8, 0.8)
+        points.append(x)
+    drawing.rect(top, "met4", box(min(points) - 0.4, channel - 0.4, max(points) + 0.4, channel + 0.4))
+    drawing.label(top, "met4", "VBIAS", points[0], channel)
+
+    channel = channel - 6.0
+    points = []
+    for device in (replica, bias):
+        shape = pin_box(device, "EN")
+        x = shape.center().x
+        drawing.rect(top, "met3", box(x - 0.3, shape.bottom, x + 0.3, channel + 0.5))
+        drawing.via_at(top, "met3", "met4", x, channel, 0.8, 0.8)
+        points.append(x)
+    drawing.rect(top, "met4", box(min(points) - 0.4, channel - 0.4, right, channel + 0.4))
+    drawing.pin(top, "met4", "EN", box(right - 2.0, channel - 0.4, right, channel + 0.4))
+
+    # PINS
+    drawing.pin(top, "met4", "RFIN", pin_box(gate_bias, "RFIN"))
+    rfout = pin_box(core, "RFOUT")
+    drawing.pin(top, "met4", "RFOUT", box(rfout.left, low, rfout.right, rfout.top))
+    return top
+
+
+if __name__ == "__main__":
+    drawing = kit.Drawing()
+    top = draw(drawing)
+    folder = kit.BUILD if len(sys.argv) < 2 else sys.argv[1]
+    for name, cell in drawing.cells.items():
+        drawing.write(cell, f"{folder}/{name}.gds")

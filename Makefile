@@ -2,7 +2,7 @@ SHELL := /bin/bash
 PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIGS := $(wildcard signoff/*.toml)
-BENCHES := ac noise poly_noise supply loop vdd_sweep function twotone
+BENCHES := ac noise poly_noise supply loop vdd_sweep function twotone bias_op replica_op
 CORNER ?= tt
 
 .PHONY: test unit signoff typical crossings mismatch layout plots sizing-sweeps sizing-fit sizing clean
@@ -35,10 +35,10 @@ typical:
 
 # RECORDS OUTSIDE CI
 crossings:
-	bash benches/crossings.sh
+	bash benches/record.sh crossings
 
 mismatch:
-	bash benches/mismatch.sh
+	bash benches/record.sh mismatch
 
 clean:
 	rm -rf build spec

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who took no part in it, working cases by hand from EKV, the kit's model cards and its mismatch slopes. A second set of cases came later from a reading of the plan and the specification. Each case below is stated in our own words, with the fix we made and the run that now covers it. Figures quoted as covered come from ``signoff run signoff/lna.toml`` on the schematic (every block as transistors), unless the row says otherwise.
+The plan was reviewed before any design work by reviewers who took no part in it, working cases by hand from EKV, the kit's model cards and its mismatch slopes. A second set of cases came later from a reading of the plan and the specification, and a second round covered the layout and the model. Each case below is stated in our own words, with the fix we made and the run that now covers it. Figures quoted as covered come from ``signoff sim signoff/lna.toml BENCH --corner CORNER`` at each of the four corners on the drawn lna, extracted (decks that instantiate lna) or on the leaf schematics (decks that join the leaf blocks themselves), unless the row says otherwise.
 
 .. list-table::
    :header-rows: 1

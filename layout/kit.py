@@ -161,6 +161,13 @@ class Drawing:
         return self.devices[name]
 
 
+def write_block(draw, path=None):
+    """Draws one block alone and writes its GDS, by default build/layout/CELL.gds."""
+    drawing = Drawing()
+    cell, _ = draw(drawing)
+    drawing.write(cell, path or BUILD / f"{cell.name}.gds")
+
+
 class Device:
     """A device cell and its terminal shapes (name to list of (metal, DBox))."""
 
@@ -225,7 +232,8 @@ def terminals(drawing, kind, cell):
     """Terminal shapes of a generated device, found from its metal.
 
     MOSFET: "sd" is every source/drain strip on met1 from left to right (even index source,
-    odd drain), "gate_top" and "gate_bottom" the gate pads on met1, "ring" the guard ring's
+    odd drain), "gate_top" and "gate_bottom" the gate pads on met1 (at the 0.48 um pitch of
+    short fingers the generator contacts alternate gates at each end), "ring" the guard ring's
     four li sides. Resistor: "top" and "bottom" heads on met1, one per unit from left to right.
     MIM: "top" plate and "bottom" plate contact, both on met4.
     """

@@ -51,6 +51,4 @@ def draw(drawing):
 
 
 if __name__ == "__main__":
-    drawing = kit.Drawing()
-    cell, _ = draw(drawing)
-    drawing.write(cell, sys.argv[1] if len(sys.argv) > 1 else kit.BUILD / "lna_gate_bias.gds")
+    kit.write_block(draw, sys.argv[1] if len(sys.argv) > 1 else None)

@@ -52,7 +52,7 @@ ff_cold_highv_phigh:ff:1.98:-40:high"
     echo "# Crossing runs"
     echo
     echo "Written by benches/record.sh (\`make crossings\`) from \`signoff sim\` of each bench at each crossing, one run each, no mismatch."
-    echo "The Status column says whether the run simulated the schematic or the extracted layout; loop, bias_op and replica_op always join the leaf schematics."
+    echo "In the Status column, \"met\" is on the extracted layout and \"met on the schematic\" on the leaf schematics, which bias_op, replica_op and loop always join."
     echo "Rows are the specification's and the project's own, judged by signoff; the bench line lists every figure printed."
     while IFS=: read -r name process vdd temp passives; do
         echo
@@ -70,7 +70,7 @@ mismatch() {
     echo "# Mismatch runs"
     echo
     echo "Written by benches/record.sh (\`make mismatch\`) from \`signoff sim signoff/lna.toml BENCH --corner tt --samples $samples\`, fixed seeds."
-    echo "The rows in CI use 20 samples; these runs use $samples. The Status column says whether the run simulated the schematic or the extracted layout; replica_op always joins the leaf schematics."
+    echo "The rows in CI use 20 samples; these runs use $samples. In the Status column, \"met\" is on the extracted layout and \"met on the schematic\" on the leaf schematics, which replica_op always joins."
     for bench in ac replica_op; do
         run signoff/lna.toml "$bench" tt "$out/$bench.log" --samples "$samples"
     done

@@ -1,4 +1,3 @@
-"""SKY130 layers, Magic-generated devices and wiring primitives for the layout scripts."""
 import os
 import subprocess
 from pathlib import Path
@@ -30,7 +29,6 @@ CUT = {
     ("met2", "met3"): ("via2", 0.20, 0.20, 0.085, 0.065),
     ("met3", "met4"): ("via3", 0.20, 0.20, 0.09, 0.065),
 }
-MIN_WIDTH = {"li": 0.17, "met1": 0.14, "met2": 0.14, "met3": 0.3, "met4": 0.3}
 
 
 def snap(value, grid=0.005):

@@ -1,7 +1,7 @@
 # Crossing runs
 
-Written by benches/crossings.sh (`make crossings`) from `signoff sim` of each bench at each crossing, one run each, no mismatch.
-The Status column says whether the run simulated the schematic or the extracted layout.
+Written by benches/record.sh (`make crossings`) from `signoff sim` of each bench at each crossing, one run each, no mismatch.
+In the Status column, "met" is on the extracted layout and "met on the schematic" on the leaf schematics, which bias_op, replica_op and loop always join.
 Rows are the specification's and the project's own, judged by signoff; the bench line lists every figure printed.
 
 ## ff_hot_lowv_plow: ff, 1.62 V, 105 C, passives low
@@ -19,7 +19,7 @@ bias_op ff_hot_lowv_plow: ib_ua=114.12, iref_ua=136.97, itail_ua=28.491, idd_ua=
 ### replica_op
 
 ```
-replica_op ff_hot_lowv_plow: i_off=1.2541e-08, vbias_early=0.58079, d_v=0.64659, d_err_mv=0.98735, d_core_v=0.64427, i_core_ma=2.7341, i_rep_ua=137.2, vbias_v=0.58079, itail_ua=27.674, ota_margin_mv=233.79, i_md_ua=36.662, itail_pct=101.04, tail_v=0.38172, i_block_ua=338.58, i_off_ua=0.012541, vbias_drift_mv=3.1001e-05, margin_pair_ref_mv=554.94, margin_pair_rep_mv=575.56, margin_mirror_mv=510.02, margin_out_mv=490.02, margin_tail_mv=233.79
+replica_op ff_hot_lowv_plow: i_off=1.2541e-08, vbias_early=0.58079, d_v=0.64659, d_err_mv=0.98735, d_core_v=0.64427, i_core_ma=2.7341, i_rep_ua=137.2, vbias_v=0.58079, itail_ua=27.674, ota_margin_mv=233.79, i_md_ua=36.662, itail_pct=101.04, tail_v=0.38172, i_block_ua=338.58, i_off_ua=0.012541, vbias_drift_mv=3.0999e-05, margin_pair_ref_mv=554.94, margin_pair_rep_mv=575.56, margin_mirror_mv=510.02, margin_out_mv=490.02, margin_tail_mv=233.79
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
@@ -31,14 +31,14 @@ replica_op ff_hot_lowv_plow: i_off=1.2541e-08, vbias_early=0.58079, d_v=0.64659,
 ### supply
 
 ```
-supply ff_hot_lowv_plow: idd_avg=-0.0033079, idd_off_avg=-8.0009e-08, idd_ma=3.3079, settle_us=11.118, bias_start_us=8.0952, bias_ref_v=0.64561, core_drop_v=0.64427, idd_off_ua=0.080009
+supply ff_hot_lowv_plow: idd_avg=-0.0033201, idd_off_avg=-8.1792e-08, idd_ma=3.3201, settle_us=11.183, bias_start_us=8.0643, bias_ref_v=0.64613, core_drop_v=0.64717, idd_off_ua=0.081792
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Supply current, enabled, no signal | at most 4 | 3.3079 | mA | ff_hot_lowv_plow | 3.3079 | 3.3079 | met on the schematic |
-| Output DC within 10 mV of its operating point for good, counted from the start of a 10 us supply ramp | at most 20 | 11.118 | us | ff_hot_lowv_plow | 11.118 | 11.118 | met on the schematic |
-| Constant-gm bias current within 1% of its operating point for good: the worse of the start after the 10 us supply ramp (from its start) and the restart after EN rises with VDD steady | at most 20 | 8.0952 | us | ff_hot_lowv_plow | 8.0952 | 8.0952 | met on the schematic |
+| Supply current, enabled, no signal | at most 4 | 3.3201 | mA | ff_hot_lowv_plow | 3.3201 | 3.3201 | met |
+| Output DC within 10 mV of its operating point for good, counted from the start of a 10 us supply ramp | at most 20 | 11.183 | us | ff_hot_lowv_plow | 11.183 | 11.183 | met |
+| Constant-gm bias current within 1% of its operating point for good: the worse of the start after the 10 us supply ramp (from its start) and the restart after EN rises with VDD steady | at most 20 | 8.0643 | us | ff_hot_lowv_plow | 8.0643 | 8.0643 | met |
 
 ### loop
 
@@ -53,26 +53,26 @@ loop ff_hot_lowv_plow: ugf=3.4182e+07, phase_ugf=-102.18, pm_deg=77.821, ugf_mhz
 ### ac
 
 ```
-ac ff_hot_lowv_plow: out_1g=11.484, out_100m=10.96, reflection_1g=0.13802, gain_db=17.505, gain_100m_db=16.981, s11_db=-17.201, zin_re_min_ohm=0.96011, zout_re_min_ohm=6.977
+ac ff_hot_lowv_plow: out_1g=11.141, out_100m=11.123, reflection_1g=0.12752, gain_db=17.162, gain_100m_db=17.144, s11_db=-17.889, zin_re_min_ohm=0.6243, zout_re_min_ohm=2.504
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Gain at 1 GHz, Vout over half the source EMF | at least 15 | 17.505 | dB | ff_hot_lowv_plow | 17.505 | 17.505 | met on the schematic |
-| Highest gain over corners, for the spread goal (the bound here is only a ceiling) | at most 40 | 17.505 | dB | ff_hot_lowv_plow | 17.505 | 17.505 | met on the schematic (stretch) |
-| S11 at 1 GHz with one fixed coil value | at most -10 | -17.201 | dB | ff_hot_lowv_plow | -17.201 | -17.201 | met on the schematic |
-| Least real part of the impedance into the RF pad, 10 MHz to 20 GHz, with the mixer load | at least 0 | 0.96011 | Ohm | ff_hot_lowv_plow | 0.96011 | 0.96011 | met on the schematic |
-| Least real part of the impedance into RFOUT, 10 MHz to 20 GHz, with source, coil and load in place | at least 0 | 6.977 | Ohm | ff_hot_lowv_plow | 6.977 | 6.977 | met on the schematic |
+| Gain at 1 GHz, Vout over half the source EMF | at least 15 | 17.162 | dB | ff_hot_lowv_plow | 17.162 | 17.162 | met |
+| Highest gain over corners, for the spread goal (the bound here is only a ceiling) | at most 40 | 17.162 | dB | ff_hot_lowv_plow | 17.162 | 17.162 | met (stretch) |
+| S11 at 1 GHz with one fixed coil value | at most -10 | -17.889 | dB | ff_hot_lowv_plow | -17.889 | -17.889 | met |
+| Least real part of the impedance into the RF pad, 10 MHz to 20 GHz, with the mixer load | at least 0 | 0.6243 | Ohm | ff_hot_lowv_plow | 0.6243 | 0.6243 | met |
+| Least real part of the impedance into RFOUT, 10 MHz to 20 GHz, with source, coil and load in place | at least 0 | 2.504 | Ohm | ff_hot_lowv_plow | 2.504 | 2.504 | met |
 
 ### noise
 
 ```
-noise ff_hot_lowv_plow: nf_db=3.1825
+noise ff_hot_lowv_plow: nf_db=3.0974
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Noise figure at 1 GHz from .noise, coil loss included | at most 5 | 3.1825 | dB | ff_hot_lowv_plow | 3.1825 | 3.1825 | met on the schematic |
+| Noise figure at 1 GHz from .noise, coil loss included | at most 5 | 3.0974 | dB | ff_hot_lowv_plow | 3.0974 | 3.0974 | met |
 
 ## ff_hot_lowv_phigh: ff, 1.62 V, 105 C, passives high
 
@@ -89,7 +89,7 @@ bias_op ff_hot_lowv_phigh: ib_ua=80.986, iref_ua=97.244, itail_ua=20.436, idd_ua
 ### replica_op
 
 ```
-replica_op ff_hot_lowv_phigh: i_off=1.2541e-08, vbias_early=0.55662, d_v=0.61113, d_err_mv=1.5059, d_core_v=0.60871, i_core_ma=1.9417, i_rep_ua=97.471, vbias_v=0.55662, itail_ua=19.935, ota_margin_mv=295.97, i_md_ua=24.268, itail_pct=102.56, tail_v=0.42621, i_block_ua=238.96, i_off_ua=0.012541, vbias_drift_mv=1.8806e-05, margin_pair_ref_mv=538.5, margin_pair_rep_mv=569.35, margin_mirror_mv=494.86, margin_out_mv=464.78, margin_tail_mv=295.97
+replica_op ff_hot_lowv_phigh: i_off=1.2541e-08, vbias_early=0.55662, d_v=0.61113, d_err_mv=1.5059, d_core_v=0.60871, i_core_ma=1.9417, i_rep_ua=97.471, vbias_v=0.55662, itail_ua=19.935, ota_margin_mv=295.97, i_md_ua=24.268, itail_pct=102.56, tail_v=0.42621, i_block_ua=238.96, i_off_ua=0.012541, vbias_drift_mv=1.8807e-05, margin_pair_ref_mv=538.5, margin_pair_rep_mv=569.35, margin_mirror_mv=494.86, margin_out_mv=464.78, margin_tail_mv=295.97
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
@@ -101,48 +101,48 @@ replica_op ff_hot_lowv_phigh: i_off=1.2541e-08, vbias_early=0.55662, d_v=0.61113
 ### supply
 
 ```
-supply ff_hot_lowv_phigh: idd_avg=-0.0023479, idd_off_avg=-8.8919e-08, idd_ma=2.3479, settle_us=11.631, bias_start_us=7.8122, bias_ref_v=0.60963, core_drop_v=0.60871, idd_off_ua=0.088919
+supply ff_hot_lowv_phigh: idd_avg=-0.0023574, idd_off_avg=-9.243e-08, idd_ma=2.3574, settle_us=11.33, bias_start_us=7.761, bias_ref_v=0.61014, core_drop_v=0.6117, idd_off_ua=0.09243
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Supply current, enabled, no signal | at most 4 | 2.3479 | mA | ff_hot_lowv_phigh | 2.3479 | 2.3479 | met on the schematic |
-| Output DC within 10 mV of its operating point for good, counted from the start of a 10 us supply ramp | at most 20 | 11.631 | us | ff_hot_lowv_phigh | 11.631 | 11.631 | met on the schematic |
-| Constant-gm bias current within 1% of its operating point for good: the worse of the start after the 10 us supply ramp (from its start) and the restart after EN rises with VDD steady | at most 20 | 7.8122 | us | ff_hot_lowv_phigh | 7.8122 | 7.8122 | met on the schematic |
+| Supply current, enabled, no signal | at most 4 | 2.3574 | mA | ff_hot_lowv_phigh | 2.3574 | 2.3574 | met |
+| Output DC within 10 mV of its operating point for good, counted from the start of a 10 us supply ramp | at most 20 | 11.33 | us | ff_hot_lowv_phigh | 11.33 | 11.33 | met |
+| Constant-gm bias current within 1% of its operating point for good: the worse of the start after the 10 us supply ramp (from its start) and the restart after EN rises with VDD steady | at most 20 | 7.761 | us | ff_hot_lowv_phigh | 7.761 | 7.761 | met |
 
 ### loop
 
 ```
-loop ff_hot_lowv_phigh: ugf=1.987e+07, phase_ugf=-99.42, pm_deg=80.58, ugf_mhz=19.87, dc_gain_db=38.398, d_err_mv=1.5059
+loop ff_hot_lowv_phigh: ugf=1.987e+07, phase_ugf=-99.421, pm_deg=80.579, ugf_mhz=19.87, dc_gain_db=38.398, d_err_mv=1.5059
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Phase margin of the replica loop | at least 60 | 80.58 | deg | ff_hot_lowv_phigh | 80.58 | 80.58 | met on the schematic |
+| Phase margin of the replica loop | at least 60 | 80.579 | deg | ff_hot_lowv_phigh | 80.579 | 80.579 | met on the schematic |
 
 ### ac
 
 ```
-ac ff_hot_lowv_phigh: out_1g=11.613, out_100m=12.134, reflection_1g=0.15175, gain_db=17.634, gain_100m_db=18.155, s11_db=-16.378, zin_re_min_ohm=0.63856, zout_re_min_ohm=5.0141
+ac ff_hot_lowv_phigh: out_1g=11.234, out_100m=12.271, reflection_1g=0.077851, gain_db=17.255, gain_100m_db=18.292, s11_db=-22.175, zin_re_min_ohm=0.42655, zout_re_min_ohm=1.6786
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Gain at 1 GHz, Vout over half the source EMF | at least 15 | 17.634 | dB | ff_hot_lowv_phigh | 17.634 | 17.634 | met on the schematic |
-| Highest gain over corners, for the spread goal (the bound here is only a ceiling) | at most 40 | 17.634 | dB | ff_hot_lowv_phigh | 17.634 | 17.634 | met on the schematic (stretch) |
-| S11 at 1 GHz with one fixed coil value | at most -10 | -16.378 | dB | ff_hot_lowv_phigh | -16.378 | -16.378 | met on the schematic |
-| Least real part of the impedance into the RF pad, 10 MHz to 20 GHz, with the mixer load | at least 0 | 0.63856 | Ohm | ff_hot_lowv_phigh | 0.63856 | 0.63856 | met on the schematic |
-| Least real part of the impedance into RFOUT, 10 MHz to 20 GHz, with source, coil and load in place | at least 0 | 5.0141 | Ohm | ff_hot_lowv_phigh | 5.0141 | 5.0141 | met on the schematic |
+| Gain at 1 GHz, Vout over half the source EMF | at least 15 | 17.255 | dB | ff_hot_lowv_phigh | 17.255 | 17.255 | met |
+| Highest gain over corners, for the spread goal (the bound here is only a ceiling) | at most 40 | 17.255 | dB | ff_hot_lowv_phigh | 17.255 | 17.255 | met (stretch) |
+| S11 at 1 GHz with one fixed coil value | at most -10 | -22.175 | dB | ff_hot_lowv_phigh | -22.175 | -22.175 | met |
+| Least real part of the impedance into the RF pad, 10 MHz to 20 GHz, with the mixer load | at least 0 | 0.42655 | Ohm | ff_hot_lowv_phigh | 0.42655 | 0.42655 | met |
+| Least real part of the impedance into RFOUT, 10 MHz to 20 GHz, with source, coil and load in place | at least 0 | 1.6786 | Ohm | ff_hot_lowv_phigh | 1.6786 | 1.6786 | met |
 
 ### noise
 
 ```
-noise ff_hot_lowv_phigh: nf_db=3.3371
+noise ff_hot_lowv_phigh: nf_db=3.1821
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Noise figure at 1 GHz from .noise, coil loss included | at most 5 | 3.3371 | dB | ff_hot_lowv_phigh | 3.3371 | 3.3371 | met on the schematic |
+| Noise figure at 1 GHz from .noise, coil loss included | at most 5 | 3.1821 | dB | ff_hot_lowv_phigh | 3.1821 | 3.1821 | met |
 
 ## ss_cold_lowv_plow: ss, 1.62 V, -40 C, passives low
 
@@ -171,19 +171,19 @@ replica_op ss_cold_lowv_plow: i_off=1.4025e-11, vbias_early=0.73852, d_v=0.4477,
 ### supply
 
 ```
-supply ss_cold_lowv_plow: idd_avg=-0.0024898, idd_off_avg=-2.4054e-09, idd_ma=2.4898, settle_us=10.858, bias_start_us=8.7196, bias_ref_v=0.44811, core_drop_v=0.45032, idd_off_ua=0.0024054
+supply ss_cold_lowv_plow: idd_avg=-0.0024753, idd_off_avg=-2.1939e-09, idd_ma=2.4753, settle_us=10.853, bias_start_us=8.6866, bias_ref_v=0.44758, core_drop_v=0.44714, idd_off_ua=0.0021939
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Supply current, enabled, no signal | at most 4 | 2.4898 | mA | ss_cold_lowv_plow | 2.4898 | 2.4898 | met on the schematic |
-| Output DC within 10 mV of its operating point for good, counted from the start of a 10 us supply ramp | at most 20 | 10.858 | us | ss_cold_lowv_plow | 10.858 | 10.858 | met on the schematic |
-| Constant-gm bias current within 1% of its operating point for good: the worse of the start after the 10 us supply ramp (from its start) and the restart after EN rises with VDD steady | at most 20 | 8.7196 | us | ss_cold_lowv_plow | 8.7196 | 8.7196 | met on the schematic |
+| Supply current, enabled, no signal | at most 4 | 2.4753 | mA | ss_cold_lowv_plow | 2.4753 | 2.4753 | met |
+| Output DC within 10 mV of its operating point for good, counted from the start of a 10 us supply ramp | at most 20 | 10.853 | us | ss_cold_lowv_plow | 10.853 | 10.853 | met |
+| Constant-gm bias current within 1% of its operating point for good: the worse of the start after the 10 us supply ramp (from its start) and the restart after EN rises with VDD steady | at most 20 | 8.6866 | us | ss_cold_lowv_plow | 8.6866 | 8.6866 | met |
 
 ### loop
 
 ```
-loop ss_cold_lowv_plow: ugf=4.8482e+07, phase_ugf=-108.53, pm_deg=71.472, ugf_mhz=48.482, dc_gain_db=41.714, d_err_mv=-0.4062
+loop ss_cold_lowv_plow: ugf=4.8483e+07, phase_ugf=-108.53, pm_deg=71.472, ugf_mhz=48.483, dc_gain_db=41.714, d_err_mv=-0.4062
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
@@ -193,26 +193,26 @@ loop ss_cold_lowv_plow: ugf=4.8482e+07, phase_ugf=-108.53, pm_deg=71.472, ugf_mh
 ### ac
 
 ```
-ac ss_cold_lowv_plow: out_1g=11.656, out_100m=11.366, reflection_1g=0.15115, gain_db=17.677, gain_100m_db=17.387, s11_db=-16.412, zin_re_min_ohm=0.84739, zout_re_min_ohm=7.3628
+ac ss_cold_lowv_plow: out_1g=11.267, out_100m=11.497, reflection_1g=0.15368, gain_db=17.288, gain_100m_db=17.517, s11_db=-16.268, zin_re_min_ohm=0.532, zout_re_min_ohm=2.0978
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Gain at 1 GHz, Vout over half the source EMF | at least 15 | 17.677 | dB | ss_cold_lowv_plow | 17.677 | 17.677 | met on the schematic |
-| Highest gain over corners, for the spread goal (the bound here is only a ceiling) | at most 40 | 17.677 | dB | ss_cold_lowv_plow | 17.677 | 17.677 | met on the schematic (stretch) |
-| S11 at 1 GHz with one fixed coil value | at most -10 | -16.412 | dB | ss_cold_lowv_plow | -16.412 | -16.412 | met on the schematic |
-| Least real part of the impedance into the RF pad, 10 MHz to 20 GHz, with the mixer load | at least 0 | 0.84739 | Ohm | ss_cold_lowv_plow | 0.84739 | 0.84739 | met on the schematic |
-| Least real part of the impedance into RFOUT, 10 MHz to 20 GHz, with source, coil and load in place | at least 0 | 7.3628 | Ohm | ss_cold_lowv_plow | 7.3628 | 7.3628 | met on the schematic |
+| Gain at 1 GHz, Vout over half the source EMF | at least 15 | 17.288 | dB | ss_cold_lowv_plow | 17.288 | 17.288 | met |
+| Highest gain over corners, for the spread goal (the bound here is only a ceiling) | at most 40 | 17.288 | dB | ss_cold_lowv_plow | 17.288 | 17.288 | met (stretch) |
+| S11 at 1 GHz with one fixed coil value | at most -10 | -16.268 | dB | ss_cold_lowv_plow | -16.268 | -16.268 | met |
+| Least real part of the impedance into the RF pad, 10 MHz to 20 GHz, with the mixer load | at least 0 | 0.532 | Ohm | ss_cold_lowv_plow | 0.532 | 0.532 | met |
+| Least real part of the impedance into RFOUT, 10 MHz to 20 GHz, with source, coil and load in place | at least 0 | 2.0978 | Ohm | ss_cold_lowv_plow | 2.0978 | 2.0978 | met |
 
 ### noise
 
 ```
-noise ss_cold_lowv_plow: nf_db=2.2267
+noise ss_cold_lowv_plow: nf_db=2.1655
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Noise figure at 1 GHz from .noise, coil loss included | at most 5 | 2.2267 | dB | ss_cold_lowv_plow | 2.2267 | 2.2267 | met on the schematic |
+| Noise figure at 1 GHz from .noise, coil loss included | at most 5 | 2.1655 | dB | ss_cold_lowv_plow | 2.1655 | 2.1655 | met |
 
 ## ss_hot_lowv_plow: ss, 1.62 V, 105 C, passives low
 
@@ -229,7 +229,7 @@ bias_op ss_hot_lowv_plow: ib_ua=116.04, iref_ua=139.31, itail_ua=28.675, idd_ua=
 ### replica_op
 
 ```
-replica_op ss_hot_lowv_plow: i_off=1.686e-09, vbias_early=0.67549, d_v=0.65102, d_err_mv=-0.55291, d_core_v=0.65374, i_core_ma=2.7957, i_rep_ua=139.2, vbias_v=0.67549, itail_ua=27.743, ota_margin_mv=198.17, i_md_ua=46.596, itail_pct=99.62, tail_v=0.34833, i_block_ua=352.86, i_off_ua=0.001686, vbias_drift_mv=5.5365e-06, margin_pair_ref_mv=502.26, margin_pair_rep_mv=488.26, margin_mirror_mv=595.14, margin_out_mv=608.84, margin_tail_mv=198.17
+replica_op ss_hot_lowv_plow: i_off=1.686e-09, vbias_early=0.67549, d_v=0.65102, d_err_mv=-0.55291, d_core_v=0.65374, i_core_ma=2.7957, i_rep_ua=139.2, vbias_v=0.67549, itail_ua=27.743, ota_margin_mv=198.17, i_md_ua=46.596, itail_pct=99.62, tail_v=0.34833, i_block_ua=352.86, i_off_ua=0.001686, vbias_drift_mv=5.5368e-06, margin_pair_ref_mv=502.26, margin_pair_rep_mv=488.26, margin_mirror_mv=595.14, margin_out_mv=608.84, margin_tail_mv=198.17
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
@@ -241,14 +241,14 @@ replica_op ss_hot_lowv_plow: i_off=1.686e-09, vbias_early=0.67549, d_v=0.65102, 
 ### supply
 
 ```
-supply ss_hot_lowv_plow: idd_avg=-0.0033873, idd_off_avg=-1.5364e-08, idd_ma=3.3873, settle_us=10.885, bias_start_us=8.2917, bias_ref_v=0.65157, core_drop_v=0.65374, idd_off_ua=0.015364
+supply ss_hot_lowv_plow: idd_avg=-0.0033735, idd_off_avg=-1.5853e-08, idd_ma=3.3735, settle_us=10.721, bias_start_us=8.2638, bias_ref_v=0.65105, core_drop_v=0.65046, idd_off_ua=0.015853
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Supply current, enabled, no signal | at most 4 | 3.3873 | mA | ss_hot_lowv_plow | 3.3873 | 3.3873 | met on the schematic |
-| Output DC within 10 mV of its operating point for good, counted from the start of a 10 us supply ramp | at most 20 | 10.885 | us | ss_hot_lowv_plow | 10.885 | 10.885 | met on the schematic |
-| Constant-gm bias current within 1% of its operating point for good: the worse of the start after the 10 us supply ramp (from its start) and the restart after EN rises with VDD steady | at most 20 | 8.2917 | us | ss_hot_lowv_plow | 8.2917 | 8.2917 | met on the schematic |
+| Supply current, enabled, no signal | at most 4 | 3.3735 | mA | ss_hot_lowv_plow | 3.3735 | 3.3735 | met |
+| Output DC within 10 mV of its operating point for good, counted from the start of a 10 us supply ramp | at most 20 | 10.721 | us | ss_hot_lowv_plow | 10.721 | 10.721 | met |
+| Constant-gm bias current within 1% of its operating point for good: the worse of the start after the 10 us supply ramp (from its start) and the restart after EN rises with VDD steady | at most 20 | 8.2638 | us | ss_hot_lowv_plow | 8.2638 | 8.2638 | met |
 
 ### loop
 
@@ -263,26 +263,26 @@ loop ss_hot_lowv_plow: ugf=4.1285e+07, phase_ugf=-105.58, pm_deg=74.424, ugf_mhz
 ### ac
 
 ```
-ac ss_hot_lowv_plow: out_1g=11.939, out_100m=11.75, reflection_1g=0.14178, gain_db=17.959, gain_100m_db=17.771, s11_db=-16.968, zin_re_min_ohm=0.85329, zout_re_min_ohm=7.4924
+ac ss_hot_lowv_plow: out_1g=11.521, out_100m=11.888, reflection_1g=0.14726, gain_db=17.542, gain_100m_db=17.909, s11_db=-16.638, zin_re_min_ohm=0.52546, zout_re_min_ohm=1.9613
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Gain at 1 GHz, Vout over half the source EMF | at least 15 | 17.959 | dB | ss_hot_lowv_plow | 17.959 | 17.959 | met on the schematic |
-| Highest gain over corners, for the spread goal (the bound here is only a ceiling) | at most 40 | 17.959 | dB | ss_hot_lowv_plow | 17.959 | 17.959 | met on the schematic (stretch) |
-| S11 at 1 GHz with one fixed coil value | at most -10 | -16.968 | dB | ss_hot_lowv_plow | -16.968 | -16.968 | met on the schematic |
-| Least real part of the impedance into the RF pad, 10 MHz to 20 GHz, with the mixer load | at least 0 | 0.85329 | Ohm | ss_hot_lowv_plow | 0.85329 | 0.85329 | met on the schematic |
-| Least real part of the impedance into RFOUT, 10 MHz to 20 GHz, with source, coil and load in place | at least 0 | 7.4924 | Ohm | ss_hot_lowv_plow | 7.4924 | 7.4924 | met on the schematic |
+| Gain at 1 GHz, Vout over half the source EMF | at least 15 | 17.542 | dB | ss_hot_lowv_plow | 17.542 | 17.542 | met |
+| Highest gain over corners, for the spread goal (the bound here is only a ceiling) | at most 40 | 17.542 | dB | ss_hot_lowv_plow | 17.542 | 17.542 | met (stretch) |
+| S11 at 1 GHz with one fixed coil value | at most -10 | -16.638 | dB | ss_hot_lowv_plow | -16.638 | -16.638 | met |
+| Least real part of the impedance into the RF pad, 10 MHz to 20 GHz, with the mixer load | at least 0 | 0.52546 | Ohm | ss_hot_lowv_plow | 0.52546 | 0.52546 | met |
+| Least real part of the impedance into RFOUT, 10 MHz to 20 GHz, with source, coil and load in place | at least 0 | 1.9613 | Ohm | ss_hot_lowv_plow | 1.9613 | 1.9613 | met |
 
 ### noise
 
 ```
-noise ss_hot_lowv_plow: nf_db=3.31
+noise ss_hot_lowv_plow: nf_db=3.2287
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Noise figure at 1 GHz from .noise, coil loss included | at most 5 | 3.31 | dB | ss_hot_lowv_plow | 3.31 | 3.31 | met on the schematic |
+| Noise figure at 1 GHz from .noise, coil loss included | at most 5 | 3.2287 | dB | ss_hot_lowv_plow | 3.2287 | 3.2287 | met |
 
 ## ss_hot_highv_plow: ss, 1.98 V, 105 C, passives low
 
@@ -311,14 +311,14 @@ replica_op ss_hot_highv_plow: i_off=2.0761e-09, vbias_early=0.66421, d_v=0.65803
 ### supply
 
 ```
-supply ss_hot_highv_plow: idd_avg=-0.003416, idd_off_avg=-1.9956e-08, idd_ma=3.416, settle_us=11.419, bias_start_us=7.6475, bias_ref_v=0.65725, core_drop_v=0.66085, idd_off_ua=0.019956
+supply ss_hot_highv_plow: idd_avg=-0.0034016, idd_off_avg=-2.0371e-08, idd_ma=3.4016, settle_us=11.52, bias_start_us=7.4972, bias_ref_v=0.65673, core_drop_v=0.65747, idd_off_ua=0.020371
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Supply current, enabled, no signal | at most 4 | 3.416 | mA | ss_hot_highv_plow | 3.416 | 3.416 | met on the schematic |
-| Output DC within 10 mV of its operating point for good, counted from the start of a 10 us supply ramp | at most 20 | 11.419 | us | ss_hot_highv_plow | 11.419 | 11.419 | met on the schematic |
-| Constant-gm bias current within 1% of its operating point for good: the worse of the start after the 10 us supply ramp (from its start) and the restart after EN rises with VDD steady | at most 20 | 7.6475 | us | ss_hot_highv_plow | 7.6475 | 7.6475 | met on the schematic |
+| Supply current, enabled, no signal | at most 4 | 3.4016 | mA | ss_hot_highv_plow | 3.4016 | 3.4016 | met |
+| Output DC within 10 mV of its operating point for good, counted from the start of a 10 us supply ramp | at most 20 | 11.52 | us | ss_hot_highv_plow | 11.52 | 11.52 | met |
+| Constant-gm bias current within 1% of its operating point for good: the worse of the start after the 10 us supply ramp (from its start) and the restart after EN rises with VDD steady | at most 20 | 7.4972 | us | ss_hot_highv_plow | 7.4972 | 7.4972 | met |
 
 ### loop
 
@@ -333,26 +333,26 @@ loop ss_hot_highv_plow: ugf=4.382e+07, phase_ugf=-106.76, pm_deg=73.244, ugf_mhz
 ### ac
 
 ```
-ac ss_hot_highv_plow: out_1g=12.113, out_100m=11.956, reflection_1g=0.15494, gain_db=18.133, gain_100m_db=17.976, s11_db=-16.197, zin_re_min_ohm=0.86983, zout_re_min_ohm=7.2495
+ac ss_hot_highv_plow: out_1g=11.68, out_100m=12.094, reflection_1g=0.15886, gain_db=17.7, gain_100m_db=18.114, s11_db=-15.98, zin_re_min_ohm=0.54888, zout_re_min_ohm=2.0728
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Gain at 1 GHz, Vout over half the source EMF | at least 15 | 18.133 | dB | ss_hot_highv_plow | 18.133 | 18.133 | met on the schematic |
-| Highest gain over corners, for the spread goal (the bound here is only a ceiling) | at most 40 | 18.133 | dB | ss_hot_highv_plow | 18.133 | 18.133 | met on the schematic (stretch) |
-| S11 at 1 GHz with one fixed coil value | at most -10 | -16.197 | dB | ss_hot_highv_plow | -16.197 | -16.197 | met on the schematic |
-| Least real part of the impedance into the RF pad, 10 MHz to 20 GHz, with the mixer load | at least 0 | 0.86983 | Ohm | ss_hot_highv_plow | 0.86983 | 0.86983 | met on the schematic |
-| Least real part of the impedance into RFOUT, 10 MHz to 20 GHz, with source, coil and load in place | at least 0 | 7.2495 | Ohm | ss_hot_highv_plow | 7.2495 | 7.2495 | met on the schematic |
+| Gain at 1 GHz, Vout over half the source EMF | at least 15 | 17.7 | dB | ss_hot_highv_plow | 17.7 | 17.7 | met |
+| Highest gain over corners, for the spread goal (the bound here is only a ceiling) | at most 40 | 17.7 | dB | ss_hot_highv_plow | 17.7 | 17.7 | met (stretch) |
+| S11 at 1 GHz with one fixed coil value | at most -10 | -15.98 | dB | ss_hot_highv_plow | -15.98 | -15.98 | met |
+| Least real part of the impedance into the RF pad, 10 MHz to 20 GHz, with the mixer load | at least 0 | 0.54888 | Ohm | ss_hot_highv_plow | 0.54888 | 0.54888 | met |
+| Least real part of the impedance into RFOUT, 10 MHz to 20 GHz, with source, coil and load in place | at least 0 | 2.0728 | Ohm | ss_hot_highv_plow | 2.0728 | 2.0728 | met |
 
 ### noise
 
 ```
-noise ss_hot_highv_plow: nf_db=3.2513
+noise ss_hot_highv_plow: nf_db=3.1725
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Noise figure at 1 GHz from .noise, coil loss included | at most 5 | 3.2513 | dB | ss_hot_highv_plow | 3.2513 | 3.2513 | met on the schematic |
+| Noise figure at 1 GHz from .noise, coil loss included | at most 5 | 3.1725 | dB | ss_hot_highv_plow | 3.1725 | 3.1725 | met |
 
 ## ff_cold_lowv_phigh: ff, 1.62 V, -40 C, passives high
 
@@ -369,7 +369,7 @@ bias_op ff_cold_lowv_phigh: ib_ua=59.52, iref_ua=71.507, itail_ua=15.587, idd_ua
 ### replica_op
 
 ```
-replica_op ff_cold_lowv_phigh: i_off=1.3217e-11, vbias_early=0.6302, d_v=0.42024, d_err_mv=0.93299, d_core_v=0.41775, i_core_ma=1.4247, i_rep_ua=71.659, vbias_v=0.6302, itail_ua=15.235, ota_margin_mv=205.89, i_md_ua=15.54, itail_pct=106.65, tail_v=0.50039, i_block_ua=173.93, i_off_ua=1.3217e-05, vbias_drift_mv=1.6443e-05, margin_pair_ref_mv=205.89, margin_pair_rep_mv=223.06, margin_mirror_mv=813.31, margin_out_mv=796.57, margin_tail_mv=422.99
+replica_op ff_cold_lowv_phigh: i_off=1.3217e-11, vbias_early=0.6302, d_v=0.42024, d_err_mv=0.93299, d_core_v=0.41775, i_core_ma=1.4247, i_rep_ua=71.659, vbias_v=0.6302, itail_ua=15.235, ota_margin_mv=205.89, i_md_ua=15.54, itail_pct=106.65, tail_v=0.50039, i_block_ua=173.93, i_off_ua=1.3217e-05, vbias_drift_mv=1.6444e-05, margin_pair_ref_mv=205.89, margin_pair_rep_mv=223.06, margin_mirror_mv=813.31, margin_out_mv=796.57, margin_tail_mv=422.99
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
@@ -381,48 +381,48 @@ replica_op ff_cold_lowv_phigh: i_off=1.3217e-11, vbias_early=0.6302, d_v=0.42024
 ### supply
 
 ```
-supply ff_cold_lowv_phigh: idd_avg=-0.0017229, idd_off_avg=-8.6952e-09, idd_ma=1.7229, settle_us=11.342, bias_start_us=8.3718, bias_ref_v=0.41931, core_drop_v=0.41775, idd_off_ua=0.0086952
+supply ff_cold_lowv_phigh: idd_avg=-0.0017333, idd_off_avg=-9.6099e-09, idd_ma=1.7333, settle_us=10.931, bias_start_us=8.2747, bias_ref_v=0.41983, core_drop_v=0.42081, idd_off_ua=0.0096099
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Supply current, enabled, no signal | at most 4 | 1.7229 | mA | ff_cold_lowv_phigh | 1.7229 | 1.7229 | met on the schematic |
-| Output DC within 10 mV of its operating point for good, counted from the start of a 10 us supply ramp | at most 20 | 11.342 | us | ff_cold_lowv_phigh | 11.342 | 11.342 | met on the schematic |
-| Constant-gm bias current within 1% of its operating point for good: the worse of the start after the 10 us supply ramp (from its start) and the restart after EN rises with VDD steady | at most 20 | 8.3718 | us | ff_cold_lowv_phigh | 8.3718 | 8.3718 | met on the schematic |
+| Supply current, enabled, no signal | at most 4 | 1.7333 | mA | ff_cold_lowv_phigh | 1.7333 | 1.7333 | met |
+| Output DC within 10 mV of its operating point for good, counted from the start of a 10 us supply ramp | at most 20 | 10.931 | us | ff_cold_lowv_phigh | 10.931 | 10.931 | met |
+| Constant-gm bias current within 1% of its operating point for good: the worse of the start after the 10 us supply ramp (from its start) and the restart after EN rises with VDD steady | at most 20 | 8.2747 | us | ff_cold_lowv_phigh | 8.2747 | 8.2747 | met |
 
 ### loop
 
 ```
-loop ff_cold_lowv_phigh: ugf=2.6388e+07, phase_ugf=-103.3, pm_deg=76.699, ugf_mhz=26.388, dc_gain_db=39.661, d_err_mv=0.93299
+loop ff_cold_lowv_phigh: ugf=2.6388e+07, phase_ugf=-103.3, pm_deg=76.698, ugf_mhz=26.388, dc_gain_db=39.661, d_err_mv=0.93299
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Phase margin of the replica loop | at least 60 | 76.699 | deg | ff_cold_lowv_phigh | 76.699 | 76.699 | met on the schematic |
+| Phase margin of the replica loop | at least 60 | 76.698 | deg | ff_cold_lowv_phigh | 76.698 | 76.698 | met on the schematic |
 
 ### ac
 
 ```
-ac ff_cold_lowv_phigh: out_1g=11.598, out_100m=12.193, reflection_1g=0.15549, gain_db=17.618, gain_100m_db=18.214, s11_db=-16.166, zin_re_min_ohm=0.6342, zout_re_min_ohm=4.8256
+ac ff_cold_lowv_phigh: out_1g=11.214, out_100m=12.347, reflection_1g=0.097207, gain_db=17.235, gain_100m_db=18.368, s11_db=-20.246, zin_re_min_ohm=0.43124, zout_re_min_ohm=1.7064
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Gain at 1 GHz, Vout over half the source EMF | at least 15 | 17.618 | dB | ff_cold_lowv_phigh | 17.618 | 17.618 | met on the schematic |
-| Highest gain over corners, for the spread goal (the bound here is only a ceiling) | at most 40 | 17.618 | dB | ff_cold_lowv_phigh | 17.618 | 17.618 | met on the schematic (stretch) |
-| S11 at 1 GHz with one fixed coil value | at most -10 | -16.166 | dB | ff_cold_lowv_phigh | -16.166 | -16.166 | met on the schematic |
-| Least real part of the impedance into the RF pad, 10 MHz to 20 GHz, with the mixer load | at least 0 | 0.6342 | Ohm | ff_cold_lowv_phigh | 0.6342 | 0.6342 | met on the schematic |
-| Least real part of the impedance into RFOUT, 10 MHz to 20 GHz, with source, coil and load in place | at least 0 | 4.8256 | Ohm | ff_cold_lowv_phigh | 4.8256 | 4.8256 | met on the schematic |
+| Gain at 1 GHz, Vout over half the source EMF | at least 15 | 17.235 | dB | ff_cold_lowv_phigh | 17.235 | 17.235 | met |
+| Highest gain over corners, for the spread goal (the bound here is only a ceiling) | at most 40 | 17.235 | dB | ff_cold_lowv_phigh | 17.235 | 17.235 | met (stretch) |
+| S11 at 1 GHz with one fixed coil value | at most -10 | -20.246 | dB | ff_cold_lowv_phigh | -20.246 | -20.246 | met |
+| Least real part of the impedance into the RF pad, 10 MHz to 20 GHz, with the mixer load | at least 0 | 0.43124 | Ohm | ff_cold_lowv_phigh | 0.43124 | 0.43124 | met |
+| Least real part of the impedance into RFOUT, 10 MHz to 20 GHz, with source, coil and load in place | at least 0 | 1.7064 | Ohm | ff_cold_lowv_phigh | 1.7064 | 1.7064 | met |
 
 ### noise
 
 ```
-noise ff_cold_lowv_phigh: nf_db=2.1889
+noise ff_cold_lowv_phigh: nf_db=2.0783
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Noise figure at 1 GHz from .noise, coil loss included | at most 5 | 2.1889 | dB | ff_cold_lowv_phigh | 2.1889 | 2.1889 | met on the schematic |
+| Noise figure at 1 GHz from .noise, coil loss included | at most 5 | 2.0783 | dB | ff_cold_lowv_phigh | 2.0783 | 2.0783 | met |
 
 ## ff_cold_highv_phigh: ff, 1.98 V, -40 C, passives high
 
@@ -439,7 +439,7 @@ bias_op ff_cold_highv_phigh: ib_ua=60.173, iref_ua=72.344, itail_ua=15.751, idd_
 ### replica_op
 
 ```
-replica_op ff_cold_highv_phigh: i_off=1.6323e-11, vbias_early=0.61856, d_v=0.42709, d_err_mv=2.8704, d_core_v=0.42438, i_core_ma=1.4473, i_rep_ua=72.827, vbias_v=0.61856, itail_ua=15.923, ota_margin_mv=258.16, i_md_ua=11.786, itail_pct=110.26, tail_v=0.80399, i_block_ua=172.87, i_off_ua=1.6323e-05, vbias_drift_mv=3.6243e-05, margin_pair_ref_mv=258.16, margin_pair_rep_mv=313.3, margin_mirror_mv=815.23, margin_out_mv=761.48, margin_tail_mv=726.29
+replica_op ff_cold_highv_phigh: i_off=1.6322e-11, vbias_early=0.61856, d_v=0.42709, d_err_mv=2.8704, d_core_v=0.42438, i_core_ma=1.4473, i_rep_ua=72.827, vbias_v=0.61856, itail_ua=15.923, ota_margin_mv=258.16, i_md_ua=11.786, itail_pct=110.26, tail_v=0.80399, i_block_ua=172.87, i_off_ua=1.6322e-05, vbias_drift_mv=3.6243e-05, margin_pair_ref_mv=258.16, margin_pair_rep_mv=313.3, margin_mirror_mv=815.23, margin_out_mv=761.48, margin_tail_mv=726.29
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
@@ -451,19 +451,19 @@ replica_op ff_cold_highv_phigh: i_off=1.6323e-11, vbias_early=0.61856, d_v=0.427
 ### supply
 
 ```
-supply ff_cold_highv_phigh: idd_avg=-0.0017469, idd_off_avg=-8.505e-09, idd_ma=1.7469, settle_us=12.69, bias_start_us=8.0147, bias_ref_v=0.42422, core_drop_v=0.42438, idd_off_ua=0.008505
+supply ff_cold_highv_phigh: idd_avg=-0.0017581, idd_off_avg=-9.6097e-09, idd_ma=1.7581, settle_us=12.775, bias_start_us=7.7466, bias_ref_v=0.42474, core_drop_v=0.42766, idd_off_ua=0.0096097
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Supply current, enabled, no signal | at most 4 | 1.7469 | mA | ff_cold_highv_phigh | 1.7469 | 1.7469 | met on the schematic |
-| Output DC within 10 mV of its operating point for good, counted from the start of a 10 us supply ramp | at most 20 | 12.69 | us | ff_cold_highv_phigh | 12.69 | 12.69 | met on the schematic |
-| Constant-gm bias current within 1% of its operating point for good: the worse of the start after the 10 us supply ramp (from its start) and the restart after EN rises with VDD steady | at most 20 | 8.0147 | us | ff_cold_highv_phigh | 8.0147 | 8.0147 | met on the schematic |
+| Supply current, enabled, no signal | at most 4 | 1.7581 | mA | ff_cold_highv_phigh | 1.7581 | 1.7581 | met |
+| Output DC within 10 mV of its operating point for good, counted from the start of a 10 us supply ramp | at most 20 | 12.775 | us | ff_cold_highv_phigh | 12.775 | 12.775 | met |
+| Constant-gm bias current within 1% of its operating point for good: the worse of the start after the 10 us supply ramp (from its start) and the restart after EN rises with VDD steady | at most 20 | 7.7466 | us | ff_cold_highv_phigh | 7.7466 | 7.7466 | met |
 
 ### loop
 
 ```
-loop ff_cold_highv_phigh: ugf=2.8003e+07, phase_ugf=-105.01, pm_deg=74.994, ugf_mhz=28.003, dc_gain_db=40.586, d_err_mv=2.8704
+loop ff_cold_highv_phigh: ugf=2.8004e+07, phase_ugf=-105.01, pm_deg=74.994, ugf_mhz=28.004, dc_gain_db=40.586, d_err_mv=2.8704
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
@@ -473,23 +473,23 @@ loop ff_cold_highv_phigh: ugf=2.8003e+07, phase_ugf=-105.01, pm_deg=74.994, ugf_
 ### ac
 
 ```
-ac ff_cold_highv_phigh: out_1g=11.971, out_100m=12.748, reflection_1g=0.17102, gain_db=17.992, gain_100m_db=18.768, s11_db=-15.339, zin_re_min_ohm=0.66043, zout_re_min_ohm=4.6808
+ac ff_cold_highv_phigh: out_1g=11.556, out_100m=12.905, reflection_1g=0.12363, gain_db=17.577, gain_100m_db=18.926, s11_db=-18.157, zin_re_min_ohm=0.45908, zout_re_min_ohm=1.7699
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Gain at 1 GHz, Vout over half the source EMF | at least 15 | 17.992 | dB | ff_cold_highv_phigh | 17.992 | 17.992 | met on the schematic |
-| Highest gain over corners, for the spread goal (the bound here is only a ceiling) | at most 40 | 17.992 | dB | ff_cold_highv_phigh | 17.992 | 17.992 | met on the schematic (stretch) |
-| S11 at 1 GHz with one fixed coil value | at most -10 | -15.339 | dB | ff_cold_highv_phigh | -15.339 | -15.339 | met on the schematic |
-| Least real part of the impedance into the RF pad, 10 MHz to 20 GHz, with the mixer load | at least 0 | 0.66043 | Ohm | ff_cold_highv_phigh | 0.66043 | 0.66043 | met on the schematic |
-| Least real part of the impedance into RFOUT, 10 MHz to 20 GHz, with source, coil and load in place | at least 0 | 4.6808 | Ohm | ff_cold_highv_phigh | 4.6808 | 4.6808 | met on the schematic |
+| Gain at 1 GHz, Vout over half the source EMF | at least 15 | 17.577 | dB | ff_cold_highv_phigh | 17.577 | 17.577 | met |
+| Highest gain over corners, for the spread goal (the bound here is only a ceiling) | at most 40 | 17.577 | dB | ff_cold_highv_phigh | 17.577 | 17.577 | met (stretch) |
+| S11 at 1 GHz with one fixed coil value | at most -10 | -18.157 | dB | ff_cold_highv_phigh | -18.157 | -18.157 | met |
+| Least real part of the impedance into the RF pad, 10 MHz to 20 GHz, with the mixer load | at least 0 | 0.45908 | Ohm | ff_cold_highv_phigh | 0.45908 | 0.45908 | met |
+| Least real part of the impedance into RFOUT, 10 MHz to 20 GHz, with source, coil and load in place | at least 0 | 1.7699 | Ohm | ff_cold_highv_phigh | 1.7699 | 1.7699 | met |
 
 ### noise
 
 ```
-noise ff_cold_highv_phigh: nf_db=2.1431
+noise ff_cold_highv_phigh: nf_db=2.0374
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Noise figure at 1 GHz from .noise, coil loss included | at most 5 | 2.1431 | dB | ff_cold_highv_phigh | 2.1431 | 2.1431 | met on the schematic |
+| Noise figure at 1 GHz from .noise, coil loss included | at most 5 | 2.0374 | dB | ff_cold_highv_phigh | 2.0374 | 2.0374 | met |

@@ -52,8 +52,7 @@ def draw(drawing):
     middle = diffusion.center().y
 
     # Odd strips are sources, even strips drains, and strips 0, 1, 101 and 102 belong to the dummies.
-    # Each strip is widened to 0.33 um only where its via1 column lands. At exactly 0.32 um the
-    # kit's cut array rounds its one column down to none.
+    # Each strip is widened to 0.33 um only where its via1 column lands.
     drains = strips[2:FINGERS + 1:2]
     sources = [strips[0]] + strips[1:FINGERS + 2:2] + [strips[-1]]
     for strip in drains:

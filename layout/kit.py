@@ -106,6 +106,9 @@ class Drawing:
 
     def ring_tap(self, cell, device, side, upper="met1", length=2.0, width=0.6):
         """A via stack from the middle of one side of a device's guard ring up to upper."""
+        if side in ("top", "bottom") and device.pins.get("gate_" + side):
+            # the stack would come within li and met1 spacing of the gate pads
+            raise ValueError(f"tie a MOSFET's ring on its left or right side, not the {side}")
         ring = [shape for _, shape in device["ring"]]
         outer = ring[0]
         for shape in ring[1:]:

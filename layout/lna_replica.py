@@ -6,6 +6,13 @@ from kit import box
 WIDTH = 90.0
 HEIGHT = 72.5
 RAIL = 3.0
+FLIP = dict(rotation=180, mirror=True)  # mirrored left to right
+
+
+def common_centroid(drawing, cell, device, x, pitch, y):
+    """Four instances in a row as A B B A, the right half mirrored."""
+    return [drawing.place(cell, device, x + step * pitch, y, **(FLIP if step > 1 else {}))
+            for step in range(4)]
 
 
 def strip_via(drawing, cell, strip, y, height=0.66):
@@ -61,7 +68,6 @@ def tie_dummy(drawing, cell, device):
 def draw(drawing):
     cell = drawing.new_cell("lna_replica")
     pins = {}
-    flip = dict(rotation=180, mirror=True)  # mirrored left to right
 
     # RAILS
     vss = box(0, 0, WIDTH, RAIL)
@@ -129,11 +135,8 @@ def draw(drawing):
     # MA and MB as A B B A, the right half mirrored, fingers of 8 um at L 0.5.
     pair = drawing.device("nfet", w=8, l=0.5, nf=3)
     ota_y = 9.0
-    ma_left = drawing.place(cell, pair, 14.0, ota_y)
-    mb_left = drawing.place(cell, pair, 17.51, ota_y)
-    mb_right = drawing.place(cell, pair, 21.02, ota_y, **flip)
-    ma_right = drawing.place(cell, pair, 24.53, ota_y, **flip)
-    quad = [ma_left, mb_left, mb_right, ma_right]
+    quad = common_centroid(drawing, cell, pair, 14.0, 3.51, ota_y)
+    ma_left, mb_left, mb_right, ma_right = quad
 
     tail = bus(drawing, cell, [s for d in quad for s in sd(d, 0)], ota_y - 2.5, right=26.9)
     mirror_x = 13.2
@@ -180,14 +183,11 @@ def draw(drawing):
     stage = drawing.device("pfet", w=4, l=0.18, nf=10)
     small = drawing.device("pfet", w=1, l=0.15, nf=1)
     pfet_y = 19.5
-    mpa_left = drawing.place(cell, load, 14.5, pfet_y)
-    mpb_left = drawing.place(cell, load, 16.6, pfet_y)
-    mpb_right = drawing.place(cell, load, 18.7, pfet_y, **flip)
-    mpa_right = drawing.place(cell, load, 20.8, pfet_y, **flip)
+    loads = common_centroid(drawing, cell, load, 14.5, 2.1, pfet_y)
+    mpa_left, mpb_left, mpb_right, mpa_right = loads
     mcs = drawing.place(cell, stage, 24.82, pfet_y)
     xoff = drawing.place(cell, small, 28.58, pfet_y)
     xinp = drawing.place(cell, small, 30.16, pfet_y)
-    loads = [mpa_left, mpb_left, mpb_right, mpa_right]
 
     # Mirror gates, with the MPA drains carried up and down to both gate bars
     mirror_top = gate_bar(drawing, cell, [p for d in loads for p in d["gate_top"]])

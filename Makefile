@@ -5,13 +5,18 @@ CONFIGS := $(wildcard signoff/*.toml)
 BENCHES := ac noise poly_noise supply loop vdd_sweep function twotone bias_op replica_op
 CORNER ?= tt
 
-.PHONY: test unit signoff typical crossings mismatch layout plots sizing-sweeps sizing-fit sizing clean
+.PHONY: test unit model-check signoff typical crossings mismatch curves linearity layout plots sizing-sweeps sizing-fit sizing clean
 
 # CI ENTRY
 test: build/sizing/nfet_params.json layout unit signoff
 
-unit:
+unit: model-check
 	$(PYTHON) -m pytest -q tests
+
+model-check:
+	mkdir -p build/model
+	iverilog -g2012 -o build/model/lna_tb.vvp model/lna.sv model/lna_tb.sv
+	vvp -n build/model/lna_tb.vvp
 
 signoff:
 	@for config in $(filter-out %.limits.toml,$(CONFIGS)); do \
@@ -39,6 +44,20 @@ crossings:
 
 mismatch:
 	bash benches/record.sh mismatch
+
+# Datasheet curves from the extracted lna; the plots need numpy and matplotlib, kept in build/venv.
+curves:
+	test -x build/venv/bin/python || $(PYTHON) -m venv build/venv
+	build/venv/bin/python -c 'import numpy, matplotlib' 2>/dev/null || build/venv/bin/pip install numpy matplotlib
+	bash benches/curves/run.sh
+	build/venv/bin/python benches/curves/plot.py
+
+# Model IIP3 and P1dB over input power at each corner, beside the transistors' two-tone figure at tt
+linearity:
+	test -x build/venv/bin/python || $(PYTHON) -m venv build/venv
+	build/venv/bin/python -c 'import numpy, matplotlib' 2>/dev/null || build/venv/bin/pip install numpy matplotlib
+	bash benches/model/linearity.sh
+	build/venv/bin/python benches/model/linearity.py build/linearity doc/linearity.md
 
 clean:
 	rm -rf build spec

@@ -54,22 +54,22 @@ The plan was reviewed before any design work by reviewers who took no part in it
    * - Once lna is drawn, every deck that instantiates it simulates the extracted GDS, so a planted circuit fault that patches only spice/ leaves the drawn circuit whole and is never caught.
      - blocks the faults check
      - startup_cut and ota_tail_open patch the same slip into spice/ and layout/, and their build step redraws the GDS with ``make layout``.
-     - The faults check of ``signoff run signoff/lna.toml``: each must turn the settle row from met to failed. A copy with each patch applied passes DRC and LVS, so the drawn slip is the schematic's.
+     - The faults check of ``signoff run signoff/lna.toml``: startup_cut and ota_tail_open each turn the settle row from met to failed, and replica_finger_short (MR drawn with four fingers, patched into spice/ and layout/) turns row gm_rf from met to failed at tt, slow_hot and fast_cold (55.0 to 58.8 against 45 to 55). A copy with startup_cut or ota_tail_open applied passes DRC and LVS, and one with replica_finger_short passes LVS (its DRC was not run), so each drawn slip is the schematic's. A first model fault that left one Rf string open failed LVS in its own copy, see doc/notes/model-fault-open-string.md.
    * - The noise bench printed the share of one Rf unit by its schematic name. The extracted devices are renumbered, ngspice rejects the whole print line, nf_db included, and the run is voided.
      - blocks the nf row
      - The noise bench prints nf_db alone on the drawn lna. benches/poly_noise.sp prints the Rf unit's share on the leaf schematics.
      - Row nf on the extracted lna and row poly_noise on the leaf schematics, at every corner.
    * - Eq. 2 alone reads Rp about 25 % high at 1 GHz, because the drain lags and Cgd then adds real conductance at the gate, so a model built on it reads about 1 dB high.
      - blocks model_gain
-     - The model solves the gate and drain nodes at 1 GHz in complex numbers, with Cgd including its overlap.
-     - Not run yet: the model is not built.
+     - The model solves the gate and drain nodes at 1 GHz in complex numbers, with Cgd including its overlap (cgd plus cgdo from M1's probes: 158 fF at tt).
+     - Row model_gain at every corner: 0.054, 0.081, 0.065 and 0.059 dB at tt, slow_hot, slow_cold and fast_cold (limit 0.5 dB). At tt the node solution gives Rp of 144 ohm, where eq. 2 gives 199 ohm. model/lna_tb.sv checks the solution's low-frequency limit against eqs. 2 and 7 (Rp within 0.1 %, gain within 0.01 dB).
    * - Gate-to-drain strip capacitance in M1 costs 0.2 dB of gain when it bridges GATE and RFOUT, but only 0.04 dB when counted as two grounded capacitances.
      - risks model_gain
      - The model bench reads the extracted capacitors pair by pair, gate to drain into the feedback branch.
-     - Not run yet: the model is not built. The extraction gives 15 fF between GATE and RFOUT (doc/notes/extraction-parasitics.md).
+     - benches/model/params.py reads 14.9 fF between GATE and RFOUT into the feedback branch beside Cgd, and 132 fF between GATE and FB beside Cfb. tests/test_model_params.py checks the reader on a small netlist with a known bridging capacitor written in both node orders. Row model_gain at every corner.
    * - A real in Icarus never holds X, so a model with EN unknown reads as disabled and a check for unknown outputs never fires.
      - minor
      - The model drives NaN on its real outputs unless EN is exactly 0 or 1, and its bench flags any value not equal to itself.
-     - Not run yet: the model is not built.
+     - model/lna_tb.sv (``make model-check``, part of CI's test command) drives EN unknown from time zero, then X and Z after it has run, and requires every sample to be NaN there and none elsewhere. doc/notes/model-phase-delay.md tells how a first cut hid the NaN for most of a period.
 
 Not shown by the review and not run yet: the beta multiplier's sensitivity to drain-induced barrier lowering with supply at short L. MB1 and MB2 are at L = 1 um and cascoded, which reduces it.

@@ -1,0 +1,38 @@
+lna gain and input match from 100 MHz to 3 GHz
+.include ../../spice/lna.spice
+
+* SOURCE AND COIL
+vsrc emf 0 dc 0 ac 1
+rsrc emf coil_in 50
+lcoil coil_in coil_mid 14n
+rcoil coil_mid rfin 11
+
+* SUPPLY AND ENABLE
+vdd vdd 0 {vdd}
+ven en_drive 0 {vdd}
+ren en_drive en 1k
+
+* DEVICE AND MIXER LOAD
+xdut rfin rfout en vdd 0 lna
+xload rfout 0 sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
+
+.control
+set num_threads=1
+save v(rfout) v(coil_in)
+
+* SWEEP
+ac dec 200 100meg 3g
+let gain = vdb(rfout) + 20 * log10(2)
+let s11 = db(2 * v(coil_in) - 1)
+wrdata gain_sweep.txt gain s11
+let points = length(gain)
+
+* POINT AT 1 GHZ
+* The sweep's grid misses 1 GHz and S11 bends sharply there, so the figures come from a run of their own.
+ac lin 1 1e9 1e9
+let gain_db = vdb(rfout) + 20 * log10(2)
+let s11_db = db(2 * v(coil_in) - 1)
+let points = ac1.points
+print gain_db s11_db points
+.endc
+.end

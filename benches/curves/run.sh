@@ -1,0 +1,87 @@
+#!/usr/bin/env bash
+set -euo pipefail
+cd "$(dirname "$0")/../.."
+
+out=build/curves
+config=$out/curves.toml
+spec_corners="tt slow_hot slow_cold fast_cold"
+
+# SWEEP POINTS
+# name:temperature:supply, all tt with typical passives; tt itself stands for 27 C and 1.8 V
+points="temp_minus40:-40:1.8
+temp_minus20:-20:1.8
+temp_0:0:1.8
+temp_50:50:1.8
+temp_75:75:1.8
+temp_105:105:1.8
+supply_1v62:27:1.62
+supply_1v71:27:1.71
+supply_1v89:27:1.89
+supply_1v98:27:1.98"
+
+# LAYOUT
+# Every deck simulates the extracted lna, so a missing or stale GDS would give curves of another layout.
+if [ ! -f build/layout/lna.gds ]; then
+    echo "curves: build/layout/lna.gds is missing; run make layout first" >&2
+    exit 1
+fi
+stale=$(find layout -name '*.py' -newer build/layout/lna.gds | head -n 1)
+if [ -n "$stale" ]; then
+    echo "curves: build/layout/lna.gds is older than $stale; run make layout first" >&2
+    exit 1
+fi
+
+# CONFIGURATION
+rm -rf "$out"
+mkdir -p "$out"
+{
+    echo 'include = "signoff/lna.toml"'
+    for bench in gain_sweep nf_sweep startup; do
+        printf '\n[[bench]]\nname = "%s"\ndeck = "benches/curves/%s.sp"\n' "$bench" "$bench"
+    done
+    while IFS=: read -r name temp vdd; do
+        printf '\n[[corner]]\nname = "%s"\nprocess = "tt"\nvdd = %s\ntemp = %s\n' "$name" "$vdd" "$temp"
+    done <<< "$points"
+} > "$config"
+
+# ONE BENCH, CORNER AFTER CORNER
+# Each run empties build/signoff/curves.sim.BENCH, so its data file and log are copied out before the next.
+lane() {
+    local bench=$1 corner run keep
+    shift
+    for corner in "$@"; do
+        run=build/signoff/curves.sim.$bench/spec/$bench/$corner
+        keep=$out/$bench/$corner
+        mkdir -p "$keep"
+        if ! signoff sim "$config" "$bench" --corner "$corner" --samples 0 > "$keep/sim.log" 2>&1; then
+            echo "curves: $bench at $corner failed:" >&2
+            head -n 3 "$keep/sim.log" >&2
+            return 1
+        fi
+        if [ ! -s "$run/$bench.txt" ]; then
+            echo "curves: $bench at $corner wrote no $run/$bench.txt" >&2
+            return 1
+        fi
+        cp "$run/$bench.txt" "$run/run.log" "$keep/"
+        grep "^$bench $corner:" "$keep/sim.log" || true
+    done
+}
+
+# RUNS
+# Three lanes at most, one per bench, since the machine is shared.
+sweep_corners="$spec_corners $(cut -d: -f1 <<< "$points" | tr '\n' ' ')"
+lane gain_sweep $sweep_corners &
+gain_pid=$!
+lane nf_sweep $spec_corners &
+nf_pid=$!
+lane startup $spec_corners &
+startup_pid=$!
+
+failed=0
+for pid in $gain_pid $nf_pid $startup_pid; do
+    wait "$pid" || failed=1
+done
+if [ "$failed" -ne 0 ]; then
+    echo "curves: a run failed, no plots written" >&2
+    exit 1
+fi

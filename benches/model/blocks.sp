@@ -1,0 +1,60 @@
+lna model blocks: core operating point, resistor units and MIM fixtures
+.include ../lna_joined.spice
+
+* SUPPLY AND ENABLE
+vdd vdd 0 {vdd}
+ven en 0 {vdd}
+
+* JOINED LEAF SCHEMATICS
+* RFIN gets a DC path, as the source gives it through the coil
+xdut rfin rfout en vdd 0 vbias vbias lna_joined
+rsource rfin 0 61
+
+* RESISTOR UNITS
+* each driven from a 1 V source with its far end and body grounded
+vunit unit 0 dc 1 ac 1
+xunit unit 0 0 sky130_fd_pr__res_high_po w=2.85 l=8
+vbig big 0 dc 1 ac 1
+xbig big 0 0 sky130_fd_pr__res_high_po w=0.69 l=40
+
+* MIM FIXTURES
+* two squares give the kit's area term and its edge offset
+vmim_small mim_small 0 dc 0 ac 1
+xmim_small mim_small 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+vmim_large mim_large 0 dc 0 ac 1
+xmim_large mim_large 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+
+.control
+set num_threads=1
+save all @m.xdut.xcore.xm1.msky130_fd_pr__nfet_01v8[gm] @m.xdut.xcore.xm1.msky130_fd_pr__nfet_01v8[gds]
++ @m.xdut.xcore.xm1.msky130_fd_pr__nfet_01v8[cgg] @m.xdut.xcore.xm1.msky130_fd_pr__nfet_01v8[cgd]
++ @m.xdut.xcore.xm1.msky130_fd_pr__nfet_01v8[cgdo] @m.xdut.xcore.xm1.msky130_fd_pr__nfet_01v8[cgso]
++ @m.xdut.xcore.xm1.msky130_fd_pr__nfet_01v8[cgbo] @m.xdut.xcore.xm1.msky130_fd_pr__nfet_01v8[capbd]
++ @m.xdut.xcore.xm1.msky130_fd_pr__nfet_01v8[id]
+op
+
+* CORE DEVICE
+* cgg and cgd are the intrinsic terms, so the overlaps come separately; cdb is the drain junction.
+let gm = @m.xdut.xcore.xm1.msky130_fd_pr__nfet_01v8[gm]
+let gds = @m.xdut.xcore.xm1.msky130_fd_pr__nfet_01v8[gds]
+let cgg = @m.xdut.xcore.xm1.msky130_fd_pr__nfet_01v8[cgg]
+let cgd = @m.xdut.xcore.xm1.msky130_fd_pr__nfet_01v8[cgd]
+let cgdo = @m.xdut.xcore.xm1.msky130_fd_pr__nfet_01v8[cgdo]
+let cgso = @m.xdut.xcore.xm1.msky130_fd_pr__nfet_01v8[cgso]
+let cgbo = @m.xdut.xcore.xm1.msky130_fd_pr__nfet_01v8[cgbo]
+let cdb = @m.xdut.xcore.xm1.msky130_fd_pr__nfet_01v8[capbd]
+let id = @m.xdut.xcore.xm1.msky130_fd_pr__nfet_01v8[id]
+let unit_ohm = 1 / abs(i(vunit))
+let big_ohm = 1 / abs(i(vbig))
+print gm gds cgg cgd cgdo cgso cgbo cdb id unit_ohm big_ohm
+
+* CAPACITANCE AT 1 GHZ
+ac lin 1 1e9 1e9
+let omega = 2 * pi * 1e9
+let unit_end_f = abs(imag(i(vunit))) / omega
+let big_end_f = abs(imag(i(vbig))) / omega
+let mim_small_f = abs(imag(i(vmim_small))) / omega
+let mim_large_f = abs(imag(i(vmim_large))) / omega
+print unit_end_f big_end_f mim_small_f mim_large_f
+.endc
+.end

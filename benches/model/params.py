@@ -1,0 +1,311 @@
+"""Parameters of model/lna.sv from the block runs of the model bench and the extracted lna."""
+
+import argparse
+import json
+import math
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+BOLTZMANN = 1.380649e-23
+SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*$", re.IGNORECASE)
+
+# Nets of the extracted lna that carry the signal, by model node. Every other net is an AC ground.
+SIGNAL_NETS = {"rfin": "in", "gate": "gate", "rfout": "drain", "xcore_fb": "fb"}
+
+# Where a capacitance between two signal nodes goes in the model
+BRIDGES = {
+    ("drain", "gate"): "C_GATE_DRAIN",
+    ("gate", "in"): "C_IN_GATE",
+    ("fb", "gate"): "C_FB_GATE",
+    ("drain", "fb"): "C_FB_DRAIN",
+}
+SHUNTS = {"in": "C_IN", "gate": "C_GATE", "drain": "C_DRAIN", "fb": "C_FB"}
+MIMS = {("fb", "gate"): "CFB", ("gate", "ground"): "CGS_ADDED", ("gate", "in"): "CBLOCK"}
+
+# Figures that each block run must print
+RUNS = {
+    "blocks": ["gm", "gds", "cgg", "cgd", "cgdo", "cgso", "cgbo", "cdb", "id", "unit_ohm", "unit_end_f",
+               "big_ohm", "big_end_f", "mim_small_f", "mim_large_f"],
+    "noise": ["nf_db"],
+    "iip3": ["iip3_dbm"],
+    "enable": ["tau_us"],
+}
+MIM_SMALL, MIM_LARGE = 10.0, 20.0     # sides of the two MIM fixtures in blocks.sp, um
+UNIT = (2.85, 8.0)                    # res_high_po unit of blocks.sp, w and l in um
+BIG = (0.69, 40.0)                    # Rbig of blocks.sp
+
+
+class ParameterError(Exception):
+    pass
+
+
+def spice_number(text):
+    match = NUMBER.match(text.strip())
+    if not match:
+        raise ParameterError(f"not a SPICE number: {text!r}")
+    value = float(match.group(1))
+    suffix = (match.group(2) or "").lower()
+    return value * SUFFIXES.get(suffix, 1.0)
+
+
+def subckt_lines(path, name):
+    """The logical lines of one subcircuit, with continuations joined."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise ParameterError(f"can't read {path}: {error}")
+    lines = []
+    for raw in text.splitlines():
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:].strip()
+        elif raw.strip() and not raw.lstrip().startswith("*"):
+            lines.append(raw.strip())
+    inside, body = False, []
+    for line in lines:
+        words = line.split()
+        if words[0].lower() == ".subckt" and len(words) > 1 and words[1] == name:
+            inside, body = True, []
+        elif inside and words[0].lower() == ".ends":
+            return body
+        elif inside:
+            body.append(line)
+    raise ParameterError(f"{path} holds no complete subcircuit {name}")
+
+
+def instance_parameters(words):
+    values = {}
+    for word in words:
+        if "=" in word:
+            key, value = word.split("=", 1)
+            values[key.lower()] = spice_number(value)
+    return values
+
+
+def node(net):
+    return SIGNAL_NETS.get(net.lower(), "ground")
+
+
+# EXTRACTED CAPACITANCE
+def extracted_capacitance(lines):
+    """Wiring capacitance read pair by pair, and the MIMs with their sizes."""
+    wiring = {name: 0.0 for name in list(BRIDGES.values()) + list(SHUNTS.values())}
+    mims = []
+    for line in lines:
+        words = line.split()
+        if words[0][0] in "cC":
+            if len(words) < 4:
+                raise ParameterError(f"capacitor line without a value: {line}")
+            pair = tuple(sorted((node(words[1]), node(words[2]))))
+            value = spice_number(words[3])
+            if pair[0] == pair[1]:
+                continue
+            if pair in BRIDGES:
+                wiring[BRIDGES[pair]] += value
+            elif "ground" in pair:
+                signal = pair[0] if pair[1] == "ground" else pair[1]
+                wiring[SHUNTS[signal]] += value
+            else:
+                raise ParameterError(f"the model has no branch for a capacitor between {words[1]} and {words[2]}")
+        elif words[0][0] in "xX" and any(word.startswith("sky130_fd_pr__cap_mim") for word in words):
+            sizes = instance_parameters(words)
+            if "w" not in sizes or "l" not in sizes:
+                raise ParameterError(f"MIM without w and l: {line}")
+            pair = tuple(sorted((node(words[1]), node(words[2]))))
+            if "ground" in pair and pair[0] == pair[1]:
+                continue
+            if pair not in MIMS:
+                raise ParameterError(f"the model has no branch for a MIM between {words[1]} and {words[2]}")
+            mims.append((MIMS[pair], sizes["w"], sizes["l"]))
+    for name in MIMS.values():
+        if name not in [mim[0] for mim in mims]:
+            raise ParameterError(f"the extracted lna has no MIM for {name}")
+    return wiring, mims
+
+
+def mim_capacitance(width, length, small_f, large_f):
+    """The kit's MIM is ca*(w + dw)*(l + dw); two square fixtures give ca and dw."""
+    ratio = math.sqrt(large_f / small_f)
+    if not small_f > 0 or ratio <= 1:
+        raise ParameterError(f"MIM fixtures read {small_f:g} and {large_f:g} F")
+    dw = (MIM_LARGE - ratio * MIM_SMALL) / (ratio - 1)
+    area = small_f / (MIM_SMALL + dw) ** 2
+    return area * (width + dw) * (length + dw)
+
+
+# RESISTOR UNITS
+def resistor_network(lines, unit):
+    """Unit resistors of a schematic subcircuit as (net, net) pairs; any other resistor is refused."""
+    pairs = []
+    for line in lines:
+        words = line.split()
+        if words[0][0] in "xX" and any(word.startswith("sky130_fd_pr__res") for word in words):
+            sizes = instance_parameters(words)
+            if (round(sizes.get("w", 0), 3), round(sizes.get("l", 0), 3)) != unit:
+                raise ParameterError(f"not the {unit[0]} x {unit[1]} um unit: {line}")
+            pairs.append((words[1], words[2]))
+    return pairs
+
+
+def units_between(pairs, start, end):
+    """Resistance between two nets of a network of equal units, in units."""
+    nets = sorted({net for pair in pairs for net in pair})
+    if start not in nets or end not in nets:
+        raise ParameterError(f"no resistor reaches {start if start not in nets else end}")
+    index = {net: number for number, net in enumerate(nets)}
+    laplacian = np.zeros((len(nets), len(nets)))
+    for a, b in pairs:
+        i, j = index[a], index[b]
+        laplacian[i, i] += 1
+        laplacian[j, j] += 1
+        laplacian[i, j] -= 1
+        laplacian[j, i] -= 1
+    drive = np.zeros(len(nets))
+    drive[index[start]], drive[index[end]] = 1.0, -1.0
+    potential = np.linalg.lstsq(laplacian, drive, rcond=None)[0]
+    units = potential[index[start]] - potential[index[end]]
+    if not np.isfinite(units) or units > 1e6 or not np.allclose(laplacian @ potential, drive, atol=1e-9):
+        raise ParameterError(f"{start} and {end} are not joined by the resistors")
+    return float(units)
+
+
+def unit_ends(pairs, net):
+    return sum((a == net) + (b == net) for a, b in pairs)
+
+
+# BLOCK RUN FIGURES
+def printed_figures(path, names):
+    """Figures printed by ngspice or a script as 'name = number'; each name must appear once and be finite."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise ParameterError(f"can't read {path}: {error}")
+    found = {}
+    for line in text.splitlines():
+        match = re.match(r"^\s*(\w+)\s*=\s*(\S+)\s*$", line)
+        if match and match.group(1) in names:
+            try:
+                value = float(match.group(2))
+            except ValueError:
+                raise ParameterError(f"{path}: {match.group(1)} is not a number: {match.group(2)!r}")
+            if not math.isfinite(value):
+                raise ParameterError(f"{path}: {match.group(1)} is {value}")
+            if match.group(1) in found:
+                raise ParameterError(f"{path}: {match.group(1)} is printed twice")
+            found[match.group(1)] = value
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise ParameterError(f"{path} lacks {', '.join(missing)}")
+    return found
+
+
+def bench_source(path):
+    """Source, coil and load of the ac deck, so that the model sees the circuit that the deck drives."""
+    values = {}
+    for line in Path(path).read_text().splitlines():
+        words = line.split()
+        if not words:
+            continue
+        name = words[0].lower()
+        if name in ("rsrc", "lcoil", "rcoil"):
+            values[name] = spice_number(words[3])
+        elif name == "xload":
+            sizes = instance_parameters(words)
+            values["load"] = (sizes["w"], sizes["l"])
+    missing = [name for name in ("rsrc", "lcoil", "rcoil", "load") if name not in values]
+    if missing:
+        raise ParameterError(f"{path} lacks {', '.join(missing)}")
+    return values
+
+
+# PARAMETERS
+def parameters(run_dir, netlist, ac_deck):
+    run_dir = Path(run_dir)
+    runs = {name: printed_figures(run_dir / f"{name}.log", figures) for name, figures in RUNS.items()}
+    device, noise = runs["blocks"], runs["noise"]
+    if device["id"] < 1e-3:
+        raise ParameterError(f"the core carries {device['id'] * 1e3:.3g} mA, so the bias never started")
+
+    core = resistor_network(subckt_lines(netlist, "lna_core"), UNIT)
+    gate_bias = resistor_network(subckt_lines(netlist, "lna_gate_bias"), BIG)
+    if len(gate_bias) != 1:
+        raise ParameterError(f"lna_gate_bias holds {len(gate_bias)} resistors, not the one Rbig")
+    wiring, mims = extracted_capacitance(subckt_lines(netlist, "lna"))
+    source = bench_source(ac_deck)
+
+    unit, unit_end, big_end = device["unit_ohm"], device["unit_end_f"], device["big_end_f"]
+    cgd = device["cgd"] + device["cgdo"]
+    params = {
+        # core device
+        "GM": device["gm"],
+        "GDS": device["gds"],
+        "CGS": device["cgg"] + device["cgso"] + device["cgdo"] + device["cgbo"] - cgd,
+        "CGD": cgd,
+        "CDB": device["cdb"],
+        # resistor units
+        "RO": unit * units_between(core, "VDD", "RFOUT"),
+        "RF": unit * units_between(core, "RFOUT", "FB"),
+        "RBIG": device["big_ohm"],
+        # source, coil and load of the ac deck
+        "RS": source["rsrc"],
+        "L_COIL": source["lcoil"],
+        "R_COIL": source["rcoil"],
+        "CLOAD": mim_capacitance(*source["load"], device["mim_small_f"], device["mim_large_f"]),
+        # added noise, compression and settling
+        "NF_DB": noise["nf_db"],
+        "IIP3_DBM": runs["iip3"]["iip3_dbm"],
+        "TAU": runs["enable"]["tau_us"] * 1e-6,
+    }
+    for name, width, length in mims:
+        params[name] = params.get(name, 0.0) + mim_capacitance(width, length, device["mim_small_f"],
+                                                                device["mim_large_f"])
+    params.update(wiring)
+
+    # resistor ends, each unit carrying half its poly-to-substrate capacitance at either end
+    params["C_DRAIN"] += unit_end * unit_ends(core, "RFOUT")
+    params["C_FB"] += unit_end * unit_ends(core, "FB")
+    params["C_GATE"] += big_end
+    return params
+
+
+def write_outputs(params, run_dir):
+    run_dir = Path(run_dir)
+    (run_dir / "params.json").write_text(json.dumps(params, indent=2, sort_keys=True) + "\n")
+    overrides = ", ".join(f".{name}({value:.9e})" for name, value in sorted(params.items()))
+    (run_dir / "lna_params.svh").write_text(
+        "// Written by benches/model/params.py for one corner of the model bench.\n"
+        f"`define LNA_PARAMS {overrides}\n")
+
+
+def printed_unit(name):
+    """Scale and unit of a parameter as the bench prints it."""
+    if name.endswith(("_DB", "_DBM")):
+        return 1.0, ""
+    return {"G": (1e3, "ms"), "C": (1e15, "ff"), "R": (1.0, "ohm"), "L": (1e9, "nh"), "T": (1e6, "us")}[name[0]]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("run_dir", help="folder holding the block runs' logs, where the parameters are written")
+    parser.add_argument("--netlist", required=True, help="the cells of the bench: extracted lna and leaf schematics")
+    parser.add_argument("--ac-deck", required=True, help="the ac deck, for its source, coil and load")
+    arguments = parser.parse_args(argv)
+    try:
+        params = parameters(arguments.run_dir, arguments.netlist, arguments.ac_deck)
+    except (ParameterError, OSError, KeyError, ValueError) as error:
+        print(f"params: {error}", file=sys.stderr)
+        return 1
+    write_outputs(params, arguments.run_dir)
+    for name, value in sorted(params.items()):
+        scale, unit = printed_unit(name)
+        label = name.lower() + (f"_{unit}" if unit else "")
+        print(f"{label} = {value * scale:.6g}")
+    print(f"gm_rf = {params['GM'] * params['RF']:.4g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,133 @@
+// Self-checking testbench of the LNA model: gain, compression, noise, enable and an unknown EN.
+`timescale 1ps / 1fs
+
+module lna_tb;
+  localparam real PI = 3.14159265358979;
+  localparam real FREQUENCY = 1e9;
+  localparam real STEP_PS = 50.0;        // 20 samples a period
+  localparam integer PERIOD = 20;
+
+  real rf_in = 0.0, rf_out;
+  logic en = 1'bx;
+  integer failures = 0;
+
+  lna #(.NOISE_BW(0.5e12 / STEP_PS), .SEED(7)) dut (.rf_in(rf_in), .en(en), .rf_out(rf_out));
+
+  // LOW-FREQUENCY LIMIT
+  // No capacitance but huge Cblock and Cfb, no coil, no Rbig: the solution must reduce to the
+  // feedback amplifier's textbook input resistance and gain.
+  real low_in = 0.0, low_out;
+  lna #(.FREQUENCY(1e3), .CBLOCK(1.0), .CFB(1.0), .CGS(0.0), .CGD(0.0), .CDB(0.0), .CGS_ADDED(0.0),
+        .CLOAD(0.0), .C_IN(0.0), .C_GATE(0.0), .C_DRAIN(0.0), .C_FB(0.0), .C_GATE_DRAIN(0.0),
+        .C_IN_GATE(0.0), .C_FB_GATE(0.0), .C_FB_DRAIN(0.0), .RBIG(1e15), .L_COIL(0.0), .R_COIL(0.0))
+    low (.rf_in(low_in), .en(1'b1), .rf_out(low_out));
+
+  task automatic check(input string what, input real found, input real expected, input real tolerance);
+    if (!(found == found) || (found > expected + tolerance) || (found < expected - tolerance)) begin
+      $display("FAIL %s: %g, expected %g within %g", what, found, expected, tolerance);
+      failures = failures + 1;
+    end else begin
+      $display("ok   %s: %g (expected %g)", what, found, expected);
+    end
+  endtask
+
+  // TONE RUN
+  // Drives samples of a 1 GHz tone, counts outputs that are NaN, and returns the output's amplitude
+  // at 1 GHz and its mean square.
+  integer unknown;
+
+  task automatic tone(input integer samples, input real amplitude, output real response, output real mean_square);
+    real in_phase = 0.0, quadrature = 0.0, sum_square = 0.0, angle;
+    unknown = 0;
+    repeat (samples) begin
+      angle = 2.0 * PI * FREQUENCY * $realtime * 1e-12;
+      rf_in = amplitude * $sin(angle);
+      #(STEP_PS);
+      if (rf_out != rf_out) unknown = unknown + 1;
+      in_phase = in_phase + rf_out * $sin(angle);
+      quadrature = quadrature + rf_out * $cos(angle);
+      sum_square = sum_square + rf_out * rf_out;
+    end
+    response = 2.0 * $sqrt(in_phase * in_phase + quadrature * quadrature) / samples;
+    mean_square = sum_square / samples;
+  endtask
+
+  real response, mean_square, gain, envelope, expected_db, load, big_input;
+  realtime rise;
+
+  initial begin
+    // UNKNOWN EN FROM TIME ZERO
+    tone(10 * PERIOD, 3e-3, response, mean_square);
+    check("NaN samples with EN unknown from time zero", unknown, 10 * PERIOD, 0);
+
+    // LOW-FREQUENCY LIMIT
+    load = 1.0 / (1.0 / low.RO + low.GDS);
+    check("Rp against (Rf + RL) / (1 + gm RL), ohm", low.rp_ohm,
+          (low.RF + load) / (1.0 + low.GM * load), 1e-3 * low.rp_ohm);
+    expected_db = 20.0 * $log10((low.GM - 1.0 / low.RF) * load * low.RF / (load + low.RF)
+                                * 2.0 * low.rp_ohm / (low.rp_ohm + low.RS));
+    check("gain against the feedback amplifier's, dB", low.gain_db, expected_db, 0.01);
+
+    // DISABLED
+    en = 1'b0;
+    tone(20 * PERIOD, 3e-3, response, mean_square);
+    check("output power with EN low", mean_square, 0.0, 0.0);
+    check("NaN samples with EN low", unknown, 0, 0);
+
+    // SETTLING
+    // The tone's amplitude one time constant after EN rises is 1 - 1/e of its settled value.
+    en = 1'b1;
+    rise = $realtime;
+    while (($realtime - rise) * 1e-12 < dut.TAU - 10e-9) #(STEP_PS);
+    tone(20 * PERIOD, 3e-3, response, mean_square);
+    envelope = response / (3e-3 * dut.gain_magnitude);
+    check("envelope one time constant after EN rises", envelope, 1.0 - $exp(-1.0), 0.01);
+    check("NaN samples while settling", unknown, 0, 0);
+    while (($realtime - rise) * 1e-12 < 20.0 * dut.TAU) #(STEP_PS);
+
+    // GAIN
+    tone(200 * PERIOD, 3e-3, response, mean_square);
+    gain = 20.0 * $log10(response / 3e-3);
+    check("tone gain against the node solution, dB", gain, dut.gain_db, 0.02);
+    check("NaN samples at small signal", unknown, 0, 0);
+
+    // COMPRESSION
+    // At a third of the IIP3 amplitude the cubic takes 3/4 c3 A^2 off the fundamental.
+    big_input = dut.iip3_amplitude / 3.0;
+    tone(200 * PERIOD, big_input, response, mean_square);
+    expected_db = dut.gain_db + 20.0 * $log10(1.0 + 0.75 * dut.cubic * big_input * big_input);
+    check("compressed gain, dB", 20.0 * $log10(response / big_input), expected_db, 0.02);
+
+    // Far past the turning point the output holds its peak and never folds back.
+    tone(20 * PERIOD, 10.0 * dut.iip3_amplitude, response, mean_square);
+    check("saturated output amplitude against the cubic's peak", response / dut.gain_magnitude,
+          (2.0 / 3.0) * dut.turning_point * 4.0 / PI, 0.15 * dut.turning_point);
+
+    // NOISE
+    // A tone far below the noise, so the output's power is the added noise through the gain.
+    tone(400 * PERIOD, 1e-9, response, mean_square);
+    check("output noise against NF, relative", $sqrt(mean_square) / (dut.gain_magnitude * dut.noise_sigma),
+          1.0, 0.05);
+
+    // UNKNOWN AND FLOATING EN
+    en = 1'bx;
+    tone(10 * PERIOD, 3e-3, response, mean_square);
+    check("NaN samples with EN unknown", unknown, 10 * PERIOD, 0);
+    en = 1'bz;
+    tone(10 * PERIOD, 3e-3, response, mean_square);
+    check("NaN samples with EN floating", unknown, 10 * PERIOD, 0);
+
+    // RESTART
+    en = 1'b0;
+    tone(10 * PERIOD, 3e-3, response, mean_square);
+    check("output power after EN falls", mean_square, 0.0, 0.0);
+    en = 1'b1;
+    tone(10 * PERIOD, 3e-3, response, mean_square);
+    check("NaN samples after EN rises again", unknown, 0, 0);
+    check("envelope just after EN rises again", response / (3e-3 * dut.gain_magnitude), 0.0, 0.01);
+
+    if (failures != 0) $fatal(1, "lna_tb: %0d checks failed", failures);
+    $display("lna_tb: every check passed");
+    $finish;
+  end
+endmodule

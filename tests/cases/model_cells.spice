@@ -1,0 +1,42 @@
+* A small stand-in for the model bench's cells: an extracted lna and two leaf schematics, with
+* capacitances whose sums are known.
+.subckt lna RFIN RFOUT EN VDD VSS
+X0 RFOUT gate VSS VSS sky130_fd_pr__nfet_01v8 ad=1 pd=4 as=1 ps=4 w=6.4 l=0.15
+X1 gate xcore_fb sky130_fd_pr__cap_mim_m3_1 l=30 w=30
+X2 gate VSS sky130_fd_pr__cap_mim_m3_1 l=10 w=10
+X3 gate RFIN sky130_fd_pr__cap_mim_m3_1 l=90 w=90
+X4 xreplica_out VDD sky130_fd_pr__cap_mim_m3_1 l=50 w=50
+X5 net_1 RFOUT VSS sky130_fd_pr__res_high_po_2p85 l=8
+C0 RFOUT gate 6f
+C1 gate RFOUT 3e-15
+C2 RFIN VSS 100f
+C3 RFIN gate 0.5p
+C4 VSS gate 40f
+C5 vbias gate 20f
+C6 RFOUT VDD 10f
+C7 RFOUT VSS 90f
+C8 RFOUT net_1 2f
+C9 xcore_fb gate 100f
+C10 xcore_fb VSS 25f
+C11 RFOUT xcore_fb 3f
+C12 VDD VSS 1p
+C13 EN VSS 20f
+.ends lna
+
+.subckt lna_core GATE RFOUT VDD VSS
+xm1 RFOUT GATE VSS VSS sky130_fd_pr__nfet_01v8 w=640 l=0.15 nf=100
+xro1 VDD RFOUT VSS sky130_fd_pr__res_high_po w=2.85 l=8
+xro2 VDD RFOUT VSS sky130_fd_pr__res_high_po w=2.85 l=8
+xrfa1 RFOUT FBA1 VSS sky130_fd_pr__res_high_po w=2.85 l=8
+xrfa2 FBA1 FB VSS sky130_fd_pr__res_high_po
++ w=2.85 l=8
+xrfb1 RFOUT FBB1 VSS sky130_fd_pr__res_high_po w=2.85 l=8
+xrfb2 FBB1 FBB2 VSS sky130_fd_pr__res_high_po w=2.85 l=8
+xrfb3 FBB2 FB VSS sky130_fd_pr__res_high_po w=2.85 l=8
+xcfb GATE FB sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+.ends lna_core
+
+.subckt lna_gate_bias RFIN GATE VBIAS VSS
+xcblock GATE RFIN sky130_fd_pr__cap_mim_m3_1 w=90 l=90
+xrbig VBIAS GATE VSS sky130_fd_pr__res_high_po w=0.69 l=40
+.ends lna_gate_bias

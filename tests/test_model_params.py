@@ -1,0 +1,151 @@
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches" / "model"))
+import params  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+CELLS = CASES / "model_cells.spice"
+RUN = CASES / "model_run"
+AC_DECK = CASES / "model_ac.sp"
+
+
+@pytest.fixture
+def run_dir(tmp_path):
+    copy = tmp_path / "run"
+    shutil.copytree(RUN, copy)
+    return copy
+
+
+def test_spice_numbers_keep_their_suffixes():
+    assert params.spice_number("14n") == pytest.approx(14e-9)
+    assert params.spice_number("1.17968k") == pytest.approx(1179.68)
+    assert params.spice_number("3meg") == pytest.approx(3e6)
+    assert params.spice_number("2M") == pytest.approx(2e-3)
+    assert params.spice_number("1.3792e-13") == pytest.approx(1.3792e-13)
+    assert params.spice_number("38.7") == pytest.approx(38.7)
+    with pytest.raises(params.ParameterError):
+        params.spice_number("fast")
+
+
+def test_capacitors_are_read_pair_by_pair():
+    wiring, mims = params.extracted_capacitance(params.subckt_lines(CELLS, "lna"))
+    # gate to drain bridges the feedback branch, written in either order
+    assert wiring["C_GATE_DRAIN"] == pytest.approx(9e-15)
+    assert wiring["C_IN_GATE"] == pytest.approx(500e-15)
+    assert wiring["C_FB_GATE"] == pytest.approx(100e-15)
+    assert wiring["C_FB_DRAIN"] == pytest.approx(3e-15)
+    # to VSS, VDD, VBIAS or an inner net of Rf: a node shunt
+    assert wiring["C_GATE"] == pytest.approx(60e-15)
+    assert wiring["C_DRAIN"] == pytest.approx(102e-15)
+    assert wiring["C_IN"] == pytest.approx(100e-15)
+    assert wiring["C_FB"] == pytest.approx(25e-15)
+    assert sorted(mims) == [("CBLOCK", 90, 90), ("CFB", 30, 30), ("CGS_ADDED", 10, 10)]
+
+
+def test_capacitor_the_model_has_no_branch_for_is_refused(tmp_path):
+    text = CELLS.read_text().replace("C13 EN VSS 20f", "C13 RFIN RFOUT 20f")
+    (tmp_path / "cells.spice").write_text(text)
+    with pytest.raises(params.ParameterError, match="no branch"):
+        params.extracted_capacitance(params.subckt_lines(tmp_path / "cells.spice", "lna"))
+
+
+def test_missing_feedback_mim_is_refused(tmp_path):
+    text = CELLS.read_text().replace("X1 gate xcore_fb sky130_fd_pr__cap_mim_m3_1 l=30 w=30\n", "")
+    (tmp_path / "cells.spice").write_text(text)
+    with pytest.raises(params.ParameterError, match="CFB"):
+        params.extracted_capacitance(params.subckt_lines(tmp_path / "cells.spice", "lna"))
+
+
+def test_resistance_between_nets_counts_series_and_parallel_units():
+    units = params.resistor_network(params.subckt_lines(CELLS, "lna_core"), params.UNIT)
+    assert params.units_between(units, "VDD", "RFOUT") == pytest.approx(0.5)
+    assert params.units_between(units, "RFOUT", "FB") == pytest.approx(2 * 3 / 5)
+    assert params.units_between(units, "FB", "RFOUT") == pytest.approx(2 * 3 / 5)
+    assert params.unit_ends(units, "RFOUT") == 4
+
+
+def test_nets_not_joined_by_resistors_are_refused():
+    units = [("A", "B"), ("C", "D")]
+    with pytest.raises(params.ParameterError, match="not joined"):
+        params.units_between(units, "A", "D")
+    with pytest.raises(params.ParameterError, match="no resistor"):
+        params.units_between(units, "A", "E")
+
+
+def test_a_resistor_that_is_not_the_unit_is_refused(tmp_path):
+    text = CELLS.read_text().replace("xro2 VDD RFOUT VSS sky130_fd_pr__res_high_po w=2.85 l=8",
+                                     "xro2 VDD RFOUT VSS sky130_fd_pr__res_high_po w=2.85 l=4")
+    (tmp_path / "cells.spice").write_text(text)
+    with pytest.raises(params.ParameterError, match="unit"):
+        params.resistor_network(params.subckt_lines(tmp_path / "cells.spice", "lna_core"), params.UNIT)
+
+
+def test_mim_from_two_fixtures():
+    # 2 fF/um2 and an edge offset of 0.5 um
+    small, large = 2e-15 * 10.5**2, 2e-15 * 20.5**2
+    assert params.mim_capacitance(38.7, 38.7, small, large) == pytest.approx(2e-15 * 39.2**2)
+
+
+def test_parameters_from_block_runs(run_dir):
+    found = params.parameters(run_dir, CELLS, AC_DECK)
+    expected = {
+        "GM": 0.04, "GDS": 1e-3, "CGD": 151e-15, "CGS": 549.002e-15, "CDB": 160e-15,
+        "RO": 500.0, "RF": 1200.0, "RBIG": 20e3,
+        "CFB": 1.8e-12, "CGS_ADDED": 200e-15, "CBLOCK": 16.2e-12, "CLOAD": 144.5e-15,
+        "C_GATE_DRAIN": 9e-15, "C_IN_GATE": 500e-15, "C_FB_GATE": 100e-15, "C_FB_DRAIN": 3e-15,
+        "C_IN": 100e-15, "C_GATE": 61.4e-15, "C_DRAIN": 108e-15, "C_FB": 28e-15,
+        "RS": 50.0, "L_COIL": 14e-9, "R_COIL": 11.0,
+        "NF_DB": 2.5, "IIP3_DBM": -5.0, "TAU": 1.8e-6,
+    }
+    assert sorted(found) == sorted(expected)
+    for name, value in expected.items():
+        assert found[name] == pytest.approx(value, rel=1e-6), name
+
+
+def test_bias_that_never_started_is_refused(run_dir):
+    log = run_dir / "blocks.log"
+    log.write_text(log.read_text().replace("id = 2.000000e-03", "id = 3.000000e-09"))
+    with pytest.raises(params.ParameterError, match="never started"):
+        params.parameters(run_dir, CELLS, AC_DECK)
+
+
+@pytest.mark.parametrize("change", [
+    ("gm = 4.000000e-02\n", ""),                       # missing
+    ("gm = 4.000000e-02", "gm = 4.0OOe-02"),           # garbled
+    ("gm = 4.000000e-02", "gm = nan"),                 # not finite
+    ("gds = 1.000000e-03", "gds = 1e-3\ngds = 2e-3"),  # printed twice
+])
+def test_missing_or_garbled_figure_fails(run_dir, change):
+    log = run_dir / "blocks.log"
+    log.write_text(log.read_text().replace(*change))
+    with pytest.raises(params.ParameterError):
+        params.parameters(run_dir, CELLS, AC_DECK)
+
+
+def test_missing_run_fails_the_script(run_dir):
+    (run_dir / "enable.log").unlink()
+    done = subprocess.run([sys.executable, str(ROOT / "benches/model/params.py"), str(run_dir),
+                           "--netlist", str(CELLS), "--ac-deck", str(AC_DECK)], capture_output=True, text=True)
+    assert done.returncode != 0
+    assert "enable.log" in done.stderr
+    assert not (run_dir / "params.json").exists()
+
+
+def test_script_prints_parameters_and_writes_the_model_overrides(run_dir):
+    done = subprocess.run([sys.executable, str(ROOT / "benches/model/params.py"), str(run_dir),
+                           "--netlist", str(CELLS), "--ac-deck", str(AC_DECK)], capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    figures = dict(line.split(" = ") for line in done.stdout.splitlines())
+    assert float(figures["gm_ms"]) == pytest.approx(40.0)
+    assert float(figures["rf_ohm"]) == pytest.approx(1200.0)
+    assert float(figures["c_gate_drain_ff"]) == pytest.approx(9.0)
+    assert float(figures["tau_us"]) == pytest.approx(1.8)
+    assert float(figures["gm_rf"]) == pytest.approx(48.0)
+    overrides = (run_dir / "lna_params.svh").read_text()
+    assert "`define LNA_PARAMS" in overrides and ".RF(1.200000000e+03)" in overrides

@@ -1,6 +1,6 @@
 # heirloom-lna: 1 GHz resistive-feedback LNA in SKY130
 
-heirloom-lna is a single-ended common-source low-noise amplifier with resistive shunt feedback, for the receiver of a sub-GHz IoT radio on the SKY130 open PDK. It gives about 17.5 dB of gain at 1 GHz with a noise figure under 3.4 dB, from a 50 ohm source through an off-chip 14 nH coil, into the mixer's 150 fF. The whole amplifier except the coil and the load is drawn in 0.040 mm2, and every figure below is simulated on its extracted layout unless it says otherwise.
+heirloom-lna is a single-ended common-source low-noise amplifier with resistive shunt feedback, for the receiver of a sub-GHz IoT radio on the SKY130 open PDK. It gives about 17.5 dB of gain at 1 GHz with a noise figure under 3.4 dB, from a 50 ohm source through an off-chip 14 nH coil, into the mixer's 150 fF. The whole amplifier except the coil and the load is drawn in 0.040 mm2, and every figure below is simulated on its extracted layout unless it says otherwise. The datasheet is [doc/datasheet.md](doc/datasheet.md).
 
 A plain mirror-biased stage drifts in gain and input match, because its inversion level and load drop move with temperature and supply. Here a beta-multiplier constant-gm bias sets gm to a multiple of 1/RB, where RB is built from the same res_high_po unit as the feedback resistor Rf and the load Ro. A scaled replica of the core, closed by a five-transistor OTA, sets the core's gate so that the core carries exactly 20 times the reference current at its own drain voltage. gm*Rf and gm*Ro are then resistor ratios, and so are the gain and the input resistance, from 1.62 to 1.98 V and -40 to 105 C. No trim is used.
 
@@ -83,12 +83,14 @@ Every figure below comes from `make typical CORNER=<corner>`, which runs `signof
 | Core current change over 1.62 to 1.98 V (vdd_sweep) | 5 max | 0.97 | 1.25 | 1.98 | 1.47 | | % | schematic |
 | gm*Rf change over 1.62 to 1.98 V (vdd_sweep) | 5 max | 2.13 | 0.86 | 3.55 | 3.59 | | % | schematic |
 | Core current sigma over mean (replica_op) | 4 max | | | | | 2.4 | % | schematic |
+| Model gain less transistor gain, magnitude (model) | 0.5 max | 0.054 | 0.081 | 0.065 | 0.059 | | dB | model, extracted |
+| gm*Rf from the model's block runs (model) | 45 to 55 | 50.2 | 50.6 | 48.0 | 51.2 | | | schematic |
 
-IIP3 is a stretch row of the specification, asked at tt only; the other corners are printed for reference. The rows at every corner also hold at the seven crossings of process, supply, temperature and passives in doc/crossings.md (`make crossings`). The 300-sample mismatch runs at tt are in doc/mismatch.md (`make mismatch`). Over those samples the extracted gain spans 17.26 to 17.80 dB, a spread of 0.55 dB with the corners, and the core current's sigma over mean is 3.1 % on the leaf schematics. In one of the 300 samples the replica drain sits 10.4 mV from the reference node, past the 10 mV of the project's replica_tracking row, which is judged without mismatch. The real-number model and its agreement row and the model's planted fault are not built yet. They stand in signoff/pending, which CI prints.
+IIP3 is a stretch row of the specification, asked at tt only; the other corners are printed for reference. The rows at every corner also hold at the seven crossings of process, supply, temperature and passives in doc/crossings.md (`make crossings`). The 300-sample mismatch runs at tt are in doc/mismatch.md (`make mismatch`). Over those samples the extracted gain spans 17.26 to 17.80 dB, a spread of 0.55 dB with the corners, and the core current's sigma over mean is 3.1 % on the leaf schematics. In one of the 300 samples the replica drain sits 10.4 mV from the reference node, past the 10 mV of the project's replica_tracking row, which is judged without mismatch. The real-number model agrees with the extracted transistors' gain within 0.08 dB at every corner (row model_gain, limit 0.5 dB). The datasheet, [doc/datasheet.md](doc/datasheet.md), gives Min, Typ and Max over the corners with the curves, the model's figures and the linearity records.
 
 ## Running it
 
-The machine needs ngspice, Magic, the sky130A PDK under `$PDK_ROOT`, a Python with the klayout module (`$PYTHON_EXE`), Python 3 with numpy and pytest, and `signoff`, the project's sign-off tool. `.ci/run` checks for these, installs the Python packages in build/venv (klayout too, where the machine's Python lacks it) and the Debian packages it lacks, then runs the tests.
+The machine needs ngspice, Magic, Icarus Verilog (iverilog and vvp, with -g2012 classes), the sky130A PDK under `$PDK_ROOT`, a Python with the klayout module (`$PYTHON_EXE`), Python 3 with numpy and pytest, and `signoff`, the project's sign-off tool. `make curves` and `make linearity` also need matplotlib, which they install in build/venv. `.ci/run` checks for these, installs the Python packages in build/venv (klayout too, where the machine's Python lacks it) and the Debian packages it lacks, then runs the tests.
 
 ```
 make layout             # build/layout/lna.gds and one GDS per block, from the scripts in layout/
@@ -96,12 +98,15 @@ make typical            # every bench at tt, with each row's verdict (CORNER=slo
 make crossings          # doc/crossings.md: the short benches at the seven crossings
 make mismatch           # doc/mismatch.md: ac and replica_op over 300 mismatch samples
 make plots              # doc/lna_layout.png
+make curves             # doc/curve_*.png of the datasheet, from the extracted lna
+make linearity          # doc/linearity.md and doc/curve_linearity.png: the model over input power
+make model-check        # the model's self-checking Icarus testbench, model/lna_tb.sv
 bash .ci/run            # layout and sizing fit rebuilt, unit tests, signoff run on every configuration, pending list
 ```
 
-`make test` is the test command that `.ci/run` calls. It rebuilds the sizing fit from fresh ngspice sweeps (build/sizing/nfet_params.json), draws the layout, runs pytest on tests/, and runs `signoff run` on each configuration in signoff/. `.ci/run` then prints signoff/pending. `make sizing` prints the sizing script's choice and its predicted figures per corner.
+`make test` is the test command that `.ci/run` calls. It rebuilds the sizing fit from fresh ngspice sweeps (build/sizing/nfet_params.json), draws the layout, runs the model's Icarus testbench and pytest on tests/, and runs `signoff run` on each configuration in signoff/. `.ci/run` then prints signoff/pending. `make sizing` prints the sizing script's choice and its predicted figures per corner.
 
-`signoff` judges the project against the specification's limits at every corner, with mismatch where a row asks for it. signoff/lna.toml (kind models) holds every row of the specification and the project's own rows, with lna drawn, so decks that instantiate lna simulate its extraction. signoff/lna_drawn.toml (kind analog) holds DRC, LVS and extraction of lna and of each block, and the gain row on lna alone. Both plant the faults in tests/faults/ into a copy of the project. The last line of each run is the verdict. Only SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything failing is listed in signoff/pending, which is where this design stands.
+`signoff` judges the project against the specification's limits at every corner, with mismatch where a row asks for it. signoff/lna.toml (kind models) holds every row of the specification and the project's own rows, with lna drawn, so decks that instantiate lna simulate its extraction. signoff/lna_drawn.toml (kind analog) holds DRC, LVS and extraction of lna and of each block, and the gain row on lna alone. Both plant the faults in tests/faults/ into a copy of the project. The last line of each run is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything failing is listed in signoff/pending, which CI prints.
 
 ## Verification
 
@@ -119,6 +124,7 @@ Benches are plain ngspice decks in benches/. They drive RFIN from 50 ohm through
 | twotone | iip3_dbm | 980 and 1020 MHz at -30 dBm each, benches/iip3.py on the last 50 ns | extracted |
 | replica_op | ota_margin_mv, itail_pct, d_err_mv, i_core_ma | lna_bias and lna_replica with the core, operating point from a transient | leaf schematics |
 | bias_op | iref_off_ua, start_us | lna_bias alone | schematic |
+| model | gain_err_db, gain_db, transistor_gain_db, gm_rf, the model's parameters | benches/model/model.sh: block runs, parameters, model/lna.sv in Icarus with a 1 GHz tone, the ac deck | model, leaf schematics, extracted |
 
 The supply bench prints 1000 us for settle and start when the transient ends off the operating point, or when the operating point has less than half the design drop across the reference resistor or across Ro. The planted faults in tests/faults/ are slips in the circuit or the layout:
 
@@ -126,6 +132,13 @@ The supply bench prints 1000 us for settle and start when the transient ends off
 |---|---|---|
 | startup_cut | start-up kick of the beta multiplier removed, in spice/ and in the drawn bias block | row settle, signoff/lna.toml |
 | ota_tail_open | OTA tail left open between bias and replica, in spice/ and in the drawn top cell | row settle, signoff/lna.toml |
+| replica_finger_short | MR drawn with four of M1's fingers instead of five, in spice/ and in the drawn replica block | row gm_rf, signoff/lna.toml |
 | bias_pins_swapped | IREF and ITAIL swapped where the top cell's wires meet the bias block | lvs, signoff/lna_drawn.toml |
 
-Each circuit fault redraws the GDS in its build step (`make layout`), because the supply bench simulates the extracted lna. The design review and the test behind each of its findings are in doc/design_review.rst, and the design failures met so far are in doc/notes/.
+Each circuit fault redraws the GDS in its build step (`make layout`), because the benches simulate the extracted lna. The design review and the test behind each of its findings are in doc/design_review.rst, and the design failures met so far are in doc/notes/.
+
+## Real-number model
+
+model/lna.sv models the amplifier for system simulation in SystemVerilog reals: the 1 GHz gain solved from the gate and drain node equations in complex numbers, the input resistance, added noise from a seeded random term, a cubic term for compression and IM3, the enable and the start-up settling. Its input is the available source voltage (half the EMF) and its output RFOUT about its operating point. With EN other than exactly 0 or 1 its output is NaN, because a real can't hold X.
+
+Its parameters come from the model bench at each corner. benches/model/model.sh runs block runs of the leaf schematics (benches/model/blocks.sp, enable.sp, twotone.sp), reads the extracted lna's capacitors pair by pair and runs .noise on it, writes the parameters with benches/model/params.py into the run's folder, runs the model in Icarus with a 1 GHz tone (benches/model/tone.sv, read by benches/model/readout.py), and runs the ac deck on the extracted lna in the same command. Nothing is cached. model/lna_tb.sv is the model's self-checking testbench (`make model-check`, part of `make test`): the low-frequency limit against eqs. 2 and 7, the gain against the node solution, compression, noise, EN low, settling with the model's time constant, and NaN for an unknown or floating EN.

@@ -22,6 +22,7 @@ EN_FALL = 60e-6
 EN_RISE = 65e-6
 SETTLE_WINDOW = 0.01   # V on RFOUT
 BIAS_WINDOW = 0.01   # share of the reference drop
+COLUMNS = {"gain_sweep": 4, "nf_sweep": 2, "startup": 8}   # wrdata writes x and y for each vector
 FIGURE_LINE = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$")
 
 
@@ -34,8 +35,11 @@ def read_config(path, seen=None):
     seen = seen or []
     if path in seen:
         fail(f"{path} includes itself")
-    with open(path, "rb") as handle:
-        data = tomllib.load(handle)
+    try:
+        with open(path, "rb") as handle:
+            data = tomllib.load(handle)
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        fail(f"can't read {path}: {error}")
     corners, specs = [], []
     if "include" in data:
         corners, specs = read_config(ROOT / data["include"], seen + [path])
@@ -56,9 +60,14 @@ def load(bench, corner):
     log = folder / "run.log"
     if not path.is_file() or not log.is_file():
         fail(f"{path} or its run.log is missing; make curves runs the benches first")
-    data = np.loadtxt(path, ndmin=2)
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        fail(f"{path} is garbled: {error}")
     if data.size == 0 or not np.all(np.isfinite(data)):
         fail(f"{path} is empty or holds a non-number")
+    if data.shape[1] != COLUMNS[bench]:
+        fail(f"{path} has {data.shape[1]} columns, not the {COLUMNS[bench]} that wrdata writes for {bench}")
     figures = {}
     for line in log.read_text().splitlines():
         match = FIGURE_LINE.match(line)

@@ -1,0 +1,392 @@
+import math
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches" / "curves"))
+import plot  # noqa: E402
+
+ONE_DB = math.sqrt(10**0.1 - 1)   # |x| where 10 log10(1 + x^2) = 1
+SPEC_CORNERS = {"tt": (27, 1.8), "slow_hot": (105, 1.62), "slow_cold": (-40, 1.62), "fast_cold": (-40, 1.98)}
+SWEEP_CORNERS = {"temp_minus40": (-40, 1.8), "temp_105": (105, 1.8), "supply_1v62": (27, 1.62),
+                 "supply_1v98": (27, 1.98)}
+CENTRES = {"tt": 400e6, "slow_hot": 300e6, "slow_cold": 350e6, "fast_cold": 500e6}
+QUALITY = 2.0
+PEAK = 19.0
+STEP = 50e-9
+OUT_REF, BIAS_REF = 1.2, 0.5
+
+
+# SYNTHETIC CURVES
+def grid():
+    """100 MHz to 3 GHz, 400 points a decade, 1 GHz exactly on the grid."""
+    return 1e9 * 10 ** (np.arange(-400, 191) / 400)
+
+
+def on_grid(frequency, target):
+    return frequency[np.argmin(np.abs(frequency - target))]
+
+
+def resonance(frequency, centre, quality, peak=0.0):
+    return peak - 10 * np.log10(1 + quality**2 * (frequency / centre - centre / frequency) ** 2)
+
+
+def resonance_edges(centre, quality):
+    half = ONE_DB / (2 * quality)
+    root = math.sqrt(1 + half**2)
+    return centre * (root - half), centre * (root + half)
+
+
+def exponential(time, start, final, step, tau):
+    return final + step * np.exp(-(time - start) / tau)
+
+
+def entry(step, tau, window, length):
+    """Time after the start at which final + step exp(-t / tau) enters the window about its value at length."""
+    return -tau * math.log(window / abs(step) + math.exp(-length / tau))
+
+
+def write_run(runs, bench, corner, data, points=None, **figures):
+    folder = runs / bench / corner
+    folder.mkdir(parents=True, exist_ok=True)
+    np.savetxt(folder / f"{bench}.txt", data)
+    figures["points"] = len(data) if points is None else points
+    lines = ["Circuit: lna"] + [f"{name} = {value:.10e}" for name, value in figures.items()]
+    (folder / "run.log").write_text("\n".join(lines) + "\n")
+    return folder
+
+
+# CONFIGURATION
+def corner_table(corners):
+    return "".join(f'\n[[corner]]\nname = "{name}"\nprocess = "tt"\nvdd = {vdd}\ntemp = {temp}\n'
+                   for name, (temp, vdd) in corners.items())
+
+
+def test_include_comes_first_and_adds_up(tmp_path):
+    base = tmp_path / "base.toml"
+    base.write_text(corner_table({"tt": (27, 1.8)}) + '\n[[spec]]\nfigure = "ac.gain_db"\nmin = 15.0\n')
+    top = tmp_path / "top.toml"
+    top.write_text(f'include = "{base}"\n' + corner_table({"temp_0": (0, 1.8)})
+                   + '\n[[spec]]\nfigure = "noise.nf_db"\nmax = 5.0\n')
+    corners, specs = plot.read_config(top)
+    assert [corner["name"] for corner in corners] == ["tt", "temp_0"]
+    assert [spec["figure"] for spec in specs] == ["ac.gain_db", "noise.nf_db"]
+
+
+def test_config_including_itself_fails(tmp_path):
+    path = tmp_path / "loop.toml"
+    path.write_text(f'include = "{path}"\n')
+    with pytest.raises(SystemExit):
+        plot.read_config(path)
+
+
+@pytest.mark.parametrize("case", ["missing", "missing include", "garbled"])
+def test_unreadable_config_fails(tmp_path, case):
+    path = tmp_path / "curves.toml"
+    if case == "missing include":
+        path.write_text(f'include = "{tmp_path / "absent.toml"}"\n')
+    elif case == "garbled":
+        path.write_text('[[corner]]\nname = "tt\n')
+    with pytest.raises(SystemExit):
+        plot.read_config(path)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_limit_skips_stretch_and_mismatch_rows(order):
+    specs = [{"figure": "ac.gain_db", "min": 15.0},
+             {"figure": "ac.gain_db", "min": 14.0, "samples": 20},
+             {"figure": "ac.gain_db", "max": 40.0, "min": 13.0, "stretch": True},
+             {"figure": "noise.nf_db", "max": 5.0}][::order]
+    assert plot.limit(specs, "ac.gain_db", "min") == 15.0
+    assert plot.limit(specs, "noise.nf_db", "max") == 5.0
+
+
+@pytest.mark.parametrize("figure, key", [("ac.gain_db", "max"), ("ac.s11_db", "max")])
+def test_missing_limit_fails(figure, key):
+    specs = [{"figure": "ac.gain_db", "min": 15.0}, {"figure": "ac.gain_db", "max": 40.0, "stretch": True}]
+    with pytest.raises(SystemExit):
+        plot.limit(specs, figure, key)
+
+
+# RUN OUTPUTS
+@pytest.fixture
+def project(tmp_path, monkeypatch):
+    runs = tmp_path / "build" / "curves"
+    runs.mkdir(parents=True)
+    (tmp_path / "doc").mkdir()
+    monkeypatch.setattr(plot, "ROOT", tmp_path)
+    monkeypatch.setattr(plot, "RUNS", runs)
+    monkeypatch.setattr(plot, "CONFIG", runs / "curves.toml")
+    monkeypatch.setattr(plot, "DOC", tmp_path / "doc")
+    return tmp_path
+
+
+def test_load_reads_rows_and_printed_figures(project):
+    data = np.arange(12.0).reshape(3, 4)
+    folder = write_run(plot.RUNS, "gain_sweep", "tt", data, gain_db=17.5)
+    with open(folder / "run.log", "a") as log:
+        log.write("note = text\n")
+    rows, figures = plot.load("gain_sweep", "tt")
+    np.testing.assert_array_equal(rows, data)
+    assert figures == {"gain_db": 17.5, "points": 3.0}
+
+
+@pytest.mark.parametrize("missing", ["folder", "run.log", "gain_sweep.txt"])
+def test_missing_run_fails(project, missing):
+    folder = write_run(plot.RUNS, "gain_sweep", "tt", np.ones((3, 4)))
+    if missing == "folder":
+        for path in folder.iterdir():
+            path.unlink()
+        folder.rmdir()
+    else:
+        (folder / missing).unlink()
+    with pytest.raises(SystemExit):
+        plot.load("gain_sweep", "tt")
+
+
+@pytest.mark.parametrize("points", [2, 4, None])
+def test_row_count_must_match_printed_points(project, points):
+    folder = write_run(plot.RUNS, "gain_sweep", "tt", np.ones((3, 4)), points=points or 0)
+    if points is None:
+        (folder / "run.log").write_text("gain_db = 1.75e+01\n")
+    with pytest.raises(SystemExit):
+        plot.load("gain_sweep", "tt")
+
+
+@pytest.mark.filterwarnings("ignore::UserWarning")
+@pytest.mark.parametrize("text", ["", "1e8 17.0 1e8 nan\n"])
+def test_empty_or_nan_data_fails(project, text):
+    folder = write_run(plot.RUNS, "gain_sweep", "tt", np.ones((1, 4)))
+    (folder / "gain_sweep.txt").write_text(text)
+    with pytest.raises(SystemExit):
+        plot.load("gain_sweep", "tt")
+
+
+@pytest.mark.parametrize("line", ["1.1e8 17.0 1.1e8 x", "1.1e8 17.0 1.1e8"])
+def test_garbled_line_fails(project, line):
+    folder = write_run(plot.RUNS, "gain_sweep", "tt", np.ones((3, 4)))
+    rows = (folder / "gain_sweep.txt").read_text().splitlines()
+    rows[1] = line
+    (folder / "gain_sweep.txt").write_text("\n".join(rows) + "\n")
+    with pytest.raises(SystemExit):
+        plot.load("gain_sweep", "tt")
+
+
+def test_wrong_column_count_fails(project):
+    write_run(plot.RUNS, "startup", "tt", np.ones((3, 6)))
+    with pytest.raises(SystemExit):
+        plot.load("startup", "tt")
+
+
+def test_figure_of():
+    assert plot.figure_of({"gain_db": 17.5}, "gain_db", "here") == 17.5
+    with pytest.raises(SystemExit):
+        plot.figure_of({"gain_db": 17.5}, "s11_db", "here")
+
+
+# AT 1 GHZ
+def test_at_1g_interpolates_in_log_frequency():
+    # a straight line in log f, sampled coarsely, where linear-in-f interpolation reads 0.37 dB low
+    frequency = np.array([1e8, 3e8, 2e9, 3e9])
+    curve = 3 + 2 * np.log10(frequency / 1e8)
+    assert plot.at_1g(frequency, curve, 5.0, "here") == 5.0
+    assert plot.at_1g(frequency, curve, 5.08, "here") == 5.08
+    assert plot.at_1g(frequency, curve, 4.92, "here") == 4.92
+
+
+@pytest.mark.parametrize("printed", [5.2, 4.8])
+def test_at_1g_disagreeing_with_the_run_fails(printed):
+    frequency = np.array([1e8, 3e8, 2e9, 3e9])
+    with pytest.raises(SystemExit):
+        plot.at_1g(frequency, 3 + 2 * np.log10(frequency / 1e8), printed, "here")
+
+
+# CROSSINGS AND BANDWIDTH
+@pytest.mark.parametrize("slope, level", [(-20.0, 3.0), (20.0, 17.0)])
+def test_crossing_on_a_line_in_log_frequency(slope, level):
+    x = np.array([1e9, 1e10])
+    y = 10 + slope * np.log10(x / 1e9)
+    assert plot.crossing(x, y, level, 0, 1) == pytest.approx(1e9 * 10 ** ((level - 10) / slope), rel=1e-9)
+
+
+def test_low_pass_has_only_a_high_edge():
+    frequency = grid()
+    pole = 300e6
+    gain = 12 - 10 * np.log10(1 + (frequency / pole) ** 2)
+    peak, at, low, high = plot.bandwidth(frequency, gain)
+    assert (peak, at, low) == (gain[0], frequency[0], None)
+    assert high == pytest.approx(pole * math.sqrt((1 + (frequency[0] / pole) ** 2) * 10**0.1 - 1), rel=1e-4)
+
+
+def test_high_pass_has_only_a_low_edge():
+    frequency = grid()
+    zero = 1e9
+    gain = 12 - 10 * np.log10(1 + (zero / frequency) ** 2)
+    peak, at, low, high = plot.bandwidth(frequency, gain)
+    assert (peak, at, high) == (gain[-1], frequency[-1], None)
+    assert low == pytest.approx(zero / math.sqrt((1 + (zero / frequency[-1]) ** 2) * 10**0.1 - 1), rel=1e-4)
+
+
+def test_resonance_edges():
+    frequency = grid()
+    centre = on_grid(frequency, 400e6)
+    peak, at, low, high = plot.bandwidth(frequency, resonance(frequency, centre, QUALITY, PEAK))
+    assert peak == pytest.approx(PEAK, abs=1e-12) and at == centre
+    assert (low, high) == pytest.approx(resonance_edges(centre, QUALITY), rel=1e-4)
+
+
+@pytest.mark.parametrize("main, side", [(400e6, 1.6e9), (1.6e9, 400e6)])
+def test_edges_are_the_first_crossings_about_the_highest_peak(main, side):
+    # side peak 0.5 dB down, past a notch
+    frequency = grid()
+    main, side = on_grid(frequency, main), on_grid(frequency, side)
+    gain = np.maximum(resonance(frequency, main, 3.0, PEAK), resonance(frequency, side, 3.0, PEAK - 0.5))
+    peak, at, low, high = plot.bandwidth(frequency, gain)
+    assert peak == pytest.approx(PEAK, abs=1e-12) and at == main
+    assert (low, high) == pytest.approx(resonance_edges(main, 3.0), rel=1e-4)
+
+
+def test_edge_text():
+    assert plot.edge(None, "< 100 MHz") == "< 100 MHz"
+    assert plot.edge(926.4e6, "> 3000 MHz") == "926 MHz"
+
+
+# SETTLING
+@pytest.mark.parametrize("step, tau", [(0.3, 1e-6), (-0.3, 1e-6), (0.3, 2e-6), (-0.05, 0.5e-6)])
+def test_exponential_settling(step, tau):
+    start, end = 65e-6, 105e-6
+    time = np.arange(0, 110e-6, STEP)
+    value = np.where(time < start, 0.0, exponential(time, start, OUT_REF, step, tau))
+    value[time > end] = 5.0
+    settle, final = plot.settle_time(time, value, 0.01, start, end)
+    expected = entry(step, tau, 0.01, end - start)
+    assert expected - STEP <= settle <= expected + 1e-12
+    assert final == value[time <= end][-1]
+
+
+@pytest.mark.parametrize("first, second", [(0.05, -0.02), (-0.02, 0.05)])
+def test_last_excursion_counts(first, second):
+    time = np.arange(0, 60e-6, STEP)
+    value = np.full(len(time), OUT_REF)
+    value[np.argmin(np.abs(time - 20e-6))] += first
+    value[np.argmin(np.abs(time - 40e-6))] += second
+    value[np.argmin(np.abs(time - 50e-6))] += 0.005
+    settle, _ = plot.settle_time(time, value, 0.01, 10e-6, time[-1])
+    assert settle == pytest.approx(30e-6, abs=STEP / 2)
+
+
+def test_settled_trace_takes_no_time():
+    time = np.arange(0, 60e-6, STEP)
+    value = np.where(time < 10e-6, 0.0, OUT_REF)
+    assert plot.settle_time(time, value, 0.01, 10e-6, time[-1]) == (0.0, OUT_REF)
+
+
+# START-UP TABLE
+def startup_data(tau_out, tau_bias, out_end=OUT_REF):
+    """RFOUT rises into its window from the ramp and falls into it after EN; the reference drop does the opposite."""
+    time = np.arange(0, 105e-6 + STEP / 2, STEP)
+    ramp, low = time <= plot.EN_FALL, time < plot.EN_RISE
+    out = np.where(ramp, exponential(time, 0.0, OUT_REF, -OUT_REF, tau_out),
+                   np.where(low, 0.0, exponential(time, plot.EN_RISE, out_end, 0.2, tau_out)))
+    drop = np.where(ramp, exponential(time, 0.0, BIAS_REF, 0.5 * BIAS_REF, tau_bias),
+                    np.where(low, 0.1 * BIAS_REF, exponential(time, plot.EN_RISE, BIAS_REF, -0.9 * BIAS_REF, tau_bias)))
+    enable = np.where(low & ~ramp, 0.0, 1.8)
+    return np.column_stack([time, np.full(len(time), 1.8), time, enable, time, out, time, drop])
+
+
+def startup_times(tau_out, tau_bias):
+    ramp, enable = plot.EN_FALL, 105e-6 - plot.EN_RISE
+    return [entry(OUT_REF, tau_out, plot.SETTLE_WINDOW, ramp), entry(0.2, tau_out, plot.SETTLE_WINDOW, enable),
+            entry(0.5 * BIAS_REF, tau_bias, plot.BIAS_WINDOW * BIAS_REF, ramp),
+            entry(0.9 * BIAS_REF, tau_bias, plot.BIAS_WINDOW * BIAS_REF, enable)]
+
+
+def write_startup(runs, corner, tau_out, tau_bias, out_end=OUT_REF):
+    write_run(runs, "startup", corner, startup_data(tau_out, tau_bias, out_end), out_ref_v=OUT_REF,
+              bias_ref_v=BIAS_REF)
+
+
+def test_startup_table(project):
+    taus = {"tt": (2e-6, 1e-6), "slow_hot": (3e-6, 1.5e-6), "slow_cold": (1.5e-6, 2.5e-6), "fast_cold": (1e-6, 0.5e-6)}
+    for corner, (tau_out, tau_bias) in taus.items():
+        write_startup(plot.RUNS, corner, tau_out, tau_bias, OUT_REF - 0.05 if corner == "fast_cold" else OUT_REF)
+    lines = plot.startup({"settle": 20.0})
+    rows = {line.split()[0]: line for line in lines if line.split()[0] in taus}
+    for corner, (tau_out, tau_bias) in taus.items():
+        shown = re.findall(r"(\d+\.\d+) us|off op", rows[corner])
+        expected = startup_times(tau_out, tau_bias)
+        if corner == "fast_cold":
+            assert shown[1] == "" and "off op" in rows[corner]
+            shown[1], expected[1] = "0", 0.0
+        assert [float(time) for time in shown] == pytest.approx([time * 1e6 for time in expected], abs=0.06)
+    assert (project / "doc" / "curve_startup.png").is_file()
+
+
+# WHOLE SCRIPT
+def write_project(root):
+    (root / "limits.toml").write_text(corner_table(SPEC_CORNERS) + "".join(
+        f'\n[[spec]]\nfigure = "{figure}"\n{key} = {value}\n'
+        for figure, key, value in [("ac.gain_db", "min", 15.0), ("ac.s11_db", "max", -10.0),
+                                   ("noise.nf_db", "max", 5.0), ("supply.settle_us", "max", 20.0)]))
+    plot.CONFIG.write_text('include = "limits.toml"\n' + corner_table(SWEEP_CORNERS))
+    frequency = grid()
+    for corner, (temp, vdd) in {**SPEC_CORNERS, **SWEEP_CORNERS}.items():
+        centre = on_grid(frequency, CENTRES.get(corner, 400e6))
+        gain = resonance(frequency, centre, QUALITY, PEAK + temp / 100 + (vdd - 1.8))
+        s11 = -15 - 5 * np.log10(frequency / 1e9)
+        write_run(plot.RUNS, "gain_sweep", corner, np.column_stack([frequency, gain, frequency, s11]),
+                  gain_db=gain[frequency == 1e9][0], s11_db=-15.0)
+    for corner in SPEC_CORNERS:
+        nf_frequency = frequency[(frequency >= 3e8) & (frequency <= 2e9)]
+        nf = 2 + np.log10(nf_frequency / 1e9) ** 2
+        write_run(plot.RUNS, "nf_sweep", corner, np.column_stack([nf_frequency, nf]), nf_db=2.0)
+        write_startup(plot.RUNS, corner, 2e-6, 1e-6)
+    return frequency
+
+
+def test_summary_from_runs(project):
+    frequency = write_project(project)
+    plot.main()
+    summary = (plot.RUNS / "summary.txt").read_text().splitlines()
+    for corner, (temp, vdd) in SPEC_CORNERS.items():
+        row = next(line for line in summary if line.startswith(f"{corner} "))
+        gain, s11, nf, peak, at, low, high = map(float, re.findall(r"-?\d+(?:\.\d+)?", row))
+        centre = on_grid(frequency, CENTRES[corner])
+        top = PEAK + temp / 100 + (vdd - 1.8)
+        assert (gain, s11, nf, peak) == pytest.approx(
+            (resonance(1e9, centre, QUALITY, top), -15.0, 2.0, top), abs=0.006)
+        edges = [edge / 1e6 for edge in resonance_edges(centre, QUALITY)]
+        assert (at, low, high) == pytest.approx([centre / 1e6] + edges, abs=0.6)
+    temperatures = summary[summary.index("GAIN AT 1 GHZ AGAINST TEMPERATURE (tt, 1.8 V)") + 1:][:3]
+    assert [line.split()[0] for line in temperatures] == ["-40", "27", "105"]
+    assert sorted(path.name for path in (project / "doc").iterdir()) == [
+        "curve_gain_s11.png", "curve_gain_temp_supply.png", "curve_nf.png", "curve_startup.png"]
+
+
+@pytest.mark.parametrize("bench, corner", [("startup", "fast_cold"), ("gain_sweep", "supply_1v98")])
+def test_missing_run_draws_nothing(project, bench, corner):
+    write_project(project)
+    (plot.RUNS / bench / corner / "run.log").unlink()
+    with pytest.raises(SystemExit):
+        plot.main()
+    assert list((project / "doc").iterdir()) == []
+    assert not (plot.RUNS / "summary.txt").exists()
+
+
+def test_missing_config_fails(project):
+    with pytest.raises(SystemExit, match="is missing"):
+        plot.main()
+    assert list((project / "doc").iterdir()) == []
+
+
+def test_missing_spec_corner_fails(project):
+    write_project(project)
+    limits = project / "limits.toml"
+    limits.write_text(limits.read_text().replace('name = "fast_cold"', 'name = "fast_hot"'))
+    with pytest.raises(SystemExit, match="fast_cold"):
+        plot.main()
+    assert list((project / "doc").iterdir()) == []

@@ -90,7 +90,7 @@ IIP3 is a stretch row of the specification, asked at tt only; the other corners 
 
 ## Running it
 
-The machine needs ngspice, Magic, Icarus Verilog (iverilog and vvp, with -g2012 classes), the sky130A PDK under `$PDK_ROOT`, a Python with the klayout module (`$PYTHON_EXE`), Python 3 with numpy and pytest, and `signoff`, the project's sign-off tool. `make curves` and `make linearity` also need matplotlib, which they install in build/venv. `.ci/run` checks for these, installs the Python packages in build/venv (klayout too, where the machine's Python lacks it) and the Debian packages it lacks, then runs the tests.
+The machine needs ngspice, Magic, Icarus Verilog (iverilog and vvp, with -g2012 classes), the sky130A PDK under `$PDK_ROOT`, a Python with the klayout module (`$PYTHON_EXE`), Python 3 with numpy, pytest and matplotlib (benches/curves/plot.py and its tests import it), and `signoff`, the project's sign-off tool. `.ci/run` checks for these, installs the Python packages in build/venv (klayout too, where the machine's Python lacks it) and the Debian packages it lacks, then runs the tests.
 
 ```
 make layout             # build/layout/lna.gds and one GDS per block, from the scripts in layout/

@@ -2,7 +2,7 @@ SHELL := /bin/bash
 PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIGS := $(wildcard signoff/*.toml)
-BENCHES := ac noise poly_noise supply loop vdd_sweep function twotone bias_op replica_op
+BENCHES := ac noise poly_noise supply loop vdd_sweep function twotone bias_op replica_op model
 CORNER ?= tt
 
 .PHONY: test unit model-check signoff typical crossings mismatch curves linearity layout plots sizing-sweeps sizing-fit sizing clean

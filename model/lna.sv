@@ -163,12 +163,12 @@ module lna #(
     return noise_sigma * $itor($dist_normal(seed, 0, 1000000)) / 1.0e6;
   endfunction
 
-  initial begin
+  task automatic large_signal_terms();
     iip3_amplitude = $sqrt(2.0 * RS * 1e-3 * 10.0 ** (IIP3_DBM / 10.0));
     cubic = -4.0 / (3.0 * iip3_amplitude * iip3_amplitude);
     turning_point = iip3_amplitude / 2.0;
     noise_sigma = $sqrt((10.0 ** (NF_DB / 10.0) - 1.0) * BOLTZMANN * 290.0 * RS * NOISE_BW);
-  end
+  endtask
 
   // ENABLE AND SETTLING
   // A real can't hold X, so the output is NaN unless EN is exactly 0 or 1. Settling counts from
@@ -186,7 +186,10 @@ module lna #(
   real value;
 
   always begin
-    if (!solved) node_solution();
+    if (!solved) begin
+      node_solution();
+      large_signal_terms();
+    end
     if (en === 1'b1 && !enabled) enabled_at = $realtime;
     enabled = (en === 1'b1);
 

@@ -9,7 +9,6 @@ from pathlib import Path
 
 import numpy as np
 
-BOLTZMANN = 1.380649e-23
 SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*$", re.IGNORECASE)
 
@@ -128,9 +127,9 @@ def extracted_capacitance(lines):
 
 def mim_capacitance(width, length, small_f, large_f):
     """The kit's MIM is ca*(w + dw)*(l + dw); two square fixtures give ca and dw."""
-    ratio = math.sqrt(large_f / small_f)
-    if not small_f > 0 or ratio <= 1:
+    if not 0 < small_f < large_f:
         raise ParameterError(f"MIM fixtures read {small_f:g} and {large_f:g} F")
+    ratio = math.sqrt(large_f / small_f)
     dw = (MIM_LARGE - ratio * MIM_SMALL) / (ratio - 1)
     area = small_f / (MIM_SMALL + dw) ** 2
     return area * (width + dw) * (length + dw)

@@ -84,6 +84,8 @@ The gain peaks at 18.9 to 19.1 dB between 270 and 510 MHz and falls by 1.3 to 1.
 
 ![Noise figure against frequency at the four corners](curve_nf.png)
 
+The noise figure is lowest near 1 GHz, where the coil and Cgs' match the source. Away from the match it rises, and above 1.5 GHz it passes 5 dB at slow_hot.
+
 ![Gain at 1 GHz against temperature and against supply, tt process](curve_gain_temp_supply.png)
 
 From -40 to 105 C at 1.8 V the gain moves from 17.42 to 17.58 dB, and from 1.62 to 1.98 V at 27 C from 17.36 to 17.69 dB.

@@ -60,7 +60,6 @@ module lna #(
 
   // SMALL-SIGNAL SOLUTION AT FREQUENCY
   real gain_db, phase_deg, rp_ohm, s11_db, gain_magnitude;
-  bit solved = 0;
 
   function automatic lna_complex add(lna_complex a, lna_complex b);
     lna_complex z = new(a.re + b.re, a.im + b.im);
@@ -140,7 +139,6 @@ module lna #(
     phase_deg = $atan2(gain.im, gain.re) * 180.0 / PI;
     rp_ohm = 1.0 / y_core.re;
     s11_db = 20.0 * $log10(magnitude(s11));
-    solved = 1;
   endtask
 
   // COMPRESSION
@@ -181,28 +179,29 @@ module lna #(
   endfunction
 
   // OUTPUT
-  // Evaluated once at time zero, so an EN that starts unknown gives NaN at once, then on every
-  // change of the input or EN.
+  // The node solution and the large-signal terms are worked out once at time zero. The output is
+  // evaluated then too, so an EN that starts unknown gives NaN at once, and on every change of the
+  // input or EN after.
   real value;
 
-  always begin
-    if (!solved) begin
-      node_solution();
-      large_signal_terms();
-    end
-    if (en === 1'b1 && !enabled) enabled_at = $realtime;
-    enabled = (en === 1'b1);
+  initial begin
+    node_solution();
+    large_signal_terms();
+    forever begin
+      if (en === 1'b1 && !enabled) enabled_at = $realtime;
+      enabled = (en === 1'b1);
 
-    if (en === 1'b1) begin
-      value = gain_magnitude * compress(rf_in + added_noise())
-              * (1.0 - $exp(-($realtime - enabled_at) * 1e-12 / TAU));
-    end else if (en === 1'b0) begin
-      value = 0.0;
-    end else begin
-      value = not_a_number();
+      if (en === 1'b1) begin
+        value = gain_magnitude * compress(rf_in + added_noise())
+                * (1.0 - $exp(-($realtime - enabled_at) * 1e-12 / TAU));
+      end else if (en === 1'b0) begin
+        value = 0.0;
+      end else begin
+        value = not_a_number();
+      end
+      rf_out = value;
+      @(rf_in or en);
     end
-    rf_out = value;
-    @(rf_in or en);
   end
 
 endmodule

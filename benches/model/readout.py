@@ -3,8 +3,12 @@
 import argparse
 import math
 import sys
+from pathlib import Path
 
 import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from iip3 import tone_amplitude  # noqa: E402  the DFT of the transistor benches
 
 
 class ReadoutError(Exception):
@@ -23,10 +27,6 @@ def read_run(path):
     return rows[:, 0], rows[:, 1], rows[:, 2]
 
 
-def amplitude(time, values, frequency):
-    return 2 * abs(np.mean(values * np.exp(-2j * np.pi * frequency * time)))
-
-
 def gain_db(time, rf_in, rf_out, frequency):
     steps = np.diff(time)
     if steps.min() <= 0 or np.ptp(steps) > 1e-3 * steps.mean():
@@ -34,7 +34,7 @@ def gain_db(time, rf_in, rf_out, frequency):
     cycles = frequency * len(time) * steps.mean()
     if cycles < 1 or abs(cycles - round(cycles)) > 1e-3:
         raise ReadoutError(f"{frequency:g} Hz does not fit a whole number of cycles in the run")
-    source, response = amplitude(time, rf_in, frequency), amplitude(time, rf_out, frequency)
+    source, response = tone_amplitude(time, rf_in, frequency), tone_amplitude(time, rf_out, frequency)
     if source <= 0 or response <= 0:
         raise ReadoutError(f"no tone at {frequency:g} Hz in the input or the output")
     return 20 * math.log10(response / source)

@@ -5,7 +5,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 BENCHES := ac noise poly_noise supply loop vdd_sweep function twotone bias_op replica_op model
 CORNER ?= tt
 
-.PHONY: test unit model-check signoff typical crossings mismatch curves linearity layout plots sizing-sweeps sizing-fit sizing clean
+.PHONY: test unit model-check signoff typical crossings mismatch plot-packages curves linearity layout plots sizing-sweeps sizing-fit sizing clean
 
 # CI ENTRY
 test: build/sizing/nfet_params.json layout unit signoff
@@ -45,17 +45,18 @@ crossings:
 mismatch:
 	bash benches/record.sh mismatch
 
-# Datasheet curves from the extracted lna; the plots need numpy and matplotlib, kept in build/venv.
-curves:
+# The plots of the records need numpy and matplotlib, kept in build/venv.
+plot-packages:
 	test -x build/venv/bin/python || $(PYTHON) -m venv build/venv
 	build/venv/bin/python -c 'import numpy, matplotlib' 2>/dev/null || build/venv/bin/pip install numpy matplotlib
+
+# Datasheet curves from the extracted lna
+curves: plot-packages
 	bash benches/curves/run.sh
 	build/venv/bin/python benches/curves/plot.py
 
 # Model IIP3 and P1dB over input power at each corner, beside the transistors' two-tone figure at tt
-linearity:
-	test -x build/venv/bin/python || $(PYTHON) -m venv build/venv
-	build/venv/bin/python -c 'import numpy, matplotlib' 2>/dev/null || build/venv/bin/pip install numpy matplotlib
+linearity: plot-packages
 	bash benches/model/linearity.sh
 	build/venv/bin/python benches/model/linearity.py build/linearity doc/linearity.md
 

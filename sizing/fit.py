@@ -2,6 +2,7 @@
 import json
 import math
 import os
+import re
 import subprocess
 import sys
 import tomllib
@@ -18,7 +19,7 @@ LIMITS = ROOT / "signoff" / "lna.limits.toml"
 BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
 
-# device of nfet_sweep.sp, at the core's density (2.0 mA over 640 um)
+# EKV device of nfet_sweep.sp, at the previous core's density (2.0 mA over 640 um)
 WIDTH = 12.8e-6
 LENGTH = 0.15e-6
 FINGERS = 2
@@ -28,6 +29,20 @@ VDS_IDVG = 1.2
 # core drop, proportional to absolute temperature (0.5 V at 27 C)
 DROP_27C = 0.5
 IC_LOW, IC_HIGH = 0.03, 3.0
+
+# GM/ID TABLES
+PLANNED_DROP_27C = 0.6       # the two-band core's drop, for M1's gm/ID and capacitances
+CORE_FINGERS = 100
+# length in hundredths and finger width in tenths of a um, as nfet_sweep.sp names its devices
+LENGTH_TAGS = (15, 20)
+FINGER_TAGS = (20, 25, 30, 35, 40, 64)
+CORE_LENGTHS = tuple(tag * 0.01e-6 for tag in LENGTH_TAGS)
+FINGER_WIDTHS = tuple(tag * 0.1e-6 for tag in FINGER_TAGS)
+DENSITIES = np.geomspace(0.5, 50.0, 25)    # A/m, which is uA/um
+BIAS_FLOOR = 1e-6            # MB1 current under which a zero of the torn loop is the off state
+WORKERS = 2                  # corners run at once
+M1_FILES = tuple(f"m1_l{length}w{width}.txt" for length in LENGTH_TAGS for width in FINGER_TAGS)
+SWEEP_FILES = ("idvg.txt", "idvd.txt", "op.txt", *M1_FILES, "bias.txt", "switch.txt")
 
 RESISTOR_FILES = {"high": "parameters_res_high.spice", "low": "parameters_res_low.spice"}
 CAPACITOR_FILES = {"high": "parameters_cap_high.spice", "low": "parameters_cap_low.spice"}
@@ -41,8 +56,8 @@ def thermal_voltage(temp_c):
     return BOLTZMANN * (temp_c + 273.15) / CHARGE
 
 
-def core_drop(temp_c):
-    return DROP_27C * (temp_c + 273.15) / 300.15
+def core_drop(temp_c, drop_27c=DROP_27C):
+    return drop_27c * (temp_c + 273.15) / 300.15
 
 
 def ekv_current(vg, n, i_spec, vt, ut):
@@ -137,8 +152,10 @@ def corner_netlist(corner, pdk_root):
         lines.append(f".include {combined / 'continuous' / CAPACITOR_FILES[corner['cap']]}")
 
     vcore = corner["vdd"] - core_drop(corner["temp"])
+    vm1 = corner["vdd"] - core_drop(corner["temp"], PLANNED_DROP_27C)
     lines.append(f".temp {corner['temp']}")
     lines.append(f".param vdd = {corner['vdd']} vcore = {vcore:.4f} vsat = {VDS_IDVG} idev = {CURRENT}")
+    lines.append(f".param vm1 = {vm1:.4f}")
     return "\n".join(lines) + "\n"
 
 
@@ -147,28 +164,38 @@ def run_sweeps():
     if not pdk_root:
         raise SizingError("PDK_ROOT is not set")
 
-    jobs = {}
+    names = []
+    running = []
+    failed = []
     for name, corner in load_corners().items():
         folder = BUILD / name
         folder.mkdir(parents=True, exist_ok=True)
-        for stale in ("idvg.txt", "idvd.txt", "op.txt"):
+        for stale in SWEEP_FILES:
             (folder / stale).unlink(missing_ok=True)
         (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
         (folder / "corner.spice").write_text(corner_netlist(corner, pdk_root))
+        if len(running) == WORKERS:
+            failed += finish(running.pop(0))
         log = (folder / "run.log").open("w")
-        jobs[name] = (subprocess.Popen(["ngspice", "-b", str(DECK)], cwd=folder, stdout=log,
-                                       stderr=subprocess.STDOUT), log)
-
-    failed = []
-    for name, (process, log) in jobs.items():
-        process.wait()
-        log.close()
-        outputs = [BUILD / name / f for f in ("idvg.txt", "idvd.txt", "op.txt")]
-        if process.returncode != 0 or not all(p.exists() and p.stat().st_size for p in outputs):
-            failed.append(name)
+        running.append((name, subprocess.Popen(["ngspice", "-b", str(DECK)], cwd=folder, stdout=log,
+                                               stderr=subprocess.STDOUT), log))
+        names.append(name)
+    for job in running:
+        failed += finish(job)
     if failed:
         raise SizingError("ngspice failed at " + ", ".join(failed) + " (see build/sizing/<corner>/run.log)")
-    print("sweeps written to build/sizing/" + "{" + ",".join(jobs) + "}")
+    print("sweeps written to build/sizing/" + "{" + ",".join(names) + "}")
+
+
+def finish(job):
+    """Waits for one corner's run, and names the corner if it failed."""
+    name, process, log = job
+    process.wait()
+    log.close()
+    outputs = [BUILD / name / f for f in SWEEP_FILES]
+    if process.returncode != 0 or not all(p.exists() and p.stat().st_size for p in outputs):
+        return [name]
+    return []
 
 
 # FIT
@@ -178,19 +205,112 @@ def read_operating_point(path):
     for line in path.read_text().splitlines():
         if "=" in line:
             key, value = line.split("=", 1)
-            values[key.strip()] = float(value)
+            try:
+                values[key.strip()] = float(value)
+            except ValueError:
+                raise SizingError(f"{path.name}: '{key.strip()}' is not a number") from None
     return values
+
+
+def read_sweep(path, columns):
+    """Columns of a wrdata file, with the scale first."""
+    try:
+        table = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise SizingError(f"{path.name}: not a numeric table ({error})") from None
+    if table.shape[0] < 10 or table.shape[1] != columns:
+        raise SizingError(f"{path.name}: expected {columns} columns and 10 or more rows, "
+                          f"got {table.shape[1]} by {table.shape[0]}")
+    if not np.all(np.isfinite(table)):
+        raise SizingError(f"{path.name}: holds a value that is not a number")
+    return table
+
+
+def on_density(path, idrain, width, densities, columns):
+    """Columns resampled from a VG sweep onto a grid of drain current per width."""
+    density = idrain / width
+    keep = density > 0
+    if not np.all(np.diff(density[keep]) > 0):
+        raise SizingError(f"{path.name}: drain current does not rise with the gate voltage")
+    low, high = density[keep][0], density[keep][-1]
+    if low > densities[0] or high < densities[-1]:
+        raise SizingError(f"{path.name}: sweep covers {low:.3g} to {high:.3g} A/m, "
+                          f"not {densities[0]:.3g} to {densities[-1]:.3g}")
+    grid = np.log(densities)
+    return [np.interp(grid, np.log(density[keep]), column[keep]) for column in columns]
+
+
+def rounded(values):
+    return [float(f"{value:.4e}") for value in values]
+
+
+def gm_id_tables(folder):
+    """gm/ID, gds/ID and capacitances per width of the core, over drain current per width.
+
+    A row of each column per length and finger width. The capacitances are split as in the operating
+    point: Cgs, Cgd (overlap included) and Cdb.
+    """
+    keys = ("gm_id", "gds_id", "cgs_per_m", "cgd_per_m", "cdb_per_m")
+    core = {"length": [float(f"{length:.4e}") for length in CORE_LENGTHS],
+            "finger_w": [float(f"{width:.4e}") for width in FINGER_WIDTHS], "density": rounded(DENSITIES),
+            **{key: [[] for _ in LENGTH_TAGS] for key in keys}}
+    for k, length_tag in enumerate(LENGTH_TAGS):
+        for width_tag, finger_w in zip(FINGER_TAGS, FINGER_WIDTHS):
+            path = folder / f"m1_l{length_tag}w{width_tag}.txt"
+            width = CORE_FINGERS * finger_w
+            m1 = read_sweep(path, 9)
+            idrain = m1[:, 1]
+            gm, gds, cgg, cgd, cgso, cgdo, cdb = (m1[:, column] for column in range(2, 9))
+            with np.errstate(divide="ignore", invalid="ignore"):
+                gm_id, gds_id = gm / idrain, gds / idrain
+            cgs = (cgg + cgso + cgd) / width
+            cgd_total = (cgdo - cgd) / width
+            columns = on_density(path, idrain, width, DENSITIES, [gm_id, gds_id, cgs, cgd_total, cdb / width])
+            for key, column in zip(keys, columns):
+                core[key][k].append(rounded(column))
+
+    switch = read_operating_point(folder / "switch.txt")
+    for key in ("gds", "cdb", "cgdo"):
+        if key not in switch:
+            raise SizingError(f"switch.txt: '{key}' missing")
+    if switch["gds"] <= 0:
+        raise SizingError("switch.txt: the switch does not conduct")
+    switch_table = {"ron_w": float(f"{WIDTH / switch['gds']:.4e}"),
+                    "coff_per_m": float(f"{(switch['cdb'] + switch['cgdo']) / WIDTH:.4e}")}
+    return core, bias_point(folder / "bias.txt"), switch_table
+
+
+def bias_point(path):
+    """The beta multiplier's operating point, where the torn loop's residual current crosses zero.
+
+    Only crossings with MB1 above BIAS_FLOOR count, since the loop also balances with no current.
+    """
+    sweep = read_sweep(path, 7)
+    residual, idrain, gm, vgs, vds, vrb = (sweep[:, k] for k in range(1, 7))
+    crossings = [k for k in range(len(residual) - 1)
+                 if (residual[k] * residual[k + 1] < 0 or residual[k + 1] == 0 != residual[k])
+                 and min(idrain[k], idrain[k + 1]) > BIAS_FLOOR]
+    if len(crossings) != 1:
+        raise SizingError(f"{path.name}: the beta multiplier has {len(crossings)} operating points "
+                          f"above {BIAS_FLOOR * 1e6:.0f} uA in the sweep, not one")
+    k = crossings[0]
+    share = residual[k] / (residual[k] - residual[k + 1])
+    at = {name: column[k] + share * (column[k + 1] - column[k])
+          for name, column in (("ib", idrain), ("gm", gm), ("vgs", vgs), ("vds", vds), ("vrb", vrb))}
+    return {"ib": float(f"{at['ib']:.5e}"), "gm_id": round(float(at["gm"] / at["ib"]), 4),
+            "vgs": round(float(at["vgs"]), 4), "vds": round(float(at["vds"]), 4), "vrb": round(float(at["vrb"]), 5)}
 
 
 def fit_corner(corner):
     folder = BUILD / corner["name"]
-    paths = [folder / f for f in ("idvg.txt", "idvd.txt", "op.txt")]
+    paths = [folder / f for f in SWEEP_FILES]
     for path in paths:
         if not path.exists():
-            raise SizingError(f"{path.relative_to(ROOT)} missing, run the sweeps first")
+            raise SizingError(f"{corner['name']}/{path.name} missing, run the sweeps first (make sizing-sweeps)")
     idvg = np.loadtxt(paths[0])
     idvd = np.loadtxt(paths[1])
     op = read_operating_point(paths[2])
+    core, bias, switch = gm_id_tables(folder)
 
     vds = corner["vdd"] - core_drop(corner["temp"])
     if abs(op["id"] / CURRENT - 1) > 0.01:
@@ -219,13 +339,17 @@ def fit_corner(corner):
         "r_unit_l8": round(op["r8"], 2),
         "r_unit_l16": round(op["r16"], 2),
         "mim_per_m2": float(f"{op['cmim'] / 400e-12:.4e}"),
+        "vds_m1": round(corner["vdd"] - core_drop(corner["temp"], PLANNED_DROP_27C), 4),
+        "m1": core,
+        "bias": bias,
+        "switch": switch,
     }
 
 
 def write_params(path=PARAMS):
     corners = {name: fit_corner(corner) for name, corner in load_corners().items()}
     document = {
-        "generated_by": "sizing/fit.py fit, from build/sizing/<corner>/{idvg,idvd,op}.txt "
+        "generated_by": "sizing/fit.py fit, from build/sizing/<corner>/*.txt "
                         "written by sizing/nfet_sweep.sp (python3 sizing/fit.py sweep)",
         "model": "sky130_fd_pr__nfet_01v8",
         "w": WIDTH,
@@ -235,13 +359,24 @@ def write_params(path=PARAMS):
         "vds_idvg": VDS_IDVG,
         "units": "SI; i_sq is EKV's 2 n mu Cox Ut^2 per square; rds = (va + vds) / id at the core density",
         "resistor_unit": "res_high_po w = 2.85 um, r_unit_l8 and r_unit_l16 at l = 8 and 16 um",
+        "tables": "m1: 100 fingers of each length and finger_w at vds_m1, a row of each column per length and "
+                  "finger_w; density "
+                  "is ID/W in A/m; bias: the beta multiplier of spice/lna_bias.spice, MB1's current ib, "
+                  "gm_id, gate voltage vgs and drain voltage vds, and the drop vrb across RB; switch: the "
+                  "6.4 um finger at Vds = 0, ron_w at Vgs = vdd, coff_per_m (drain junction and overlap) at Vgs = 0",
         "corners": corners,
     }
-    path.write_text(json.dumps(document, indent=2) + "\n")
+    path.write_text(compact_lists(json.dumps(document, indent=2)) + "\n")
     for name, values in corners.items():
         print(f"{name:10s} n {values['n']:.3f}  i_sq {values['i_sq'] * 1e9:6.1f} nA  "
               f"vt {values['vt']:.3f} V  va {values['va']:.3f} V")
     print(f"wrote {path}")
+
+
+def compact_lists(text):
+    """Puts each list of numbers on one line."""
+    return re.sub(r"\[\s+([^\[\]{}\"]*?)\s+\]",
+                  lambda match: "[" + ", ".join(item.strip() for item in match.group(1).split(",")) + "]", text)
 
 
 def main(argv):

@@ -2,7 +2,7 @@ SHELL := /bin/bash
 PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIGS := $(wildcard signoff/*.toml)
-BENCHES := ac noise poly_noise supply loop vdd_sweep function twotone bias_op replica_op model
+BENCHES := ac noise ac_2g4 noise_2g4 band poly_noise supply loop vdd_sweep function twotone bias_op replica_op model
 CORNER ?= tt
 
 .PHONY: test unit model-check signoff typical crossings mismatch plot-packages curves linearity layout plots sizing-sweeps sizing-fit sizing clean
@@ -33,16 +33,17 @@ plots: layout
 	$(KLAYOUT_PYTHON) layout/render.py build/layout/lna.gds doc/lna_layout.png 1400 480
 
 # RESULTS AT ONE CORNER
-typical:
+# Every target that simulates the drawn lna draws it first, so each runs on a fresh clone.
+typical: layout
 	@set -o pipefail; for bench in $(BENCHES); do \
 		signoff sim signoff/lna.toml $$bench --corner $(CORNER) | grep -v '^Not a sign-off' || exit 1; \
 	done
 
 # RECORDS OUTSIDE CI
-crossings:
+crossings: layout
 	bash benches/record.sh crossings
 
-mismatch:
+mismatch: layout
 	bash benches/record.sh mismatch
 
 # The plots of the records need numpy and matplotlib, kept in build/venv.
@@ -51,12 +52,12 @@ plot-packages:
 	build/venv/bin/python -c 'import numpy, matplotlib' 2>/dev/null || build/venv/bin/pip install numpy matplotlib
 
 # Datasheet curves from the extracted lna
-curves: plot-packages
+curves: layout plot-packages
 	bash benches/curves/run.sh
 	build/venv/bin/python benches/curves/plot.py
 
 # Model IIP3 and P1dB over input power at each corner, beside the transistors' two-tone figure at tt
-linearity: plot-packages
+linearity: layout plot-packages
 	bash benches/model/linearity.sh
 	build/venv/bin/python benches/model/linearity.py build/linearity doc/linearity.md
 

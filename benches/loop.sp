@@ -9,6 +9,8 @@ lna_replica loop gain by voltage and current injection at RGATE
 vsupply vdd 0 {vdd}
 ven en_drive 0 {vdd}
 ren en_drive en 1k
+vband band_drive 0 0
+rband band_drive band 1k
 
 * LOOP BREAK
 * The driver side is vbias, the replica gate is rgate. vsense_drive and vinject carry the two
@@ -18,7 +20,7 @@ vinject joint rgate 0 ac 1
 iinject 0 joint 0 ac 0
 
 * LNA WITH THE LOOP BROKEN
-xdut rfin rfout en vdd 0 vbias rgate lna_joined
+xdut rfin rfout en band vdd 0 vbias rgate lna_joined
 
 * SOURCE, COIL AND MIXER LOAD
 rsrc 0 coil_in 50

@@ -57,7 +57,7 @@ ff_cold_highv_phigh:ff:1.98:-40:high"
     while IFS=: read -r name process vdd temp passives; do
         echo
         echo "## $name: $process, $vdd V, $temp C, passives $passives"
-        for bench in bias_op replica_op supply loop ac noise; do
+        for bench in bias_op replica_op supply loop ac noise ac_2g4 noise_2g4 band; do
             run "$config" "$bench" "$name" "$out/$name.$bench.log" --samples 0
         done
     done <<< "$corners"
@@ -70,8 +70,8 @@ mismatch() {
     echo "# Mismatch runs"
     echo
     echo "Written by benches/record.sh (\`make mismatch\`) from \`signoff sim signoff/lna.toml BENCH --corner tt --samples $samples\`, fixed seeds."
-    echo "The rows in CI use 20 samples; these runs use $samples. In the Status column, \"met\" is on the extracted layout and \"met on the schematic\" on the leaf schematics, which replica_op always joins."
-    for bench in ac replica_op; do
+    echo "The rows in CI use 20 samples; these runs use $samples. ac is the 1 GHz band and ac_2g4 the 2.4 GHz band. In the Status column, \"met\" is on the extracted layout and \"met on the schematic\" on the leaf schematics, which replica_op always joins."
+    for bench in ac ac_2g4 replica_op; do
         run signoff/lna.toml "$bench" tt "$out/$bench.log" --samples "$samples"
     done
 }

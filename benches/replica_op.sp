@@ -10,6 +10,8 @@ vidd_rep vdd vdd_rep 0
 vidd_core vdd vdd_core 0
 ven en_drive 0 pwl(0 0 2u 0 2.001u {vdd})
 ren en_drive en 1k
+vband band_drive 0 0
+rband band_drive band 1k
 
 * BIAS
 * The tail current is read in series with the ITAIL pin. Its design value is MT over MB1 (0.24) times IB.
@@ -20,7 +22,7 @@ vitail itail itail_sink 0
 xdut vbias vbias iref itail en vdd_rep 0 lna_replica
 xgate rfin gate vbias 0 lna_gate_bias
 rsource rfin 0 50
-xcore gate rfout vdd_core 0 lna_core
+xcore gate rfout band vdd_core 0 lna_core
 xload rfout 0 sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
 
 .control

@@ -11,10 +11,12 @@ lna supply sweep: core current and gm of M1 from 1.62 to 1.98 V
 vsupply vdd 0 pwl(0 0 10u {vdd} 40u {vdd} 50u 1.62 60u 1.62 160u 1.98)
 ven en_drive 0 pwl(0 0 10u {vdd})
 ren en_drive en 1k
+vband band_drive 0 0
+rband band_drive band 1k
 
 * DEVICE AND LOAD
 * The leaf schematics, because M1 is probed by its schematic name
-xdut rfin rfout en vdd 0 vbias vbias lna_joined
+xdut rfin rfout en band vdd 0 vbias vbias lna_joined
 rsource rfin 0 61
 xload rfout 0 sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
 

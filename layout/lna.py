@@ -53,15 +53,24 @@ def draw(drawing):
 
     # SUPPLIES
     # The VSS rails of the blocks overlap in height and are joined across the gaps. The VDD rails of
-    # core and replica meet the taller bias block's through the gap beside it.
+    # core and replica meet across the gap between them, over a riser at the end of the lower one,
+    # and then the taller bias block's through the gap beside it.
     rails = [pin_box(device, "VSS") for device in blocks]
     vss = box(0, max(rail.bottom for rail in rails), right, min(rail.top for rail in rails))
     drawing.pin(top, "met2", "VSS", vss)
     core_vdd = pin_box(core, "VDD")
     replica_vdd = pin_box(replica, "VDD")
     bias_vdd = pin_box(bias, "VDD")
-    drawing.rect(top, "met2", box(core_vdd.left, max(core_vdd.bottom, replica_vdd.bottom), replica_vdd.right,
-                                  min(core_vdd.top, replica_vdd.top)))
+    core_low = core_vdd.top < replica_vdd.bottom
+    replica_low = replica_vdd.top < core_vdd.bottom
+    if core_low or replica_low:
+        upper, lower = (replica_vdd, core_vdd) if core_low else (core_vdd, replica_vdd)
+        x = core_vdd.right - 1.0 if core_low else replica_vdd.left
+        drawing.rect(top, "met2", box(x, lower.bottom, x + 1.0, upper.top))
+        span = (upper.bottom, upper.top)
+    else:
+        span = (max(core_vdd.bottom, replica_vdd.bottom), min(core_vdd.top, replica_vdd.top))
+    drawing.rect(top, "met2", box(core_vdd.right - 1.0, span[0], replica_vdd.left + 1.0, span[1]))
     drawing.rect(top, "met2", box(replica_vdd.right - 1.0, replica_vdd.bottom, bias_vdd.left + 1.0, bias_vdd.top))
     drawing.pin(top, "met2", "VDD", bias_vdd)
 
@@ -108,6 +117,13 @@ def draw(drawing):
         points.append(x)
     drawing.rect(top, "met4", box(min(points) - 0.4, channel - 0.4, right, channel + 0.4))
     drawing.pin(top, "met4", "EN", box(right - 2.0, channel - 0.4, right, channel + 0.4))
+
+    # BAND
+    # Up from the core's top edge to the top of the cell, on met3 under the met4 VBIAS run.
+    band = pin_box(core, "BAND")
+    drawing.via(top, "met3", "met4", box(band.left, band.top - 0.6, band.right, band.top))
+    drawing.rect(top, "met3", box(band.left, band.top - 0.6, band.right, high))
+    drawing.pin(top, "met3", "BAND", box(band.left, high - 2.0, band.right, high))
 
     # PINS
     drawing.pin(top, "met4", "RFIN", pin_box(gate_bias, "RFIN"))

@@ -130,7 +130,7 @@ def draw_logic(drawing, cell, y_n, vss, vdd, hat, x_vdd, x_vp, x_s, x_en):
     # XSD1 to XSD4 are the four fingers of one device. Its inner strips stay open, so the
     # fingers extract in series.
     chain = drawing.device("nfet", w=0.42, l=8, nf=4)
-    chain = drawing.place(cell, chain, 74.0 - chain.cell.dbbox().left, y_chain)
+    chain = drawing.place(cell, chain, 76.2 - chain.cell.dbbox().left, y_chain)
     down_to_vss(chain, 0)
     bar = gate_bar(drawing, cell, [chain], "top", 0.4)
     pad = box(x_vdd - 0.25, bar.bottom, x_vdd + 0.25, bar.top)
@@ -260,12 +260,15 @@ def draw(drawing):
     dummies = [mirror[0], mirror[-1]]
 
     # CASCODE ROW
-    # MI sits straight above MB1, MT beside it
+    # MI sits straight above MB1, MT beside it. MCI shares MI's ring side, which leaves room for the
+    # start-up chain at the right end of the row.
     y2 = 26.6
-    mi = drawing.place(cell, nfet(12, 1, 6), mb1.trans.disp.x, y2)
+    mi = drawing.place(cell, nfet(12, 1, 8), mb1.trans.disp.x, y2)
     mt_device = nfet(14.4, 1)
     mt = drawing.place(cell, mt_device, mi.bbox().left - 1.0 - mt_device.cell.dbbox().right, y2)
-    cascodes = row(drawing, cell, [nfet(10, 0.5, 12), nfet(10, 0.5, 10), nfet(10, 0.5, 10)], mi.bbox().right + 1.0, y2)
+    mci_device = nfet(10, 0.5, 16)
+    shared = sides(mi)[1].left - sides(mci_device)[0].left + mci_device.cell.dbbox().left
+    cascodes = row(drawing, cell, [mci_device, nfet(10, 0.5, 10), nfet(10, 0.5, 10)], shared, y2)
     mci, mc1, mc2 = cascodes
 
     # PFET ROWS
@@ -291,7 +294,7 @@ def draw(drawing):
                                     max(b.right for b in wells), max(b.top for b in wells)))
 
     # RISER COLUMNS
-    x_d1, x_vn, x_d2, x_vp = 55.3, 59.5, 64.6, 69.8
+    x_d1, x_vn, x_d2, x_vp = 58.0, 59.5, 67.0, 69.8
     x_vss = [35.0, 40.0, 47.0]
     x_vdd = [3.5, 27.5, 51.5, 75.5, 93.5]
     x_vc, x_iref, x_mp3 = 45.0, 51.0, 101.0

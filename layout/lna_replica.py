@@ -1,12 +1,30 @@
 import sys
 
 import kit
-from kit import box
+from kit import box, snap
 
 WIDTH = 90.0
 HEIGHT = 72.5
 RAIL = 3.0
 FLIP = dict(rotation=180, mirror=True)  # mirrored left to right
+
+
+def ring_sides(device):
+    """Left and right guard ring sides of a MOSFET."""
+    upright = [shape for _, shape in device["ring"] if shape.height() > shape.width()]
+    return min(upright, key=lambda b: b.left), max(upright, key=lambda b: b.right)
+
+
+def abut(drawing, cell, devices, left, y):
+    """Devices in a row from left, each sharing its ring side with the one before."""
+    placed = []
+    for device in devices:
+        if placed:
+            x = ring_sides(placed[-1])[1].left - ring_sides(device)[0].left
+        else:
+            x = left - device.cell.dbbox().left
+        placed.append(drawing.place(cell, device, x, y))
+    return placed
 
 
 def common_centroid(drawing, cell, device, x, pitch, y):
@@ -79,42 +97,50 @@ def draw(drawing):
 
     # REPLICA ROW
     # Dummy, MR, dummy, MD, dummy with shared guard rings, in the orientation of the core's M1 row.
-    finger = drawing.device("nfet", w=6.4, l=0.15, nf=1)
-    mr = drawing.device("nfet", w=6.4, l=0.15, nf=5)
-    md = drawing.device("nfet", w=6.4, l=0.15, nf=2)
-    row_y = 8.8
-    dummies = [drawing.place(cell, finger, x, row_y) for x in (1.3, 6.42, 10.1)]
-    mr = drawing.place(cell, mr, 3.86, row_y)
-    md = drawing.place(cell, md, 8.26, row_y)
+    # The row sits 0.3 um over the rail, as the core's does, so that lining the two rows up keeps
+    # the blocks on one VSS line.
+    finger = drawing.device("nfet", w=2.6, l=0.2, nf=1)
+    mr = drawing.device("nfet", w=2.6, l=0.2, nf=5)
+    md = drawing.device("nfet", w=2.6, l=0.2, nf=2)
+    row_y = RAIL + 0.3 - finger.cell.dbbox().bottom
+    row = abut(drawing, cell, [finger, mr, finger, md, finger], 0.3, row_y)
+    dummies = row[0::2]
+    mr, md = row[1], row[3]
     pins["ROW"] = (None, kit.shapes_on(drawing, mr.cell, "diff")[0].transformed(mr.trans))
 
     for dummy in dummies:
         tie_dummy(drawing, cell, dummy)
-    row_vss = bus(drawing, cell, sd(mr, 0) + sd(md, 0), row_y - 1.5, left=1.3 - 0.38, right=10.1 + 0.38)
-    for dummy in dummies:
-        x = dummy.bbox().center().x
+    dummy_x = [dummy.bbox().center().x for dummy in dummies]
+    row_vss = bus(drawing, cell, sd(mr, 0) + sd(md, 0), row_y - 0.7, left=dummy_x[0] - 0.38, right=dummy_x[-1] + 0.38)
+
+    # Each via's met1 reaches down to the dummy's tie, since the gap between them would be a met1
+    # hole under the m1.7 area.
+    for dummy, x in zip(dummies, dummy_x):
         drawing.via(cell, "met1", "met2", box(x - 0.38, row_vss.bottom, x + 0.38, row_vss.top))
-    for x in (1.3, 10.1):
+        drawing.rect(cell, "met1", box(x - 0.38, dummy["sd"][0][1].bottom, x + 0.38, row_vss.top))
+    for x in (dummy_x[0], dummy_x[-1]):
         drawing.rect(cell, "met2", box(x - 0.3, 0, x + 0.3, row_vss.top))
 
     # substrate tie on the ring between the first dummy and MR
-    ring_x = 1.3 + 0.79
+    ring_x = ring_sides(mr)[0].center().x
     drawing.rect(cell, "met1", box(dummies[0]["sd"][1][1].left, row_y - 0.5, sd(mr, 0)[0].right, row_y + 0.5))
     ring_contact(drawing, cell, ring_x, row_y)
 
     # MR gate, joined top to bottom inside its ring on the right
-    joint = box(3.86 + 1.51, row_y - 3.59, 3.86 + 1.65, row_y + 3.59)
+    last = mr["sd"][-1][1]
+    pads = [shape for _, shape in mr["gate_top"] + mr["gate_bottom"]]
+    joint = box(last.right + 0.195, min(p.bottom for p in pads), last.right + 0.335, max(p.top for p in pads))
     drawing.rect(cell, "met1", joint)
     rgate_top = gate_bar(drawing, cell, mr["gate_top"], right=joint.right)
     gate_bar(drawing, cell, mr["gate_bottom"], right=joint.right)
-    rgate_x = 3.86
+    rgate_x = mr.bbox().center().x
     drawing.rect(cell, "met1", box(rgate_x - 0.3, rgate_top.bottom, rgate_x + 0.3, 14.6))
     drawing.via(cell, "met1", "met3", box(rgate_x - 0.3, 14.0, rgate_x + 0.3, 14.6))
     rgate = box(rgate_x - 0.3, 14.0, rgate_x + 0.3, HEIGHT)
     drawing.rect(cell, "met3", rgate)
 
     # MR drain
-    drain_bar = bus(drawing, cell, sd(mr, 1), row_y + 1.0)
+    drain_bar = bus(drawing, cell, sd(mr, 1), row_y + 0.7)
     drawing.via(cell, "met2", "met3", box(drain_bar.right - 0.62, drain_bar.bottom, drain_bar.right, drain_bar.top))
     drain_y = (4.6, 5.2)
     drawing.rect(cell, "met3", box(drain_bar.right - 0.62, drain_y[0], drain_bar.right, drain_bar.top))
@@ -125,7 +151,7 @@ def draw(drawing):
     bottom_pad = md["gate_bottom"][0][1]
     drawing.rect(cell, "met1", box(middle.left, bottom_pad.bottom, middle.right, top_pad.top))
     drawing.rect(cell, "met1", bottom_pad)
-    vbias_x = 8.4
+    vbias_x = snap((middle.left + top_pad.right) / 2)
     drawing.rect(cell, "met1", box(middle.left, top_pad.bottom, top_pad.right, 14.6))
     drawing.via(cell, "met1", "met3", box(vbias_x - 0.3, 14.0, vbias_x + 0.3, 14.6))
     vbias = box(vbias_x - 0.3, 14.0, vbias_x + 0.3, HEIGHT)
@@ -308,8 +334,9 @@ def draw(drawing):
     drawing.rect(cell, "met3", box(bottom.left - 1.0, supply.bottom, bottom.left + 1.0, bottom.bottom + 1.0))
 
     # LOAD AND REFERENCE STRINGS
-    # Twelve units in one row: a dummy, the load, the reference and a dummy.
-    units = drawing.device("res2p85", l=8, nx=12)
+    # Ten units in one row: a dummy, the load, the reference and a dummy. With four units a string
+    # both ends of each land on the bottom heads, so VDD climbs over its end unit on met2.
+    units = drawing.device("res2p85", l=8, nx=10)
     outline = units.cell.dbbox()
     units = drawing.place(cell, units, WIDTH - 0.5 - outline.right, 3.5 - outline.bottom)
     top = [shape for _, shape in units["top"]]
@@ -318,13 +345,13 @@ def draw(drawing):
     def link(heads, a, b):
         drawing.rect(cell, "met1", box(heads[a].left, heads[a].bottom, heads[b].right, heads[b].top))
 
-    for a, b in ((1, 2), (3, 4), (7, 8), (9, 10)):
+    for a, b in ((2, 3), (6, 7)):
         link(foot, a, b)
-    for a, b in ((2, 3), (4, 5), (6, 7), (8, 9)):
+    for a, b in ((1, 2), (3, 4), (5, 6), (7, 8)):
         link(top, a, b)
 
     # dummy units, both heads on VSS, and the ring tie beside the first
-    for index in (0, 11):
+    for index in (0, 9):
         x = top[index].center().x
         for head in (top[index], foot[index]):
             drawing.via(cell, "met1", "met2", box(x - 0.7, head.bottom + 0.25, x + 0.7, head.top - 0.25))
@@ -333,16 +360,18 @@ def draw(drawing):
     drawing.rect(cell, "met2", box(tap.left, tap.bottom, top[0].center().x, tap.top))
 
     # VDD ends up into the bottom plate
-    for index in (1, 10):
-        x = top[index].center().x
-        drawing.via(cell, "met1", "met3", box(x - 1.0, top[index].bottom + 0.25, x + 1.0, top[index].top - 0.25))
+    for index in (1, 8):
+        x = foot[index].center().x
+        drawing.via(cell, "met1", "met2", box(x - 0.7, foot[index].bottom + 0.25, x + 0.7, foot[index].top - 0.25))
+        drawing.rect(cell, "met2", box(x - 0.7, foot[index].bottom + 0.25, x + 0.7, top[index].top - 0.25))
+        drawing.via(cell, "met2", "met3", box(x - 1.0, top[index].bottom + 0.25, x + 1.0, top[index].top - 0.25))
         drawing.rect(cell, "met3", box(x - 1.0, top[index].bottom + 0.25, x + 1.0, bottom.bottom + 1.0))
 
     # DRAIN and IREF ends
-    x = foot[5].center().x
+    x = foot[4].center().x
     drawing.via(cell, "met1", "met3", box(x - 1.0, drain_y[0], x + 1.0, drain_y[1]))
     drawing.rect(cell, "met3", box(drain_bar.right - 0.62, drain_y[0], x + 1.0, drain_y[1]))
-    x = foot[6].center().x
+    x = foot[5].center().x
     drawing.via(cell, "met1", "met3", box(x - 1.0, drain_y[0], x + 1.0, drain_y[1]))
     drawing.rect(cell, "met3", box(x - 1.0, iref_y[0], x + 1.0, drain_y[1]))
     drawing.rect(cell, "met3", box(iref_left, iref_y[0], WIDTH, iref_y[1]))

@@ -22,7 +22,8 @@ module lna #(
   parameter real RO = 264.0,
   parameter real RF = 1410.0,
   parameter real CFB = 3.0e-12,
-  parameter real CGS_ADDED = 0.3e-12,
+  parameter real CGS_ADDED = 0.9e-12,     // in series with the band switch
+  parameter real R_SWITCH = 5.0,         // band switch on, BAND low
   parameter real CBLOCK = 18.9e-12,
   parameter real RBIG = 20.0e3,
   parameter real CLOAD = 150e-15,        // mixer
@@ -32,10 +33,12 @@ module lna #(
   parameter real C_GATE = 83e-15,
   parameter real C_DRAIN = 147e-15,
   parameter real C_FB = 34e-15,
+  parameter real C_SW = 10e-15,          // switch node, its junction excluded
   parameter real C_GATE_DRAIN = 15e-15,  // beside Cgd
   parameter real C_IN_GATE = 786e-15,    // beside Cblock
   parameter real C_FB_GATE = 132e-15,    // beside Cfb
   parameter real C_FB_DRAIN = 3e-15,     // beside Rf
+  parameter real C_GATE_SW = 0.0,        // beside Cgs'
 
   // SOURCE AND COIL
   parameter real RS = 50.0,
@@ -101,7 +104,7 @@ module lna #(
   endfunction
 
   task automatic node_solution();
-    lna_complex y_a, y_b, y_c, y_sum, y_feedback, y_gate, y_drain, drain_per_gate, y_core;
+    lna_complex y_a, y_b, y_c, y_sum, y_feedback, y_added, y_switch, y_gate, y_drain, drain_per_gate, y_core;
     lna_complex z_source, y_block, y_pad, pad_per_half_emf, gate_per_pad, gain, z_in, s11;
 
     // Feedback T: Cfb from the gate to FB, Rf from FB to the drain, FB's own shunt; taken to a
@@ -112,8 +115,13 @@ module lna #(
     y_sum = add(add(y_a, y_b), y_c);
     y_feedback = add(div(mul(y_a, y_b), y_sum), jwc(CGD + C_GATE_DRAIN));
 
+    // Cgs' in series with the band switch, whose node has its own shunt
+    y_added = jwc(CGS_ADDED + C_GATE_SW);
+    y_switch = add(g(1.0 / R_SWITCH), jwc(C_SW));
+
     // NODE SHUNTS
-    y_gate = add(add(jwc(CGS + CGS_ADDED + C_GATE), g(1.0 / RBIG)), div(mul(y_a, y_c), y_sum));
+    y_gate = add(add(jwc(CGS + C_GATE), g(1.0 / RBIG)), div(mul(y_a, y_c), y_sum));
+    y_gate = add(y_gate, div(mul(y_added, y_switch), add(y_added, y_switch)));
     y_drain = add(add(g(1.0 / RO + GDS), jwc(CDB + CLOAD + C_DRAIN)), div(mul(y_b, y_c), y_sum));
 
     // DRAIN NODE: gm vg + y_drain vd + y_feedback (vd - vg) = 0

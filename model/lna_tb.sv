@@ -22,6 +22,21 @@ module lna_tb;
         .C_IN_GATE(0.0), .C_FB_GATE(0.0), .C_FB_DRAIN(0.0), .RBIG(1e15), .L_COIL(0.0), .R_COIL(0.0))
     low (.rf_in(low_in), .en(1'b1), .rf_out(low_out));
 
+  // SERIES BRANCH
+  // Cgs' of 1 pF through a 30 ohm switch is, at 1 GHz, a shunt capacitance and conductance at the gate
+  // (wRC = 0.1885), folded here into CGS and RBIG of a second instance: both must solve alike.
+  localparam real SERIES_C = 1e-12, SERIES_R = 30.0, SERIES_WRC = 2.0 * PI * FREQUENCY * SERIES_R * SERIES_C;
+  localparam real SHUNT_C = SERIES_C / (1.0 + SERIES_WRC * SERIES_WRC);
+  localparam real SHUNT_G = SERIES_WRC * SERIES_WRC / SERIES_R / (1.0 + SERIES_WRC * SERIES_WRC);
+  localparam real SERIES_CGS = 300e-15, SERIES_RBIG = 20e3;
+  real series_out, shunt_out, ideal_out;
+  lna #(.CGS(SERIES_CGS), .RBIG(SERIES_RBIG), .CGS_ADDED(SERIES_C), .R_SWITCH(SERIES_R), .C_SW(0.0), .C_GATE_SW(0.0))
+    series (.rf_in(0.0), .en(1'b1), .rf_out(series_out));
+  lna #(.CGS(SERIES_CGS + SHUNT_C), .RBIG(1.0 / (1.0 / SERIES_RBIG + SHUNT_G)), .CGS_ADDED(0.0))
+    shunt (.rf_in(0.0), .en(1'b1), .rf_out(shunt_out));
+  lna #(.CGS(SERIES_CGS), .RBIG(SERIES_RBIG), .CGS_ADDED(SERIES_C), .R_SWITCH(1e-6), .C_SW(0.0), .C_GATE_SW(0.0))
+    ideal (.rf_in(0.0), .en(1'b1), .rf_out(ideal_out));
+
   task automatic check(input string what, input real found, input real expected, input real tolerance);
     if (!(found == found) || (found > expected + tolerance) || (found < expected - tolerance)) begin
       $display("FAIL %s: %g, expected %g within %g", what, found, expected, tolerance);
@@ -67,6 +82,11 @@ module lna_tb;
     expected_db = 20.0 * $log10((low.GM - 1.0 / low.RF) * load * low.RF / (load + low.RF)
                                 * 2.0 * low.rp_ohm / (low.rp_ohm + low.RS));
     check("gain against the feedback amplifier's, dB", low.gain_db, expected_db, 0.01);
+
+    // SWITCH IN SERIES WITH CGS'
+    check("gain with Cgs' through the switch against its shunt equivalent, dB", series.gain_db, shunt.gain_db, 1e-6);
+    check("Rp with Cgs' through the switch against its shunt equivalent, ohm", series.rp_ohm, shunt.rp_ohm, 1e-6);
+    check("gain lost to a 30 ohm switch against an ideal one", series.gain_db < ideal.gain_db - 0.01, 1, 0);
 
     // DISABLED
     en = 1'b0;

@@ -31,12 +31,12 @@ xmd VC VC VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * OUTPUT MIRRORS
-* MI is six fingers against five in MB1 (IREF = 1.2 IB). MT is not cascoded, since the
+* MI is eight fingers against five in MB1 (IREF = 1.6 IB). MT is not cascoded, since the
 * OTA tail sits as low as 0.45 V.
-xmi DI VN VSS VSS sky130_fd_pr__nfet_01v8 w=72 l=1 nf=6
-+ ad=10.44 as=13.92 pd=73.74 ps=98.32
-xmci IREF VC DI VSS sky130_fd_pr__nfet_01v8 w=120 l=0.5 nf=12
-+ ad=17.4 as=20.3 pd=123.48 ps=144.06
+xmi DI VN VSS VSS sky130_fd_pr__nfet_01v8 w=96 l=1 nf=8
++ ad=13.92 as=17.4 pd=98.32 ps=122.9
+xmci IREF VC DI VSS sky130_fd_pr__nfet_01v8 w=160 l=0.5 nf=16
++ ad=23.2 as=26.1 pd=164.64 ps=185.22
 xmt ITAIL VN VSS VSS sky130_fd_pr__nfet_01v8 w=14.4 l=1 nf=1
 + ad=4.176 as=4.176 pd=29.38 ps=29.38
 

@@ -1,22 +1,20 @@
 .subckt lna_replica VBIAS RGATE IREF ITAIL EN VDD VSS
 * REPLICA
-* five of the core's 6.4 um fingers, at IREF
-xmr DRAIN RGATE VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=5
-+ ad=5.568 as=5.568 pd=40.14 ps=40.14
+* five of the core's 2.6 um fingers, at IREF
+xmr DRAIN RGATE VSS VSS sky130_fd_pr__nfet_01v8 w=13 l=0.2 nf=5
++ ad=2.262 as=2.262 pd=17.34 ps=17.34
 
-* load, five units in series (the core load times the finger ratio)
+* load, four units in series (the core load times the finger ratio)
 xrl1 VDD LOAD1 VSS sky130_fd_pr__res_high_po w=2.85 l=8
 xrl2 LOAD1 LOAD2 VSS sky130_fd_pr__res_high_po w=2.85 l=8
 xrl3 LOAD2 LOAD3 VSS sky130_fd_pr__res_high_po w=2.85 l=8
-xrl4 LOAD3 LOAD4 VSS sky130_fd_pr__res_high_po w=2.85 l=8
-xrl5 LOAD4 DRAIN VSS sky130_fd_pr__res_high_po w=2.85 l=8
+xrl4 LOAD3 DRAIN VSS sky130_fd_pr__res_high_po w=2.85 l=8
 
 * REFERENCE
 xrr1 VDD REF1 VSS sky130_fd_pr__res_high_po w=2.85 l=8
 xrr2 REF1 REF2 VSS sky130_fd_pr__res_high_po w=2.85 l=8
 xrr3 REF2 REF3 VSS sky130_fd_pr__res_high_po w=2.85 l=8
-xrr4 REF3 REF4 VSS sky130_fd_pr__res_high_po w=2.85 l=8
-xrr5 REF4 IREF VSS sky130_fd_pr__res_high_po w=2.85 l=8
+xrr4 REF3 IREF VSS sky130_fd_pr__res_high_po w=2.85 l=8
 
 * ERROR AMPLIFIER
 * Wide pair in weak inversion. Its Vgs must stay low enough for the tail sink at slow_hot
@@ -37,9 +35,9 @@ xcc OUT VDD sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 * 2.5 times the load pfet, so OUT sits near MIRROR at the typical MD current
 xmcs VBIAS OUT VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=0.18 nf=10
 + ad=5.8 as=6.96 pd=42.9 ps=51.48
-* two core fingers, 24 uA at tt
-xmd VBIAS VBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=12.8 l=0.15 nf=2
-+ ad=1.856 as=3.712 pd=13.38 ps=26.76
+* two core fingers
+xmd VBIAS VBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=5.2 l=0.2 nf=2
++ ad=0.754 as=1.508 pd=5.78 ps=11.56
 
 * ENABLE
 xinp ENB EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1

@@ -48,6 +48,30 @@ def test_capacitors_are_read_pair_by_pair():
     assert sorted(mims) == [("CBLOCK", 90, 90), ("CFB", 30, 30), ("CGS_ADDED", 10, 10)]
 
 
+def test_cgs_added_is_read_as_a_series_branch_through_the_switch_node():
+    # Cgs' sits between GATE and the switch's drain, with the node's own wiring beside it; the
+    # switch's gate net BANDB is driven by the inverter, so it is an AC ground like VSS.
+    wiring, mims = params.extracted_capacitance(params.subckt_lines(CELLS, "lna"))
+    assert ("CGS_ADDED", 10, 10) in mims
+    assert wiring["C_GATE_SW"] == pytest.approx(12e-15)
+    assert wiring["C_SW"] == pytest.approx(11e-15)
+    assert wiring["C_GATE"] == pytest.approx(60e-15)
+
+
+def test_cgs_added_to_ground_is_refused_once_the_switch_exists(tmp_path):
+    text = CELLS.read_text().replace("X2 gate xcore_csw sky130", "X2 gate VSS sky130")
+    (tmp_path / "cells.spice").write_text(text)
+    with pytest.raises(params.ParameterError, match="no branch for a MIM"):
+        params.extracted_capacitance(params.subckt_lines(tmp_path / "cells.spice", "lna"))
+
+
+def test_switch_node_coupled_to_the_drain_is_refused(tmp_path):
+    text = CELLS.read_text().replace("C16 xcore_bandb xcore_csw 4f", "C16 RFOUT xcore_csw 4f")
+    (tmp_path / "cells.spice").write_text(text)
+    with pytest.raises(params.ParameterError, match="no branch"):
+        params.extracted_capacitance(params.subckt_lines(tmp_path / "cells.spice", "lna"))
+
+
 def test_capacitor_the_model_has_no_branch_for_is_refused(tmp_path):
     text = CELLS.read_text().replace("C13 EN VSS 20f", "C13 RFIN RFOUT 20f")
     (tmp_path / "cells.spice").write_text(text)
@@ -96,16 +120,24 @@ def test_parameters_from_block_runs(run_dir):
     found = params.parameters(run_dir, CELLS, AC_DECK)
     expected = {
         "GM": 0.04, "GDS": 1e-3, "CGD": 151e-15, "CGS": 549.002e-15, "CDB": 160e-15,
-        "RO": 500.0, "RF": 1200.0, "RBIG": 20e3,
+        "RO": 500.0, "RF": 1200.0, "RBIG": 20e3, "R_SWITCH": 8.0,
         "CFB": 1.8e-12, "CGS_ADDED": 200e-15, "CBLOCK": 16.2e-12, "CLOAD": 144.5e-15,
         "C_GATE_DRAIN": 9e-15, "C_IN_GATE": 500e-15, "C_FB_GATE": 100e-15, "C_FB_DRAIN": 3e-15,
         "C_IN": 100e-15, "C_GATE": 61.4e-15, "C_DRAIN": 108e-15, "C_FB": 28e-15,
+        "C_GATE_SW": 12e-15, "C_SW": 11e-15,
         "RS": 50.0, "L_COIL": 14e-9, "R_COIL": 11.0,
         "NF_DB": 2.5, "IIP3_DBM": -5.0, "TAU": 1.8e-6,
     }
     assert sorted(found) == sorted(expected)
     for name, value in expected.items():
         assert found[name] == pytest.approx(value, rel=1e-6), name
+
+
+def test_switch_that_is_off_is_refused(run_dir):
+    log = run_dir / "blocks.log"
+    log.write_text(log.read_text().replace("switch_gds = 1.250000e-01", "switch_gds = 0.000000e+00"))
+    with pytest.raises(params.ParameterError, match="not on"):
+        params.parameters(run_dir, CELLS, AC_DECK)
 
 
 def test_bias_that_never_started_is_refused(run_dir):
@@ -144,6 +176,7 @@ def test_script_prints_parameters_and_writes_the_model_overrides(run_dir):
     figures = dict(line.split(" = ") for line in done.stdout.splitlines())
     assert float(figures["gm_ms"]) == pytest.approx(40.0)
     assert float(figures["rf_ohm"]) == pytest.approx(1200.0)
+    assert float(figures["r_switch_ohm"]) == pytest.approx(8.0)
     assert float(figures["c_gate_drain_ff"]) == pytest.approx(9.0)
     assert float(figures["tau_us"]) == pytest.approx(1.8)
     assert float(figures["gm_rf"]) == pytest.approx(48.0)

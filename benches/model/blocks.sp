@@ -4,10 +4,11 @@ lna model blocks: core operating point, resistor units and MIM fixtures
 * SUPPLY AND ENABLE
 vdd vdd 0 {vdd}
 ven en 0 {vdd}
+vband band 0 0
 
 * JOINED LEAF SCHEMATICS
 * RFIN gets a DC path, as the source gives it through the coil
-xdut rfin rfout en vdd 0 vbias vbias lna_joined
+xdut rfin rfout en band vdd 0 vbias vbias lna_joined
 rsource rfin 0 61
 
 * RESISTOR UNITS
@@ -30,7 +31,7 @@ save all @m.xdut.xcore.xm1.msky130_fd_pr__nfet_01v8[gm] @m.xdut.xcore.xm1.msky13
 + @m.xdut.xcore.xm1.msky130_fd_pr__nfet_01v8[cgg] @m.xdut.xcore.xm1.msky130_fd_pr__nfet_01v8[cgd]
 + @m.xdut.xcore.xm1.msky130_fd_pr__nfet_01v8[cgdo] @m.xdut.xcore.xm1.msky130_fd_pr__nfet_01v8[cgso]
 + @m.xdut.xcore.xm1.msky130_fd_pr__nfet_01v8[cgbo] @m.xdut.xcore.xm1.msky130_fd_pr__nfet_01v8[capbd]
-+ @m.xdut.xcore.xm1.msky130_fd_pr__nfet_01v8[id]
++ @m.xdut.xcore.xm1.msky130_fd_pr__nfet_01v8[id] @m.xdut.xcore.xsw.msky130_fd_pr__nfet_01v8[gds]
 op
 
 * CORE DEVICE
@@ -44,9 +45,14 @@ let cgso = @m.xdut.xcore.xm1.msky130_fd_pr__nfet_01v8[cgso]
 let cgbo = @m.xdut.xcore.xm1.msky130_fd_pr__nfet_01v8[cgbo]
 let cdb = @m.xdut.xcore.xm1.msky130_fd_pr__nfet_01v8[capbd]
 let id = @m.xdut.xcore.xm1.msky130_fd_pr__nfet_01v8[id]
+
+* BAND SWITCH
+* BAND is low, so the switch is on with no DC across it: its gds is the on resistance in series with Cgs'.
+let switch_gds = @m.xdut.xcore.xsw.msky130_fd_pr__nfet_01v8[gds]
+
 let unit_ohm = 1 / abs(i(vunit))
 let big_ohm = 1 / abs(i(vbig))
-print gm gds cgg cgd cgdo cgso cgbo cdb id unit_ohm big_ohm
+print gm gds cgg cgd cgdo cgso cgbo cdb id switch_gds unit_ohm big_ohm
 
 * CAPACITANCE AT 1 GHZ
 ac lin 1 1e9 1e9

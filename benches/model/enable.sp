@@ -6,13 +6,15 @@ lna model enable: settling of the core after EN rises with VDD steady
 vdd vdd 0 {vdd}
 ven en_drive 0 dc 0 pwl(0 0 2u 0 2.001u {vdd})
 ren en_drive en 1k
+vband band_drive 0 0
+rband band_drive band 1k
 
 * JOINED LEAF SCHEMATICS
 vsrc emf 0 dc 0
 rsrc emf coil_in 50
 lcoil coil_in coil_mid 14n
 rcoil coil_mid rfin 11
-xdut rfin rfout en vdd 0 vbias vbias lna_joined
+xdut rfin rfout en band vdd 0 vbias vbias lna_joined
 xload rfout 0 sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
 
 .control

@@ -13,7 +13,8 @@ SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n"
 NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*$", re.IGNORECASE)
 
 # Nets of the extracted lna that carry the signal, by model node. Every other net is an AC ground.
-SIGNAL_NETS = {"rfin": "in", "gate": "gate", "rfout": "drain", "xcore_fb": "fb"}
+# The band switch's drain carries the bottom plate of Cgs', so it is a node of its own.
+SIGNAL_NETS = {"rfin": "in", "gate": "gate", "rfout": "drain", "xcore_fb": "fb", "xcore_csw": "switch"}
 
 # Where a capacitance between two signal nodes goes in the model
 BRIDGES = {
@@ -21,14 +22,15 @@ BRIDGES = {
     ("gate", "in"): "C_IN_GATE",
     ("fb", "gate"): "C_FB_GATE",
     ("drain", "fb"): "C_FB_DRAIN",
+    ("gate", "switch"): "C_GATE_SW",
 }
-SHUNTS = {"in": "C_IN", "gate": "C_GATE", "drain": "C_DRAIN", "fb": "C_FB"}
-MIMS = {("fb", "gate"): "CFB", ("gate", "ground"): "CGS_ADDED", ("gate", "in"): "CBLOCK"}
+SHUNTS = {"in": "C_IN", "gate": "C_GATE", "drain": "C_DRAIN", "fb": "C_FB", "switch": "C_SW"}
+MIMS = {("fb", "gate"): "CFB", ("gate", "switch"): "CGS_ADDED", ("gate", "in"): "CBLOCK"}
 
 # Figures that each block run must print
 RUNS = {
     "blocks": ["gm", "gds", "cgg", "cgd", "cgdo", "cgso", "cgbo", "cdb", "id", "unit_ohm", "unit_end_f",
-               "big_ohm", "big_end_f", "mim_small_f", "mim_large_f"],
+               "big_ohm", "big_end_f", "mim_small_f", "mim_large_f", "switch_gds"],
     "noise": ["nf_db"],
     "iip3": ["iip3_dbm"],
     "enable": ["tau_us"],
@@ -227,6 +229,8 @@ def parameters(run_dir, netlist, ac_deck):
     device, noise = runs["blocks"], runs["noise"]
     if device["id"] < 1e-3:
         raise ParameterError(f"the core carries {device['id'] * 1e3:.3g} mA, so the bias never started")
+    if device["switch_gds"] <= 0:
+        raise ParameterError(f"the band switch reads gds = {device['switch_gds']:g} S, so it is not on")
 
     core = resistor_network(subckt_lines(netlist, "lna_core"), UNIT)
     gate_bias = resistor_network(subckt_lines(netlist, "lna_gate_bias"), BIG)
@@ -248,6 +252,7 @@ def parameters(run_dir, netlist, ac_deck):
         "RO": unit * units_between(core, "VDD", "RFOUT"),
         "RF": unit * units_between(core, "RFOUT", "FB"),
         "RBIG": device["big_ohm"],
+        "R_SWITCH": 1.0 / device["switch_gds"],
         # source, coil and load of the ac deck
         "RS": source["rsrc"],
         "L_COIL": source["lcoil"],

@@ -13,9 +13,11 @@ rcoil coil_mid rfin 11
 vdd vdd 0 {vdd}
 ven en_drive 0 {vdd}
 ren en_drive en 1k
+vband band_drive 0 0
+rband band_drive band 1k
 
 * JOINED LEAF SCHEMATICS
-xdut rfin rfout en vdd 0 vbias vbias lna_joined
+xdut rfin rfout en band vdd 0 vbias vbias lna_joined
 xload rfout 0 sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
 
 .control

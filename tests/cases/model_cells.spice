@@ -1,9 +1,9 @@
 * A small stand-in for the model bench's cells: an extracted lna and two leaf schematics, with
 * capacitances whose sums are known.
-.subckt lna RFIN RFOUT EN VDD VSS
+.subckt lna RFIN RFOUT EN BAND VDD VSS
 X0 RFOUT gate VSS VSS sky130_fd_pr__nfet_01v8 ad=1 pd=4 as=1 ps=4 w=6.4 l=0.15
 X1 gate xcore_fb sky130_fd_pr__cap_mim_m3_1 l=30 w=30
-X2 gate VSS sky130_fd_pr__cap_mim_m3_1 l=10 w=10
+X2 gate xcore_csw sky130_fd_pr__cap_mim_m3_1 l=10 w=10
 X3 gate RFIN sky130_fd_pr__cap_mim_m3_1 l=90 w=90
 X4 xreplica_out VDD sky130_fd_pr__cap_mim_m3_1 l=50 w=50
 X5 net_1 RFOUT VSS sky130_fd_pr__res_high_po_2p85 l=8
@@ -21,9 +21,13 @@ C10 xcore_fb VSS 25f
 C11 RFOUT xcore_fb 3f
 C12 VDD VSS 1p
 C13 EN VSS 20f
+C14 xcore_csw VSS 7f
+C15 gate xcore_csw 12f
+C16 xcore_bandb xcore_csw 4f
+X6 xcore_csw xcore_bandb VSS VSS sky130_fd_pr__nfet_01v8 ad=1 pd=4 as=1 ps=4 w=7.5 l=0.15
 .ends lna
 
-.subckt lna_core GATE RFOUT VDD VSS
+.subckt lna_core GATE RFOUT BAND VDD VSS
 xm1 RFOUT GATE VSS VSS sky130_fd_pr__nfet_01v8 w=640 l=0.15 nf=100
 xro1 VDD RFOUT VSS sky130_fd_pr__res_high_po w=2.85 l=8
 xro2 VDD RFOUT VSS sky130_fd_pr__res_high_po w=2.85 l=8
@@ -34,6 +38,8 @@ xrfb1 RFOUT FBB1 VSS sky130_fd_pr__res_high_po w=2.85 l=8
 xrfb2 FBB1 FBB2 VSS sky130_fd_pr__res_high_po w=2.85 l=8
 xrfb3 FBB2 FB VSS sky130_fd_pr__res_high_po w=2.85 l=8
 xcfb GATE FB sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcgs GATE CSW sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xsw CSW BANDB VSS VSS sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=16
 .ends lna_core
 
 .subckt lna_gate_bias RFIN GATE VBIAS VSS

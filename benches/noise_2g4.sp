@@ -1,0 +1,36 @@
+lna noise_2g4: noise figure at 2.4 GHz
+.include ../spice/lna.spice
+
+* SOURCE AND COIL
+* 2.4 GHz coil with Q of 8 at 2.4 GHz
+.param coil = 4.7n
+.param coil_loss = {6.2832 * 2.4e9 * coil / 8}
+vsrc emf 0 dc 0 ac 1
+rsrc emf coil_in 50
+lcoil coil_in coil_mid {coil}
+rcoil coil_mid rfin {coil_loss}
+
+* SUPPLY AND ENABLE
+vdd vdd 0 {vdd}
+ven en_drive 0 {vdd}
+ren en_drive en 1k
+vband band_drive 0 {vdd}
+rband band_drive band 1k
+
+* DEVICE AND MIXER LOAD
+xdut rfin rfout en band vdd 0 lna
+xload rfout 0 sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
+
+.control
+* The noise figure is taken against a 290 K source at every corner. ngspice puts rsrc at the corner's
+* temperature (and its instance temp gives wrong densities), so rsrc's own share is swapped for
+* 4kTR at 290 K through the same gain. The coil loss and the circuit stay at the corner's temperature.
+noise v(rfout) vsrc lin 1 2.4e9 2.4e9 1
+setplot noise1
+let gain_squared = (onoise_spectrum / inoise_spectrum)^2
+let source_290k = 4 * 1.380649e-23 * 290 * 50 * gain_squared
+let added = onoise_spectrum^2 - onoise_rsrc^2
+let nf_db = 10 * log10((added + source_290k) / source_290k)
+print nf_db
+.endc
+.end

@@ -190,6 +190,24 @@ class Device:
         return shape.transformed(self.trans) if self.trans else shape
 
 
+def ring_sides(device):
+    """Left and right guard ring sides of a placed device."""
+    upright = [shape for _, shape in device["ring"] if shape.height() > shape.width()]
+    return min(upright, key=lambda b: b.left), max(upright, key=lambda b: b.right)
+
+
+def abut(drawing, cell, devices, left, y):
+    """Devices in a row from left, each sharing its ring side with the one before."""
+    placed = []
+    for device in devices:
+        if placed:
+            x = ring_sides(placed[-1])[1].left - ring_sides(device)[0].left
+        else:
+            x = left - device.cell.dbbox().left
+        placed.append(drawing.place(cell, device, x, y))
+    return placed
+
+
 def device_name(kind, params):
     def text(value):
         return str(value).replace(".", "p").replace("-", "m")

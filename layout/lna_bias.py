@@ -1,25 +1,7 @@
 import sys
 
 import kit
-from kit import box
-
-
-def sides(device):
-    """Left and right guard ring sides of a device."""
-    upright = [shape for _, shape in device["ring"] if shape.height() > shape.width()]
-    return min(upright, key=lambda b: b.left), max(upright, key=lambda b: b.right)
-
-
-def row(drawing, cell, devices, left, y):
-    """Devices side by side from left, each sharing its ring side with the one before."""
-    placed = []
-    for device in devices:
-        if placed:
-            x = sides(placed[-1])[1].left - sides(device)[0].left
-        else:
-            x = left - device.cell.dbbox().left
-        placed.append(drawing.place(cell, device, x, y))
-    return placed
+from kit import abut, box, ring_sides
 
 
 def strips(device, parity=None):
@@ -37,7 +19,7 @@ def tap_strips(drawing, cell, shapes, y1, y2):
 def tap_rings(drawing, cell, devices, y1, y2):
     """The upright sides of each guard ring up to a met2 track between y1 and y2."""
     for device in devices:
-        for side in sides(device):
+        for side in ring_sides(device):
             x = side.center().x
             drawing.via(cell, "li", "met2", box(x - 0.16, y1, x + 0.16, y2))
 
@@ -84,7 +66,7 @@ def exit_strip(drawing, cell, device, index, reach=0.5, tie=False):
     With tie set, an mcon at the crossing joins the ring to the strip.
     """
     strip = strips(device)[index]
-    side = sides(device)[index]
+    side = ring_sides(device)[index]
     if index == 0:
         area = box(side.left - reach, strip.bottom, strip.right, strip.top)
         edge = (side.left - reach, side.left - reach + 0.4)
@@ -254,7 +236,7 @@ def draw(drawing):
     y1 = 10.4
     unit = nfet(12, 1, 5)
     dummy = nfet(12, 1)
-    mirror = row(drawing, cell, [dummy] + [unit] * 9 + [dummy], 0.5, y1)
+    mirror = abut(drawing, cell, [dummy] + [unit] * 9 + [dummy], 0.5, y1)
     mb2 = mirror[1:5] + mirror[6:10]
     mb1 = mirror[5]
     dummies = [mirror[0], mirror[-1]]
@@ -267,8 +249,8 @@ def draw(drawing):
     mt_device = nfet(14.4, 1)
     mt = drawing.place(cell, mt_device, mi.bbox().left - 1.0 - mt_device.cell.dbbox().right, y2)
     mci_device = nfet(10, 0.5, 16)
-    shared = sides(mi)[1].left - sides(mci_device)[0].left + mci_device.cell.dbbox().left
-    cascodes = row(drawing, cell, [mci_device, nfet(10, 0.5, 10), nfet(10, 0.5, 10)], shared, y2)
+    shared = ring_sides(mi)[1].left - ring_sides(mci_device)[0].left + mci_device.cell.dbbox().left
+    cascodes = abut(drawing, cell, [mci_device, nfet(10, 0.5, 10), nfet(10, 0.5, 10)], shared, y2)
     mci, mc1, mc2 = cascodes
 
     # PFET ROWS
@@ -278,7 +260,7 @@ def draw(drawing):
     mp3 = pfet(10, 2, 4)
     y_rows = [80.385, 67.555, 54.725, 41.895]
     tails = [[ss], [ss], [mp3], []]
-    prows = [row(drawing, cell, [unit] * 4 + tail, 0.5, y) for y, tail in zip(y_rows, tails)]
+    prows = [abut(drawing, cell, [unit] * 4 + tail, 0.5, y) for y, tail in zip(y_rows, tails)]
     mp1 = [prow[k] for r, prow in enumerate(prows) for k in range(4) if (k + r) % 2 == 0]
     mp2 = [prow[k] for r, prow in enumerate(prows) for k in range(4) if (k + r) % 2 == 1]
 
@@ -315,7 +297,7 @@ def draw(drawing):
     tap_strips(drawing, cell, strips(mb1, 1), y1 + 0.1, y1 + 1.1)
 
     # The source track runs down into the rail.
-    drawing.rect(cell, "met2", box(0, vss_rail.top - 0.5, sides(rb)[1].right + 0.2, y1 - 2.9))
+    drawing.rect(cell, "met2", box(0, vss_rail.top - 0.5, ring_sides(rb)[1].right + 0.2, y1 - 2.9))
     vss_strips = strips(mb1, 0) + strips(dummies[0]) + strips(dummies[1])
     tap_strips(drawing, cell, vss_strips, y1 - 5.3, y1 - 2.9)
     tap_rings(drawing, cell, mirror + [rb], y1 - 5.3, y1 - 2.9)
@@ -357,7 +339,7 @@ def draw(drawing):
     track(drawing, cell, "met2", strips(mc2, 0), *level_c)
     tap_strips(drawing, cell, strips(mi, 1), *level_c)
     track(drawing, cell, "met2", strips(mt, 0) + strips(mi, 0), *level_d,
-                    left=sides(mt)[0].left - 0.2, right=width - 0.3)
+                    left=ring_sides(mt)[0].left - 0.2, right=width - 0.3)
     tap_strips(drawing, cell, strips(mt, 0) + strips(mi, 0), *level_d)
     tap_rings(drawing, cell, [mt, mi] + cascodes, *level_d)
     for x in x_vss:
@@ -403,7 +385,7 @@ def draw(drawing):
             drawing.via(cell, "met1", "met2", box(x - 0.3, bar.bottom, x + 0.3, bar.top))
             drawing.rect(cell, "met2", box(x - 0.3, bar.bottom, x + 0.3, vp.top))
         vdd = track(drawing, cell, "met2", [s for d in prow for s in strips(d, 0)], y + 1.5, y + 4.5,
-                    left=sides(prow[0])[0].left, right=sides(prow[-1])[1].right if len(prow) > 4 else width - 0.3)
+                    left=ring_sides(prow[0])[0].left, right=ring_sides(prow[-1])[1].right if len(prow) > 4 else width - 0.3)
         tap_strips(drawing, cell, [s for d in prow for s in strips(d, 0)], y + 1.5, y + 4.5)
         tap_rings(drawing, cell, prow, y + 1.5, y + 4.5)
         if len(prow) > 4:

@@ -1,7 +1,7 @@
 import sys
 
 import kit
-from kit import box
+from kit import box, ring_sides
 
 FINGERS = 100  # M1, between one dummy finger at each end
 RAIL = 3.0
@@ -21,11 +21,6 @@ def via_strip(drawing, cell, strip, y1, y2):
     """A met1 to met2 via on a source or drain strip, which is widened to 0.33 um to hold it."""
     x = strip.center().x
     drawing.via(cell, "met1", "met2", box(x - 0.165, y1, x + 0.165, y2))
-
-
-def ring_sides(device):
-    upright = [shape for _, shape in device["ring"] if shape.height() > shape.width()]
-    return sorted(upright, key=lambda b: b.left)
 
 
 def draw(drawing):

@@ -1,30 +1,12 @@
 import sys
 
 import kit
-from kit import box, snap
+from kit import abut, box, ring_sides, snap
 
 WIDTH = 90.0
 HEIGHT = 72.5
 RAIL = 3.0
 FLIP = dict(rotation=180, mirror=True)  # mirrored left to right
-
-
-def ring_sides(device):
-    """Left and right guard ring sides of a MOSFET."""
-    upright = [shape for _, shape in device["ring"] if shape.height() > shape.width()]
-    return min(upright, key=lambda b: b.left), max(upright, key=lambda b: b.right)
-
-
-def abut(drawing, cell, devices, left, y):
-    """Devices in a row from left, each sharing its ring side with the one before."""
-    placed = []
-    for device in devices:
-        if placed:
-            x = ring_sides(placed[-1])[1].left - ring_sides(device)[0].left
-        else:
-            x = left - device.cell.dbbox().left
-        placed.append(drawing.place(cell, device, x, y))
-    return placed
 
 
 def common_centroid(drawing, cell, device, x, pitch, y):

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who took no part in it, working cases by hand from EKV, the kit's model cards and its mismatch slopes. A second set of cases came later from a reading of the plan and the specification, and a second round covered the layout and the model. Each case below is stated in our own words, with the fix we made and the run that now covers it. Figures quoted as covered come from ``signoff sim signoff/lna.toml BENCH --corner CORNER`` at each of the four corners on the drawn lna, extracted (decks that instantiate lna) or on the leaf schematics (decks that join the leaf blocks themselves), unless the row says otherwise.
+The plan was reviewed before any design work by reviewers who took no part in it, working cases by hand from EKV, the kit's model cards and its mismatch slopes. A second set of cases came later from a reading of the plan and the specification, a second round covered the layout and the model, and a third round the second band. Each case below is stated in our own words, with the fix we made and the run that now covers it. Figures quoted as covered come from ``signoff sim signoff/lna.toml BENCH --corner CORNER`` at each of the four corners on the drawn lna, extracted (decks that instantiate lna) or on the leaf schematics (decks that join the leaf blocks themselves), unless the row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -14,39 +14,39 @@ The plan was reviewed before any design work by reviewers who took no part in it
    * - The drop D = I*Ro is set by gm/ID, so it rises with absolute temperature. A pfet-input OTA sensing VDD - D lacks headroom at both cold corners, VBIAS then charges in milliseconds and the operating point and AC rows can still pass.
      - blocks rows
      - D budgeted per corner (0.45 to 0.79 V). The OTA is an nfet pair with a pfet mirror load, driving a pfet stage into the diode MD that sets VBIAS.
-     - replica_op rows ota_headroom (least Vds - Vdsat over the five OTA devices, 147 mV at slow_cold) and ota_tail (tail at 101 % or more of its design value), at every corner; supply and loop benches at every corner. The seven crossings of process, supply, temperature and passives, run once outside CI with ``make crossings``, are in doc/crossings.md.
+     - replica_op rows ota_headroom (least Vds - Vdsat over the five OTA devices, 139 mV at slow_cold) and ota_tail (tail at 100 % or more of its design value), at every corner; supply and loop benches at every corner. The seven crossings of process, supply, temperature and passives, run once outside CI with ``make crossings``, are in doc/crossings.md.
    * - A bias that never starts passes the start-up rows, because RFOUT sits flat at VDD and a stuck bias is within 1 % of itself.
      - risks every start-up row
      - The supply bench takes its references from an operating point at the same corner, runs 45 us past the ramp and 40 us past the enable restart, and prints 1000 us when the end state is off the operating point or when the operating point has under half the design drop across the reference resistor or across Ro.
      - [[fault]] startup_cut (the start-up kick removed) and ota_tail_open (the OTA tail left open): both turn the settle row from met to failed at every corner.
    * - Mismatch of the bias devices alone spreads the gain by about 3 dB when MB1 is small, because its threshold enters the core current twice.
      - blocks the gain spread goal
-     - MB1 is 60/1 um (60 um2) and MB2 480/1 um, with cascoded mirrors. The replica and M1 share the 6.4 um finger.
-     - Row core_current_spread (sigma over mean of the core current over 20 seeds at tt, bias and replica included): 2.4 %. Rows gain_mismatch and gain_mismatch_top and the goal gain_spread_db: 0.46 dB over corners and mismatch on the extracted lna. 300 samples at tt in doc/mismatch.md (``make mismatch``).
+     - MB1 is 60/1 um (60 um2) and MB2 480/1 um, with cascoded mirrors. The replica and M1 share the 2.6 um finger at L = 0.2 um.
+     - Row core_current_spread (sigma over mean of the core current over 20 seeds at tt, bias and replica included): 2.6 %. Rows gain_mismatch and gain_mismatch_top and the goal gain_spread_db on the extracted lna, and the same for the 2.4 GHz band (goal gain_spread_2g4_db). 300 samples at tt in both bands in doc/mismatch.md (``make mismatch``).
    * - With D near 0.85 V the drain pole sits near 1 GHz and turns passive corners into gain spread.
      - risks the gain spread goal
-     - D near 0.53 V at 27 C (Ro of 264 ohm at 2.0 mA). The pole is 1.4 GHz by the sizing script.
-     - The ac bench prints gain_100m_db beside gain_db at every corner (1.4 dB apart at slow_hot on the extracted lna, where RFOUT carries 137 fF of wiring); goal gain_spread_db (0.46 dB).
+     - D near 0.55 V at 27 C (Ro of 211 ohm at 2.6 mA). With the core resized for the second band and RFOUT redrawn short (57 fF of wiring), the pole is near 2.5 GHz at tt.
+     - The ac bench prints gain_100m_db beside gain_db at every corner (the 1 GHz gain is now 0.7 to 1.5 dB above it, since the match gains more than the pole costs); goal gain_spread_db.
    * - At L = 0.15 um the Early voltage is near 1 V, so an uncascoded IREF mirror moves the core current over supply, and a sizing step without VA uses a gain the device cannot give.
      - risks the gain spread goal
      - Cascoded bias mirrors with 2 um pfets. The sizing script fits VA per corner and uses eq. 14 with RL = Ro in parallel with rds.
-     - tests/test_sizing.py checks the fitted VA against an ngspice gds point. benches/vdd_sweep.sp walks VDD from 1.62 to 1.98 V with the bias running, and rows supply_current_tracking and supply_gm_tracking hold the core current and gm*Rf within 5 % of their values at the corner's own supply: 2.0 % and 3.6 % at worst.
+     - tests/test_sizing.py checks the fitted VA against an ngspice gds point. benches/vdd_sweep.sp walks VDD from 1.62 to 1.98 V with the bias running, and rows supply_current_tracking and supply_gm_tracking hold the core current and gm*Rf within 5 % of their values at the corner's own supply: 1.8 % and 1.2 % at worst. The denser core of the second band at L = 0.15 um read 5.1 % on gm*Rf at fast_cold, which moved M1 to L = 0.2 um (doc/notes/core-supply-tracking-short-channel.md).
    * - Turning EN off and on with VDD steady is never simulated, so a start-up that leans on the supply ramp passes.
      - risks the start-up row
      - The supply bench holds EN low for 5 us at 60 us and raises it with VDD steady. bias_start_us is the worse of the two starts.
-     - Row startup at every corner (8.5 us worst, at slow_cold); fault startup_cut fails it.
+     - Row startup at every corner (8.6 us worst, at slow_cold); fault startup_cut fails it.
    * - Cfb is multiplied by 1 + gm*RL at low frequency, so the gate node carries about 35 pF and settles in about 15 us at slow_cold.
      - minor
      - Settling target of 16 us at slow_cold.
-     - Row settle at every corner (11.8 us worst, at tt); loop_pm with the real gate node (70.5 degrees worst, at fast_cold).
+     - Row settle at every corner (12.3 us worst, at slow_hot); loop_pm with the real gate node (74.2 degrees worst, at fast_cold).
    * - Cblock of 10 pF matches only 172 ohm with 11 ohm of coil loss; Rp of 200 ohm needs 18 pF or more.
      - minor
      - Cblock is 18.9 pF (96 x 96 um MIM) with its bottom plate on RFIN.
-     - Row s11 at every corner (-14.2 dB worst, at fast_cold, with Cgs' re-centred on the extracted lna).
+     - Row s11 at every corner (-19.4 dB worst, at slow_cold, with Cgs' through the band switch).
    * - ngspice simulates the 50 ohm source at the corner's temperature, so a noise figure divided by that source reads low at 105 C (a true 5.8 dB reads 5.0 dB).
      - risks the nf row
      - benches/noise.sp removes the source resistor's own noise and adds 4kTR at 290 K through the same gain; the coil loss and the circuit stay at the corner's temperature.
-     - Row nf at every corner (3.33 dB worst, at slow_hot). The resistor's own temperature parameter gave wrong densities, see doc/notes/noise-source-temperature.md.
+     - Row nf at every corner (4.45 dB worst, at slow_hot, with the denser core of the second band; 3.33 dB with the 1 GHz core). The resistor's own temperature parameter gave wrong densities, see doc/notes/noise-source-temperature.md.
    * - The replica loop closes inside lna_replica, so once lna is drawn with only its five pins no series source can open the loop for the phase-margin bench.
      - blocks loop_pm after layout
      - lna_replica has a pin RGATE for the gate of MR, joined to VBIAS in lna. benches/loop.sp instantiates the leaf blocks with the break between VBIAS and RGATE.
@@ -54,7 +54,7 @@ The plan was reviewed before any design work by reviewers who took no part in it
    * - Once lna is drawn, every deck that instantiates it simulates the extracted GDS, so a planted circuit fault that patches only spice/ leaves the drawn circuit whole and is never caught.
      - blocks the faults check
      - startup_cut and ota_tail_open patch the same slip into spice/ and layout/, and their build step redraws the GDS with ``make layout``.
-     - The faults check of ``signoff run signoff/lna.toml``: startup_cut and ota_tail_open each turn the settle row from met to failed, and replica_finger_short (MR drawn with four fingers, patched into spice/ and layout/) turns row gm_rf from met to failed at tt, slow_hot and fast_cold (55.0 to 58.8 against 45 to 55). A copy with startup_cut or ota_tail_open applied passes DRC and LVS, and one with replica_finger_short passes LVS (its DRC was not run), so each drawn slip is the schematic's. A first model fault that left one Rf string open failed LVS in its own copy, see doc/notes/model-fault-open-string.md.
+     - The faults check of ``signoff run signoff/lna.toml``: startup_cut and ota_tail_open each turn the settle row from met to failed, replica_finger_short (MR drawn with four fingers, patched into spice/ and layout/) turns row gm_rf from met to failed at slow_hot and slow_cold, and band_inverted turns row s11 from met to failed. A copy with startup_cut or ota_tail_open applied passes DRC and LVS, and one with replica_finger_short passes LVS (its DRC was not run), so each drawn slip is the schematic's. A first model fault that left one Rf string open failed LVS in its own copy, see doc/notes/model-fault-open-string.md.
    * - The noise bench printed the share of one Rf unit by its schematic name. The extracted devices are renumbered, ngspice rejects the whole print line, nf_db included, and the run is voided.
      - blocks the nf row
      - The noise bench prints nf_db alone on the drawn lna. benches/poly_noise.sp prints the Rf unit's share on the leaf schematics.
@@ -62,14 +62,30 @@ The plan was reviewed before any design work by reviewers who took no part in it
    * - Eq. 2 alone reads Rp about 25 % high at 1 GHz, because the drain lags and Cgd then adds real conductance at the gate, so a model built on it reads about 1 dB high.
      - blocks model_gain
      - The model solves the gate and drain nodes at 1 GHz in complex numbers, with Cgd including its overlap (cgd plus cgdo from M1's probes: 158 fF at tt).
-     - Row model_gain at every corner: 0.054, 0.081, 0.065 and 0.059 dB at tt, slow_hot, slow_cold and fast_cold (limit 0.5 dB). At tt the node solution gives Rp of 144 ohm, where eq. 2 gives 199 ohm. model/lna_tb.sv checks the solution's low-frequency limit against eqs. 2 and 7 (Rp within 0.1 %, gain within 0.01 dB).
+     - Row model_gain at every corner: 0.057, 0.081, 0.061 and 0.041 dB at tt, slow_hot, slow_cold and fast_cold (limit 0.5 dB), with the core of the second band. model/lna_tb.sv checks the solution's low-frequency limit against eqs. 2 and 7 (Rp within 0.1 %, gain within 0.01 dB).
    * - Gate-to-drain strip capacitance in M1 costs 0.2 dB of gain when it bridges GATE and RFOUT, but only 0.04 dB when counted as two grounded capacitances.
      - risks model_gain
      - The model bench reads the extracted capacitors pair by pair, gate to drain into the feedback branch.
-     - benches/model/params.py reads 14.9 fF between GATE and RFOUT into the feedback branch beside Cgd, and 132 fF between GATE and FB beside Cfb. tests/test_model_params.py checks the reader on a small netlist with a known bridging capacitor written in both node orders. Row model_gain at every corner.
+     - benches/model/params.py reads 12.3 fF between GATE and RFOUT into the feedback branch beside Cgd, and 132 fF between GATE and FB beside Cfb. tests/test_model_params.py checks the reader on a small netlist with a known bridging capacitor written in both node orders. Row model_gain at every corner.
    * - A real in Icarus never holds X, so a model with EN unknown reads as disabled and a check for unknown outputs never fires.
      - minor
      - The model drives NaN on its real outputs unless EN is exactly 0 or 1, and its bench flags any value not equal to itself.
      - model/lna_tb.sv (``make model-check``, part of CI's test command) drives EN unknown from time zero, then X and Z after it has run, and requires every sample to be NaN there and none elsewhere. doc/notes/model-phase-delay.md tells how a first cut hid the NaN for most of a period.
+   * - Moving M1 to IC 3 to 4 for the second band makes its gm/ID rise 32 % at fast_cold against tt, while a long MB1 barely moves, so gm*Rf would read about 57.8 at fast_cold, and the sizing's EKV fit cannot see it.
+     - blocks row gm_rf and the gain spread
+     - The sizing solves the beta multiplier from the kit's transistors at each corner and takes M1's gm/ID from kit sweeps at its finger width and length; it holds gm*Rf within 47 to 53 as a constraint and refuses a short MB1 by the bias's matching rule (W*L of 25 um2 or more). On transistors the long MB1 tracks far better than the gm/ID ratio suggests: the core at about 10 uA/um reads 47.3 to 50.9, and the sizing's bias model agrees with four transistor cores within 0.7 of a point.
+     - Row gm_rf at every corner (47.3 to 50.9 on the model bench's block runs) and at the seven crossings in doc/crossings.md (46.4 to 51.2); `make sizing` prints its per-corner gm*Rf beside them (47.6 to 50.5 for the built core).
+   * - The model bench takes every net outside its signal nets as AC ground, so Cgs' through the band switch reads as grounded and the switch's on resistance is lost, which breaks model_gain at slow_hot.
+     - blocks model_gain
+     - The switch's drain is a node of the model bench, read pair by pair from the extraction (37.5 fF to ground, 39.9 fF beside Cgs'). The model's Cgs' branch is the MIM in series with the switch's on resistance, 1/gds from a block run of the switch with BAND low (5.3, 8.2, 5.1 and 2.4 ohm at the four corners).
+     - Row model_gain at every corner (0.081 dB worst). tests/test_model_params.py reads a netlist with one known series branch and refuses Cgs' to ground once the switch exists; model/lna_tb.sv checks Cgs' through a 30 ohm switch against its shunt equivalent within 1e-6 dB. The 2.4 GHz agreement waits for the model's BAND input (signoff/pending).
+   * - A 5 ohm switch leaves about 0.27 pF on the gate with BAND high and costs 0.5 dB at 2.4 GHz; the band solution also lacks the RFIN node, so the sizing buys shunt with a wider switch.
+     - risks the 2.4 GHz gain row
+     - The kit's switch has about half the Ron*W that the case assumed (0.63 kohm*um at tt, 0.99 at slow_hot), so the 120 um switch gives 8.2 ohm at slow_hot and leaves 74 to 90 fF in series with Cgs' at 2.4 GHz. The sizing's band solution carries the RFIN node (138 fF) and the extracted wiring.
+     - Rows gain_2g4 (16.00 dB worst, at slow_cold) and s11_2g4 (-16.3 dB worst) at every corner on the extracted lna; rows gain and nf at 1 GHz with the switch's on resistance in place (18.25 dB and 4.45 dB worst).
+   * - size.py took omega from a module constant, so a second band that passed only its coil was solved at 1 GHz, and a check that swapping the coils moves the S11 minimum passes anyway.
+     - a check that passes when broken
+     - Frequency and coil are arguments of every function that uses them; no function reads a module-wide frequency.
+     - tests/test_sizing.py: lossless L-matches built for 200 to 50 ohm at 2.4 GHz and at 1 GHz on 14 nH each give S11 below -30 dB within 2 % of their own band and above -10 dB in the other, the swapped networks fail both, and a drain node that is a single RC is 3 dB down at 1/(2 pi R C).
 
 Not shown by the review and not run yet: the beta multiplier's sensitivity to drain-induced barrier lowering with supply at short L. MB1 and MB2 are at L = 1 um and cascoded, which reduces it.

@@ -93,9 +93,9 @@ RF_RANGE = (600.0, 2500.0)
 
 # EXTRACTED WIRING
 # GATE and RFOUT to VSS as extracted from the redrawn lna, flat
-C_GATE_WIRING = 62e-15
+C_GATE_WIRING = 60e-15
 C_RFIN = 138e-15             # Cblock's bottom plate and the pad wiring
-C_RFOUT_WIRING = 62e-15
+C_RFOUT_WIRING = 57e-15
 C_RFOUT_HEAVY = 137e-15      # RFOUT of the earlier drawing, held as a check
 
 # BIAS
@@ -109,12 +109,12 @@ RB = (2.85, 8.0)
 MATCHING_AREA = 25e-12       # least W * L of MB1, MB2 and the mirror references
 K = MB2[0] / MB1[0]
 BIAS_OPTIONS = {
-    "a": "MB1 and MB2 at L = 1 um, today's bias",
+    "a": "MB1 and MB2 at L = 1 um, as built",
     "b": f"MB1 and MB2 on the core's {CORE_LENGTH * 1e6:g} um finger at the core's density",
 }
 
 # SCHEMATIC FIGURES
-# gm*Rf of known cores in schematic runs of the whole lna with today's bias: M1's gm probe times Rf at
+# gm*Rf of known cores in schematic runs of the whole lna with the bias as built: M1's gm probe times Rf at
 # the replica loop's operating point, at tt, slow_hot, slow_cold and fast_cold. Rf in l = 8 um units,
 # series by parallel; the 3.2 um core's is 1.265 kohm. The built core ran with MI of 8 and 7 fingers.
 SCHEMATIC_CORNERS = ("tt", "slow_hot", "slow_cold", "fast_cold")
@@ -1046,7 +1046,7 @@ def report(params, bands, chosen, trade, built):
     print()
 
     design, points, results, heavy = built
-    print("BUILT   spice/lna_core.spice at the current of today's bias and replica")
+    print("BUILT   spice/lna_core.spice at the current of the bias and replica as built")
     nodal_coil = centre_coil(design, points, high)
     report_core(params, design, points, results, heavy, bands,
                 f"the {high.name} coil is the benches', the nodal solution's {nodal_coil * 1e9:.1f} nH")
@@ -1103,7 +1103,7 @@ def main(argv=None):
         coil_2g4 = read_coil(BENCH_2G4)
         verdicts = bias_options(params, params["corners"]["tt"]["m1"]["density"][0])
         if not verdicts["a"]["holds"]:
-            raise SizingError("MB1 of today's bias is under the matching rule")
+            raise SizingError("MB1 of the bias as built is under the matching rule")
 
         chosen = choose(params, BANDS)
         if chosen is None:

@@ -1,48 +1,64 @@
-# heirloom-lna: 1 GHz resistive-feedback LNA in SKY130
+# heirloom-lna: 1 GHz and 2.4 GHz resistive-feedback LNA in SKY130
 
-heirloom-lna is a single-ended common-source low-noise amplifier with resistive shunt feedback, for the receiver of a sub-GHz IoT radio on the SKY130 open PDK. It gives about 17.5 dB of gain at 1 GHz with a noise figure under 3.4 dB, from a 50 ohm source through an off-chip 14 nH coil, into the mixer's 150 fF. The whole amplifier except the coil and the load is drawn in 0.040 mm2, and every figure below is simulated on its extracted layout unless it says otherwise. The datasheet is [doc/datasheet.md](doc/datasheet.md).
+heirloom-lna is a single-ended common-source low-noise amplifier with resistive shunt feedback, for the receiver of an IoT radio on the SKY130 open PDK. One die serves two bands, chosen by the BAND pin. With BAND low it is matched at 1 GHz by an off-chip 14 nH coil and gives 18.3 to 19.0 dB of gain with a noise figure of 4.5 dB or less. With BAND high it is matched at 2.4 GHz by an off-chip 4.7 nH coil and gives 16.0 to 16.3 dB with a noise figure of 4.2 dB or less. It drives the mixer's 150 fF and draws 3.1 mA at 1.8 V. The whole amplifier except the coils and the load is drawn in 0.040 mm2, and every figure below is simulated on its extracted layout unless it says otherwise. The datasheet is [doc/datasheet.md](doc/datasheet.md).
 
 A plain mirror-biased stage drifts in gain and input match, because its inversion level and load drop move with temperature and supply. Here a beta-multiplier constant-gm bias sets gm to a multiple of 1/RB, where RB is built from the same res_high_po unit as the feedback resistor Rf and the load Ro. A scaled replica of the core, closed by a five-transistor OTA, sets the core's gate so that the core carries exactly 20 times the reference current at its own drain voltage. gm*Rf and gm*Ro are then resistor ratios, and so are the gain and the input resistance, from 1.62 to 1.98 V and -40 to 105 C. No trim is used.
+
+The second band reuses the core. The match at 1 GHz needs an added shunt capacitance Cgs' of 0.9 pF at the gate, which the 2.4 GHz match cannot carry, so Cgs' hangs from the gate through an nfet switch that BAND opens. The core runs at a higher inversion level than a 1 GHz design alone would need (100 fingers of 2.6 um at 2.6 mA), so that the gate and drain nodes leave room for the 2.4 GHz match.
 
 ## Block diagram
 
 ```
           off chip                    lna (everything in this box)
- 50 ohm  14 nH, Q 8   +-------------------------------------------------------------+
- EMF ---/\/\---mmm----+ RFIN --||-- GATE --+----------------------+                  |
-                      |      Cblock        |   lna_core           |                  |
-                      |      18.9 pF       |   M1 640/0.15 um,    +------------------+--- RFOUT --- 150 fF
-                      |             Rbig   |   Ro, Rf + Cfb, Cgs' |                  |    (mixer)
-                      |   lna_gate_bias --/\/\--+                                     |
-                      |                 20 kohm |                                     |
-                      |                       VBIAS = RGATE <-- lna_replica          |
-                      |                                  MR = M1/20, 20*Ro,          |
-                      |                                  5T OTA, pfet stage, MD      |
-                      |                                    ^ IREF 100 uA  ^ ITAIL    |
- EN ------------------+-------------------------------> lna_bias: beta multiplier,   |
- VDD, VSS ------------+                                  RB, start-up, enable        |
-                      +-------------------------------------------------------------+
+ 50 ohm  14 nH or 4.7 nH, Q 8  +---------------------------------------------------------+
+ EMF ---/\/\---mmm-------------+ RFIN --||-- GATE --+------------------------+            |
+                               |      Cblock        |   lna_core             |            |
+                               |      18.9 pF       |   M1 260/0.2 um,       +------------+--- RFOUT --- 150 fF
+                               |                    |   Ro, Rf + Cfb         |            |    (mixer)
+                               |                    +-- Cgs' 0.9 pF --+      |            |
+                               |                    |                 |      |            |
+ BAND -------------------------+--> inverter -------|------------> switch    |            |
+                               |             Rbig   |               120 um   |            |
+                               |   lna_gate_bias --/\/\--+          to VSS                |
+                               |                 20 kohm |                                |
+                               |                       VBIAS = RGATE <-- lna_replica      |
+                               |                                  MR = M1/20, 20*Ro,      |
+                               |                                  5T OTA, pfet stage, MD  |
+                               |                                    ^ IREF 131 uA ^ ITAIL |
+ EN ---------------------------+-------------------------------> lna_bias: beta multiplier|
+ VDD, VSS ---------------------+                                  RB, start-up, enable    |
+                               +---------------------------------------------------------+
 ```
 
 | Block | File | Contents |
 |---|---|---|
-| lna_core | spice/lna_core.spice | M1 (100 fingers of 6.4 um, L 0.15 um, 2.0 mA), Ro of four res_high_po units in parallel (264 ohm), Rf of twelve units (1.41 kohm) behind a 3 pF MIM, Cgs' of 0.3 pF |
-| lna_bias | spice/lna_bias.spice | Cascoded beta multiplier (MB1 60/1 um, K = 8, RB one unit), start-up kick, enable, IREF and ITAIL sinks |
+| lna_core | spice/lna_core.spice | M1 (100 fingers of 2.6 um, L 0.2 um, 2.6 mA), Ro of five res_high_po units in parallel (211 ohm), Rf of twelve units (1.41 kohm) behind a 3 pF MIM, Cgs' (0.9 pF MIM) through the band switch (120 um nfet) to VSS, and the two-device inverter that drives the switch from BAND |
+| lna_bias | spice/lna_bias.spice | Cascoded beta multiplier (MB1 60/1 um, K = 8, RB one unit), start-up kick, enable, IREF sink (MI 96/1 um, 1.6 times IB) and ITAIL sink |
 | lna_replica | spice/lna_replica.spice | MR (5 fingers of M1), 20*Ro load, reference resistor, nfet-pair OTA with 5.2 pF compensation, pfet stage, diode MD, VBIAS clamp |
 | lna_gate_bias | spice/lna_gate_bias.spice | Cblock (18.9 pF MIM, bottom plate on RFIN) and Rbig (20 kohm res_high_po) |
 | lna | spice/lna.spice | The four blocks, joined |
 
-Every block is a SPICE subcircuit on sky130_fd_pr nfet_01v8, pfet_01v8, res_high_po and cap_mim_m3_1, with junction areas on every MOSFET. The resistor unit is res_high_po of w = 2.85 um and l = 8 um (1.05 kohm at tt). The core's sizes come from sizing/size.py, which fits EKV's slope factor, specific current, threshold and Early voltage of nfet_01v8 at each corner (sizing/fit.py, from ngspice sweeps) and applies the method of S. Bourdel et al., "A gm/ID Design Methodology for 28 nm FD-SOI CMOS Resistive Feedback LNAs", IEEE ICECS 2021, sections II to IV. The inversion coefficient is EKV's, IC = ID / (2 n mu Cox Ut^2 W/L). The sizing chose Cgs' of 0.69 pF against estimated wire loads. On the extracted layout the match was re-centred with Cgs' alone to 0.3 pF, the coil held at 14 nH (doc/notes/extraction-parasitics.md).
+Every block is a SPICE subcircuit on sky130_fd_pr nfet_01v8, pfet_01v8, res_high_po and cap_mim_m3_1, with junction areas on every MOSFET. The resistor unit is res_high_po of w = 2.85 um and l = 8 um (1.05 kohm at tt). The inversion coefficient is EKV's, IC = ID / (2 n mu Cox Ut^2 W/L), and the sizing follows S. Bourdel et al., "A gm/ID Design Methodology for 28 nm FD-SOI CMOS Resistive Feedback LNAs", IEEE ICECS 2021, sections II to IV.
+
+M1, MR and MD are at L = 0.2 um rather than the kit's shortest 0.15 um. At this density gm/ID of the 0.15 um device rises with Vds, and gm*Rf moved 5.1 % over the supply range at fast_cold, past the 5 % of the supply_gm_tracking row (doc/notes/core-supply-tracking-short-channel.md).
 
 ## Interface
 
 | Port | Direction | Description |
 |---|---|---|
 | RFIN | input | RF pad side of the DC block. The coil and the source are off chip. |
-| RFOUT | output | Core drain, at VDD - D (D is 0.52 V at tt). Drives the mixer (150 fF). |
+| RFOUT | output | Core drain, at VDD - D (D is 0.55 V at tt, 0.45 to 0.65 V over the corners). Drives the mixer (150 fF). |
 | EN | input | 1.8 V CMOS. High enables. Low removes all bias current and grounds VBIAS. |
+| BAND | input | 1.8 V CMOS. Low selects the 1 GHz band (Cgs' switched in), high the 2.4 GHz band (Cgs' out). |
 | VDD | supply | 1.62 V to 1.98 V. |
 | VSS | ground | Substrate tie. |
+
+| Band | BAND | Off-chip series coil | Switch |
+|---|---|---|---|
+| 1 GHz | low | 14 nH, Q of 8 at 1 GHz (11 ohm of series loss) | on: 5.3, 8.2, 5.1 and 2.4 ohm at tt, slow_hot, slow_cold and fast_cold, in series with Cgs' |
+| 2.4 GHz | high | 4.7 nH, Q of 8 at 2.4 GHz (8.9 ohm of series loss) | off: 82, 90, 87 and 74 fF of drain junction and overlap in series with Cgs' |
+
+The on resistance is 1/gds of the switch at the model bench's operating point (figure model.r_switch_ohm, leaf schematics). The off capacitance comes from `make sizing`, which reads it from the kit's sweeps of the switch. BAND may change while the amplifier runs: RFOUT steps by 12 to 31 mV at each edge and is back within 10 mV of its operating point within 3 ns (band bench), with a residual of about 5 mV that decays through Rbig in about 3 us.
 
 ## Layout
 
@@ -53,40 +69,70 @@ The layout is written in klayout.db scripts under layout/, one per block and one
 | Cell | Size | Contents and matching |
 |---|---|---|
 | lna_gate_bias | 106 x 104 um | Cblock turned so that its bottom-plate contact, RFIN, faces the pad; Rbig beside it |
-| lna_core | 61 x 72 um | M1 as one row of 102 fingers, the end fingers dummies, gate pads joined by met1 bars at both ends; the 16 resistor units in one row of 18 with a dummy at each end; Cfb and Cgs' between the two |
-| lna_replica | 90 x 72.5 um | MR and MD in a row of 6.4 um fingers behind dummies, in line with M1's row at the core's right edge; OTA pair and pfet mirror each A B B A; load and reference strings in one row of 12 units; Cc |
-| lna_bias | 117 x 90 um | MB1 in the middle of eight MB2 instances, dummies at the row ends; MP1 and MP2 alternating in four rows; RB in a row of three units |
-| lna | 382 x 106 um | The four blocks on one VSS line, VDD joined above them, VBIAS and EN on met4 above the core and replica |
+| lna_core | 66 x 66 um | M1 as one row of 102 fingers along the VSS rail, the end fingers dummies, drain band on the row's upper half; the 17 resistor units in one row of 19 just above it with a dummy at each end, every RFOUT head facing the drain band; Cfb and Cgs' above the resistors, beside each other with a VDD shield between them; the switch and its inverter under Cgs' |
+| lna_replica | 90 x 72.5 um | MR and MD in a row of 2.6 um fingers behind dummies, in line with M1's row at the core's right edge; OTA pair and pfet mirror each A B B A; load and reference strings in one row of 10 units; Cc |
+| lna_bias | 117 x 90 um | MB1 in the middle of eight MB2 instances, dummies at the row ends; MI above MB1 with its cascode; MP1 and MP2 alternating in four rows; RB in a row of three units |
+| lna | 387 x 104 um | The four blocks on one VSS line, VDD joined above them, VBIAS and EN on met4 above the core and replica, BAND on met3 from the core to the top edge |
 
-The drawn area is 40,371 um2 (figure lna.area_um2 of `signoff run signoff/lna_drawn.toml`). DRC is clean in the kit's KLayout deck and Magic's rules, and LVS matches, for lna and for each block on its own. Each finger of M1 is contacted at one end at the generator's pitch. The capacitance-only extraction does not carry that gate resistance, about 7 ohm, which we estimate, without simulation, at 0.2 dB of noise figure and 0.3 dB of gain.
+The drawn area is 40,383 um2 (figure lna.area_um2 of `signoff run signoff/lna_drawn.toml`). DRC is clean in the kit's KLayout deck and Magic's rules, and LVS matches, for lna and for each block on its own.
+
+RFOUT is short. In the netlist extracted from the drawn lna (`signoff extract signoff/lna_drawn.toml lna`, capacitance only), RFOUT has 57 fF to VSS, most of it M1's own strips and drain band, against 137 fF in the previous core of 6.4 um fingers. GATE has 60 fF to VSS and 12 fF to RFOUT. With the mixer's 150 fF, the resistor ends, M1's drain junction (66 fF) and its Cgd (66 fF), RFOUT carries 0.35 pF against 178 ohm at tt, a drain pole near 2.5 GHz (hand figure from the model bench's parameters at tt). `make sizing` gives 2.67, 2.14, 2.33 and 3.37 GHz at tt, slow_hot, slow_cold and fast_cold in its nodal solution with the same wiring. The previous core's pole was near 1.2 GHz.
+
+Each finger of M1 is contacted at one end at the generator's pitch. The capacitance-only extraction does not carry that gate resistance, about 2 ohm for 2.6 um fingers at L = 0.2 um, which we estimate, without simulation, at under 0.1 dB of noise figure and gain.
 
 ## Results
 
-Every figure below comes from `make typical CORNER=<corner>`, which runs `signoff sim signoff/lna.toml BENCH --corner <corner>` for each bench, at each of the four corners. Decks that instantiate lna (ac, noise, supply, function, twotone) simulate the netlist extracted from the drawn layout. Decks that probe devices by their schematic names or break the replica loop (loop, vdd_sweep, replica_op, bias_op, poly_noise) join the leaf schematics, every block as transistors. The mismatch column is 20 fixed-seed samples at tt from the same run. Corners: tt (1.8 V, 27 C), slow_hot (ss, 1.62 V, 105 C, passives high), slow_cold (ss, 1.62 V, -40 C, passives high), fast_cold (ff, 1.98 V, -40 C, passives low). CI's `signoff run` makes the same runs and judges every row.
+Every figure below comes from `make typical CORNER=<corner>`, which runs `signoff sim signoff/lna.toml BENCH --corner <corner>` for each bench, at each of the four corners. Decks that instantiate lna (ac, noise, ac_2g4, noise_2g4, band, supply, function, twotone) simulate the netlist extracted from the drawn layout. Decks that probe devices by their schematic names or break the replica loop (loop, vdd_sweep, replica_op, bias_op, poly_noise) join the leaf schematics, every block as transistors. The mismatch column is 20 fixed-seed samples at tt from the same run. Corners: tt (1.8 V, 27 C), slow_hot (ss, 1.62 V, 105 C, passives high), slow_cold (ss, 1.62 V, -40 C, passives high), fast_cold (ff, 1.98 V, -40 C, passives low). CI's `signoff run` makes the same runs and judges every row.
+
+### 1 GHz band (BAND low, 14 nH)
 
 | Parameter | Limit | tt | slow_hot | slow_cold | fast_cold | Mismatch at tt | Unit | Netlist |
 |---|---|---|---|---|---|---|---|---|
-| Gain at 1 GHz, Vout over half the EMF (ac) | 15 min | 17.53 | 17.41 | 17.30 | 17.58 | 17.33 to 17.76 | dB | extracted |
-| Gain spread, corners and mismatch | 2.0 max | | | | | 0.46 | dB | extracted |
-| Gain at 100 MHz (ac) | | 18.34 | 18.82 | 18.53 | 17.95 | | dB | extracted |
-| Transient gain, -40 dBm tone (function) | 15 min | 17.53 | 17.41 | 17.30 | 17.58 | | dB | extracted |
-| S11 at 1 GHz (ac) | -10 max | -17.9 | -22.9 | -21.8 | -14.2 | | dB | extracted |
-| Least Re(Zin) at the pad, 10 MHz to 20 GHz (ac) | 0 min | 0.49 | 0.36 | 0.36 | 0.69 | | ohm | extracted |
-| Least Re(Z) into RFOUT, 10 MHz to 20 GHz (ac) | 0 min | 1.88 | 1.34 | 1.42 | 2.69 | | ohm | extracted |
-| Noise figure at 1 GHz, 290 K source (noise) | 5.0 max | 2.59 | 3.33 | 2.20 | 2.00 | | dB | extracted |
-| Replica loop phase margin (loop) | 60 min | 75.2 | 78.1 | 75.6 | 70.5 | | deg | schematic |
-| Supply current, enabled (supply) | 4 max | 2.39 | 2.39 | 1.75 | 2.48 | | mA | extracted |
-| Supply current, EN low (supply) | | 0.006 | 0.026 | 0.009 | 0.003 | | uA | extracted |
-| Output settled within 10 mV, from the ramp start (supply) | 20 max | 11.8 | 11.1 | 10.8 | 11.5 | | us | extracted |
-| Bias start, worse of ramp and EN restart (supply) | 20 max | 7.6 | 7.9 | 8.5 | 7.8 | | us | extracted |
-| IIP3, two-tone transient (twotone, stretch) | -12 min | -4.3 | -3.3 | -5.8 | -4.6 | | dBm | extracted |
-| Core current change over 1.62 to 1.98 V (vdd_sweep) | 5 max | 0.97 | 1.25 | 1.98 | 1.47 | | % | schematic |
-| gm*Rf change over 1.62 to 1.98 V (vdd_sweep) | 5 max | 2.13 | 0.86 | 3.55 | 3.59 | | % | schematic |
-| Core current sigma over mean (replica_op) | 4 max | | | | | 2.4 | % | schematic |
-| Model gain less transistor gain, magnitude (model) | 0.5 max | 0.054 | 0.081 | 0.065 | 0.059 | | dB | model, extracted |
-| gm*Rf from the model's block runs (model) | 45 to 55 | 50.2 | 50.6 | 48.0 | 51.2 | | | schematic |
+| Gain at 1 GHz, Vout over half the EMF (ac) | 15 min | 18.72 | 18.97 | 18.74 | 18.25 | 18.48 to 18.89 | dB | extracted |
+| Gain at 100 MHz (ac) | | 17.53 | 18.30 | 17.89 | 16.74 | | dB | extracted |
+| Transient gain, -40 dBm tone (function) | 15 min | 18.72 | 18.97 | 18.74 | 18.25 | | dB | extracted |
+| S11 at 1 GHz (ac) | -10 max | -23.6 | -20.0 | -19.4 | -24.5 | | dB | extracted |
+| Least Re(Zin) at the pad, 10 MHz to 20 GHz (ac) | 0 min | 2.17 | 2.83 | 2.21 | 1.36 | | ohm | extracted |
+| Least Re(Z) into RFOUT, 10 MHz to 20 GHz (ac) | 0 min | 4.23 | 3.16 | 3.29 | 5.81 | | ohm | extracted |
+| Noise figure at 1 GHz, 290 K source (noise) | 5.0 max | 3.39 | 4.45 | 3.01 | 2.52 | | dB | extracted |
+| IIP3, two-tone transient (twotone, stretch) | -12 min | -2.2 | -2.2 | -3.9 | -2.4 | | dBm | extracted |
+| Model gain less transistor gain, magnitude (model) | 0.5 max | 0.057 | 0.081 | 0.061 | 0.041 | | dB | model, extracted |
 
-IIP3 is a stretch row of the specification, asked at tt only; the other corners are printed for reference. The rows at every corner also hold at the seven crossings of process, supply, temperature and passives in doc/crossings.md (`make crossings`). The 300-sample mismatch runs at tt are in doc/mismatch.md (`make mismatch`). Over those samples the extracted gain spans 17.26 to 17.80 dB, a spread of 0.55 dB with the corners, and the core current's sigma over mean is 3.1 % on the leaf schematics. In one of the 300 samples the replica drain sits 10.4 mV from the reference node, past the 10 mV of the project's replica_tracking row, which is judged without mismatch. The real-number model agrees with the extracted transistors' gain within 0.08 dB at every corner (row model_gain, limit 0.5 dB). The datasheet, [doc/datasheet.md](doc/datasheet.md), gives Min, Typ and Max over the corners with the curves, the model's figures and the linearity records.
+### 2.4 GHz band (BAND high, 4.7 nH)
+
+| Parameter | Limit | tt | slow_hot | slow_cold | fast_cold | Mismatch at tt | Unit | Netlist |
+|---|---|---|---|---|---|---|---|---|
+| Gain at 2.4 GHz, Vout over half the EMF (ac_2g4) | 15 min | 16.25 | 16.08 | 16.00 | 16.18 | 16.01 to 16.43 | dB | extracted |
+| S11 at 2.4 GHz (ac_2g4) | -10 max | -17.8 | -16.3 | -16.5 | -16.7 | | dB | extracted |
+| Least Re(Zin) at the pad, 10 MHz to 20 GHz (ac_2g4) | 0 min | 1.02 | 0.83 | 0.85 | 1.28 | | ohm | extracted |
+| Least Re(Z) into RFOUT, 10 MHz to 20 GHz (ac_2g4) | 0 min | 5.03 | 3.63 | 3.89 | 7.04 | | ohm | extracted |
+| Noise figure at 2.4 GHz, 290 K source (noise_2g4) | 5.0 max | 3.25 | 4.12 | 2.78 | 2.44 | | dB | extracted |
+| RFOUT within 10 mV after each BAND edge (band) | 20 max | 0.0021 | 0.0026 | 0.0023 | 0.0017 | | us | extracted |
+
+### Both bands: supply, bias and stability
+
+| Parameter | Limit | tt | slow_hot | slow_cold | fast_cold | Mismatch at tt | Unit | Netlist |
+|---|---|---|---|---|---|---|---|---|
+| Supply current, enabled (supply) | 4 max | 3.12 | 3.12 | 2.29 | 3.23 | | mA | extracted |
+| Supply current, EN low (supply) | | 0.007 | 0.023 | 0.011 | 0.003 | | uA | extracted |
+| Output settled within 10 mV, from the ramp start (supply) | 20 max | 11.4 | 12.3 | 11.4 | 11.2 | | us | extracted |
+| Bias start, worse of ramp and EN restart (supply) | 20 max | 7.7 | 8.4 | 8.6 | 7.8 | | us | extracted |
+| Replica loop phase margin (loop) | 60 min | 76.4 | 78.2 | 76.8 | 74.2 | | deg | schematic |
+| Core current change over 1.62 to 1.98 V (vdd_sweep) | 5 max | 0.84 | 1.10 | 1.79 | 1.43 | | % | schematic |
+| gm*Rf change over 1.62 to 1.98 V (vdd_sweep) | 5 max | 0.69 | 1.21 | 1.23 | 1.14 | | % | schematic |
+| Core current sigma over mean (replica_op) | 4 max | | | | | 2.6 | % | schematic |
+| Least Vds - Vdsat over the OTA devices (replica_op) | 50 min | 364 | 229 | 139 | 296 | | mV | schematic |
+| gm*Rf from the model's block runs (model) | 45 to 55 | 48.7 | 50.9 | 48.8 | 47.3 | | | schematic |
+
+IIP3 is a stretch row of the specification, asked at tt only; the other corners are printed for reference. The band-settling figure is in microseconds because its row is, so a figure of 0.002 us is 2 ns. The rows at every corner also hold at the seven crossings of process, supply, temperature and passives in doc/crossings.md (`make crossings`), in both bands: 18.20 dB and -17.6 dB at worst at 1 GHz, 15.85 dB and -16.6 dB at 2.4 GHz, noise figures of 4.23 and 3.92 dB at worst, gm*Rf from 46.4 to 51.2 and the model within 0.11 dB of the transistors. The supply current, which the specification limits at tt alone, reads 4.34 to 4.45 mA at the three hot crossings with low passives, where the bias's current rises with the low resistors. Over the 300-sample mismatch runs at tt (doc/mismatch.md, `make mismatch`) the extracted gain spans 18.37 to 18.99 dB at 1 GHz and 15.89 to 16.53 dB at 2.4 GHz, and the core current's sigma over mean is 3.3 % on the leaf schematics. In one of those samples the reference node sits 11.5 mV from the replica drain, past the 10 mV of the replica_tracking row, which is judged without mismatch. The real-number model agrees with the extracted transistors' 1 GHz gain within 0.09 dB at every corner (row model_gain, limit 0.5 dB). It has no BAND input yet, so the 2.4 GHz band is not modelled. The datasheet, [doc/datasheet.md](doc/datasheet.md), gives Min, Typ and Max over the corners of the 1 GHz band with its curves.
+
+Two expectations of the second band's plan are not met, though every row is. The 1 GHz noise figure at slow_hot is 4.45 dB where the plan expected 3.5 dB or less: the denser M1 at L = 0.2 um has more channel noise than the old core (3.33 dB there), and the switch's on resistance adds a little. The 2.4 GHz gain is 16.0 to 16.3 dB where hand solutions gave 16.2 to 17.3 dB: the nodal solution of `make sizing` reads the built core 0.6 to 0.95 dB above the extracted transistors at 2.4 GHz, depending on the corner.
+
+## Sizing
+
+sizing/size.py fits EKV's slope factor, specific current, threshold and Early voltage of nfet_01v8 at each corner (sizing/fit.py, from ngspice sweeps), reads gm/ID of M1 from the kit's sweeps of 100-finger devices at each finger width and length, and solves the beta multiplier of lna_bias from the kit's transistors at each corner. At each candidate finger width and whole-finger bias current it solves gain, S11 and noise figure in both bands at every corner: at 1 GHz with Cgs' in series with the switch's on resistance and the 14 nH coil, at 2.4 GHz with Cgs' in series with the switch's off capacitance and the 2.4 GHz coil, with the RFIN node and the extracted wiring of GATE and RFOUT. It picks the least current whose worst-corner 2.4 GHz gain clears 15 dB by a margin measured against transistor runs, with gm*Rf within 47 to 53 at every corner and the noise figure, S11 and supply current within their targets. `make sizing` prints the pick and then the built core of spice/lna_core.spice with the same per-corner tables and constraints.
+
+The pick and the built core share the current (2.63 mA, MI of eight fingers), Ro (five units), the bias, L = 0.2 um and Cgs' (0.93 against 0.90 pF). They differ where the sizing's tie-break among cores of equal current, the largest worst-corner 2.4 GHz gain, prefers the narrowest finger: the pick has 2.0 um fingers, Rf of six units and a 132 um switch, the built core 2.6 um fingers, Rf of twelve units and a 120 um switch. The built core was set by runs of the whole lna on transistors before the sizing's bias and noise models were measured against them, and it meets every one of the sizing's constraints (`make sizing`, "all met"). The 2.4 GHz coil was re-centred on the extracted layout at 4.7 nH, where the nodal solution gives 5.0 nH for the built core (doc/notes/band-sizing-first-pick.md).
 
 ## Running it
 
@@ -95,27 +141,31 @@ The machine needs ngspice, Magic, Icarus Verilog (iverilog and vvp, with -g2012 
 ```
 make layout             # build/layout/lna.gds and one GDS per block, from the scripts in layout/
 make typical            # every bench at tt, with each row's verdict (CORNER=slow_hot for another corner)
-make crossings          # doc/crossings.md: the short benches at the seven crossings
-make mismatch           # doc/mismatch.md: ac and replica_op over 300 mismatch samples
+make crossings          # doc/crossings.md: the short benches at the seven crossings, both bands
+make mismatch           # doc/mismatch.md: ac, ac_2g4 and replica_op over 300 mismatch samples
 make plots              # doc/lna_layout.png
 make curves             # doc/curve_*.png of the datasheet, from the extracted lna
 make linearity          # doc/linearity.md and doc/curve_linearity.png: the model over input power
+make sizing             # the sizing's pick and the built core, per band and corner
 make model-check        # the model's self-checking Icarus testbench, model/lna_tb.sv
 bash .ci/run            # layout and sizing fit rebuilt, unit tests, signoff run on every configuration, pending list
 ```
 
-`make test` is the test command that `.ci/run` calls. It rebuilds the sizing fit from fresh ngspice sweeps (build/sizing/nfet_params.json), draws the layout, runs the model's Icarus testbench and pytest on tests/, and runs `signoff run` on each configuration in signoff/. `.ci/run` then prints signoff/pending. `make sizing` prints the sizing script's choice and its predicted figures per corner.
+The targets that simulate the drawn lna (typical, crossings, mismatch, curves, linearity) draw it first, so they run in any order on a fresh clone. `make test` is the test command that `.ci/run` calls. It rebuilds the sizing fit from fresh ngspice sweeps (build/sizing/nfet_params.json), draws the layout, runs the model's Icarus testbench and pytest on tests/, and runs `signoff run` on each configuration in signoff/. `.ci/run` then prints signoff/pending.
 
-`signoff` judges the project against the specification's limits at every corner, with mismatch where a row asks for it. signoff/lna.toml (kind models) holds every row of the specification and the project's own rows, with lna drawn, so decks that instantiate lna simulate its extraction. signoff/lna_drawn.toml (kind analog) holds DRC, LVS and extraction of lna and of each block, and the gain row on lna alone. Both plant the faults in tests/faults/ into a copy of the project. The last line of each run is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything failing is listed in signoff/pending, which CI prints.
+`signoff` judges the project against the specification's limits at every corner, with mismatch where a row asks for it. signoff/lna.toml (kind models) holds every row of the specification and the project's own rows, the 2.4 GHz rows among them, with lna drawn, so decks that instantiate lna simulate its extraction. signoff/lna_drawn.toml (kind analog) holds DRC, LVS and extraction of lna and of each block, and the gain row on lna alone. Both plant the faults in tests/faults/ into a copy of the project. The last line of each run is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything failing is listed in signoff/pending, which CI prints, with what is not built yet.
 
 ## Verification
 
-Benches are plain ngspice decks in benches/. They drive RFIN from 50 ohm through the 14 nH coil with its 11 ohm loss, load RFOUT with a 150 fF cap_mim_m3_1, and drive EN through 1 kohm. Decks that include spice/lna.spice simulate the drawn lna. Decks that probe a device by its schematic name or break the replica loop include benches/lna_joined.spice, the leaf schematics joined as in lna with estimated wire loads, because the extracted devices are renumbered.
+Benches are plain ngspice decks in benches/. They drive RFIN from 50 ohm through the band's coil with its loss, load RFOUT with a 150 fF cap_mim_m3_1, and drive EN and BAND through 1 kohm each. Decks that include spice/lna.spice simulate the drawn lna. Decks that probe a device by its schematic name or break the replica loop include benches/lna_joined.spice, the leaf schematics joined as in lna with estimated wire loads, because the extracted devices are renumbered.
 
 | Bench | Prints | Method | Netlist |
 |---|---|---|---|
-| ac | gain_db, gain_100m_db, s11_db, zin_re_min_ohm, zout_re_min_ohm | AC, 10 MHz to 20 GHz, then a test current into RFOUT | extracted |
-| noise | nf_db | .noise at 1 GHz against a 290 K source | extracted |
+| ac | gain_db, gain_100m_db, s11_db, zin_re_min_ohm, zout_re_min_ohm | BAND low, 14 nH; AC, 10 MHz to 20 GHz, then a test current into RFOUT | extracted |
+| ac_2g4 | gain_db, s11_db, zin_re_min_ohm, zout_re_min_ohm | BAND high, 4.7 nH; the same at 2.4 GHz | extracted |
+| noise | nf_db | BAND low; .noise at 1 GHz against a 290 K source | extracted |
+| noise_2g4 | nf_db | BAND high; .noise at 2.4 GHz against a 290 K source | extracted |
+| band | band_settle_us, settle_rise_us, settle_fall_us, step_rise_mv, step_fall_mv | 62 us transient from the operating point, BAND up at 2 us and down at 32 us with 1 ns edges | extracted |
 | poly_noise | rf_unit_share | .noise, share of one Rf unit | leaf schematics |
 | supply | idd_ma, idd_off_ua, settle_us, bias_start_us | 105 us transient from all-zero: 10 us ramp of VDD and EN, EN low from 60 to 65 us, references from the operating point | extracted |
 | loop | pm_deg, ugf_mhz, dc_gain_db | Voltage and current injection at the VBIAS to RGATE break | leaf schematics |
@@ -126,12 +176,13 @@ Benches are plain ngspice decks in benches/. They drive RFIN from 50 ohm through
 | bias_op | iref_off_ua, start_us | lna_bias alone | schematic |
 | model | gain_err_db, gain_db, transistor_gain_db, gm_rf, the model's parameters | benches/model/model.sh: block runs, parameters, model/lna.sv in Icarus with a 1 GHz tone, the ac deck | model, leaf schematics, extracted |
 
-The supply bench prints 1000 us for settle and start when the transient ends off the operating point, or when the operating point has less than half the design drop across the reference resistor or across Ro. The planted faults in tests/faults/ are slips in the circuit or the layout:
+The supply and band benches print 1000 us when the transient ends off the operating point, or when the operating point has less than half the design drop across the reference resistor or across Ro. The planted faults in tests/faults/ are slips in the circuit or the layout:
 
 | Fault | Slip | Caught by |
 |---|---|---|
 | startup_cut | start-up kick of the beta multiplier removed, in spice/ and in the drawn bias block | row settle, signoff/lna.toml |
 | ota_tail_open | OTA tail left open between bias and replica, in spice/ and in the drawn top cell | row settle, signoff/lna.toml |
+| band_inverted | band switch driven by BAND instead of its inverse, in spice/ and in the drawn core | row s11 (1 GHz), signoff/lna.toml |
 | replica_finger_short | MR drawn with four of M1's fingers instead of five, in spice/ and in the drawn replica block | row gm_rf, signoff/lna.toml |
 | bias_pins_swapped | IREF and ITAIL swapped where the top cell's wires meet the bias block | lvs, signoff/lna_drawn.toml |
 
@@ -139,6 +190,6 @@ Each circuit fault redraws the GDS in its build step (`make layout`), because th
 
 ## Real-number model
 
-model/lna.sv models the amplifier for system simulation in SystemVerilog reals: the 1 GHz gain solved from the gate and drain node equations in complex numbers, the input resistance, added noise from a seeded random term, a cubic term for compression and IM3, the enable and the start-up settling. Its input is the available source voltage (half the EMF) and its output RFOUT about its operating point. With EN other than exactly 0 or 1 its output is NaN, because a real can't hold X.
+model/lna.sv models the amplifier in its 1 GHz band for system simulation in SystemVerilog reals: the 1 GHz gain solved from the gate and drain node equations in complex numbers, the input resistance, added noise from a seeded random term, a cubic term for compression and IM3, the enable and the start-up settling. Cgs' is a branch of its own, the MIM in series with the switch's on resistance, with the switch node's extracted capacitance. Its input is the available source voltage (half the EMF) and its output RFOUT about its operating point. With EN other than exactly 0 or 1 its output is NaN, because a real can't hold X. It has no BAND input yet (signoff/pending).
 
-Its parameters come from the model bench at each corner. benches/model/model.sh runs block runs of the leaf schematics (benches/model/blocks.sp, enable.sp, twotone.sp), reads the extracted lna's capacitors pair by pair and runs .noise on it, writes the parameters with benches/model/params.py into the run's folder, runs the model in Icarus with a 1 GHz tone (benches/model/tone.sv, read by benches/model/readout.py), and runs the ac deck on the extracted lna in the same command. Nothing is cached. model/lna_tb.sv is the model's self-checking testbench (`make model-check`, part of `make test`): the low-frequency limit against eqs. 2 and 7, the gain against the node solution, compression, noise, EN low, settling with the model's time constant, and NaN for an unknown or floating EN.
+Its parameters come from the model bench at each corner. benches/model/model.sh runs block runs of the leaf schematics (benches/model/blocks.sp, enable.sp, twotone.sp), among them the switch's gds with BAND low, reads the extracted lna's capacitors pair by pair with the switch's drain as a node of its own, runs .noise on it, writes the parameters with benches/model/params.py into the run's folder, runs the model in Icarus with a 1 GHz tone (benches/model/tone.sv, read by benches/model/readout.py), and runs the ac deck on the extracted lna in the same command. Nothing is cached. model/lna_tb.sv is the model's self-checking testbench (`make model-check`, part of `make test`): the low-frequency limit against eqs. 2 and 7, Cgs' through the switch against its shunt equivalent, the gain against the node solution, compression, noise, EN low, settling with the model's time constant, and NaN for an unknown or floating EN.

@@ -9,487 +9,802 @@ Rows are the specification's and the project's own, judged by signoff; the bench
 ### bias_op
 
 ```
-bias_op ff_hot_lowv_plow: ib_ua=114.12, iref_ua=136.97, itail_ua=28.491, idd_ua=235.2, gm_rb=1.3417, iref_off_ua=0.0012317, start_us=8.1374, restart_us=0.87806
+bias_op ff_hot_lowv_plow: ib_ua=114.12, iref_ua=182.53, itail_ua=28.491, idd_ua=235.2, gm_rb=1.3417, iref_off_ua=0.001633, start_us=8.3094, restart_us=0.9124
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| IREF with EN low and VDD up: the enable removes the bias current | at most 1 | 0.0012317 | uA | ff_hot_lowv_plow | 0.0012317 | 0.0012317 | met on the schematic |
+| IREF with EN low and VDD up: the enable removes the bias current | at most 1 | 0.001633 | uA | ff_hot_lowv_plow | 0.001633 | 0.001633 | met on the schematic |
 
 ### replica_op
 
 ```
-replica_op ff_hot_lowv_plow: i_off=1.2541e-08, vbias_early=0.58079, d_v=0.64659, d_err_mv=0.98735, d_core_v=0.64427, i_core_ma=2.7341, i_rep_ua=137.2, vbias_v=0.58079, itail_ua=27.674, ota_margin_mv=233.79, i_md_ua=36.662, itail_pct=101.04, tail_v=0.38172, i_block_ua=338.58, i_off_ua=0.012541, vbias_drift_mv=3.0999e-05, margin_pair_ref_mv=554.94, margin_pair_rep_mv=575.56, margin_mirror_mv=510.02, margin_out_mv=490.02, margin_tail_mv=233.79
+replica_op ff_hot_lowv_plow: i_off=1.24e-08, vbias_early=0.75456, d_v=0.68614, d_err_mv=-2.3323, d_core_v=0.68168, i_core_ma=3.6161, i_rep_ua=181.99, vbias_v=0.75456, itail_ua=27.548, ota_margin_mv=199.44, i_md_ua=69.387, itail_pct=100.58, tail_v=0.34736, i_block_ua=461.58, i_off_ua=0.0124, vbias_drift_mv=2.9861e-05, margin_pair_ref_mv=592.18, margin_pair_rep_mv=545.31, margin_mirror_mv=508.69, margin_out_mv=554.16, margin_tail_mv=199.44
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Least Vds - Vdsat over the replica OTA's pair, load and tail devices | at least 50 | 233.79 | mV | ff_hot_lowv_plow | 233.79 | 233.79 | met on the schematic |
-| OTA tail current as a share of its mirror's design value | at least 90 | 101.04 | % | ff_hot_lowv_plow | 101.04 | 101.04 | met on the schematic |
-| Reference node less replica drain, so the core sits at the replica's drain voltage | at least -10, at most 10 | 0.98735 | mV | ff_hot_lowv_plow | 0.98735 | 0.98735 | met on the schematic |
+| Least Vds - Vdsat over the replica OTA's pair, load and tail devices | at least 50 | 199.44 | mV | ff_hot_lowv_plow | 199.44 | 199.44 | met on the schematic |
+| OTA tail current as a share of its mirror's design value | at least 90 | 100.58 | % | ff_hot_lowv_plow | 100.58 | 100.58 | met on the schematic |
+| Reference node less replica drain, so the core sits at the replica's drain voltage | at least -10, at most 10 | -2.3323 | mV | ff_hot_lowv_plow | -2.3323 | -2.3323 | met on the schematic |
 
 ### supply
 
-```
-supply ff_hot_lowv_plow: idd_avg=-0.0033201, idd_off_avg=-8.1792e-08, idd_ma=3.3201, settle_us=11.183, bias_start_us=8.0643, bias_ref_v=0.64613, core_drop_v=0.64717, idd_off_ua=0.081792
-```
+The run failed (exit 1). Its last lines:
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| Supply current, enabled, no signal | at most 4 | 3.3201 | mA | ff_hot_lowv_plow | 3.3201 | 3.3201 | met |
-| Output DC within 10 mV of its operating point for good, counted from the start of a 10 us supply ramp | at most 20 | 11.183 | us | ff_hot_lowv_plow | 11.183 | 11.183 | met |
-| Constant-gm bias current within 1% of its operating point for good: the worse of the start after the 10 us supply ramp (from its start) and the restart after EN rises with VDD steady | at most 20 | 8.0643 | us | ff_hot_lowv_plow | 8.0643 | 8.0643 | met |
+```
+supply ff_hot_lowv_plow: idd_avg=-0.0043401, idd_off_avg=-7.5945e-08, idd_ma=4.3401, settle_us=10.832, bias_start_us=8.0713, bias_ref_v=0.68917, core_drop_v=0.68691, idd_off_ua=0.075945
+row idd, missed: 4.340146 mA (at most 4) at ff_hot_lowv_plow
+row settle, met: 10.83229 us (at most 20) at ff_hot_lowv_plow
+row startup, met: 8.071258 us (at most 20) at ff_hot_lowv_plow
+Not a sign-off. Configured netlists; runs in build/signoff/crossings.sim.supply/spec
+```
 
 ### loop
 
 ```
-loop ff_hot_lowv_plow: ugf=3.4182e+07, phase_ugf=-102.18, pm_deg=77.821, ugf_mhz=34.182, dc_gain_db=38.529, d_err_mv=0.98735
+loop ff_hot_lowv_plow: ugf=4.5862e+07, phase_ugf=-103.83, pm_deg=76.166, ugf_mhz=45.862, dc_gain_db=40.893, d_err_mv=-2.3323
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Phase margin of the replica loop | at least 60 | 77.821 | deg | ff_hot_lowv_plow | 77.821 | 77.821 | met on the schematic |
+| Phase margin of the replica loop | at least 60 | 76.166 | deg | ff_hot_lowv_plow | 76.166 | 76.166 | met on the schematic |
 
 ### ac
 
 ```
-ac ff_hot_lowv_plow: out_1g=11.141, out_100m=11.123, reflection_1g=0.12752, gain_db=17.162, gain_100m_db=17.144, s11_db=-17.889, zin_re_min_ohm=0.6243, zout_re_min_ohm=2.504
+ac ff_hot_lowv_plow: out_1g=12.364, out_100m=10.911, reflection_1g=0.047129, gain_db=18.384, gain_100m_db=16.932, s11_db=-26.534, zin_re_min_ohm=2.4691, zout_re_min_ohm=5.4584
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Gain at 1 GHz, Vout over half the source EMF | at least 15 | 17.162 | dB | ff_hot_lowv_plow | 17.162 | 17.162 | met |
-| Highest gain over corners, for the spread goal (the bound here is only a ceiling) | at most 40 | 17.162 | dB | ff_hot_lowv_plow | 17.162 | 17.162 | met (stretch) |
-| S11 at 1 GHz with one fixed coil value | at most -10 | -17.889 | dB | ff_hot_lowv_plow | -17.889 | -17.889 | met |
-| Least real part of the impedance into the RF pad, 10 MHz to 20 GHz, with the mixer load | at least 0 | 0.6243 | Ohm | ff_hot_lowv_plow | 0.6243 | 0.6243 | met |
-| Least real part of the impedance into RFOUT, 10 MHz to 20 GHz, with source, coil and load in place | at least 0 | 2.504 | Ohm | ff_hot_lowv_plow | 2.504 | 2.504 | met |
+| Gain at 1 GHz, Vout over half the source EMF | at least 15 | 18.384 | dB | ff_hot_lowv_plow | 18.384 | 18.384 | met |
+| Highest gain over corners, for the spread goal (the bound here is only a ceiling) | at most 40 | 18.384 | dB | ff_hot_lowv_plow | 18.384 | 18.384 | met (stretch) |
+| S11 at 1 GHz with one fixed coil value | at most -10 | -26.534 | dB | ff_hot_lowv_plow | -26.534 | -26.534 | met |
+| Least real part of the impedance into the RF pad, 10 MHz to 20 GHz, with the mixer load | at least 0 | 2.4691 | Ohm | ff_hot_lowv_plow | 2.4691 | 2.4691 | met |
+| Least real part of the impedance into RFOUT, 10 MHz to 20 GHz, with source, coil and load in place | at least 0 | 5.4584 | Ohm | ff_hot_lowv_plow | 5.4584 | 5.4584 | met |
 
 ### noise
 
 ```
-noise ff_hot_lowv_plow: nf_db=3.0974
+noise ff_hot_lowv_plow: nf_db=3.8468
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Noise figure at 1 GHz from .noise, coil loss included | at most 5 | 3.0974 | dB | ff_hot_lowv_plow | 3.0974 | 3.0974 | met |
+| Noise figure at 1 GHz from .noise, coil loss included | at most 5 | 3.8468 | dB | ff_hot_lowv_plow | 3.8468 | 3.8468 | met |
+
+### ac_2g4
+
+```
+ac_2g4 ff_hot_lowv_plow: out_2g4=10.197, reflection_2g4=0.13718, gain_db=16.217, s11_db=-17.254, zin_re_min_ohm=1.2143, zout_re_min_ohm=6.4042
+```
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Gain at 2.4 GHz, Vout over half the source EMF, BAND high with the 2.4 GHz coil | at least 15 | 16.217 | dB | ff_hot_lowv_plow | 16.217 | 16.217 | met |
+| Highest gain at 2.4 GHz over corners, for the 2.4 GHz spread goal (the bound here is only a ceiling) | at most 40 | 16.217 | dB | ff_hot_lowv_plow | 16.217 | 16.217 | met (stretch) |
+| S11 at 2.4 GHz with one fixed 2.4 GHz coil value | at most -10 | -17.254 | dB | ff_hot_lowv_plow | -17.254 | -17.254 | met |
+| Least real part of the impedance into the RF pad, 10 MHz to 20 GHz, BAND high with the 2.4 GHz coil | at least 0 | 1.2143 | Ohm | ff_hot_lowv_plow | 1.2143 | 1.2143 | met |
+| Least real part of the impedance into RFOUT, 10 MHz to 20 GHz, BAND high with the 2.4 GHz coil | at least 0 | 6.4042 | Ohm | ff_hot_lowv_plow | 6.4042 | 6.4042 | met |
+
+### noise_2g4
+
+```
+noise_2g4 ff_hot_lowv_plow: nf_db=3.7136
+```
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Noise figure at 2.4 GHz from .noise against a 290 K source, coil loss included | at most 5 | 3.7136 | dB | ff_hot_lowv_plow | 3.7136 | 3.7136 | met |
+
+### band
+
+```
+band ff_hot_lowv_plow: band_settle_us=0.0021965, settle_rise_us=0.0021965, settle_fall_us=0.0013006, step_rise_mv=14.538, step_fall_mv=18.12
+```
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| RFOUT back within 10 mV of its operating point after each BAND edge (1 GHz to 2.4 GHz and back), amplifier running | at most 20 | 0.0021965 | us | ff_hot_lowv_plow | 0.0021965 | 0.0021965 | met |
+
+### model
+
+```
+model ff_hot_lowv_plow: cblock_ff=16423, cdb_ff=61.207, cfb_ff=2673.5, cgd_ff=67.749, cgs_ff=325.8, cgs_added_ff=789.1, cload_ff=130.28, c_drain_ff=68.356, c_fb_ff=42.751, c_fb_drain_ff=0.84333, c_fb_gate_ff=131.65, c_gate_ff=64.474, c_gate_drain_ff=12.285, c_gate_sw_ff=39.876, c_in_ff=137.97, c_in_gate_ff=785.8, c_sw_ff=37.507, gds_ms=1.196, gm_ms=38.519, iip3_dbm=-1.4751, l_coil_nh=14, nf_db=3.8468, rbig_ohm=17553, rf_ohm=1256.8, ro_ohm=188.51, rs_ohm=50, r_coil_ohm=11, r_switch_ohm=7.2327, tau_us=1.6207, gm_rf=48.41 and 8 more
+```
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Real-number model gain at 1 GHz against the transistors, same corner | at most 0.5 | 0.0263 | dB | ff_hot_lowv_plow | 0.0263 | 0.0263 | met on the schematic |
+| gm of M1 times Rf from the model's block runs, which the constant-gm bias holds near 50 at every corner | at least 45, at most 55 | 48.41 |  | ff_hot_lowv_plow | 48.41 | 48.41 | met on the schematic |
 
 ## ff_hot_lowv_phigh: ff, 1.62 V, 105 C, passives high
 
 ### bias_op
 
 ```
-bias_op ff_hot_lowv_phigh: ib_ua=80.986, iref_ua=97.244, itail_ua=20.436, idd_ua=167.24, gm_rb=1.3938, iref_off_ua=0.0012327, start_us=7.8492, restart_us=0.84419
+bias_op ff_hot_lowv_phigh: ib_ua=80.986, iref_ua=129.6, itail_ua=20.436, idd_ua=167.24, gm_rb=1.3938, iref_off_ua=0.0016376, start_us=7.8663, restart_us=0.95895
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| IREF with EN low and VDD up: the enable removes the bias current | at most 1 | 0.0012327 | uA | ff_hot_lowv_phigh | 0.0012327 | 0.0012327 | met on the schematic |
+| IREF with EN low and VDD up: the enable removes the bias current | at most 1 | 0.0016376 | uA | ff_hot_lowv_phigh | 0.0016376 | 0.0016376 | met on the schematic |
 
 ### replica_op
 
 ```
-replica_op ff_hot_lowv_phigh: i_off=1.2541e-08, vbias_early=0.55662, d_v=0.61113, d_err_mv=1.5059, d_core_v=0.60871, i_core_ma=1.9417, i_rep_ua=97.471, vbias_v=0.55662, itail_ua=19.935, ota_margin_mv=295.97, i_md_ua=24.268, itail_pct=102.56, tail_v=0.42621, i_block_ua=238.96, i_off_ua=0.012541, vbias_drift_mv=1.8807e-05, margin_pair_ref_mv=538.5, margin_pair_rep_mv=569.35, margin_mirror_mv=494.86, margin_out_mv=464.78, margin_tail_mv=295.97
+replica_op ff_hot_lowv_phigh: i_off=1.24e-08, vbias_early=0.72266, d_v=0.64819, d_err_mv=-1.8889, d_core_v=0.64351, i_core_ma=2.5659, i_rep_ua=129.23, vbias_v=0.72266, itail_ua=19.86, ota_margin_mv=263.56, i_md_ua=47.755, itail_pct=102.18, tail_v=0.39379, i_block_ua=326.5, i_off_ua=0.0124, vbias_drift_mv=4.0177e-05, margin_pair_ref_mv=573.66, margin_pair_rep_mv=536.53, margin_mirror_mv=493.41, margin_out_mv=529.6, margin_tail_mv=263.56
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Least Vds - Vdsat over the replica OTA's pair, load and tail devices | at least 50 | 295.97 | mV | ff_hot_lowv_phigh | 295.97 | 295.97 | met on the schematic |
-| OTA tail current as a share of its mirror's design value | at least 90 | 102.56 | % | ff_hot_lowv_phigh | 102.56 | 102.56 | met on the schematic |
-| Reference node less replica drain, so the core sits at the replica's drain voltage | at least -10, at most 10 | 1.5059 | mV | ff_hot_lowv_phigh | 1.5059 | 1.5059 | met on the schematic |
+| Least Vds - Vdsat over the replica OTA's pair, load and tail devices | at least 50 | 263.56 | mV | ff_hot_lowv_phigh | 263.56 | 263.56 | met on the schematic |
+| OTA tail current as a share of its mirror's design value | at least 90 | 102.18 | % | ff_hot_lowv_phigh | 102.18 | 102.18 | met on the schematic |
+| Reference node less replica drain, so the core sits at the replica's drain voltage | at least -10, at most 10 | -1.8889 | mV | ff_hot_lowv_phigh | -1.8889 | -1.8889 | met on the schematic |
 
 ### supply
 
 ```
-supply ff_hot_lowv_phigh: idd_avg=-0.0023574, idd_off_avg=-9.243e-08, idd_ma=2.3574, settle_us=11.33, bias_start_us=7.761, bias_ref_v=0.61014, core_drop_v=0.6117, idd_off_ua=0.09243
+supply ff_hot_lowv_phigh: idd_avg=-0.003081, idd_off_avg=-8.8499e-08, idd_ma=3.081, settle_us=10.555, bias_start_us=7.7194, bias_ref_v=0.65078, core_drop_v=0.64897, idd_off_ua=0.088499
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Supply current, enabled, no signal | at most 4 | 2.3574 | mA | ff_hot_lowv_phigh | 2.3574 | 2.3574 | met |
-| Output DC within 10 mV of its operating point for good, counted from the start of a 10 us supply ramp | at most 20 | 11.33 | us | ff_hot_lowv_phigh | 11.33 | 11.33 | met |
-| Constant-gm bias current within 1% of its operating point for good: the worse of the start after the 10 us supply ramp (from its start) and the restart after EN rises with VDD steady | at most 20 | 7.761 | us | ff_hot_lowv_phigh | 7.761 | 7.761 | met |
+| Supply current, enabled, no signal | at most 4 | 3.081 | mA | ff_hot_lowv_phigh | 3.081 | 3.081 | met |
+| Output DC within 10 mV of its operating point for good, counted from the start of a 10 us supply ramp | at most 20 | 10.555 | us | ff_hot_lowv_phigh | 10.555 | 10.555 | met |
+| Constant-gm bias current within 1% of its operating point for good: the worse of the start after the 10 us supply ramp (from its start) and the restart after EN rises with VDD steady | at most 20 | 7.7194 | us | ff_hot_lowv_phigh | 7.7194 | 7.7194 | met |
 
 ### loop
 
 ```
-loop ff_hot_lowv_phigh: ugf=1.987e+07, phase_ugf=-99.421, pm_deg=80.579, ugf_mhz=19.87, dc_gain_db=38.398, d_err_mv=1.5059
+loop ff_hot_lowv_phigh: ugf=2.6647e+07, phase_ugf=-100.49, pm_deg=79.506, ugf_mhz=26.647, dc_gain_db=40.662, d_err_mv=-1.8889
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Phase margin of the replica loop | at least 60 | 80.579 | deg | ff_hot_lowv_phigh | 80.579 | 80.579 | met on the schematic |
+| Phase margin of the replica loop | at least 60 | 79.506 | deg | ff_hot_lowv_phigh | 79.506 | 79.506 | met on the schematic |
 
 ### ac
 
 ```
-ac ff_hot_lowv_phigh: out_1g=11.234, out_100m=12.271, reflection_1g=0.077851, gain_db=17.255, gain_100m_db=18.292, s11_db=-22.175, zin_re_min_ohm=0.42655, zout_re_min_ohm=1.6786
+ac ff_hot_lowv_phigh: out_1g=12.827, out_100m=12.103, reflection_1g=0.123, gain_db=18.847, gain_100m_db=18.124, s11_db=-18.202, zin_re_min_ohm=2.7221, zout_re_min_ohm=3.5486
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Gain at 1 GHz, Vout over half the source EMF | at least 15 | 17.255 | dB | ff_hot_lowv_phigh | 17.255 | 17.255 | met |
-| Highest gain over corners, for the spread goal (the bound here is only a ceiling) | at most 40 | 17.255 | dB | ff_hot_lowv_phigh | 17.255 | 17.255 | met (stretch) |
-| S11 at 1 GHz with one fixed coil value | at most -10 | -22.175 | dB | ff_hot_lowv_phigh | -22.175 | -22.175 | met |
-| Least real part of the impedance into the RF pad, 10 MHz to 20 GHz, with the mixer load | at least 0 | 0.42655 | Ohm | ff_hot_lowv_phigh | 0.42655 | 0.42655 | met |
-| Least real part of the impedance into RFOUT, 10 MHz to 20 GHz, with source, coil and load in place | at least 0 | 1.6786 | Ohm | ff_hot_lowv_phigh | 1.6786 | 1.6786 | met |
+| Gain at 1 GHz, Vout over half the source EMF | at least 15 | 18.847 | dB | ff_hot_lowv_phigh | 18.847 | 18.847 | met |
+| Highest gain over corners, for the spread goal (the bound here is only a ceiling) | at most 40 | 18.847 | dB | ff_hot_lowv_phigh | 18.847 | 18.847 | met (stretch) |
+| S11 at 1 GHz with one fixed coil value | at most -10 | -18.202 | dB | ff_hot_lowv_phigh | -18.202 | -18.202 | met |
+| Least real part of the impedance into the RF pad, 10 MHz to 20 GHz, with the mixer load | at least 0 | 2.7221 | Ohm | ff_hot_lowv_phigh | 2.7221 | 2.7221 | met |
+| Least real part of the impedance into RFOUT, 10 MHz to 20 GHz, with source, coil and load in place | at least 0 | 3.5486 | Ohm | ff_hot_lowv_phigh | 3.5486 | 3.5486 | met |
 
 ### noise
 
 ```
-noise ff_hot_lowv_phigh: nf_db=3.1821
+noise ff_hot_lowv_phigh: nf_db=4.2272
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Noise figure at 1 GHz from .noise, coil loss included | at most 5 | 3.1821 | dB | ff_hot_lowv_phigh | 3.1821 | 3.1821 | met |
+| Noise figure at 1 GHz from .noise, coil loss included | at most 5 | 4.2272 | dB | ff_hot_lowv_phigh | 4.2272 | 4.2272 | met |
+
+### ac_2g4
+
+```
+ac_2g4 ff_hot_lowv_phigh: out_2g4=10.003, reflection_2g4=0.14429, gain_db=16.024, s11_db=-16.815, zin_re_min_ohm=0.94729, zout_re_min_ohm=4.1798
+```
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Gain at 2.4 GHz, Vout over half the source EMF, BAND high with the 2.4 GHz coil | at least 15 | 16.024 | dB | ff_hot_lowv_phigh | 16.024 | 16.024 | met |
+| Highest gain at 2.4 GHz over corners, for the 2.4 GHz spread goal (the bound here is only a ceiling) | at most 40 | 16.024 | dB | ff_hot_lowv_phigh | 16.024 | 16.024 | met (stretch) |
+| S11 at 2.4 GHz with one fixed 2.4 GHz coil value | at most -10 | -16.815 | dB | ff_hot_lowv_phigh | -16.815 | -16.815 | met |
+| Least real part of the impedance into the RF pad, 10 MHz to 20 GHz, BAND high with the 2.4 GHz coil | at least 0 | 0.94729 | Ohm | ff_hot_lowv_phigh | 0.94729 | 0.94729 | met |
+| Least real part of the impedance into RFOUT, 10 MHz to 20 GHz, BAND high with the 2.4 GHz coil | at least 0 | 4.1798 | Ohm | ff_hot_lowv_phigh | 4.1798 | 4.1798 | met |
+
+### noise_2g4
+
+```
+noise_2g4 ff_hot_lowv_phigh: nf_db=3.8805
+```
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Noise figure at 2.4 GHz from .noise against a 290 K source, coil loss included | at most 5 | 3.8805 | dB | ff_hot_lowv_phigh | 3.8805 | 3.8805 | met |
+
+### band
+
+```
+band ff_hot_lowv_phigh: band_settle_us=0.0021903, settle_rise_us=0.0021903, settle_fall_us=0.0012891, step_rise_mv=16.442, step_fall_mv=20.862
+```
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| RFOUT back within 10 mV of its operating point after each BAND edge (1 GHz to 2.4 GHz and back), amplifier running | at most 20 | 0.0021903 | us | ff_hot_lowv_phigh | 0.0021903 | 0.0021903 | met |
+
+### model
+
+```
+model ff_hot_lowv_phigh: cblock_ff=20657, cdb_ff=60.408, cfb_ff=3382.3, cgd_ff=67.735, cgs_ff=320.05, cgs_added_ff=1006.5, cload_ff=170.54, c_drain_ff=72.966, c_fb_ff=44.479, c_fb_drain_ff=0.84333, c_fb_gate_ff=131.65, c_gate_ff=65.049, c_gate_drain_ff=12.285, c_gate_sw_ff=39.876, c_in_ff=137.97, c_in_gate_ff=785.8, c_sw_ff=37.507, gds_ms=0.92608, gm_ms=30.617, iip3_dbm=-1.9812, l_coil_nh=14, nf_db=4.2272, rbig_ohm=23428, rf_ohm=1672, ro_ohm=250.79, rs_ohm=50, r_coil_ohm=11, r_switch_ohm=7.2327, tau_us=2.4268, gm_rf=51.19 and 8 more
+```
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Real-number model gain at 1 GHz against the transistors, same corner | at most 0.5 | 0.1093 | dB | ff_hot_lowv_phigh | 0.1093 | 0.1093 | met on the schematic |
+| gm of M1 times Rf from the model's block runs, which the constant-gm bias holds near 50 at every corner | at least 45, at most 55 | 51.19 |  | ff_hot_lowv_phigh | 51.19 | 51.19 | met on the schematic |
 
 ## ss_cold_lowv_plow: ss, 1.62 V, -40 C, passives low
 
 ### bias_op
 
 ```
-bias_op ss_cold_lowv_plow: ib_ua=85.261, iref_ua=102.4, itail_ua=21.708, idd_ua=176.6, gm_rb=1.3313, iref_off_ua=0.00041587, start_us=8.7183, restart_us=0.81962
+bias_op ss_cold_lowv_plow: ib_ua=85.261, iref_ua=136.53, itail_ua=21.708, idd_ua=176.6, gm_rb=1.3313, iref_off_ua=0.00045981, start_us=8.7289, restart_us=0.98423
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| IREF with EN low and VDD up: the enable removes the bias current | at most 1 | 0.00041587 | uA | ss_cold_lowv_plow | 0.00041587 | 0.00041587 | met on the schematic |
+| IREF with EN low and VDD up: the enable removes the bias current | at most 1 | 0.00045981 | uA | ss_cold_lowv_plow | 0.00045981 | 0.00045981 | met on the schematic |
 
 ### replica_op
 
 ```
-replica_op ss_cold_lowv_plow: i_off=1.4025e-11, vbias_early=0.73852, d_v=0.4477, d_err_mv=-0.4062, d_core_v=0.45032, i_core_ma=2.0583, i_rep_ua=102.32, vbias_v=0.73852, itail_ua=21.108, ota_margin_mv=155.85, i_md_ua=29.042, itail_pct=103.15, tail_v=0.43742, i_block_ua=254.88, i_off_ua=1.4025e-05, vbias_drift_mv=5.981e-06, margin_pair_ref_mv=164.8, margin_pair_rep_mv=155.85, margin_mirror_mv=907.94, margin_out_mv=916.7, margin_tail_mv=348.94
+replica_op ss_cold_lowv_plow: i_off=1.4025e-11, vbias_early=0.8411, d_v=0.47621, d_err_mv=-1.8866, d_core_v=0.48062, i_core_ma=2.746, i_rep_ua=136.04, vbias_v=0.8411, itail_ua=21.044, ota_margin_mv=148.28, i_md_ua=48.112, itail_pct=102.84, tail_v=0.41285, i_block_ua=341.78, i_off_ua=1.4025e-05, vbias_drift_mv=1.4123e-05, margin_pair_ref_mv=190.43, margin_pair_rep_mv=148.28, margin_mirror_mv=907.5, margin_out_mv=948.75, margin_tail_mv=324.37
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Least Vds - Vdsat over the replica OTA's pair, load and tail devices | at least 50 | 155.85 | mV | ss_cold_lowv_plow | 155.85 | 155.85 | met on the schematic |
-| OTA tail current as a share of its mirror's design value | at least 90 | 103.15 | % | ss_cold_lowv_plow | 103.15 | 103.15 | met on the schematic |
-| Reference node less replica drain, so the core sits at the replica's drain voltage | at least -10, at most 10 | -0.4062 | mV | ss_cold_lowv_plow | -0.4062 | -0.4062 | met on the schematic |
+| Least Vds - Vdsat over the replica OTA's pair, load and tail devices | at least 50 | 148.28 | mV | ss_cold_lowv_plow | 148.28 | 148.28 | met on the schematic |
+| OTA tail current as a share of its mirror's design value | at least 90 | 102.84 | % | ss_cold_lowv_plow | 102.84 | 102.84 | met on the schematic |
+| Reference node less replica drain, so the core sits at the replica's drain voltage | at least -10, at most 10 | -1.8866 | mV | ss_cold_lowv_plow | -1.8866 | -1.8866 | met on the schematic |
 
 ### supply
 
 ```
-supply ss_cold_lowv_plow: idd_avg=-0.0024753, idd_off_avg=-2.1939e-09, idd_ma=2.4753, settle_us=10.853, bias_start_us=8.6866, bias_ref_v=0.44758, core_drop_v=0.44714, idd_off_ua=0.0021939
+supply ss_cold_lowv_plow: idd_avg=-0.0032352, idd_off_avg=-2.142e-09, idd_ma=3.2352, settle_us=10.471, bias_start_us=8.5675, bias_ref_v=0.4774, core_drop_v=0.47546, idd_off_ua=0.002142
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Supply current, enabled, no signal | at most 4 | 2.4753 | mA | ss_cold_lowv_plow | 2.4753 | 2.4753 | met |
-| Output DC within 10 mV of its operating point for good, counted from the start of a 10 us supply ramp | at most 20 | 10.853 | us | ss_cold_lowv_plow | 10.853 | 10.853 | met |
-| Constant-gm bias current within 1% of its operating point for good: the worse of the start after the 10 us supply ramp (from its start) and the restart after EN rises with VDD steady | at most 20 | 8.6866 | us | ss_cold_lowv_plow | 8.6866 | 8.6866 | met |
+| Supply current, enabled, no signal | at most 4 | 3.2352 | mA | ss_cold_lowv_plow | 3.2352 | 3.2352 | met |
+| Output DC within 10 mV of its operating point for good, counted from the start of a 10 us supply ramp | at most 20 | 10.471 | us | ss_cold_lowv_plow | 10.471 | 10.471 | met |
+| Constant-gm bias current within 1% of its operating point for good: the worse of the start after the 10 us supply ramp (from its start) and the restart after EN rises with VDD steady | at most 20 | 8.5675 | us | ss_cold_lowv_plow | 8.5675 | 8.5675 | met |
 
 ### loop
 
 ```
-loop ss_cold_lowv_plow: ugf=4.8483e+07, phase_ugf=-108.53, pm_deg=71.472, ugf_mhz=48.483, dc_gain_db=41.714, d_err_mv=-0.4062
+loop ss_cold_lowv_plow: ugf=5.5527e+07, phase_ugf=-107.04, pm_deg=72.957, ugf_mhz=55.527, dc_gain_db=42.575, d_err_mv=-1.8866
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Phase margin of the replica loop | at least 60 | 71.472 | deg | ss_cold_lowv_plow | 71.472 | 71.472 | met on the schematic |
+| Phase margin of the replica loop | at least 60 | 72.957 | deg | ss_cold_lowv_plow | 72.957 | 72.957 | met on the schematic |
 
 ### ac
 
 ```
-ac ss_cold_lowv_plow: out_1g=11.267, out_100m=11.497, reflection_1g=0.15368, gain_db=17.288, gain_100m_db=17.517, s11_db=-16.268, zin_re_min_ohm=0.532, zout_re_min_ohm=2.0978
+ac ss_cold_lowv_plow: out_1g=12.178, out_100m=10.714, reflection_1g=0.053543, gain_db=18.198, gain_100m_db=16.735, s11_db=-25.426, zin_re_min_ohm=2.0029, zout_re_min_ohm=5.0798
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Gain at 1 GHz, Vout over half the source EMF | at least 15 | 17.288 | dB | ss_cold_lowv_plow | 17.288 | 17.288 | met |
-| Highest gain over corners, for the spread goal (the bound here is only a ceiling) | at most 40 | 17.288 | dB | ss_cold_lowv_plow | 17.288 | 17.288 | met (stretch) |
-| S11 at 1 GHz with one fixed coil value | at most -10 | -16.268 | dB | ss_cold_lowv_plow | -16.268 | -16.268 | met |
-| Least real part of the impedance into the RF pad, 10 MHz to 20 GHz, with the mixer load | at least 0 | 0.532 | Ohm | ss_cold_lowv_plow | 0.532 | 0.532 | met |
-| Least real part of the impedance into RFOUT, 10 MHz to 20 GHz, with source, coil and load in place | at least 0 | 2.0978 | Ohm | ss_cold_lowv_plow | 2.0978 | 2.0978 | met |
+| Gain at 1 GHz, Vout over half the source EMF | at least 15 | 18.198 | dB | ss_cold_lowv_plow | 18.198 | 18.198 | met |
+| Highest gain over corners, for the spread goal (the bound here is only a ceiling) | at most 40 | 18.198 | dB | ss_cold_lowv_plow | 18.198 | 18.198 | met (stretch) |
+| S11 at 1 GHz with one fixed coil value | at most -10 | -25.426 | dB | ss_cold_lowv_plow | -25.426 | -25.426 | met |
+| Least real part of the impedance into the RF pad, 10 MHz to 20 GHz, with the mixer load | at least 0 | 2.0029 | Ohm | ss_cold_lowv_plow | 2.0029 | 2.0029 | met |
+| Least real part of the impedance into RFOUT, 10 MHz to 20 GHz, with source, coil and load in place | at least 0 | 5.0798 | Ohm | ss_cold_lowv_plow | 5.0798 | 5.0798 | met |
 
 ### noise
 
 ```
-noise ss_cold_lowv_plow: nf_db=2.1655
+noise ss_cold_lowv_plow: nf_db=2.7388
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Noise figure at 1 GHz from .noise, coil loss included | at most 5 | 2.1655 | dB | ss_cold_lowv_plow | 2.1655 | 2.1655 | met |
+| Noise figure at 1 GHz from .noise, coil loss included | at most 5 | 2.7388 | dB | ss_cold_lowv_plow | 2.7388 | 2.7388 | met |
+
+### ac_2g4
+
+```
+ac_2g4 ss_cold_lowv_plow: out_2g4=10.157, reflection_2g4=0.12539, gain_db=16.178, s11_db=-18.034, zin_re_min_ohm=1.086, zout_re_min_ohm=5.944
+```
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Gain at 2.4 GHz, Vout over half the source EMF, BAND high with the 2.4 GHz coil | at least 15 | 16.178 | dB | ss_cold_lowv_plow | 16.178 | 16.178 | met |
+| Highest gain at 2.4 GHz over corners, for the 2.4 GHz spread goal (the bound here is only a ceiling) | at most 40 | 16.178 | dB | ss_cold_lowv_plow | 16.178 | 16.178 | met (stretch) |
+| S11 at 2.4 GHz with one fixed 2.4 GHz coil value | at most -10 | -18.034 | dB | ss_cold_lowv_plow | -18.034 | -18.034 | met |
+| Least real part of the impedance into the RF pad, 10 MHz to 20 GHz, BAND high with the 2.4 GHz coil | at least 0 | 1.086 | Ohm | ss_cold_lowv_plow | 1.086 | 1.086 | met |
+| Least real part of the impedance into RFOUT, 10 MHz to 20 GHz, BAND high with the 2.4 GHz coil | at least 0 | 5.944 | Ohm | ss_cold_lowv_plow | 5.944 | 5.944 | met |
+
+### noise_2g4
+
+```
+noise_2g4 ss_cold_lowv_plow: nf_db=2.656
+```
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Noise figure at 2.4 GHz from .noise against a 290 K source, coil loss included | at most 5 | 2.656 | dB | ss_cold_lowv_plow | 2.656 | 2.656 | met |
+
+### band
+
+```
+band ss_cold_lowv_plow: band_settle_us=0.0022796, settle_rise_us=0.0022796, settle_fall_us=0.0018354, step_rise_mv=15.202, step_fall_mv=12.734
+```
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| RFOUT back within 10 mV of its operating point after each BAND edge (1 GHz to 2.4 GHz and back), amplifier running | at most 20 | 0.0022796 | us | ss_cold_lowv_plow | 0.0022796 | 0.0022796 | met |
+
+### model
+
+```
+model ss_cold_lowv_plow: cblock_ff=16423, cdb_ff=76.757, cfb_ff=2673.5, cgd_ff=63.949, cgs_ff=336.25, cgs_added_ff=789.1, cload_ff=130.28, c_drain_ff=68.433, c_fb_ff=42.779, c_fb_drain_ff=0.84333, c_fb_gate_ff=131.65, c_gate_ff=64.514, c_gate_drain_ff=12.285, c_gate_sw_ff=39.876, c_in_ff=137.97, c_in_gate_ff=785.8, c_sw_ff=37.507, gds_ms=0.92156, gm_ms=39.744, iip3_dbm=-2.7879, l_coil_nh=14, nf_db=2.7388, rbig_ohm=15802, rf_ohm=1166.8, ro_ohm=175.03, rs_ohm=50, r_coil_ohm=11, r_switch_ohm=5.1072, tau_us=1.4923, gm_rf=46.37 and 8 more
+```
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Real-number model gain at 1 GHz against the transistors, same corner | at most 0.5 | 0.0066 | dB | ss_cold_lowv_plow | 0.0066 | 0.0066 | met on the schematic |
+| gm of M1 times Rf from the model's block runs, which the constant-gm bias holds near 50 at every corner | at least 45, at most 55 | 46.37 |  | ss_cold_lowv_plow | 46.37 | 46.37 | met on the schematic |
 
 ## ss_hot_lowv_plow: ss, 1.62 V, 105 C, passives low
 
 ### bias_op
 
 ```
-bias_op ss_hot_lowv_plow: ib_ua=116.04, iref_ua=139.31, itail_ua=28.675, idd_ua=238.81, gm_rb=1.3351, iref_off_ua=0.0012136, start_us=8.3132, restart_us=1.0971
+bias_op ss_hot_lowv_plow: ib_ua=116.04, iref_ua=185.71, itail_ua=28.675, idd_ua=238.81, gm_rb=1.3351, iref_off_ua=0.0015979, start_us=8.5138, restart_us=1.1316
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| IREF with EN low and VDD up: the enable removes the bias current | at most 1 | 0.0012136 | uA | ss_hot_lowv_plow | 0.0012136 | 0.0012136 | met on the schematic |
+| IREF with EN low and VDD up: the enable removes the bias current | at most 1 | 0.0015979 | uA | ss_hot_lowv_plow | 0.0015979 | 0.0015979 | met on the schematic |
 
 ### replica_op
 
 ```
-replica_op ss_hot_lowv_plow: i_off=1.686e-09, vbias_early=0.67549, d_v=0.65102, d_err_mv=-0.55291, d_core_v=0.65374, i_core_ma=2.7957, i_rep_ua=139.2, vbias_v=0.67549, itail_ua=27.743, ota_margin_mv=198.17, i_md_ua=46.596, itail_pct=99.62, tail_v=0.34833, i_block_ua=352.86, i_off_ua=0.001686, vbias_drift_mv=5.5368e-06, margin_pair_ref_mv=502.26, margin_pair_rep_mv=488.26, margin_mirror_mv=595.14, margin_out_mv=608.84, margin_tail_mv=198.17
+replica_op ss_hot_lowv_plow: i_off=1.4859e-09, vbias_early=0.80888, d_v=0.69284, d_err_mv=-2.2845, d_core_v=0.69737, i_core_ma=3.7278, i_rep_ua=185.18, vbias_v=0.80888, itail_ua=27.592, ota_margin_mv=162.81, i_md_ua=71.016, itail_pct=99.077, tail_v=0.31297, i_block_ua=469.58, i_off_ua=0.0014859, vbias_drift_mv=6.4653e-07, margin_pair_ref_mv=539.49, margin_pair_rep_mv=481.21, margin_mirror_mv=594.33, margin_out_mv=651.37, margin_tail_mv=162.81
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Least Vds - Vdsat over the replica OTA's pair, load and tail devices | at least 50 | 198.17 | mV | ss_hot_lowv_plow | 198.17 | 198.17 | met on the schematic |
-| OTA tail current as a share of its mirror's design value | at least 90 | 99.62 | % | ss_hot_lowv_plow | 99.62 | 99.62 | met on the schematic |
-| Reference node less replica drain, so the core sits at the replica's drain voltage | at least -10, at most 10 | -0.55291 | mV | ss_hot_lowv_plow | -0.55291 | -0.55291 | met on the schematic |
+| Least Vds - Vdsat over the replica OTA's pair, load and tail devices | at least 50 | 162.81 | mV | ss_hot_lowv_plow | 162.81 | 162.81 | met on the schematic |
+| OTA tail current as a share of its mirror's design value | at least 90 | 99.077 | % | ss_hot_lowv_plow | 99.077 | 99.077 | met on the schematic |
+| Reference node less replica drain, so the core sits at the replica's drain voltage | at least -10, at most 10 | -2.2845 | mV | ss_hot_lowv_plow | -2.2845 | -2.2845 | met on the schematic |
 
 ### supply
 
-```
-supply ss_hot_lowv_plow: idd_avg=-0.0033735, idd_off_avg=-1.5853e-08, idd_ma=3.3735, settle_us=10.721, bias_start_us=8.2638, bias_ref_v=0.65105, core_drop_v=0.65046, idd_off_ua=0.015853
-```
+The run failed (exit 1). Its last lines:
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| Supply current, enabled, no signal | at most 4 | 3.3735 | mA | ss_hot_lowv_plow | 3.3735 | 3.3735 | met |
-| Output DC within 10 mV of its operating point for good, counted from the start of a 10 us supply ramp | at most 20 | 10.721 | us | ss_hot_lowv_plow | 10.721 | 10.721 | met |
-| Constant-gm bias current within 1% of its operating point for good: the worse of the start after the 10 us supply ramp (from its start) and the restart after EN rises with VDD steady | at most 20 | 8.2638 | us | ss_hot_lowv_plow | 8.2638 | 8.2638 | met |
+```
+supply ss_hot_lowv_plow: idd_avg=-0.0044084, idd_off_avg=-1.0124e-08, idd_ma=4.4084, settle_us=10.106, bias_start_us=8.1404, bias_ref_v=0.69442, core_drop_v=0.69209, idd_off_ua=0.010124
+row idd, missed: 4.408384 mA (at most 4) at ss_hot_lowv_plow
+row settle, met: 10.10616 us (at most 20) at ss_hot_lowv_plow
+row startup, met: 8.140373 us (at most 20) at ss_hot_lowv_plow
+Not a sign-off. Configured netlists; runs in build/signoff/crossings.sim.supply/spec
+```
 
 ### loop
 
 ```
-loop ss_hot_lowv_plow: ugf=4.1285e+07, phase_ugf=-105.58, pm_deg=74.424, ugf_mhz=41.285, dc_gain_db=42.07, d_err_mv=-0.55291
+loop ss_hot_lowv_plow: ugf=4.8747e+07, phase_ugf=-105.23, pm_deg=74.765, ugf_mhz=48.747, dc_gain_db=43.501, d_err_mv=-2.2845
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Phase margin of the replica loop | at least 60 | 74.424 | deg | ss_hot_lowv_plow | 74.424 | 74.424 | met on the schematic |
+| Phase margin of the replica loop | at least 60 | 74.765 | deg | ss_hot_lowv_plow | 74.765 | 74.765 | met on the schematic |
 
 ### ac
 
 ```
-ac ss_hot_lowv_plow: out_1g=11.521, out_100m=11.888, reflection_1g=0.14726, gain_db=17.542, gain_100m_db=17.909, s11_db=-16.638, zin_re_min_ohm=0.52546, zout_re_min_ohm=1.9613
+ac ss_hot_lowv_plow: out_1g=12.401, out_100m=10.978, reflection_1g=0.040928, gain_db=18.421, gain_100m_db=16.998, s11_db=-27.76, zin_re_min_ohm=2.5636, zout_re_min_ohm=4.7995
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Gain at 1 GHz, Vout over half the source EMF | at least 15 | 17.542 | dB | ss_hot_lowv_plow | 17.542 | 17.542 | met |
-| Highest gain over corners, for the spread goal (the bound here is only a ceiling) | at most 40 | 17.542 | dB | ss_hot_lowv_plow | 17.542 | 17.542 | met (stretch) |
-| S11 at 1 GHz with one fixed coil value | at most -10 | -16.638 | dB | ss_hot_lowv_plow | -16.638 | -16.638 | met |
-| Least real part of the impedance into the RF pad, 10 MHz to 20 GHz, with the mixer load | at least 0 | 0.52546 | Ohm | ss_hot_lowv_plow | 0.52546 | 0.52546 | met |
-| Least real part of the impedance into RFOUT, 10 MHz to 20 GHz, with source, coil and load in place | at least 0 | 1.9613 | Ohm | ss_hot_lowv_plow | 1.9613 | 1.9613 | met |
+| Gain at 1 GHz, Vout over half the source EMF | at least 15 | 18.421 | dB | ss_hot_lowv_plow | 18.421 | 18.421 | met |
+| Highest gain over corners, for the spread goal (the bound here is only a ceiling) | at most 40 | 18.421 | dB | ss_hot_lowv_plow | 18.421 | 18.421 | met (stretch) |
+| S11 at 1 GHz with one fixed coil value | at most -10 | -27.76 | dB | ss_hot_lowv_plow | -27.76 | -27.76 | met |
+| Least real part of the impedance into the RF pad, 10 MHz to 20 GHz, with the mixer load | at least 0 | 2.5636 | Ohm | ss_hot_lowv_plow | 2.5636 | 2.5636 | met |
+| Least real part of the impedance into RFOUT, 10 MHz to 20 GHz, with source, coil and load in place | at least 0 | 4.7995 | Ohm | ss_hot_lowv_plow | 4.7995 | 4.7995 | met |
 
 ### noise
 
 ```
-noise ss_hot_lowv_plow: nf_db=3.2287
+noise ss_hot_lowv_plow: nf_db=4.027
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Noise figure at 1 GHz from .noise, coil loss included | at most 5 | 3.2287 | dB | ss_hot_lowv_plow | 3.2287 | 3.2287 | met |
+| Noise figure at 1 GHz from .noise, coil loss included | at most 5 | 4.027 | dB | ss_hot_lowv_plow | 4.027 | 4.027 | met |
+
+### ac_2g4
+
+```
+ac_2g4 ss_hot_lowv_plow: out_2g4=10.239, reflection_2g4=0.121, gain_db=16.26, s11_db=-18.344, zin_re_min_ohm=1.0488, zout_re_min_ohm=5.4915
+```
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Gain at 2.4 GHz, Vout over half the source EMF, BAND high with the 2.4 GHz coil | at least 15 | 16.26 | dB | ss_hot_lowv_plow | 16.26 | 16.26 | met |
+| Highest gain at 2.4 GHz over corners, for the 2.4 GHz spread goal (the bound here is only a ceiling) | at most 40 | 16.26 | dB | ss_hot_lowv_plow | 16.26 | 16.26 | met (stretch) |
+| S11 at 2.4 GHz with one fixed 2.4 GHz coil value | at most -10 | -18.344 | dB | ss_hot_lowv_plow | -18.344 | -18.344 | met |
+| Least real part of the impedance into the RF pad, 10 MHz to 20 GHz, BAND high with the 2.4 GHz coil | at least 0 | 1.0488 | Ohm | ss_hot_lowv_plow | 1.0488 | 1.0488 | met |
+| Least real part of the impedance into RFOUT, 10 MHz to 20 GHz, BAND high with the 2.4 GHz coil | at least 0 | 5.4915 | Ohm | ss_hot_lowv_plow | 5.4915 | 5.4915 | met |
+
+### noise_2g4
+
+```
+noise_2g4 ss_hot_lowv_plow: nf_db=3.9228
+```
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Noise figure at 2.4 GHz from .noise against a 290 K source, coil loss included | at most 5 | 3.9228 | dB | ss_hot_lowv_plow | 3.9228 | 3.9228 | met |
+
+### band
+
+```
+band ss_hot_lowv_plow: band_settle_us=0.0025905, settle_rise_us=0.0025905, settle_fall_us=0.0014572, step_rise_mv=10.776, step_fall_mv=14.346
+```
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| RFOUT back within 10 mV of its operating point after each BAND edge (1 GHz to 2.4 GHz and back), amplifier running | at most 20 | 0.0025905 | us | ss_hot_lowv_plow | 0.0025905 | 0.0025905 | met |
+
+### model
+
+```
+model ss_hot_lowv_plow: cblock_ff=16423, cdb_ff=84.416, cfb_ff=2673.5, cgd_ff=63.861, cgs_ff=325.8, cgs_added_ff=789.1, cload_ff=130.28, c_drain_ff=68.433, c_fb_ff=42.779, c_fb_drain_ff=0.84333, c_fb_gate_ff=131.65, c_gate_ff=64.514, c_gate_drain_ff=12.285, c_gate_sw_ff=39.876, c_in_ff=137.97, c_in_gate_ff=785.8, c_sw_ff=37.507, gds_ms=0.91996, gm_ms=38.013, iip3_dbm=-1.4509, l_coil_nh=14, nf_db=4.027, rbig_ohm=17003, rf_ohm=1247.2, ro_ohm=187.07, rs_ohm=50, r_coil_ohm=11, r_switch_ohm=8.2098, tau_us=1.7281, gm_rf=47.41 and 8 more
+```
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Real-number model gain at 1 GHz against the transistors, same corner | at most 0.5 | 0.0175 | dB | ss_hot_lowv_plow | 0.0175 | 0.0175 | met on the schematic |
+| gm of M1 times Rf from the model's block runs, which the constant-gm bias holds near 50 at every corner | at least 45, at most 55 | 47.41 |  | ss_hot_lowv_plow | 47.41 | 47.41 | met on the schematic |
 
 ## ss_hot_highv_plow: ss, 1.98 V, 105 C, passives low
 
 ### bias_op
 
 ```
-bias_op ss_hot_highv_plow: ib_ua=117.01, iref_ua=140.52, itail_ua=28.907, idd_ua=240.88, gm_rb=1.3428, iref_off_ua=0.0012318, start_us=7.7057, restart_us=0.74361
+bias_op ss_hot_highv_plow: ib_ua=117.01, iref_ua=187.36, itail_ua=28.907, idd_ua=240.88, gm_rb=1.3428, iref_off_ua=0.0016214, start_us=7.7348, restart_us=0.84619
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| IREF with EN low and VDD up: the enable removes the bias current | at most 1 | 0.0012318 | uA | ss_hot_highv_plow | 0.0012318 | 0.0012318 | met on the schematic |
+| IREF with EN low and VDD up: the enable removes the bias current | at most 1 | 0.0016214 | uA | ss_hot_highv_plow | 0.0016214 | 0.0016214 | met on the schematic |
 
 ### replica_op
 
 ```
-replica_op ss_hot_highv_plow: i_off=2.0761e-09, vbias_early=0.66421, d_v=0.65803, d_err_mv=0.7794, d_core_v=0.66085, i_core_ma=2.8261, i_rep_ua=140.7, vbias_v=0.66421, itail_ua=28.792, ota_margin_mv=495.48, i_md_ua=38.941, itail_pct=102.53, tail_v=0.64612, i_block_ua=348.97, i_off_ua=0.0020761, vbias_drift_mv=1.7251e-05, margin_pair_ref_mv=558.9, margin_pair_rep_mv=579.36, margin_mirror_mv=597.24, margin_out_mv=577.23, margin_tail_mv=495.48
+replica_op ss_hot_highv_plow: i_off=1.7695e-09, vbias_early=0.80183, d_v=0.69997, d_err_mv=-1.2184, d_core_v=0.70462, i_core_ma=3.7666, i_rep_ua=187.08, vbias_v=0.80183, itail_ua=28.712, ota_margin_mv=459.17, i_md_ua=65.875, itail_pct=102.24, tail_v=0.60982, i_block_ua=469.09, i_off_ua=0.0017695, vbias_drift_mv=4.2569e-05, margin_pair_ref_mv=597.01, margin_pair_rep_mv=565, margin_mirror_mv=596.47, margin_out_mv=627.79, margin_tail_mv=459.17
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Least Vds - Vdsat over the replica OTA's pair, load and tail devices | at least 50 | 495.48 | mV | ss_hot_highv_plow | 495.48 | 495.48 | met on the schematic |
-| OTA tail current as a share of its mirror's design value | at least 90 | 102.53 | % | ss_hot_highv_plow | 102.53 | 102.53 | met on the schematic |
-| Reference node less replica drain, so the core sits at the replica's drain voltage | at least -10, at most 10 | 0.7794 | mV | ss_hot_highv_plow | 0.7794 | 0.7794 | met on the schematic |
+| Least Vds - Vdsat over the replica OTA's pair, load and tail devices | at least 50 | 459.17 | mV | ss_hot_highv_plow | 459.17 | 459.17 | met on the schematic |
+| OTA tail current as a share of its mirror's design value | at least 90 | 102.24 | % | ss_hot_highv_plow | 102.24 | 102.24 | met on the schematic |
+| Reference node less replica drain, so the core sits at the replica's drain voltage | at least -10, at most 10 | -1.2184 | mV | ss_hot_highv_plow | -1.2184 | -1.2184 | met on the schematic |
 
 ### supply
 
-```
-supply ss_hot_highv_plow: idd_avg=-0.0034016, idd_off_avg=-2.0371e-08, idd_ma=3.4016, settle_us=11.52, bias_start_us=7.4972, bias_ref_v=0.65673, core_drop_v=0.65747, idd_off_ua=0.020371
-```
+The run failed (exit 1). Its last lines:
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| Supply current, enabled, no signal | at most 4 | 3.4016 | mA | ss_hot_highv_plow | 3.4016 | 3.4016 | met |
-| Output DC within 10 mV of its operating point for good, counted from the start of a 10 us supply ramp | at most 20 | 11.52 | us | ss_hot_highv_plow | 11.52 | 11.52 | met |
-| Constant-gm bias current within 1% of its operating point for good: the worse of the start after the 10 us supply ramp (from its start) and the restart after EN rises with VDD steady | at most 20 | 7.4972 | us | ss_hot_highv_plow | 7.4972 | 7.4972 | met |
+```
+supply ss_hot_highv_plow: idd_avg=-0.0044481, idd_off_avg=-1.2468e-08, idd_ma=4.4481, settle_us=11.182, bias_start_us=7.4935, bias_ref_v=0.70049, core_drop_v=0.69922, idd_off_ua=0.012468
+row idd, missed: 4.448057 mA (at most 4) at ss_hot_highv_plow
+row settle, met: 11.18179 us (at most 20) at ss_hot_highv_plow
+row startup, met: 7.493487 us (at most 20) at ss_hot_highv_plow
+Not a sign-off. Configured netlists; runs in build/signoff/crossings.sim.supply/spec
+```
 
 ### loop
 
 ```
-loop ss_hot_highv_plow: ugf=4.382e+07, phase_ugf=-106.76, pm_deg=73.244, ugf_mhz=43.82, dc_gain_db=42.567, d_err_mv=0.7794
+loop ss_hot_highv_plow: ugf=5.1818e+07, phase_ugf=-105.9, pm_deg=74.097, ugf_mhz=51.818, dc_gain_db=43.906, d_err_mv=-1.2184
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Phase margin of the replica loop | at least 60 | 73.244 | deg | ss_hot_highv_plow | 73.244 | 73.244 | met on the schematic |
+| Phase margin of the replica loop | at least 60 | 74.097 | deg | ss_hot_highv_plow | 74.097 | 74.097 | met on the schematic |
 
 ### ac
 
 ```
-ac ss_hot_highv_plow: out_1g=11.68, out_100m=12.094, reflection_1g=0.15886, gain_db=17.7, gain_100m_db=18.114, s11_db=-15.98, zin_re_min_ohm=0.54888, zout_re_min_ohm=2.0728
+ac ss_hot_highv_plow: out_1g=12.571, out_100m=11.144, reflection_1g=0.04659, gain_db=18.592, gain_100m_db=17.164, s11_db=-26.634, zin_re_min_ohm=2.3565, zout_re_min_ohm=4.9513
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Gain at 1 GHz, Vout over half the source EMF | at least 15 | 17.7 | dB | ss_hot_highv_plow | 17.7 | 17.7 | met |
-| Highest gain over corners, for the spread goal (the bound here is only a ceiling) | at most 40 | 17.7 | dB | ss_hot_highv_plow | 17.7 | 17.7 | met (stretch) |
-| S11 at 1 GHz with one fixed coil value | at most -10 | -15.98 | dB | ss_hot_highv_plow | -15.98 | -15.98 | met |
-| Least real part of the impedance into the RF pad, 10 MHz to 20 GHz, with the mixer load | at least 0 | 0.54888 | Ohm | ss_hot_highv_plow | 0.54888 | 0.54888 | met |
-| Least real part of the impedance into RFOUT, 10 MHz to 20 GHz, with source, coil and load in place | at least 0 | 2.0728 | Ohm | ss_hot_highv_plow | 2.0728 | 2.0728 | met |
+| Gain at 1 GHz, Vout over half the source EMF | at least 15 | 18.592 | dB | ss_hot_highv_plow | 18.592 | 18.592 | met |
+| Highest gain over corners, for the spread goal (the bound here is only a ceiling) | at most 40 | 18.592 | dB | ss_hot_highv_plow | 18.592 | 18.592 | met (stretch) |
+| S11 at 1 GHz with one fixed coil value | at most -10 | -26.634 | dB | ss_hot_highv_plow | -26.634 | -26.634 | met |
+| Least real part of the impedance into the RF pad, 10 MHz to 20 GHz, with the mixer load | at least 0 | 2.3565 | Ohm | ss_hot_highv_plow | 2.3565 | 2.3565 | met |
+| Least real part of the impedance into RFOUT, 10 MHz to 20 GHz, with source, coil and load in place | at least 0 | 4.9513 | Ohm | ss_hot_highv_plow | 4.9513 | 4.9513 | met |
 
 ### noise
 
 ```
-noise ss_hot_highv_plow: nf_db=3.1725
+noise ss_hot_highv_plow: nf_db=3.9623
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Noise figure at 1 GHz from .noise, coil loss included | at most 5 | 3.1725 | dB | ss_hot_highv_plow | 3.1725 | 3.1725 | met |
+| Noise figure at 1 GHz from .noise, coil loss included | at most 5 | 3.9623 | dB | ss_hot_highv_plow | 3.9623 | 3.9623 | met |
+
+### ac_2g4
+
+```
+ac_2g4 ss_hot_highv_plow: out_2g4=10.402, reflection_2g4=0.12116, gain_db=16.423, s11_db=-18.333, zin_re_min_ohm=1.0844, zout_re_min_ohm=5.7483
+```
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Gain at 2.4 GHz, Vout over half the source EMF, BAND high with the 2.4 GHz coil | at least 15 | 16.423 | dB | ss_hot_highv_plow | 16.423 | 16.423 | met |
+| Highest gain at 2.4 GHz over corners, for the 2.4 GHz spread goal (the bound here is only a ceiling) | at most 40 | 16.423 | dB | ss_hot_highv_plow | 16.423 | 16.423 | met (stretch) |
+| S11 at 2.4 GHz with one fixed 2.4 GHz coil value | at most -10 | -18.333 | dB | ss_hot_highv_plow | -18.333 | -18.333 | met |
+| Least real part of the impedance into the RF pad, 10 MHz to 20 GHz, BAND high with the 2.4 GHz coil | at least 0 | 1.0844 | Ohm | ss_hot_highv_plow | 1.0844 | 1.0844 | met |
+| Least real part of the impedance into RFOUT, 10 MHz to 20 GHz, BAND high with the 2.4 GHz coil | at least 0 | 5.7483 | Ohm | ss_hot_highv_plow | 5.7483 | 5.7483 | met |
+
+### noise_2g4
+
+```
+noise_2g4 ss_hot_highv_plow: nf_db=3.8835
+```
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Noise figure at 2.4 GHz from .noise against a 290 K source, coil loss included | at most 5 | 3.8835 | dB | ss_hot_highv_plow | 3.8835 | 3.8835 | met |
+
+### band
+
+```
+band ss_hot_highv_plow: band_settle_us=0.0024526, settle_rise_us=0.0024526, settle_fall_us=0.0012184, step_rise_mv=15.543, step_fall_mv=22.419
+```
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| RFOUT back within 10 mV of its operating point after each BAND edge (1 GHz to 2.4 GHz and back), amplifier running | at most 20 | 0.0024526 | us | ss_hot_highv_plow | 0.0024526 | 0.0024526 | met |
+
+### model
+
+```
+model ss_hot_highv_plow: cblock_ff=16423, cdb_ff=75.499, cfb_ff=2673.5, cgd_ff=63.891, cgs_ff=325.12, cgs_added_ff=789.1, cload_ff=130.28, c_drain_ff=68.433, c_fb_ff=42.779, c_fb_drain_ff=0.84333, c_fb_gate_ff=131.65, c_gate_ff=64.514, c_gate_drain_ff=12.285, c_gate_sw_ff=39.876, c_in_ff=137.97, c_in_gate_ff=785.8, c_sw_ff=37.507, gds_ms=0.8446, gm_ms=38.583, iip3_dbm=-0.7584, l_coil_nh=14, nf_db=3.9623, rbig_ohm=17003, rf_ohm=1247.2, ro_ohm=187.07, rs_ohm=50, r_coil_ohm=11, r_switch_ohm=6.7895, tau_us=1.5648, gm_rf=48.12 and 8 more
+```
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Real-number model gain at 1 GHz against the transistors, same corner | at most 0.5 | 0.0147 | dB | ss_hot_highv_plow | 0.0147 | 0.0147 | met on the schematic |
+| gm of M1 times Rf from the model's block runs, which the constant-gm bias holds near 50 at every corner | at least 45, at most 55 | 48.12 |  | ss_hot_highv_plow | 48.12 | 48.12 | met on the schematic |
 
 ## ff_cold_lowv_phigh: ff, 1.62 V, -40 C, passives high
 
 ### bias_op
 
 ```
-bias_op ff_cold_lowv_phigh: ib_ua=59.52, iref_ua=71.507, itail_ua=15.587, idd_ua=124.24, gm_rb=1.3735, iref_off_ua=0.00066246, start_us=8.3672, restart_us=0.72718
+bias_op ff_cold_lowv_phigh: ib_ua=59.52, iref_ua=95.285, itail_ua=15.587, idd_ua=124.24, gm_rb=1.3735, iref_off_ua=0.00087477, start_us=8.3697, restart_us=0.7311
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| IREF with EN low and VDD up: the enable removes the bias current | at most 1 | 0.00066246 | uA | ff_cold_lowv_phigh | 0.00066246 | 0.00066246 | met on the schematic |
+| IREF with EN low and VDD up: the enable removes the bias current | at most 1 | 0.00087477 | uA | ff_cold_lowv_phigh | 0.00087477 | 0.00087477 | met on the schematic |
 
 ### replica_op
 
 ```
-replica_op ff_cold_lowv_phigh: i_off=1.3217e-11, vbias_early=0.6302, d_v=0.42024, d_err_mv=0.93299, d_core_v=0.41775, i_core_ma=1.4247, i_rep_ua=71.659, vbias_v=0.6302, itail_ua=15.235, ota_margin_mv=205.89, i_md_ua=15.54, itail_pct=106.65, tail_v=0.50039, i_block_ua=173.93, i_off_ua=1.3217e-05, vbias_drift_mv=1.6444e-05, margin_pair_ref_mv=205.89, margin_pair_rep_mv=223.06, margin_mirror_mv=813.31, margin_out_mv=796.57, margin_tail_mv=422.99
+replica_op ff_cold_lowv_phigh: i_off=1.3222e-11, vbias_early=0.77188, d_v=0.44555, d_err_mv=-1.5452, d_core_v=0.44111, i_core_ma=1.8805, i_rep_ua=94.967, vbias_v=0.77188, itail_ua=15.192, ota_margin_mv=201.48, i_md_ua=31.193, itail_pct=106.35, tail_v=0.47789, i_block_ua=236.65, i_off_ua=1.3222e-05, vbias_drift_mv=2.8213e-05, margin_pair_ref_mv=229.98, margin_pair_rep_mv=201.48, margin_mirror_mv=812.48, margin_out_mv=840.27, margin_tail_mv=400.49
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Least Vds - Vdsat over the replica OTA's pair, load and tail devices | at least 50 | 205.89 | mV | ff_cold_lowv_phigh | 205.89 | 205.89 | met on the schematic |
-| OTA tail current as a share of its mirror's design value | at least 90 | 106.65 | % | ff_cold_lowv_phigh | 106.65 | 106.65 | met on the schematic |
-| Reference node less replica drain, so the core sits at the replica's drain voltage | at least -10, at most 10 | 0.93299 | mV | ff_cold_lowv_phigh | 0.93299 | 0.93299 | met on the schematic |
+| Least Vds - Vdsat over the replica OTA's pair, load and tail devices | at least 50 | 201.48 | mV | ff_cold_lowv_phigh | 201.48 | 201.48 | met on the schematic |
+| OTA tail current as a share of its mirror's design value | at least 90 | 106.35 | % | ff_cold_lowv_phigh | 106.35 | 106.35 | met on the schematic |
+| Reference node less replica drain, so the core sits at the replica's drain voltage | at least -10, at most 10 | -1.5452 | mV | ff_cold_lowv_phigh | -1.5452 | -1.5452 | met on the schematic |
 
 ### supply
 
 ```
-supply ff_cold_lowv_phigh: idd_avg=-0.0017333, idd_off_avg=-9.6099e-09, idd_ma=1.7333, settle_us=10.931, bias_start_us=8.2747, bias_ref_v=0.41983, core_drop_v=0.42081, idd_off_ua=0.0096099
+supply ff_cold_lowv_phigh: idd_avg=-0.0022633, idd_off_avg=-1.1512e-08, idd_ma=2.2633, settle_us=9.8614, bias_start_us=8.2114, bias_ref_v=0.44779, core_drop_v=0.44632, idd_off_ua=0.011512
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Supply current, enabled, no signal | at most 4 | 1.7333 | mA | ff_cold_lowv_phigh | 1.7333 | 1.7333 | met |
-| Output DC within 10 mV of its operating point for good, counted from the start of a 10 us supply ramp | at most 20 | 10.931 | us | ff_cold_lowv_phigh | 10.931 | 10.931 | met |
-| Constant-gm bias current within 1% of its operating point for good: the worse of the start after the 10 us supply ramp (from its start) and the restart after EN rises with VDD steady | at most 20 | 8.2747 | us | ff_cold_lowv_phigh | 8.2747 | 8.2747 | met |
+| Supply current, enabled, no signal | at most 4 | 2.2633 | mA | ff_cold_lowv_phigh | 2.2633 | 2.2633 | met |
+| Output DC within 10 mV of its operating point for good, counted from the start of a 10 us supply ramp | at most 20 | 9.8614 | us | ff_cold_lowv_phigh | 9.8614 | 9.8614 | met |
+| Constant-gm bias current within 1% of its operating point for good: the worse of the start after the 10 us supply ramp (from its start) and the restart after EN rises with VDD steady | at most 20 | 8.2114 | us | ff_cold_lowv_phigh | 8.2114 | 8.2114 | met |
 
 ### loop
 
 ```
-loop ff_cold_lowv_phigh: ugf=2.6388e+07, phase_ugf=-103.3, pm_deg=76.698, ugf_mhz=26.388, dc_gain_db=39.661, d_err_mv=0.93299
+loop ff_cold_lowv_phigh: ugf=3.0835e+07, phase_ugf=-101.87, pm_deg=78.128, ugf_mhz=30.835, dc_gain_db=40.39, d_err_mv=-1.5452
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Phase margin of the replica loop | at least 60 | 76.698 | deg | ff_cold_lowv_phigh | 76.698 | 76.698 | met on the schematic |
+| Phase margin of the replica loop | at least 60 | 78.128 | deg | ff_cold_lowv_phigh | 78.128 | 78.128 | met on the schematic |
 
 ### ac
 
 ```
-ac ff_cold_lowv_phigh: out_1g=11.214, out_100m=12.347, reflection_1g=0.097207, gain_db=17.235, gain_100m_db=18.368, s11_db=-20.246, zin_re_min_ohm=0.43124, zout_re_min_ohm=1.7064
+ac ff_cold_lowv_phigh: out_1g=12.561, out_100m=11.624, reflection_1g=0.1314, gain_db=18.582, gain_100m_db=17.644, s11_db=-17.628, zin_re_min_ohm=1.6082, zout_re_min_ohm=3.6071
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Gain at 1 GHz, Vout over half the source EMF | at least 15 | 17.235 | dB | ff_cold_lowv_phigh | 17.235 | 17.235 | met |
-| Highest gain over corners, for the spread goal (the bound here is only a ceiling) | at most 40 | 17.235 | dB | ff_cold_lowv_phigh | 17.235 | 17.235 | met (stretch) |
-| S11 at 1 GHz with one fixed coil value | at most -10 | -20.246 | dB | ff_cold_lowv_phigh | -20.246 | -20.246 | met |
-| Least real part of the impedance into the RF pad, 10 MHz to 20 GHz, with the mixer load | at least 0 | 0.43124 | Ohm | ff_cold_lowv_phigh | 0.43124 | 0.43124 | met |
-| Least real part of the impedance into RFOUT, 10 MHz to 20 GHz, with source, coil and load in place | at least 0 | 1.7064 | Ohm | ff_cold_lowv_phigh | 1.7064 | 1.7064 | met |
+| Gain at 1 GHz, Vout over half the source EMF | at least 15 | 18.582 | dB | ff_cold_lowv_phigh | 18.582 | 18.582 | met |
+| Highest gain over corners, for the spread goal (the bound here is only a ceiling) | at most 40 | 18.582 | dB | ff_cold_lowv_phigh | 18.582 | 18.582 | met (stretch) |
+| S11 at 1 GHz with one fixed coil value | at most -10 | -17.628 | dB | ff_cold_lowv_phigh | -17.628 | -17.628 | met |
+| Least real part of the impedance into the RF pad, 10 MHz to 20 GHz, with the mixer load | at least 0 | 1.6082 | Ohm | ff_cold_lowv_phigh | 1.6082 | 1.6082 | met |
+| Least real part of the impedance into RFOUT, 10 MHz to 20 GHz, with source, coil and load in place | at least 0 | 3.6071 | Ohm | ff_cold_lowv_phigh | 3.6071 | 3.6071 | met |
 
 ### noise
 
 ```
-noise ff_cold_lowv_phigh: nf_db=2.0783
+noise ff_cold_lowv_phigh: nf_db=2.7798
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Noise figure at 1 GHz from .noise, coil loss included | at most 5 | 2.0783 | dB | ff_cold_lowv_phigh | 2.0783 | 2.0783 | met |
+| Noise figure at 1 GHz from .noise, coil loss included | at most 5 | 2.7798 | dB | ff_cold_lowv_phigh | 2.7798 | 2.7798 | met |
+
+### ac_2g4
+
+```
+ac_2g4 ff_cold_lowv_phigh: out_2g4=9.8271, reflection_2g4=0.14749, gain_db=15.848, s11_db=-16.625, zin_re_min_ohm=0.95425, zout_re_min_ohm=4.4275
+```
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Gain at 2.4 GHz, Vout over half the source EMF, BAND high with the 2.4 GHz coil | at least 15 | 15.848 | dB | ff_cold_lowv_phigh | 15.848 | 15.848 | met |
+| Highest gain at 2.4 GHz over corners, for the 2.4 GHz spread goal (the bound here is only a ceiling) | at most 40 | 15.848 | dB | ff_cold_lowv_phigh | 15.848 | 15.848 | met (stretch) |
+| S11 at 2.4 GHz with one fixed 2.4 GHz coil value | at most -10 | -16.625 | dB | ff_cold_lowv_phigh | -16.625 | -16.625 | met |
+| Least real part of the impedance into the RF pad, 10 MHz to 20 GHz, BAND high with the 2.4 GHz coil | at least 0 | 0.95425 | Ohm | ff_cold_lowv_phigh | 0.95425 | 0.95425 | met |
+| Least real part of the impedance into RFOUT, 10 MHz to 20 GHz, BAND high with the 2.4 GHz coil | at least 0 | 4.4275 | Ohm | ff_cold_lowv_phigh | 4.4275 | 4.4275 | met |
+
+### noise_2g4
+
+```
+noise_2g4 ff_cold_lowv_phigh: nf_db=2.5856
+```
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Noise figure at 2.4 GHz from .noise against a 290 K source, coil loss included | at most 5 | 2.5856 | dB | ff_cold_lowv_phigh | 2.5856 | 2.5856 | met |
+
+### band
+
+```
+band ff_cold_lowv_phigh: band_settle_us=0.0019665, settle_rise_us=0.0019665, settle_fall_us=0.0015686, step_rise_mv=23.071, step_fall_mv=14.979
+```
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| RFOUT back within 10 mV of its operating point after each BAND edge (1 GHz to 2.4 GHz and back), amplifier running | at most 20 | 0.0019665 | us | ff_cold_lowv_phigh | 0.0019665 | 0.0019665 | met |
+
+### model
+
+```
+model ff_cold_lowv_phigh: cblock_ff=20657, cdb_ff=55.303, cfb_ff=3382.3, cgd_ff=67.731, cgs_ff=330.3, cgs_added_ff=1006.5, cload_ff=170.54, c_drain_ff=72.966, c_fb_ff=44.479, c_fb_drain_ff=0.84333, c_fb_gate_ff=131.65, c_gate_ff=65.049, c_gate_drain_ff=12.285, c_gate_sw_ff=39.876, c_in_ff=137.97, c_in_gate_ff=785.8, c_sw_ff=37.507, gds_ms=0.9498, gm_ms=30.883, iip3_dbm=-3.0568, l_coil_nh=14, nf_db=2.7798, rbig_ohm=21771, rf_ohm=1563.8, ro_ohm=234.58, rs_ohm=50, r_coil_ohm=11, r_switch_ohm=2.9024, tau_us=2.3066, gm_rf=48.3 and 8 more
+```
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Real-number model gain at 1 GHz against the transistors, same corner | at most 0.5 | 0.114 | dB | ff_cold_lowv_phigh | 0.114 | 0.114 | met on the schematic |
+| gm of M1 times Rf from the model's block runs, which the constant-gm bias holds near 50 at every corner | at least 45, at most 55 | 48.3 |  | ff_cold_lowv_phigh | 48.3 | 48.3 | met on the schematic |
 
 ## ff_cold_highv_phigh: ff, 1.98 V, -40 C, passives high
 
 ### bias_op
 
 ```
-bias_op ff_cold_highv_phigh: ib_ua=60.173, iref_ua=72.344, itail_ua=15.751, idd_ua=126.72, gm_rb=1.385, iref_off_ua=0.00068261, start_us=8.0739, restart_us=0.43964
+bias_op ff_cold_highv_phigh: ib_ua=60.173, iref_ua=96.402, itail_ua=15.751, idd_ua=126.72, gm_rb=1.385, iref_off_ua=0.00090242, start_us=8.0656, restart_us=0.52266
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| IREF with EN low and VDD up: the enable removes the bias current | at most 1 | 0.00068261 | uA | ff_cold_highv_phigh | 0.00068261 | 0.00068261 | met on the schematic |
+| IREF with EN low and VDD up: the enable removes the bias current | at most 1 | 0.00090242 | uA | ff_cold_highv_phigh | 0.00090242 | 0.00090242 | met on the schematic |
 
 ### replica_op
 
 ```
-replica_op ff_cold_highv_phigh: i_off=1.6322e-11, vbias_early=0.61856, d_v=0.42709, d_err_mv=2.8704, d_core_v=0.42438, i_core_ma=1.4473, i_rep_ua=72.827, vbias_v=0.61856, itail_ua=15.923, ota_margin_mv=258.16, i_md_ua=11.786, itail_pct=110.26, tail_v=0.80399, i_block_ua=172.87, i_off_ua=1.6322e-05, vbias_drift_mv=3.6243e-05, margin_pair_ref_mv=258.16, margin_pair_rep_mv=313.3, margin_mirror_mv=815.23, margin_out_mv=761.48, margin_tail_mv=726.29
+replica_op ff_cold_highv_phigh: i_off=1.6324e-11, vbias_early=0.76237, d_v=0.45255, d_err_mv=0.22072, d_core_v=0.44803, i_core_ma=1.91, i_rep_ua=96.44, vbias_v=0.76237, itail_ua=15.885, ota_margin_mv=282.97, i_md_ua=26.281, itail_pct=110, tail_v=0.78089, i_block_ua=235.04, i_off_ua=1.6324e-05, vbias_drift_mv=2.8045e-05, margin_pair_ref_mv=282.97, margin_pair_rep_mv=287.21, margin_mirror_mv=814.35, margin_out_mv=810.21, margin_tail_mv=703.18
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Least Vds - Vdsat over the replica OTA's pair, load and tail devices | at least 50 | 258.16 | mV | ff_cold_highv_phigh | 258.16 | 258.16 | met on the schematic |
-| OTA tail current as a share of its mirror's design value | at least 90 | 110.26 | % | ff_cold_highv_phigh | 110.26 | 110.26 | met on the schematic |
-| Reference node less replica drain, so the core sits at the replica's drain voltage | at least -10, at most 10 | 2.8704 | mV | ff_cold_highv_phigh | 2.8704 | 2.8704 | met on the schematic |
+| Least Vds - Vdsat over the replica OTA's pair, load and tail devices | at least 50 | 282.97 | mV | ff_cold_highv_phigh | 282.97 | 282.97 | met on the schematic |
+| OTA tail current as a share of its mirror's design value | at least 90 | 110 | % | ff_cold_highv_phigh | 110 | 110 | met on the schematic |
+| Reference node less replica drain, so the core sits at the replica's drain voltage | at least -10, at most 10 | 0.22072 | mV | ff_cold_highv_phigh | 0.22072 | 0.22072 | met on the schematic |
 
 ### supply
 
 ```
-supply ff_cold_highv_phigh: idd_avg=-0.0017581, idd_off_avg=-9.6097e-09, idd_ma=1.7581, settle_us=12.775, bias_start_us=7.7466, bias_ref_v=0.42474, core_drop_v=0.42766, idd_off_ua=0.0096097
+supply ff_cold_highv_phigh: idd_avg=-0.0022941, idd_off_avg=-1.1787e-08, idd_ma=2.2941, settle_us=12.208, bias_start_us=7.7487, bias_ref_v=0.45303, core_drop_v=0.45332, idd_off_ua=0.011787
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Supply current, enabled, no signal | at most 4 | 1.7581 | mA | ff_cold_highv_phigh | 1.7581 | 1.7581 | met |
-| Output DC within 10 mV of its operating point for good, counted from the start of a 10 us supply ramp | at most 20 | 12.775 | us | ff_cold_highv_phigh | 12.775 | 12.775 | met |
-| Constant-gm bias current within 1% of its operating point for good: the worse of the start after the 10 us supply ramp (from its start) and the restart after EN rises with VDD steady | at most 20 | 7.7466 | us | ff_cold_highv_phigh | 7.7466 | 7.7466 | met |
+| Supply current, enabled, no signal | at most 4 | 2.2941 | mA | ff_cold_highv_phigh | 2.2941 | 2.2941 | met |
+| Output DC within 10 mV of its operating point for good, counted from the start of a 10 us supply ramp | at most 20 | 12.208 | us | ff_cold_highv_phigh | 12.208 | 12.208 | met |
+| Constant-gm bias current within 1% of its operating point for good: the worse of the start after the 10 us supply ramp (from its start) and the restart after EN rises with VDD steady | at most 20 | 7.7487 | us | ff_cold_highv_phigh | 7.7487 | 7.7487 | met |
 
 ### loop
 
 ```
-loop ff_cold_highv_phigh: ugf=2.8004e+07, phase_ugf=-105.01, pm_deg=74.994, ugf_mhz=28.004, dc_gain_db=40.586, d_err_mv=2.8704
+loop ff_cold_highv_phigh: ugf=3.1631e+07, phase_ugf=-102.08, pm_deg=77.922, ugf_mhz=31.631, dc_gain_db=40.858, d_err_mv=0.22072
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Phase margin of the replica loop | at least 60 | 74.994 | deg | ff_cold_highv_phigh | 74.994 | 74.994 | met on the schematic |
+| Phase margin of the replica loop | at least 60 | 77.922 | deg | ff_cold_highv_phigh | 77.922 | 77.922 | met on the schematic |
 
 ### ac
 
 ```
-ac ff_cold_highv_phigh: out_1g=11.556, out_100m=12.905, reflection_1g=0.12363, gain_db=17.577, gain_100m_db=18.926, s11_db=-18.157, zin_re_min_ohm=0.45908, zout_re_min_ohm=1.7699
+ac ff_cold_highv_phigh: out_1g=12.706, out_100m=11.774, reflection_1g=0.13075, gain_db=18.726, gain_100m_db=17.795, s11_db=-17.671, zin_re_min_ohm=1.4447, zout_re_min_ohm=3.6643
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Gain at 1 GHz, Vout over half the source EMF | at least 15 | 17.577 | dB | ff_cold_highv_phigh | 17.577 | 17.577 | met |
-| Highest gain over corners, for the spread goal (the bound here is only a ceiling) | at most 40 | 17.577 | dB | ff_cold_highv_phigh | 17.577 | 17.577 | met (stretch) |
-| S11 at 1 GHz with one fixed coil value | at most -10 | -18.157 | dB | ff_cold_highv_phigh | -18.157 | -18.157 | met |
-| Least real part of the impedance into the RF pad, 10 MHz to 20 GHz, with the mixer load | at least 0 | 0.45908 | Ohm | ff_cold_highv_phigh | 0.45908 | 0.45908 | met |
-| Least real part of the impedance into RFOUT, 10 MHz to 20 GHz, with source, coil and load in place | at least 0 | 1.7699 | Ohm | ff_cold_highv_phigh | 1.7699 | 1.7699 | met |
+| Gain at 1 GHz, Vout over half the source EMF | at least 15 | 18.726 | dB | ff_cold_highv_phigh | 18.726 | 18.726 | met |
+| Highest gain over corners, for the spread goal (the bound here is only a ceiling) | at most 40 | 18.726 | dB | ff_cold_highv_phigh | 18.726 | 18.726 | met (stretch) |
+| S11 at 1 GHz with one fixed coil value | at most -10 | -17.671 | dB | ff_cold_highv_phigh | -17.671 | -17.671 | met |
+| Least real part of the impedance into the RF pad, 10 MHz to 20 GHz, with the mixer load | at least 0 | 1.4447 | Ohm | ff_cold_highv_phigh | 1.4447 | 1.4447 | met |
+| Least real part of the impedance into RFOUT, 10 MHz to 20 GHz, with source, coil and load in place | at least 0 | 3.6643 | Ohm | ff_cold_highv_phigh | 3.6643 | 3.6643 | met |
 
 ### noise
 
 ```
-noise ff_cold_highv_phigh: nf_db=2.0374
+noise ff_cold_highv_phigh: nf_db=2.6983
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Noise figure at 1 GHz from .noise, coil loss included | at most 5 | 2.0374 | dB | ff_cold_highv_phigh | 2.0374 | 2.0374 | met |
+| Noise figure at 1 GHz from .noise, coil loss included | at most 5 | 2.6983 | dB | ff_cold_highv_phigh | 2.6983 | 2.6983 | met |
+
+### ac_2g4
+
+```
+ac_2g4 ff_cold_highv_phigh: out_2g4=9.9589, reflection_2g4=0.1426, gain_db=15.98, s11_db=-16.917, zin_re_min_ohm=0.97831, zout_re_min_ohm=4.5385
+```
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Gain at 2.4 GHz, Vout over half the source EMF, BAND high with the 2.4 GHz coil | at least 15 | 15.98 | dB | ff_cold_highv_phigh | 15.98 | 15.98 | met |
+| Highest gain at 2.4 GHz over corners, for the 2.4 GHz spread goal (the bound here is only a ceiling) | at most 40 | 15.98 | dB | ff_cold_highv_phigh | 15.98 | 15.98 | met (stretch) |
+| S11 at 2.4 GHz with one fixed 2.4 GHz coil value | at most -10 | -16.917 | dB | ff_cold_highv_phigh | -16.917 | -16.917 | met |
+| Least real part of the impedance into the RF pad, 10 MHz to 20 GHz, BAND high with the 2.4 GHz coil | at least 0 | 0.97831 | Ohm | ff_cold_highv_phigh | 0.97831 | 0.97831 | met |
+| Least real part of the impedance into RFOUT, 10 MHz to 20 GHz, BAND high with the 2.4 GHz coil | at least 0 | 4.5385 | Ohm | ff_cold_highv_phigh | 4.5385 | 4.5385 | met |
+
+### noise_2g4
+
+```
+noise_2g4 ff_cold_highv_phigh: nf_db=2.5243
+```
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Noise figure at 2.4 GHz from .noise against a 290 K source, coil loss included | at most 5 | 2.5243 | dB | ff_cold_highv_phigh | 2.5243 | 2.5243 | met |
+
+### band
+
+```
+band ff_cold_highv_phigh: band_settle_us=0.0018294, settle_rise_us=0.0018294, settle_fall_us=0.0013286, step_rise_mv=33.396, step_fall_mv=27.565
+```
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| RFOUT back within 10 mV of its operating point after each BAND edge (1 GHz to 2.4 GHz and back), amplifier running | at most 20 | 0.0018294 | us | ff_cold_highv_phigh | 0.0018294 | 0.0018294 | met |
+
+### model
+
+```
+model ff_cold_highv_phigh: cblock_ff=20657, cdb_ff=50.281, cfb_ff=3382.3, cgd_ff=67.727, cgs_ff=328.27, cgs_added_ff=1006.5, cload_ff=170.54, c_drain_ff=72.966, c_fb_ff=44.479, c_fb_drain_ff=0.84333, c_fb_gate_ff=131.65, c_gate_ff=65.049, c_gate_drain_ff=12.285, c_gate_sw_ff=39.876, c_in_ff=137.97, c_in_gate_ff=785.8, c_sw_ff=37.507, gds_ms=0.89267, gm_ms=31.247, iip3_dbm=-2.844, l_coil_nh=14, nf_db=2.6983, rbig_ohm=21771, rf_ohm=1563.8, ro_ohm=234.58, rs_ohm=50, r_coil_ohm=11, r_switch_ohm=2.3826, tau_us=2.222, gm_rf=48.86 and 8 more
+```
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Real-number model gain at 1 GHz against the transistors, same corner | at most 0.5 | 0.107 | dB | ff_cold_highv_phigh | 0.107 | 0.107 | met on the schematic |
+| gm of M1 times Rf from the model's block runs, which the constant-gm bias holds near 50 at every corner | at least 45, at most 55 | 48.86 |  | ff_cold_highv_phigh | 48.86 | 48.86 | met on the schematic |

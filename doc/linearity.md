@@ -8,9 +8,9 @@ The transistor figure is `signoff sim signoff/lna.toml twotone --corner tt` on t
 
 | Corner | Model IIP3 parameter (dBm) | Model two-tone IIP3 at -40 dBm (dBm) | Model P1dB, input (dBm) | Model small-signal gain (dB) |
 |---|---|---|---|---|
-| tt | -4.69 | -4.70 | -14.35 | 17.48 |
-| slow_hot | -2.98 | -2.99 | -12.64 | 17.33 |
-| slow_cold | -5.53 | -5.54 | -15.17 | 17.23 |
-| fast_cold | -5.02 | -5.03 | -14.68 | 17.53 |
+| tt | -2.18 | -2.18 | -11.83 | 18.66 |
+| slow_hot | -2.19 | -2.19 | -11.84 | 18.90 |
+| slow_cold | -3.26 | -3.27 | -12.90 | 18.68 |
+| fast_cold | -2.59 | -2.59 | -12.24 | 18.21 |
 
-Transistors at tt, extracted lna, two tones at -30 dBm: IIP3 -4.34 dBm.
+Transistors at tt, extracted lna, two tones at -30 dBm: IIP3 -2.21 dBm.

@@ -4,7 +4,7 @@ sizing/size.py picks the least core current whose worst-corner 2.4 GHz gain clea
 
 ## What failed
 
-The whole lna on its leaf schematics, with today's long MB1, the estimated extracted loads (RFOUT 90 fF) and the 5.9 nH coil, gave 15.16 dB at 2.4 GHz at slow_hot where the sizing predicted 15.75 dB, and 14.67 dB with 137 fF on RFOUT. The 1 GHz noise figure at slow_hot was 4.33 dB where the sizing predicted 3.49 dB.
+The whole lna on its leaf schematics, with the long MB1 as built, the estimated extracted loads (RFOUT 90 fF) and the 5.9 nH coil, gave 15.16 dB at 2.4 GHz at slow_hot where the sizing predicted 15.75 dB, and 14.67 dB with 137 fF on RFOUT. The 1 GHz noise figure at slow_hot was 4.33 dB where the sizing predicted 3.49 dB.
 
 ## Cause
 
@@ -14,4 +14,8 @@ The bias option was wrong too. The sizing's model of the constant-gm bias, a rat
 
 ## Fix
 
-The selection margin now carries the measured gap, RFOUT wiring above its target and an allowance for mismatch and the switch. The bias keeps its long MB1, and the short one is refused by the matching rule. The circuit was then set by runs of the whole lna on transistors: M1 of 100 fingers of 2.6 um at L = 0.2 um and 2.6 mA, Ro of five units, Rf of twelve, Cgs' of 0.9 pF, a 120 um switch and a 5.5 nH coil (see core-supply-tracking-short-channel.md for the length).
+The sizing's bias model now solves the beta multiplier of lna_bias from the kit's transistors at each corner, and it reads gm*Rf within 0.7 of a point of four cores run on transistors. With it the long MB1 holds gm*Rf within 47 to 53, and the short MB1 is refused by the matching rule. The selection margin carries the measured gap of the nodal solution, an allowance for mismatch and the switch, and a check with 137 fF on RFOUT. The noise figure is a constraint with its own measured gap (1.22 dB at slow_hot with M1 at L = 0.2 um). The search runs at L = 0.2 um (core-supply-tracking-short-channel.md) with the bias current in whole fingers of the IREF mirror.
+
+The circuit was set by runs of the whole lna on transistors while the sizing was being mended: M1 of 100 fingers of 2.6 um at L = 0.2 um and 2.6 mA, Ro of five units, Rf of twelve, Cgs' of 0.9 pF and a 120 um switch. The sizing's pick now has the same current, Ro, bias and length, with 2.0 um fingers, Rf of six units and a 132 um switch, which its tie-break prefers for a larger nodal 2.4 GHz gain. The built core meets every constraint of the sizing, which `make sizing` prints beside the pick.
+
+The 2.4 GHz coil of 5.5 nH, centred on the schematic with estimated loads, left S11 at -12.8 dB at fast_cold on the extracted layout. Swept on the extraction, 4.6 to 4.8 nH gave -16 dB or better at every corner and 0.25 dB more gain, so the benches use 4.7 nH. The nodal solution gives 5.0 nH for the built core.

@@ -294,13 +294,17 @@ def solve(circuit, frequency, coil):
 
 # PARAMETER FILE
 
-def load_params(path):
+def read_text(path, missing="not found"):
     try:
-        text = Path(path).read_text()
+        return Path(path).read_text()
     except FileNotFoundError:
-        raise SizingError(f"{path}: not found (make sizing-fit writes it)") from None
+        raise SizingError(f"{path}: {missing}") from None
     except OSError as error:
         raise SizingError(f"{path}: {error.strerror}") from None
+
+
+def load_params(path):
+    text = read_text(path, "not found (make sizing-fit writes it)")
     try:
         document = json.loads(text)
     except json.JSONDecodeError as error:
@@ -741,12 +745,7 @@ def pick_order(params, design, results):
 
 def read_netlist(path):
     """Instances of a netlist as name, nodes, model and parameters, continuation lines joined."""
-    try:
-        text = Path(path).read_text()
-    except FileNotFoundError:
-        raise SizingError(f"{path}: not found") from None
-    except OSError as error:
-        raise SizingError(f"{path}: {error.strerror}") from None
+    text = read_text(path)
     lines = []
     for line in text.splitlines():
         line = line.split("$")[0].strip()

@@ -94,6 +94,18 @@ print id gds
 
 # PARAMETER FILE ERRORS
 
+def each_stops_with_one_line(cases, tmp_path):
+    """Each parameter file text must stop size.py with one error line that holds its message."""
+    for message, text in cases.items():
+        path = tmp_path / "params.json"
+        path.write_text(text)
+        result = run_size(path, tmp_path)
+        assert result.returncode != 0, message
+        assert "Traceback" not in result.stderr, message
+        assert result.stderr.strip().count("\n") == 0, result.stderr
+        assert result.stderr.startswith("size.py: error:") and message in result.stderr, result.stderr
+
+
 def test_missing_parameter_file_stops_with_one_line(tmp_path):
     result = run_size(tmp_path / "absent.json", tmp_path)
     assert result.returncode != 0
@@ -117,14 +129,7 @@ def test_garbled_parameter_files_stop_with_one_line(tmp_path):
         "'n' must be positive": json.dumps(negative_n),
     }
     assert good["corners"]["tt"]["n"] > 0
-    for message, text in cases.items():
-        path = tmp_path / "params.json"
-        path.write_text(text)
-        result = run_size(path, tmp_path)
-        assert result.returncode != 0, message
-        assert "Traceback" not in result.stderr, message
-        assert result.stderr.strip().count("\n") == 0, result.stderr
-        assert result.stderr.startswith("size.py: error:") and message in result.stderr, result.stderr
+    each_stops_with_one_line(cases, tmp_path)
 
 
 def test_garbled_sweep_tables_stop_with_one_line(tmp_path):
@@ -145,14 +150,7 @@ def test_garbled_sweep_tables_stop_with_one_line(tmp_path):
         "sweep table 'bias': 'ib' missing": edited(lambda corners: corners["slow_hot"]["bias"].pop("ib")),
         "sweep table 'switch': 'ron_w' missing": edited(lambda corners: corners["tt"]["switch"].pop("ron_w")),
     }
-    for message, text in cases.items():
-        path = tmp_path / "params.json"
-        path.write_text(text)
-        result = run_size(path, tmp_path)
-        assert result.returncode != 0, message
-        assert "Traceback" not in result.stderr, message
-        assert result.stderr.strip().count("\n") == 0, result.stderr
-        assert result.stderr.startswith("size.py: error:") and message in result.stderr, result.stderr
+    each_stops_with_one_line(cases, tmp_path)
 
 
 # SWEEP FILES

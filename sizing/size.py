@@ -977,7 +977,6 @@ def report_checks(design, results, heavy):
 def report_bias(params, design):
     corners = params["corners"]
     names = list(corners)
-    tt = corners["tt"]
     print(f"bias    beta multiplier of spice/lna_bias.spice, K = {K:.0f}, as the sweep solves it ("
           + ", ".join(names) + "):")
     print("  MB1 current  " + " ".join(f"{corners[n]['bias']['ib'] * 1e6:6.1f}" for n in names) + " uA")
@@ -986,7 +985,7 @@ def report_bias(params, design):
     print("  gm(MB1)*RB   " + " ".join(f"{corners[n]['bias']['gm_id'] * corners[n]['bias']['vrb']:6.3f}" for n in names)
           + f", between {2 * (1 - 1 / math.sqrt(K)):.2f} in strong and {math.log(K):.2f} in weak inversion")
     print(f"  each MI finger is {finger_current(params, 1) * 1e3:.3f} mA of core current at tt; MI "
-          + ", ".join(f"{count}" for count in mirror_counts(params)) + f" keep the supply target")
+          + ", ".join(f"{count}" for count in mirror_counts(params)) + " keep the supply target")
 
     density = design["id"] / design["w"]
     for option, verdict in bias_options(params, density).items():

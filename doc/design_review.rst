@@ -22,11 +22,11 @@ The plan was reviewed before any design work by reviewers who took no part in it
    * - Mismatch of the bias devices alone spreads the gain by about 3 dB when MB1 is small, because its threshold enters the core current twice.
      - blocks the gain spread goal
      - MB1 is 60/1 um (60 um2) and MB2 480/1 um, with cascoded mirrors. The replica and M1 share the 2.6 um finger at L = 0.2 um.
-     - Row core_current_spread (sigma over mean of the core current over 20 seeds at tt, bias and replica included): 2.6 %. Rows gain_mismatch and gain_mismatch_top and the goal gain_spread_db on the extracted lna, and the same for the 2.4 GHz band (goal gain_spread_2g4_db). 300 samples at tt in both bands in doc/mismatch.md (``make mismatch``).
+     - Row core_current_spread (sigma over mean of the core current over 20 seeds at tt, bias and replica included): 2.6 %. Rows gain_mismatch and gain_mismatch_top and the goal gain_spread_db (0.72 dB) on the extracted lna, and the same for the 2.4 GHz band (goal gain_spread_2g4_db, 0.43 dB). 300 samples at tt in both bands in doc/mismatch.md (``make mismatch``).
    * - With D near 0.85 V the drain pole sits near 1 GHz and turns passive corners into gain spread.
      - risks the gain spread goal
      - D near 0.55 V at 27 C (Ro of 211 ohm at 2.6 mA). With the core resized for the second band and RFOUT redrawn short (57 fF of wiring), the pole is near 2.5 GHz at tt.
-     - The ac bench prints gain_100m_db beside gain_db at every corner (the 1 GHz gain is now 0.7 to 1.5 dB above it, since the match gains more than the pole costs); goal gain_spread_db.
+     - The ac bench prints gain_100m_db beside gain_db at every corner (the 1 GHz gain is now 0.7 to 1.5 dB above it, since the match gains more than the pole costs); goal gain_spread_db (0.72 dB).
    * - At L = 0.15 um the Early voltage is near 1 V, so an uncascoded IREF mirror moves the core current over supply, and a sizing step without VA uses a gain the device cannot give.
      - risks the gain spread goal
      - Cascoded bias mirrors with 2 um pfets. The sizing script fits VA per corner and uses eq. 14 with RL = Ro in parallel with rds.
@@ -54,7 +54,7 @@ The plan was reviewed before any design work by reviewers who took no part in it
    * - Once lna is drawn, every deck that instantiates it simulates the extracted GDS, so a planted circuit fault that patches only spice/ leaves the drawn circuit whole and is never caught.
      - blocks the faults check
      - startup_cut and ota_tail_open patch the same slip into spice/ and layout/, and their build step redraws the GDS with ``make layout``.
-     - The faults check of ``signoff run signoff/lna.toml``: startup_cut and ota_tail_open each turn the settle row from met to failed, replica_finger_short (MR drawn with four fingers, patched into spice/ and layout/) turns row gm_rf from met to failed at slow_hot and slow_cold, and band_inverted turns row s11 from met to failed. A copy with startup_cut or ota_tail_open applied passes DRC and LVS, and one with replica_finger_short passes LVS (its DRC was not run), so each drawn slip is the schematic's. A first model fault that left one Rf string open failed LVS in its own copy, see doc/notes/model-fault-open-string.md.
+     - The faults check of ``signoff run signoff/lna.toml``: startup_cut and ota_tail_open each turn the settle row from met to failed, replica_finger_short (MR drawn with four fingers, patched into spice/ and layout/) turns row gm_rf from met to failed at slow_hot and slow_cold (57.2 at worst against 45 to 55), and band_inverted turns row s11 from met to failed at three of the four corners (-8.2 dB at worst). A copy with startup_cut or ota_tail_open applied passes DRC and LVS, and one with replica_finger_short passes LVS (its DRC was not run), so each drawn slip is the schematic's. A first model fault that left one Rf string open failed LVS in its own copy, see doc/notes/model-fault-open-string.md.
    * - The noise bench printed the share of one Rf unit by its schematic name. The extracted devices are renumbered, ngspice rejects the whole print line, nf_db included, and the run is voided.
      - blocks the nf row
      - The noise bench prints nf_db alone on the drawn lna. benches/poly_noise.sp prints the Rf unit's share on the leaf schematics.

@@ -89,6 +89,7 @@ Every figure below comes from `make typical CORNER=<corner>`, which runs `signof
 | Parameter | Limit | tt | slow_hot | slow_cold | fast_cold | Mismatch at tt | Unit | Netlist |
 |---|---|---|---|---|---|---|---|---|
 | Gain at 1 GHz, Vout over half the EMF (ac) | 15 min | 18.72 | 18.97 | 18.74 | 18.25 | 18.48 to 18.89 | dB | extracted |
+| Gain spread over corners and mismatch (goal gain_spread_db) | 2.0 max | | | | | 0.72 | dB | extracted |
 | Gain at 100 MHz (ac) | | 17.53 | 18.30 | 17.89 | 16.74 | | dB | extracted |
 | Transient gain, -40 dBm tone (function) | 15 min | 18.72 | 18.97 | 18.74 | 18.25 | | dB | extracted |
 | S11 at 1 GHz (ac) | -10 max | -23.6 | -20.0 | -19.4 | -24.5 | | dB | extracted |
@@ -103,6 +104,7 @@ Every figure below comes from `make typical CORNER=<corner>`, which runs `signof
 | Parameter | Limit | tt | slow_hot | slow_cold | fast_cold | Mismatch at tt | Unit | Netlist |
 |---|---|---|---|---|---|---|---|---|
 | Gain at 2.4 GHz, Vout over half the EMF (ac_2g4) | 15 min | 16.25 | 16.08 | 16.00 | 16.18 | 16.01 to 16.43 | dB | extracted |
+| Gain spread over corners and mismatch (goal gain_spread_2g4_db) | 2.0 max | | | | | 0.43 | dB | extracted |
 | S11 at 2.4 GHz (ac_2g4) | -10 max | -17.8 | -16.3 | -16.5 | -16.7 | | dB | extracted |
 | Least Re(Zin) at the pad, 10 MHz to 20 GHz (ac_2g4) | 0 min | 1.02 | 0.83 | 0.85 | 1.28 | | ohm | extracted |
 | Least Re(Z) into RFOUT, 10 MHz to 20 GHz (ac_2g4) | 0 min | 5.03 | 3.63 | 3.89 | 7.04 | | ohm | extracted |
@@ -182,8 +184,8 @@ The supply and band benches print 1000 us when the transient ends off the operat
 |---|---|---|
 | startup_cut | start-up kick of the beta multiplier removed, in spice/ and in the drawn bias block | row settle, signoff/lna.toml |
 | ota_tail_open | OTA tail left open between bias and replica, in spice/ and in the drawn top cell | row settle, signoff/lna.toml |
-| band_inverted | band switch driven by BAND instead of its inverse, in spice/ and in the drawn core | row s11 (1 GHz), signoff/lna.toml |
-| replica_finger_short | MR drawn with four of M1's fingers instead of five, in spice/ and in the drawn replica block | row gm_rf, signoff/lna.toml |
+| band_inverted | band switch driven by BAND instead of its inverse, in spice/ and in the drawn core | row s11 (1 GHz) at three of the four corners (-8.2 dB at worst), signoff/lna.toml |
+| replica_finger_short | MR drawn with four of M1's fingers instead of five, in spice/ and in the drawn replica block | row gm_rf at slow_hot and slow_cold (57.2 at worst), signoff/lna.toml |
 | bias_pins_swapped | IREF and ITAIL swapped where the top cell's wires meet the bias block | lvs, signoff/lna_drawn.toml |
 
 Each circuit fault redraws the GDS in its build step (`make layout`), because the benches simulate the extracted lna. The design review and the test behind each of its findings are in doc/design_review.rst, and the design failures met so far are in doc/notes/.

@@ -22,6 +22,14 @@ def run_dir(tmp_path):
     return copy
 
 
+def edited_lna(tmp_path, old, new):
+    """The lna subcircuit of the cells fixture with one line changed."""
+    text = CELLS.read_text()
+    assert old in text, old
+    (tmp_path / "cells.spice").write_text(text.replace(old, new))
+    return params.subckt_lines(tmp_path / "cells.spice", "lna")
+
+
 def test_spice_numbers_keep_their_suffixes():
     assert params.spice_number("14n") == pytest.approx(14e-9)
     assert params.spice_number("1.17968k") == pytest.approx(1179.68)
@@ -59,31 +67,23 @@ def test_cgs_added_is_read_as_a_series_branch_through_the_switch_node():
 
 
 def test_cgs_added_to_ground_is_refused_once_the_switch_exists(tmp_path):
-    text = CELLS.read_text().replace("X2 gate xcore_csw sky130", "X2 gate VSS sky130")
-    (tmp_path / "cells.spice").write_text(text)
     with pytest.raises(params.ParameterError, match="no branch for a MIM"):
-        params.extracted_capacitance(params.subckt_lines(tmp_path / "cells.spice", "lna"))
+        params.extracted_capacitance(edited_lna(tmp_path, "X2 gate xcore_csw sky130", "X2 gate VSS sky130"))
 
 
 def test_switch_node_coupled_to_the_drain_is_refused(tmp_path):
-    text = CELLS.read_text().replace("C16 xcore_bandb xcore_csw 4f", "C16 RFOUT xcore_csw 4f")
-    (tmp_path / "cells.spice").write_text(text)
     with pytest.raises(params.ParameterError, match="no branch"):
-        params.extracted_capacitance(params.subckt_lines(tmp_path / "cells.spice", "lna"))
+        params.extracted_capacitance(edited_lna(tmp_path, "C16 xcore_bandb xcore_csw 4f", "C16 RFOUT xcore_csw 4f"))
 
 
 def test_capacitor_the_model_has_no_branch_for_is_refused(tmp_path):
-    text = CELLS.read_text().replace("C13 EN VSS 20f", "C13 RFIN RFOUT 20f")
-    (tmp_path / "cells.spice").write_text(text)
     with pytest.raises(params.ParameterError, match="no branch"):
-        params.extracted_capacitance(params.subckt_lines(tmp_path / "cells.spice", "lna"))
+        params.extracted_capacitance(edited_lna(tmp_path, "C13 EN VSS 20f", "C13 RFIN RFOUT 20f"))
 
 
 def test_missing_feedback_mim_is_refused(tmp_path):
-    text = CELLS.read_text().replace("X1 gate xcore_fb sky130_fd_pr__cap_mim_m3_1 l=30 w=30\n", "")
-    (tmp_path / "cells.spice").write_text(text)
     with pytest.raises(params.ParameterError, match="CFB"):
-        params.extracted_capacitance(params.subckt_lines(tmp_path / "cells.spice", "lna"))
+        params.extracted_capacitance(edited_lna(tmp_path, "X1 gate xcore_fb sky130_fd_pr__cap_mim_m3_1 l=30 w=30\n", ""))
 
 
 def test_resistance_between_nets_counts_series_and_parallel_units():

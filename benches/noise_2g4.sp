@@ -2,13 +2,11 @@ lna noise_2g4: noise figure at 2.4 GHz
 .include ../spice/lna.spice
 
 * SOURCE AND COIL
-* 2.4 GHz coil with Q of 8 at 2.4 GHz
-.param coil = 4.7n
-.param coil_loss = {6.2832 * 2.4e9 * coil / 8}
+* 2.4 GHz coil, 4.7 nH with Q of 8 at 2.4 GHz
 vsrc emf 0 dc 0 ac 1
 rsrc emf coil_in 50
-lcoil coil_in coil_mid {coil}
-rcoil coil_mid rfin {coil_loss}
+lcoil coil_in coil_mid 4.7n
+rcoil coil_mid rfin 8.86
 
 * SUPPLY AND ENABLE
 vdd vdd 0 {vdd}

@@ -1,4 +1,4 @@
-// Self-checking testbench of the LNA model: gain, compression, noise, enable and an unknown EN.
+// Self-checking testbench of the LNA model: both bands, compression, noise, enable, BAND edges and unknown inputs.
 `timescale 1ps / 1fs
 
 module lna_tb;
@@ -7,20 +7,28 @@ module lna_tb;
   localparam real STEP_PS = 50.0;        // 20 samples a period
   localparam integer PERIOD = 20;
 
+  localparam real FREQUENCY_2G4 = 2.4e9;
+  localparam integer PERIOD_2G4 = 25;    // samples in three periods at 2.4 GHz
+  localparam real L_2G4 = 4.7e-9, R_2G4 = 8.86;
+
   real rf_in = 0.0, rf_out;
-  logic en = 1'bx;
+  logic en = 1'bx, band = 1'b0;
   integer failures = 0;
 
-  lna #(.NOISE_BW(0.5e12 / STEP_PS), .SEED(7)) dut (.rf_in(rf_in), .en(en), .rf_out(rf_out));
+  // A band time constant of 200 ns, so that a 1 GHz tone can trace the gain's change after a BAND edge,
+  // and a 2.4 GHz band whose IIP3 and NF differ clearly from the 1 GHz band's.
+  lna #(.NOISE_BW(0.5e12 / STEP_PS), .SEED(7), .TAU_BAND(200e-9), .IIP3_DBM_2G4(-8.0), .NF_DB_2G4(6.0))
+    dut (.rf_in(rf_in), .en(en), .band(band), .rf_out(rf_out));
 
   // LOW-FREQUENCY LIMIT
   // No capacitance but huge Cblock and Cfb, no coil, no Rbig: the solution must reduce to the
-  // feedback amplifier's textbook input resistance and gain.
+  // feedback amplifier's textbook input resistance and gain in both bands.
   real low_in = 0.0, low_out;
-  lna #(.FREQUENCY(1e3), .CBLOCK(1.0), .CFB(1.0), .CGS(0.0), .CGD(0.0), .CDB(0.0), .CGS_ADDED(0.0),
-        .CLOAD(0.0), .C_IN(0.0), .C_GATE(0.0), .C_DRAIN(0.0), .C_FB(0.0), .C_GATE_DRAIN(0.0),
-        .C_IN_GATE(0.0), .C_FB_GATE(0.0), .C_FB_DRAIN(0.0), .RBIG(1e15), .L_COIL(0.0), .R_COIL(0.0))
-    low (.rf_in(low_in), .en(1'b1), .rf_out(low_out));
+  lna #(.FREQUENCY(1e3), .FREQUENCY_2G4(1e3), .CBLOCK(1.0), .CFB(1.0), .CGS(0.0), .CGD(0.0), .CDB(0.0),
+        .CGS_ADDED(0.0), .CLOAD(0.0), .C_IN(0.0), .C_GATE(0.0), .C_DRAIN(0.0), .C_FB(0.0), .C_GATE_DRAIN(0.0),
+        .C_IN_GATE(0.0), .C_FB_GATE(0.0), .C_FB_DRAIN(0.0), .RBIG(1e15), .L_COIL(0.0), .R_COIL(0.0),
+        .L_COIL_2G4(0.0), .R_COIL_2G4(0.0), .C_SWITCH_OFF(0.0))
+    low (.rf_in(low_in), .en(1'b1), .band(1'b0), .rf_out(low_out));
 
   // SERIES BRANCH
   // Cgs' of 1 pF through a 30 ohm switch is, at 1 GHz, a shunt capacitance and conductance at the gate
@@ -31,11 +39,24 @@ module lna_tb;
   localparam real SERIES_CGS = 300e-15, SERIES_RBIG = 20e3;
   real series_out, shunt_out, ideal_out;
   lna #(.CGS(SERIES_CGS), .RBIG(SERIES_RBIG), .CGS_ADDED(SERIES_C), .R_SWITCH(SERIES_R), .C_SW(0.0), .C_GATE_SW(0.0))
-    series (.rf_in(0.0), .en(1'b1), .rf_out(series_out));
+    series (.rf_in(0.0), .en(1'b1), .band(1'b0), .rf_out(series_out));
   lna #(.CGS(SERIES_CGS + SHUNT_C), .RBIG(1.0 / (1.0 / SERIES_RBIG + SHUNT_G)), .CGS_ADDED(0.0))
-    shunt (.rf_in(0.0), .en(1'b1), .rf_out(shunt_out));
+    shunt (.rf_in(0.0), .en(1'b1), .band(1'b0), .rf_out(shunt_out));
   lna #(.CGS(SERIES_CGS), .RBIG(SERIES_RBIG), .CGS_ADDED(SERIES_C), .R_SWITCH(1e-6), .C_SW(0.0), .C_GATE_SW(0.0))
-    ideal (.rf_in(0.0), .en(1'b1), .rf_out(ideal_out));
+    ideal (.rf_in(0.0), .en(1'b1), .band(1'b0), .rf_out(ideal_out));
+
+  // SECOND BAND
+  // With BAND high, Cgs' of 1 pF in series with 100 fF of open switch is 90.9 fF at the gate. The 2.4 GHz
+  // solution must equal the 1 GHz solution of an instance moved to 2.4 GHz with the 2.4 GHz coil and that
+  // 90.9 fF folded into its gate: a swapped coil, frequency or switch state in either band fails this.
+  localparam real SERIES_OFF = 100e-15, SERIES_OFF_C = SERIES_C * SERIES_OFF / (SERIES_C + SERIES_OFF);
+  real off_out, moved_out;
+  lna #(.FREQUENCY_2G4(FREQUENCY_2G4), .L_COIL_2G4(L_2G4), .R_COIL_2G4(R_2G4), .CGS(SERIES_CGS),
+        .CGS_ADDED(SERIES_C), .C_SWITCH_OFF(SERIES_OFF), .C_SW(0.0), .C_GATE_SW(0.0))
+    off (.rf_in(0.0), .en(1'b1), .band(1'b1), .rf_out(off_out));
+  lna #(.FREQUENCY(FREQUENCY_2G4), .L_COIL(L_2G4), .R_COIL(R_2G4), .CGS(SERIES_CGS + SERIES_OFF_C),
+        .CGS_ADDED(0.0), .C_GATE_SW(0.0))
+    moved (.rf_in(0.0), .en(1'b1), .band(1'b0), .rf_out(moved_out));
 
   task automatic check(input string what, input real found, input real expected, input real tolerance);
     if (!(found == found) || (found > expected + tolerance) || (found < expected - tolerance)) begin
@@ -47,15 +68,16 @@ module lna_tb;
   endtask
 
   // TONE RUN
-  // Drives samples of a 1 GHz tone, counts outputs that are NaN, and returns the output's amplitude
-  // at 1 GHz and its mean square.
+  // Drives samples of a tone, 1 GHz unless named, counts outputs that are NaN, and returns the output's
+  // amplitude at the tone and its mean square.
   integer unknown;
 
-  task automatic tone(input integer samples, input real amplitude, output real response, output real mean_square);
+  task automatic tone(input integer samples, input real amplitude, output real response, output real mean_square,
+                      input real frequency = FREQUENCY);
     real in_phase = 0.0, quadrature = 0.0, sum_square = 0.0, angle;
     unknown = 0;
     repeat (samples) begin
-      angle = 2.0 * PI * FREQUENCY * $realtime * 1e-12;
+      angle = 2.0 * PI * frequency * $realtime * 1e-12;
       rf_in = amplitude * $sin(angle);
       #(STEP_PS);
       if (rf_out != rf_out) unknown = unknown + 1;
@@ -67,8 +89,32 @@ module lna_tb;
     mean_square = sum_square / samples;
   endtask
 
-  real response, mean_square, gain, envelope, expected_db, load, big_input;
-  realtime rise;
+  real response, mean_square, gain, envelope, expected_db, load, big_input, expected;
+  realtime rise, toggled;
+
+  // GAIN, COMPRESSION AND NOISE IN ONE BAND
+  // At a third of the IIP3 amplitude the cubic takes 3/4 c3 A^2 off the fundamental. Far past the turning
+  // point the output holds its peak and never folds back. A tone far below the noise leaves the added
+  // noise through the gain.
+  task automatic band_checks(input integer index, input string name, input real frequency, input integer period);
+    tone(200 * period, 3e-3, response, mean_square, frequency);
+    gain = 20.0 * $log10(response / 3e-3);
+    check({name, " tone gain against the node solution, dB"}, gain, dut.gain_db[index], 0.02);
+    check({name, " NaN samples at small signal"}, unknown, 0, 0);
+
+    big_input = dut.iip3_amplitude[index] / 3.0;
+    tone(200 * period, big_input, response, mean_square, frequency);
+    expected_db = dut.gain_db[index] + 20.0 * $log10(1.0 + 0.75 * dut.cubic[index] * big_input * big_input);
+    check({name, " compressed gain, dB"}, 20.0 * $log10(response / big_input), expected_db, 0.02);
+
+    tone(20 * period, 10.0 * dut.iip3_amplitude[index], response, mean_square, frequency);
+    check({name, " saturated output amplitude against the cubic's peak"}, response / dut.gain_magnitude[index],
+          (2.0 / 3.0) * dut.turning_point[index] * 4.0 / PI, 0.15 * dut.turning_point[index]);
+
+    tone(400 * period, 1e-9, response, mean_square, frequency);
+    check({name, " output noise against NF, relative"},
+          $sqrt(mean_square) / (dut.gain_magnitude[index] * dut.noise_sigma[index]), 1.0, 0.05);
+  endtask
 
   initial begin
     // UNKNOWN EN FROM TIME ZERO
@@ -77,16 +123,24 @@ module lna_tb;
 
     // LOW-FREQUENCY LIMIT
     load = 1.0 / (1.0 / low.RO + low.GDS);
-    check("Rp against (Rf + RL) / (1 + gm RL), ohm", low.rp_ohm,
-          (low.RF + load) / (1.0 + low.GM * load), 1e-3 * low.rp_ohm);
+    expected = (low.RF + load) / (1.0 + low.GM * load);
     expected_db = 20.0 * $log10((low.GM - 1.0 / low.RF) * load * low.RF / (load + low.RF)
-                                * 2.0 * low.rp_ohm / (low.rp_ohm + low.RS));
-    check("gain against the feedback amplifier's, dB", low.gain_db, expected_db, 0.01);
+                                * 2.0 * expected / (expected + low.RS));
+    check("1 GHz band Rp against (Rf + RL) / (1 + gm RL), ohm", low.rp_ohm[0], expected, 1e-3 * expected);
+    check("2.4 GHz band Rp against (Rf + RL) / (1 + gm RL), ohm", low.rp_ohm[1], expected, 1e-3 * expected);
+    check("1 GHz band gain against the feedback amplifier's, dB", low.gain_db[0], expected_db, 0.01);
+    check("2.4 GHz band gain against the feedback amplifier's, dB", low.gain_db[1], expected_db, 0.01);
 
     // SWITCH IN SERIES WITH CGS'
-    check("gain with Cgs' through the switch against its shunt equivalent, dB", series.gain_db, shunt.gain_db, 1e-6);
-    check("Rp with Cgs' through the switch against its shunt equivalent, ohm", series.rp_ohm, shunt.rp_ohm, 1e-6);
-    check("gain lost to a 30 ohm switch against an ideal one", series.gain_db < ideal.gain_db - 0.01, 1, 0);
+    check("gain with Cgs' through the switch against its shunt equivalent, dB", series.gain_db[0], shunt.gain_db[0], 1e-6);
+    check("Rp with Cgs' through the switch against its shunt equivalent, ohm", series.rp_ohm[0], shunt.rp_ohm[0], 1e-6);
+    check("gain lost to a 30 ohm switch against an ideal one", series.gain_db[0] < ideal.gain_db[0] - 0.01, 1, 0);
+
+    // SECOND BAND
+    check("2.4 GHz gain against the moved 1 GHz solution, dB", off.gain_db[1], moved.gain_db[0], 1e-6);
+    check("2.4 GHz Rp against the moved 1 GHz solution, ohm", off.rp_ohm[1], moved.rp_ohm[0], 1e-6);
+    check("2.4 GHz S11 against the moved 1 GHz solution, dB", off.s11_db[1], moved.s11_db[0], 1e-6);
+    check("bands solved apart", off.gain_db[0] > off.gain_db[1] + 0.1 || off.gain_db[0] < off.gain_db[1] - 0.1, 1, 0);
 
     // DISABLED
     en = 1'b0;
@@ -100,42 +154,52 @@ module lna_tb;
     rise = $realtime;
     while (($realtime - rise) * 1e-12 < dut.TAU - 10e-9) #(STEP_PS);
     tone(20 * PERIOD, 3e-3, response, mean_square);
-    envelope = response / (3e-3 * dut.gain_magnitude);
+    envelope = response / (3e-3 * dut.gain_magnitude[0]);
     check("envelope one time constant after EN rises", envelope, 1.0 - $exp(-1.0), 0.01);
     check("NaN samples while settling", unknown, 0, 0);
     while (($realtime - rise) * 1e-12 < 20.0 * dut.TAU) #(STEP_PS);
 
-    // GAIN
+    // 1 GHZ BAND
+    band_checks(0, "1 GHz band", FREQUENCY, PERIOD);
+
+    // BAND EDGE WITH EN HIGH
+    // One band time constant after BAND rises the gain has gone 1 - 1/e of the way to the 2.4 GHz band's.
+    band = 1'b1;
+    toggled = $realtime;
+    while (($realtime - toggled) * 1e-12 < dut.TAU_BAND - 5e-9) #(STEP_PS);
+    tone(10 * PERIOD, 3e-3, response, mean_square);
+    expected = dut.gain_magnitude[1] + (dut.gain_magnitude[0] - dut.gain_magnitude[1]) * $exp(-1.0);
+    check("gain one band time constant after BAND rises, relative", response / (3e-3 * expected), 1.0, 0.005);
+    check("NaN samples across the BAND edge", unknown, 0, 0);
+    while (($realtime - toggled) * 1e-12 < 20.0 * dut.TAU_BAND) #(STEP_PS);
+
+    // 2.4 GHZ BAND
+    band_checks(1, "2.4 GHz band", FREQUENCY_2G4, PERIOD_2G4);
+
+    // BAND BACK LOW
+    band = 1'b0;
+    toggled = $realtime;
+    while (($realtime - toggled) * 1e-12 < 20.0 * dut.TAU_BAND) #(STEP_PS);
     tone(200 * PERIOD, 3e-3, response, mean_square);
-    gain = 20.0 * $log10(response / 3e-3);
-    check("tone gain against the node solution, dB", gain, dut.gain_db, 0.02);
-    check("NaN samples at small signal", unknown, 0, 0);
+    check("1 GHz gain after BAND falls again, dB", 20.0 * $log10(response / 3e-3), dut.gain_db[0], 0.02);
 
-    // COMPRESSION
-    // At a third of the IIP3 amplitude the cubic takes 3/4 c3 A^2 off the fundamental.
-    big_input = dut.iip3_amplitude / 3.0;
-    tone(200 * PERIOD, big_input, response, mean_square);
-    expected_db = dut.gain_db + 20.0 * $log10(1.0 + 0.75 * dut.cubic * big_input * big_input);
-    check("compressed gain, dB", 20.0 * $log10(response / big_input), expected_db, 0.02);
-
-    // Far past the turning point the output holds its peak and never folds back.
-    tone(20 * PERIOD, 10.0 * dut.iip3_amplitude, response, mean_square);
-    check("saturated output amplitude against the cubic's peak", response / dut.gain_magnitude,
-          (2.0 / 3.0) * dut.turning_point * 4.0 / PI, 0.15 * dut.turning_point);
-
-    // NOISE
-    // A tone far below the noise, so the output's power is the added noise through the gain.
-    tone(400 * PERIOD, 1e-9, response, mean_square);
-    check("output noise against NF, relative", $sqrt(mean_square) / (dut.gain_magnitude * dut.noise_sigma),
-          1.0, 0.05);
-
-    // UNKNOWN AND FLOATING EN
+    // UNKNOWN AND FLOATING EN AND BAND
     en = 1'bx;
     tone(10 * PERIOD, 3e-3, response, mean_square);
     check("NaN samples with EN unknown", unknown, 10 * PERIOD, 0);
     en = 1'bz;
     tone(10 * PERIOD, 3e-3, response, mean_square);
     check("NaN samples with EN floating", unknown, 10 * PERIOD, 0);
+    en = 1'b1;
+    band = 1'bx;
+    tone(10 * PERIOD, 3e-3, response, mean_square);
+    check("NaN samples with BAND unknown", unknown, 10 * PERIOD, 0);
+    band = 1'bz;
+    tone(10 * PERIOD, 3e-3, response, mean_square);
+    check("NaN samples with BAND floating", unknown, 10 * PERIOD, 0);
+    band = 1'b0;
+    tone(10 * PERIOD, 3e-3, response, mean_square);
+    check("NaN samples once BAND is low again", unknown, 0, 0);
 
     // RESTART
     en = 1'b0;
@@ -144,7 +208,7 @@ module lna_tb;
     en = 1'b1;
     tone(10 * PERIOD, 3e-3, response, mean_square);
     check("NaN samples after EN rises again", unknown, 0, 0);
-    check("envelope just after EN rises again", response / (3e-3 * dut.gain_magnitude), 0.0, 0.01);
+    check("envelope just after EN rises again", response / (3e-3 * dut.gain_magnitude[0]), 0.0, 0.01);
 
     if (failures != 0) $fatal(1, "lna_tb: %0d checks failed", failures);
     $display("lna_tb: every check passed");

@@ -74,3 +74,27 @@ def test_garbled_or_nan_line_fails(tmp_path, bad):
 @pytest.mark.parametrize("low, high", [(-5.0, -6.0), (-6.0, -5.0)])
 def test_worse_side_is_taken_whichever_it_is(low, high):
     assert linearity.worse_iip3([-40.0, low, high, 17.0]) == -6.0
+
+
+def test_record_holds_both_bands_and_fails_without_the_second(tmp_path):
+    runs = tmp_path / "runs"
+    runs.mkdir()
+    for corner in linearity.CORNERS:
+        sweep(runs / f"sweep.{corner}.txt", cubic=-20.0)
+        sweep(runs / f"sweep_2g4.{corner}.txt", cubic=-80.0)
+    (runs / "twotone.tt.log").write_text("twotone tt: iip3_dbm=-2.2100\n")
+    (runs / "twotone_2g4.tt.log").write_text("twotone_2g4 tt: iip3_dbm=-2.1600\n")
+    record = tmp_path / "linearity.md"
+    assert linearity.main([str(runs), str(record)]) == 0
+    text = record.read_text()
+    first, second = text.split("## 2.4 GHz band")
+    assert "IIP3 -2.21 dBm" in first and "IIP3 -2.16 dBm" in second
+    # the stronger cubic of the second band's sweeps gives a P1dB 6 dB lower
+    p1db_first, p1db_second = (float(next(line for line in part.splitlines() if line.startswith("| tt ")).split("|")[4])
+                               for part in (first, second))
+    assert p1db_first - p1db_second == pytest.approx(10 * math.log10(4), abs=0.05)
+
+    (runs / "sweep_2g4.fast_cold.txt").unlink()
+    record.unlink()
+    assert linearity.main([str(runs), str(record)]) == 1
+    assert not record.exists()

@@ -13,6 +13,7 @@ CASES = ROOT / "tests" / "cases"
 CELLS = CASES / "model_cells.spice"
 RUN = CASES / "model_run"
 AC_DECK = CASES / "model_ac.sp"
+AC_DECK_2G4 = CASES / "model_ac_2g4.sp"
 
 
 @pytest.fixture
@@ -117,7 +118,7 @@ def test_mim_from_two_fixtures():
 
 
 def test_parameters_from_block_runs(run_dir):
-    found = params.parameters(run_dir, CELLS, AC_DECK)
+    found = params.parameters(run_dir, CELLS, AC_DECK, AC_DECK_2G4)
     expected = {
         "GM": 0.04, "GDS": 1e-3, "CGD": 151e-15, "CGS": 549.002e-15, "CDB": 160e-15,
         "RO": 500.0, "RF": 1200.0, "RBIG": 20e3, "R_SWITCH": 8.0,
@@ -125,8 +126,10 @@ def test_parameters_from_block_runs(run_dir):
         "C_GATE_DRAIN": 9e-15, "C_IN_GATE": 500e-15, "C_FB_GATE": 100e-15, "C_FB_DRAIN": 3e-15,
         "C_IN": 100e-15, "C_GATE": 61.4e-15, "C_DRAIN": 108e-15, "C_FB": 28e-15,
         "C_GATE_SW": 12e-15, "C_SW": 11e-15,
-        "RS": 50.0, "L_COIL": 14e-9, "R_COIL": 11.0,
-        "NF_DB": 2.5, "IIP3_DBM": -5.0, "TAU": 1.8e-6,
+        "RS": 50.0, "L_COIL": 14e-9, "R_COIL": 11.0, "L_COIL_2G4": 4.7e-9, "R_COIL_2G4": 8.86,
+        "C_SWITCH_OFF": 90e-15,
+        "NF_DB": 2.5, "NF_DB_2G4": 3.1, "IIP3_DBM": -5.0, "IIP3_DBM_2G4": -7.0,
+        "TAU": 1.8e-6, "TAU_BAND": 1.75e-9,
     }
     assert sorted(found) == sorted(expected)
     for name, value in expected.items():
@@ -137,14 +140,46 @@ def test_switch_that_is_off_is_refused(run_dir):
     log = run_dir / "blocks.log"
     log.write_text(log.read_text().replace("switch_gds = 1.250000e-01", "switch_gds = 0.000000e+00"))
     with pytest.raises(params.ParameterError, match="not on"):
-        params.parameters(run_dir, CELLS, AC_DECK)
+        params.parameters(run_dir, CELLS, AC_DECK, AC_DECK_2G4)
+
+
+@pytest.mark.parametrize("reading", ["0.000000e+00", "-1.000000e-14", "2.000000e-12"])
+def test_open_switch_that_reads_no_junction_is_refused(run_dir, reading):
+    log = run_dir / "blocks.log"
+    log.write_text(log.read_text().replace("switch_off_f = 9.000000e-14", f"switch_off_f = {reading}"))
+    with pytest.raises(params.ParameterError, match="when off"):
+        params.parameters(run_dir, CELLS, AC_DECK, AC_DECK_2G4)
+
+
+def test_bands_are_read_from_their_own_runs_and_decks(run_dir):
+    # each band's figure differs from the other's, so a swapped file or deck shows
+    found = params.parameters(run_dir, CELLS, AC_DECK, AC_DECK_2G4)
+    assert (found["NF_DB"], found["NF_DB_2G4"]) == pytest.approx((2.5, 3.1))
+    assert (found["IIP3_DBM"], found["IIP3_DBM_2G4"]) == pytest.approx((-5.0, -7.0))
+    assert (found["L_COIL"], found["L_COIL_2G4"]) == pytest.approx((14e-9, 4.7e-9))
+    swapped = params.parameters(run_dir, CELLS, AC_DECK_2G4, AC_DECK)
+    assert (swapped["L_COIL"], swapped["L_COIL_2G4"]) == pytest.approx((4.7e-9, 14e-9))
+
+
+def test_decks_with_different_sources_are_refused(run_dir, tmp_path):
+    deck = tmp_path / "ac_2g4.sp"
+    deck.write_text(AC_DECK_2G4.read_text().replace("rsrc emf coil_in 50", "rsrc emf coil_in 75"))
+    with pytest.raises(params.ParameterError, match="rsrc"):
+        params.parameters(run_dir, CELLS, AC_DECK, deck)
+
+
+@pytest.mark.parametrize("run", ["noise_2g4", "iip3_2g4", "band"])
+def test_missing_second_band_run_is_refused(run_dir, run):
+    (run_dir / f"{run}.log").unlink()
+    with pytest.raises(params.ParameterError, match=f"{run}.log"):
+        params.parameters(run_dir, CELLS, AC_DECK, AC_DECK_2G4)
 
 
 def test_bias_that_never_started_is_refused(run_dir):
     log = run_dir / "blocks.log"
     log.write_text(log.read_text().replace("id = 2.000000e-03", "id = 3.000000e-09"))
     with pytest.raises(params.ParameterError, match="never started"):
-        params.parameters(run_dir, CELLS, AC_DECK)
+        params.parameters(run_dir, CELLS, AC_DECK, AC_DECK_2G4)
 
 
 @pytest.mark.parametrize("change", [
@@ -157,13 +192,13 @@ def test_missing_or_garbled_figure_fails(run_dir, change):
     log = run_dir / "blocks.log"
     log.write_text(log.read_text().replace(*change))
     with pytest.raises(params.ParameterError):
-        params.parameters(run_dir, CELLS, AC_DECK)
+        params.parameters(run_dir, CELLS, AC_DECK, AC_DECK_2G4)
 
 
 def test_missing_run_fails_the_script(run_dir):
     (run_dir / "enable.log").unlink()
     done = subprocess.run([sys.executable, str(ROOT / "benches/model/params.py"), str(run_dir),
-                           "--netlist", str(CELLS), "--ac-deck", str(AC_DECK)], capture_output=True, text=True)
+                           "--netlist", str(CELLS), "--ac-deck", str(AC_DECK), "--ac-deck-2g4", str(AC_DECK_2G4)], capture_output=True, text=True)
     assert done.returncode != 0
     assert "enable.log" in done.stderr
     assert not (run_dir / "params.json").exists()
@@ -171,7 +206,7 @@ def test_missing_run_fails_the_script(run_dir):
 
 def test_script_prints_parameters_and_writes_the_model_overrides(run_dir):
     done = subprocess.run([sys.executable, str(ROOT / "benches/model/params.py"), str(run_dir),
-                           "--netlist", str(CELLS), "--ac-deck", str(AC_DECK)], capture_output=True, text=True)
+                           "--netlist", str(CELLS), "--ac-deck", str(AC_DECK), "--ac-deck-2g4", str(AC_DECK_2G4)], capture_output=True, text=True)
     assert done.returncode == 0, done.stderr
     figures = dict(line.split(" = ") for line in done.stdout.splitlines())
     assert float(figures["gm_ms"]) == pytest.approx(40.0)
@@ -179,6 +214,10 @@ def test_script_prints_parameters_and_writes_the_model_overrides(run_dir):
     assert float(figures["r_switch_ohm"]) == pytest.approx(8.0)
     assert float(figures["c_gate_drain_ff"]) == pytest.approx(9.0)
     assert float(figures["tau_us"]) == pytest.approx(1.8)
+    assert float(figures["tau_band_ns"]) == pytest.approx(1.75)
+    assert float(figures["c_switch_off_ff"]) == pytest.approx(90.0)
+    assert float(figures["nf_db_2g4"]) == pytest.approx(3.1)
+    assert float(figures["l_coil_2g4_nh"]) == pytest.approx(4.7)
     assert float(figures["gm_rf"]) == pytest.approx(48.0)
     overrides = (run_dir / "lna_params.svh").read_text()
     assert "`define LNA_PARAMS" in overrides and ".RF(1.200000000e+03)" in overrides

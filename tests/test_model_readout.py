@@ -87,3 +87,23 @@ def test_partial_cycle_fails(tmp_path):
 def test_no_tone_fails(tmp_path):
     done = readout(model_run(tmp_path / "run.txt", gain=0.0))
     assert done.returncode != 0 and "no tone" in done.stderr
+
+
+def test_second_band_tone_and_its_names(tmp_path):
+    # 25 ps steps fit three 2.4 GHz periods in 50 samples, as the tone bench writes them
+    path = model_run(tmp_path / "run.txt", gain=6.0, step=25e-12, frequency=2.4e9)
+    found = figures(readout(path, "--frequency", "2.4e9", "--name", "gain_2g4", "--reference", "16.0"))
+    assert sorted(found) == ["gain_2g4_db", "gain_2g4_err_db"]
+    assert found["gain_2g4_db"] == pytest.approx(20 * math.log10(6.0), abs=1e-3)
+    assert found["gain_2g4_err_db"] == pytest.approx(16.0 - 20 * math.log10(6.0), abs=1e-3)
+
+
+def test_second_band_read_at_the_first_band_frequency_fails(tmp_path):
+    path = model_run(tmp_path / "run.txt", step=25e-12, samples=10010, frequency=2.4e9)
+    assert readout(path, "--frequency", "1e9").returncode != 0
+
+
+@pytest.mark.parametrize("name", ["Gain", "gain db", "", "2g4"])
+def test_bad_figure_name_fails(tmp_path, name):
+    done = readout(model_run(tmp_path / "run.txt"), "--name", name)
+    assert done.returncode != 0 and "--name" in done.stderr

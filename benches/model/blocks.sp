@@ -11,6 +11,11 @@ vband band 0 0
 xdut rfin rfout en band vdd 0 vbias vbias lna_joined
 rsource rfin 0 61
 
+* A second copy with BAND high, for the switch when it is off
+vband_high band_high 0 {vdd}
+xhigh rfin_high rfout_high en band_high vdd 0 vbias_high vbias_high lna_joined
+rsource_high rfin_high 0 61
+
 * RESISTOR UNITS
 * each driven from a 1 V source with its far end and body grounded
 vunit unit 0 dc 1 ac 1
@@ -32,6 +37,8 @@ save all @m.xdut.xcore.xm1.msky130_fd_pr__nfet_01v8[gm] @m.xdut.xcore.xm1.msky13
 + @m.xdut.xcore.xm1.msky130_fd_pr__nfet_01v8[cgdo] @m.xdut.xcore.xm1.msky130_fd_pr__nfet_01v8[cgso]
 + @m.xdut.xcore.xm1.msky130_fd_pr__nfet_01v8[cgbo] @m.xdut.xcore.xm1.msky130_fd_pr__nfet_01v8[capbd]
 + @m.xdut.xcore.xm1.msky130_fd_pr__nfet_01v8[id] @m.xdut.xcore.xsw.msky130_fd_pr__nfet_01v8[gds]
++ @m.xhigh.xcore.xsw.msky130_fd_pr__nfet_01v8[capbd] @m.xhigh.xcore.xsw.msky130_fd_pr__nfet_01v8[cgdo]
++ @m.xhigh.xcore.xsw.msky130_fd_pr__nfet_01v8[cgd]
 op
 
 * CORE DEVICE
@@ -50,9 +57,13 @@ let id = @m.xdut.xcore.xm1.msky130_fd_pr__nfet_01v8[id]
 * BAND is low, so the switch is on with no DC across it: its gds is the on resistance in series with Cgs'.
 let switch_gds = @m.xdut.xcore.xsw.msky130_fd_pr__nfet_01v8[gds]
 
+* With BAND high the switch's gate is at VSS and its drain floats near it: the drain junction, the
+* overlap and the intrinsic gate-drain term are in series with Cgs'.
+let switch_off_f = @m.xhigh.xcore.xsw.msky130_fd_pr__nfet_01v8[capbd] + @m.xhigh.xcore.xsw.msky130_fd_pr__nfet_01v8[cgdo] + @m.xhigh.xcore.xsw.msky130_fd_pr__nfet_01v8[cgd]
+
 let unit_ohm = 1 / abs(i(vunit))
 let big_ohm = 1 / abs(i(vbig))
-print gm gds cgg cgd cgdo cgso cgbo cdb id switch_gds unit_ohm big_ohm
+print gm gds cgg cgd cgdo cgso cgbo cdb id switch_gds switch_off_f unit_ohm big_ohm
 
 * CAPACITANCE AT 1 GHZ
 ac lin 1 1e9 1e9

@@ -66,6 +66,22 @@ def transistor_iip3(log):
     return float(match.group(1))
 
 
+# Each band: title, sweep file prefix, transistor bench, the model's block-run tones and the bench's tones
+BANDS = [
+    ("1 GHz band (BAND low)", "sweep", "twotone", "960 and 1040 MHz", "980 and 1020 MHz"),
+    ("2.4 GHz band (BAND high)", "sweep_2g4", "twotone_2g4", "2320 and 2480 MHz", "2380 and 2420 MHz"),
+]
+
+
+def band_rows(runs, prefix, bench):
+    """The model's sweeps at each corner and the transistors' IIP3 at tt, for one band."""
+    results = {corner: read_sweep(runs / f"{prefix}.{corner}.txt") for corner in CORNERS}
+    transistors = transistor_iip3(runs / f"{bench}.tt.log")
+    rows = [(corner, parameter, worse_iip3(twotone[0]), p1db(single), single[0, 1])
+            for corner, (single, twotone, parameter) in results.items()]
+    return results, transistors, rows
+
+
 def main(argv=None):
     argv = argv if argv is not None else sys.argv[1:]
     if len(argv) != 2:
@@ -73,12 +89,7 @@ def main(argv=None):
         return 2
     runs, record = Path(argv[0]), Path(argv[1])
     try:
-        results = {corner: read_sweep(runs / f"sweep.{corner}.txt") for corner in CORNERS}
-        transistors = transistor_iip3(runs / "twotone.tt.log")
-        rows = []
-        for corner, (single, twotone, parameter) in results.items():
-            low_power = twotone[0]
-            rows.append((corner, parameter, worse_iip3(low_power), p1db(single), single[0, 1]))
+        bands = [band_rows(runs, prefix, bench) for _, prefix, bench, _, _ in BANDS]
     except LinearityError as error:
         print(f"linearity: {error}", file=sys.stderr)
         return 1
@@ -87,18 +98,25 @@ def main(argv=None):
         "# Linearity records",
         "",
         "Written by benches/model/linearity.py (`make linearity`). Model figures come from model/lna.sv in Icarus with",
-        "each corner's parameters from `signoff sim signoff/lna.toml model --corner CORNER`, whose cubic term comes from",
-        "a two-tone run of the joined leaf schematics (960 and 1040 MHz, -30 dBm). The sweep turns the model's noise off.",
-        "The transistor figure is `signoff sim signoff/lna.toml twotone --corner tt` on the extracted lna (980 and",
-        "1020 MHz, -30 dBm per tone).",
-        "",
-        "| Corner | Model IIP3 parameter (dBm) | Model two-tone IIP3 at -40 dBm (dBm) | Model P1dB, input (dBm) | Model small-signal gain (dB) |",
-        "|---|---|---|---|---|",
+        "each corner's parameters from `signoff sim signoff/lna.toml model --corner CORNER`, whose cubic term in each",
+        "band comes from a two-tone run of the joined leaf schematics at -30 dBm per tone. The sweep turns the model's",
+        "noise off and sets BAND before it starts. The transistor figures are `signoff sim signoff/lna.toml twotone`",
+        "and `twotone_2g4` at tt on the extracted lna, at -30 dBm per tone.",
     ]
-    for corner, parameter, measured, compression, gain in rows:
-        lines.append(f"| {corner} | {parameter:.2f} | {measured:.2f} | {compression:.2f} | {gain:.2f} |")
-    lines += ["", f"Transistors at tt, extracted lna, two tones at -30 dBm: IIP3 {transistors:.2f} dBm.", ""]
-    record.write_text("\n".join(lines))
+    for (title, _, bench, model_tones, bench_tones), (_, transistors, rows) in zip(BANDS, bands):
+        lines += [
+            "",
+            f"## {title}",
+            "",
+            f"Model cubic term from {model_tones}; the sweep's two tones are 20 MHz either side of the band's frequency.",
+            "",
+            "| Corner | Model IIP3 parameter (dBm) | Model two-tone IIP3 at -40 dBm (dBm) | Model P1dB, input (dBm) | Model small-signal gain (dB) |",
+            "|---|---|---|---|---|",
+        ]
+        for corner, parameter, measured, compression, gain in rows:
+            lines.append(f"| {corner} | {parameter:.2f} | {measured:.2f} | {compression:.2f} | {gain:.2f} |")
+        lines += ["", f"Transistors at tt, extracted lna, {bench} ({bench_tones}): IIP3 {transistors:.2f} dBm."]
+    record.write_text("\n".join(lines) + "\n")
     print(f"wrote {record}")
 
     try:
@@ -108,20 +126,21 @@ def main(argv=None):
     except ImportError:
         print("linearity: matplotlib is missing, so the plot was not drawn", file=sys.stderr)
         return 1
-    figure, (gain_axis, iip3_axis) = plt.subplots(1, 2, figsize=(9, 4), dpi=100)
-    for corner, (single, twotone, _) in results.items():
-        gain_axis.plot(single[:, 0], single[:, 1], label=corner)
-        iip3_axis.plot(twotone[:, 0], [worse_iip3(row) for row in twotone], label=f"model, {corner}")
-    iip3_axis.plot([-30.0], [transistors], "k*", markersize=12, label="transistors, tt (extracted)")
-    gain_axis.set_xlabel("Input power (dBm)")
-    gain_axis.set_ylabel("Gain at 1 GHz (dB)")
-    gain_axis.set_title("Model single-tone gain")
-    iip3_axis.set_xlabel("Input power per tone (dBm)")
-    iip3_axis.set_ylabel("IIP3 (dBm)")
-    iip3_axis.set_title("Model two-tone IIP3 against transistors")
-    for axis in (gain_axis, iip3_axis):
-        axis.grid(True, alpha=0.3)
-        axis.legend(fontsize=7)
+    figure, axes = plt.subplots(2, 2, figsize=(9, 7), dpi=100)
+    for (title, _, bench, _, _), (results, transistors, _), (gain_axis, iip3_axis) in zip(BANDS, bands, axes):
+        for corner, (single, twotone, _) in results.items():
+            gain_axis.plot(single[:, 0], single[:, 1], label=corner)
+            iip3_axis.plot(twotone[:, 0], [worse_iip3(row) for row in twotone], label=f"model, {corner}")
+        iip3_axis.plot([-30.0], [transistors], "k*", markersize=12, label=f"transistors, tt ({bench}, extracted)")
+        gain_axis.set_xlabel("Input power (dBm)")
+        gain_axis.set_ylabel("Gain (dB)")
+        gain_axis.set_title(f"Model single-tone gain, {title}", fontsize=9)
+        iip3_axis.set_xlabel("Input power per tone (dBm)")
+        iip3_axis.set_ylabel("IIP3 (dBm)")
+        iip3_axis.set_title(f"Model two-tone IIP3, {title}", fontsize=9)
+        for axis in (gain_axis, iip3_axis):
+            axis.grid(True, alpha=0.3)
+            axis.legend(fontsize=7)
     figure.suptitle("make linearity: model/lna.sv with each corner's model-bench parameters", fontsize=9)
     figure.tight_layout()
     figure.savefig(record.parent / "curve_linearity.png")

@@ -19,11 +19,14 @@ for corner in $corners; do
     mkdir -p "$out/$corner"
     cp "$run/lna_params.svh" "$out/$corner/"
     iverilog -g2012 -I "$out/$corner" -o "$out/$corner/linearity.vvp" model/lna.sv benches/model/linearity.sv
-    vvp -n "$out/$corner/linearity.vvp" > "$out/sweep.$corner.txt"
+    vvp -n "$out/$corner/linearity.vvp" +band=0 > "$out/sweep.$corner.txt"
+    vvp -n "$out/$corner/linearity.vvp" +band=1 > "$out/sweep_2g4.$corner.txt"
 done
 
 # TRANSISTORS AT TT
-signoff sim signoff/lna.toml twotone --corner tt > "$out/twotone.tt.log" 2>&1 || {
-    echo "linearity: the twotone bench failed; see $out/twotone.tt.log" >&2
-    exit 1
-}
+for bench in twotone twotone_2g4; do
+    signoff sim signoff/lna.toml $bench --corner tt > "$out/$bench.tt.log" 2>&1 || {
+        echo "linearity: the $bench bench failed; see $out/$bench.tt.log" >&2
+        exit 1
+    }
+done

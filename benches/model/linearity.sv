@@ -1,4 +1,4 @@
-// Input-power sweep of the model at one corner: single-tone gain and two-tone IM3, noise off.
+// Input-power sweep of the model at one corner in one band: single-tone gain and two-tone IM3, noise off.
 `timescale 1ps / 1fs
 `include "lna_params.svh"
 
@@ -6,13 +6,14 @@ module lna_linearity;
   localparam real PI = 3.14159265358979;
   localparam real STEP_PS = 20.0;
   localparam integer WINDOW = 2500;      // 50 ns, so 20 MHz bins
-  localparam real LOW = 980e6, HIGH = 1020e6, CENTER = 1e9;
+  localparam real SPACING = 20e6;        // each tone this far from the band's frequency
 
   real rf_in = 0.0, rf_out;
-  logic en = 1'b1;
-  real pin_dbm, amplitude, settled_at;
+  logic en = 1'b1, band;
+  real pin_dbm, amplitude, settled_at, center, low, high;
+  integer band_number;
 
-  lna #(`LNA_PARAMS, .NF_DB(0.0)) dut (.rf_in(rf_in), .en(en), .rf_out(rf_out));
+  lna #(`LNA_PARAMS, .NF_DB(0.0), .NF_DB_2G4(0.0)) dut (.rf_in(rf_in), .en(en), .band(band), .rf_out(rf_out));
 
   // Available power of a tone behind the 50 ohm source, with rf_in as half its EMF
   function automatic real tone_amplitude(real dbm);
@@ -49,13 +50,19 @@ module lna_linearity;
   endfunction
 
   initial begin
+    if (!$value$plusargs("band=%d", band_number) || (band_number != 0 && band_number != 1))
+      $fatal(1, "linearity: give +band=0 (1 GHz) or +band=1 (2.4 GHz)");
+    band = band_number;
+    center = band_number ? dut.FREQUENCY_2G4 : dut.FREQUENCY;
+    low = center - SPACING;
+    high = center + SPACING;
     #(30.0 * dut.TAU * 1e12);
 
     // SINGLE TONE
-    frequency[0] = CENTER;
-    frequency[1] = CENTER;
-    frequency[2] = 3.0 * CENTER;
-    frequency[3] = 2.0 * CENTER;
+    frequency[0] = center;
+    frequency[1] = center;
+    frequency[2] = 3.0 * center;
+    frequency[3] = 2.0 * center;
     for (pin_dbm = -40.0; pin_dbm <= 10.01; pin_dbm = pin_dbm + 1.0) begin
       amplitude = tone_amplitude(pin_dbm);
       window(amplitude, 0.0);
@@ -64,10 +71,10 @@ module lna_linearity;
 
     // TWO TONES
     // Power per tone; IIP3 = Pin + (fundamental - IM3) / 2 on the worse side.
-    frequency[0] = LOW;
-    frequency[1] = HIGH;
-    frequency[2] = 2.0 * LOW - HIGH;
-    frequency[3] = 2.0 * HIGH - LOW;
+    frequency[0] = low;
+    frequency[1] = high;
+    frequency[2] = 2.0 * low - high;
+    frequency[3] = 2.0 * high - low;
     for (pin_dbm = -40.0; pin_dbm <= 0.01; pin_dbm = pin_dbm + 2.0) begin
       amplitude = tone_amplitude(pin_dbm);
       window(amplitude, amplitude);
@@ -76,7 +83,7 @@ module lna_linearity;
                pin_dbm + (dbm(peak(1)) - dbm(peak(3))) / 2.0,
                dbm(peak(0)) - pin_dbm);
     end
-    $display("model_iip3_dbm %.4f", dut.IIP3_DBM);
+    $display("model_iip3_dbm %.4f", band_number ? dut.IIP3_DBM_2G4 : dut.IIP3_DBM);
     $finish;
   end
 endmodule

@@ -30,10 +30,13 @@ MIMS = {("fb", "gate"): "CFB", ("gate", "switch"): "CGS_ADDED", ("gate", "in"): 
 # Figures that each block run must print
 RUNS = {
     "blocks": ["gm", "gds", "cgg", "cgd", "cgdo", "cgso", "cgbo", "cdb", "id", "unit_ohm", "unit_end_f",
-               "big_ohm", "big_end_f", "mim_small_f", "mim_large_f", "switch_gds"],
+               "big_ohm", "big_end_f", "mim_small_f", "mim_large_f", "switch_gds", "switch_off_f"],
     "noise": ["nf_db"],
+    "noise_2g4": ["nf_db"],
     "iip3": ["iip3_dbm"],
+    "iip3_2g4": ["iip3_dbm"],
     "enable": ["tau_us"],
+    "band": ["tau_band_ns"],
 }
 MIM_SMALL, MIM_LARGE = 10.0, 20.0     # sides of the two MIM fixtures in blocks.sp, um
 UNIT = (2.85, 8.0)                    # res_high_po unit of blocks.sp, w and l in um
@@ -223,7 +226,7 @@ def bench_source(path):
 
 
 # PARAMETERS
-def parameters(run_dir, netlist, ac_deck):
+def parameters(run_dir, netlist, ac_deck, ac_deck_2g4):
     run_dir = Path(run_dir)
     runs = {name: printed_figures(run_dir / f"{name}.log", figures) for name, figures in RUNS.items()}
     device, noise = runs["blocks"], runs["noise"]
@@ -231,13 +234,18 @@ def parameters(run_dir, netlist, ac_deck):
         raise ParameterError(f"the core carries {device['id'] * 1e3:.3g} mA, so the bias never started")
     if device["switch_gds"] <= 0:
         raise ParameterError(f"the band switch reads gds = {device['switch_gds']:g} S, so it is not on")
+    if not 0 < device["switch_off_f"] < 1e-12:
+        raise ParameterError(f"the band switch reads {device['switch_off_f']:g} F when off, not a junction's")
 
     core = resistor_network(subckt_lines(netlist, "lna_core"), UNIT)
     gate_bias = resistor_network(subckt_lines(netlist, "lna_gate_bias"), BIG)
     if len(gate_bias) != 1:
         raise ParameterError(f"lna_gate_bias holds {len(gate_bias)} resistors, not the one Rbig")
     wiring, mims = extracted_capacitance(subckt_lines(netlist, "lna"))
-    source = bench_source(ac_deck)
+    source, source_2g4 = bench_source(ac_deck), bench_source(ac_deck_2g4)
+    for name in ("rsrc", "load"):
+        if source[name] != source_2g4[name]:
+            raise ParameterError(f"{ac_deck} and {ac_deck_2g4} differ in {name}, which the model holds common")
 
     unit, unit_end, big_end = device["unit_ohm"], device["unit_end_f"], device["big_end_f"]
     cgd = device["cgd"] + device["cgdo"]
@@ -253,15 +261,21 @@ def parameters(run_dir, netlist, ac_deck):
         "RF": unit * units_between(core, "RFOUT", "FB"),
         "RBIG": device["big_ohm"],
         "R_SWITCH": 1.0 / device["switch_gds"],
+        "C_SWITCH_OFF": device["switch_off_f"],
         # source, coil and load of the ac deck
         "RS": source["rsrc"],
         "L_COIL": source["lcoil"],
         "R_COIL": source["rcoil"],
+        "L_COIL_2G4": source_2g4["lcoil"],
+        "R_COIL_2G4": source_2g4["rcoil"],
         "CLOAD": mim_capacitance(*source["load"], device["mim_small_f"], device["mim_large_f"]),
         # added noise, compression and settling
         "NF_DB": noise["nf_db"],
+        "NF_DB_2G4": runs["noise_2g4"]["nf_db"],
         "IIP3_DBM": runs["iip3"]["iip3_dbm"],
+        "IIP3_DBM_2G4": runs["iip3_2g4"]["iip3_dbm"],
         "TAU": runs["enable"]["tau_us"] * 1e-6,
+        "TAU_BAND": runs["band"]["tau_band_ns"] * 1e-9,
     }
     for name, width, length in mims:
         params[name] = params.get(name, 0.0) + mim_capacitance(width, length, device["mim_small_f"],
@@ -286,8 +300,10 @@ def write_outputs(params, run_dir):
 
 def printed_unit(name):
     """Scale and unit of a parameter as the bench prints it."""
-    if name.endswith(("_DB", "_DBM")):
+    if name.startswith(("NF_DB", "IIP3_DBM")):
         return 1.0, ""
+    if name == "TAU_BAND":
+        return 1e9, "ns"
     return {"G": (1e3, "ms"), "C": (1e15, "ff"), "R": (1.0, "ohm"), "L": (1e9, "nh"), "T": (1e6, "us")}[name[0]]
 
 
@@ -296,9 +312,10 @@ def main(argv=None):
     parser.add_argument("run_dir", help="folder holding the block runs' logs, where the parameters are written")
     parser.add_argument("--netlist", required=True, help="the cells of the bench: extracted lna and leaf schematics")
     parser.add_argument("--ac-deck", required=True, help="the ac deck, for its source, coil and load")
+    parser.add_argument("--ac-deck-2g4", required=True, help="the 2.4 GHz ac deck, for its coil")
     arguments = parser.parse_args(argv)
     try:
-        params = parameters(arguments.run_dir, arguments.netlist, arguments.ac_deck)
+        params = parameters(arguments.run_dir, arguments.netlist, arguments.ac_deck, arguments.ac_deck_2g4)
     except (ParameterError, OSError, KeyError, ValueError) as error:
         print(f"params: {error}", file=sys.stderr)
         return 1

@@ -2,6 +2,7 @@
 
 import argparse
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -44,16 +45,19 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("run")
     parser.add_argument("--frequency", type=float, default=1e9)
-    parser.add_argument("--reference", type=float, metavar="DB", help="the transistors' gain, for gain_err_db")
+    parser.add_argument("--reference", type=float, metavar="DB", help="the transistors' gain, for the error figure")
+    parser.add_argument("--name", default="gain", help="figure names: NAME_db and NAME_err_db")
     arguments = parser.parse_args(argv)
+    if not re.fullmatch(r"[a-z][a-z0-9_]*", arguments.name):
+        parser.error(f"--name must be a figure name of lower-case letters, digits and underscores, not {arguments.name!r}")
     try:
         gain = gain_db(*read_run(arguments.run), arguments.frequency)
     except ReadoutError as error:
         print(f"readout: {error}", file=sys.stderr)
         return 1
-    print(f"gain_db = {gain:.4f}")
+    print(f"{arguments.name}_db = {gain:.4f}")
     if arguments.reference is not None:
-        print(f"gain_err_db = {abs(gain - arguments.reference):.4f}")
+        print(f"{arguments.name}_err_db = {abs(gain - arguments.reference):.4f}")
     return 0
 
 

@@ -11,7 +11,7 @@ CORNER ?= tt
 test: build/sizing/nfet_params.json layout unit signoff
 
 unit: model-check
-	$(PYTHON) -m pytest -q tests
+	KLAYOUT_PYTHON=$(KLAYOUT_PYTHON) $(PYTHON) -m pytest -q tests
 
 model-check:
 	mkdir -p build/model
@@ -27,7 +27,7 @@ signoff:
 # LAYOUT
 # Every cell is redrawn each time, so a patched layout script never meets a stale GDS.
 layout:
-	cd layout && $(KLAYOUT_PYTHON) lna.py
+	cd layout && $(KLAYOUT_PYTHON) lna.py && $(KLAYOUT_PYTHON) lef.py
 
 plots: layout
 	$(KLAYOUT_PYTHON) layout/render.py build/layout/lna.gds doc/lna_layout.png 1400 480

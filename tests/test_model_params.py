@@ -120,7 +120,7 @@ def test_mim_from_two_fixtures():
 def test_parameters_from_block_runs(run_dir):
     found = params.parameters(run_dir, CELLS, AC_DECK, AC_DECK_2G4)
     expected = {
-        "GM": 0.04, "GDS": 1e-3, "CGD": 151e-15, "CGS": 549.002e-15, "CDB": 160e-15,
+        "GM": 0.04, "GDS": 1e-3, "CGD": 149e-15, "CGS": 551.002e-15, "CDB": 160e-15,
         "RO": 500.0, "RF": 1200.0, "RBIG": 20e3, "R_SWITCH": 8.0,
         "CFB": 1.8e-12, "CGS_ADDED": 200e-15, "CBLOCK": 16.2e-12, "CLOAD": 144.5e-15,
         "C_GATE_DRAIN": 9e-15, "C_IN_GATE": 500e-15, "C_FB_GATE": 100e-15, "C_FB_DRAIN": 3e-15,

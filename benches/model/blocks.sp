@@ -42,7 +42,8 @@ save all @m.xdut.xcore.xm1.msky130_fd_pr__nfet_01v8[gm] @m.xdut.xcore.xm1.msky13
 op
 
 * CORE DEVICE
-* cgg and cgd are the intrinsic terms, so the overlaps come separately; cdb is the drain junction.
+* cgg and cgd are the intrinsic terms, so the overlaps come separately; cdb is the drain junction. BSIM4's
+* cgd is the derivative dQg/dVd, so the intrinsic gate-drain capacitance is its negative.
 let gm = @m.xdut.xcore.xm1.msky130_fd_pr__nfet_01v8[gm]
 let gds = @m.xdut.xcore.xm1.msky130_fd_pr__nfet_01v8[gds]
 let cgg = @m.xdut.xcore.xm1.msky130_fd_pr__nfet_01v8[cgg]
@@ -59,7 +60,7 @@ let switch_gds = @m.xdut.xcore.xsw.msky130_fd_pr__nfet_01v8[gds]
 
 * With BAND high the switch's gate is at VSS and its drain floats near it: the drain junction, the
 * overlap and the intrinsic gate-drain term are in series with Cgs'.
-let switch_off_f = @m.xhigh.xcore.xsw.msky130_fd_pr__nfet_01v8[capbd] + @m.xhigh.xcore.xsw.msky130_fd_pr__nfet_01v8[cgdo] + @m.xhigh.xcore.xsw.msky130_fd_pr__nfet_01v8[cgd]
+let switch_off_f = @m.xhigh.xcore.xsw.msky130_fd_pr__nfet_01v8[capbd] + @m.xhigh.xcore.xsw.msky130_fd_pr__nfet_01v8[cgdo] - @m.xhigh.xcore.xsw.msky130_fd_pr__nfet_01v8[cgd]
 
 let unit_ohm = 1 / abs(i(vunit))
 let big_ohm = 1 / abs(i(vbig))

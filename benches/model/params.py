@@ -248,7 +248,7 @@ def parameters(run_dir, netlist, ac_deck, ac_deck_2g4):
             raise ParameterError(f"{ac_deck} and {ac_deck_2g4} differ in {name}, which the model holds common")
 
     unit, unit_end, big_end = device["unit_ohm"], device["unit_end_f"], device["big_end_f"]
-    cgd = device["cgd"] + device["cgdo"]
+    cgd = device["cgdo"] - device["cgd"]   # BSIM4's cgd is dQg/dVd, the negative of a capacitance
     params = {
         # core device
         "GM": device["gm"],

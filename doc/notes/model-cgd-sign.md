@@ -6,7 +6,7 @@ With its BAND input, the model read the extracted lna's 2.4 GHz gain 0.18 to 0.2
 
 The model bench took M1's gate-drain capacitance as cgdo plus BSIM4's intrinsic cgd probe. That probe is the derivative dQg/dVd, which is the negative of a capacitance, so the sum was 67 fF at tt where the device has 61 fF. The same slip put 1.7 fF too little on the open band switch. We found it by comparing the model's node ratios with the extracted lna's at 2.4 GHz (the pad voltage was 0.4 dB low, the drain gain 0.2 dB high), then driving a lone copy of M1 at its operating point in an ac run at 2.4 GHz. Its gate-drain admittance gave 61.0 fF (cgdo less the probe), its gate admittance 391 fF (cgg with both overlaps, unchanged), and the open switch's drain 82.9 fF against 82.6 fF from capbd, cgdo and the probe with its sign turned.
 
-At 1 GHz the extra 6 fF of Miller feedback cost about 0.08 dB, which the former agreement had absorbed.
+At 1 GHz the extra 6 fF of Miller feedback cost about 0.06 dB at tt, inside the former agreement.
 
 ## Fix
 

@@ -15,6 +15,8 @@ SPEC_CORNERS = {"tt": (27, 1.8), "slow_hot": (105, 1.62), "slow_cold": (-40, 1.6
 SWEEP_CORNERS = {"temp_minus40": (-40, 1.8), "temp_105": (105, 1.8), "supply_1v62": (27, 1.62),
                  "supply_1v98": (27, 1.98)}
 CENTRES = {"tt": 400e6, "slow_hot": 300e6, "slow_cold": 350e6, "fast_cold": 500e6}
+POLES_2G4 = {"tt": 2.0e9, "slow_hot": 1.8e9, "slow_cold": 1.9e9, "fast_cold": 2.2e9}
+MATCH_2G4 = {"tt": 2.3e9, "slow_hot": 2.2e9, "slow_cold": 2.5e9, "fast_cold": 2.6e9}
 QUALITY = 2.0
 PEAK = 19.0
 STEP = 50e-9
@@ -25,6 +27,11 @@ OUT_REF, BIAS_REF = 1.2, 0.5
 def grid():
     """100 MHz to 3 GHz, 400 points a decade, 1 GHz exactly on the grid."""
     return 1e9 * 10 ** (np.arange(-400, 191) / 400)
+
+
+def grid_2g4():
+    """100 MHz to 6 GHz, 400 points a decade, 2.4 GHz exactly on the grid."""
+    return 2.4e9 * 10 ** (np.arange(-552, 160) / 400)
 
 
 def on_grid(frequency, target):
@@ -188,21 +195,22 @@ def test_figure_of():
         plot.figure_of({"gain_db": 17.5}, "s11_db", "here")
 
 
-# AT 1 GHZ
-def test_at_1g_interpolates_in_log_frequency():
-    # a straight line in log f, sampled coarsely, where linear-in-f interpolation reads 0.37 dB low
-    frequency = np.array([1e8, 3e8, 2e9, 3e9])
+# AT THE BAND FREQUENCY
+@pytest.mark.parametrize("target", [1e9, 2.4e9])
+def test_at_band_interpolates_in_log_frequency(target):
+    # a straight line in log f, sampled coarsely, where linear-in-f interpolation reads 0.37 dB low at 1 GHz
+    frequency = np.array([1e8, 3e8, 2e9, 3e9, 6e9])
     curve = 3 + 2 * np.log10(frequency / 1e8)
-    assert plot.at_1g(frequency, curve, 5.0, "here") == 5.0
-    assert plot.at_1g(frequency, curve, 5.08, "here") == 5.08
-    assert plot.at_1g(frequency, curve, 4.92, "here") == 4.92
+    exact = 3 + 2 * math.log10(target / 1e8)
+    for printed in (exact, exact + 0.08, exact - 0.08):
+        assert plot.at_band(frequency, curve, printed, "here", target) == printed
 
 
-@pytest.mark.parametrize("printed", [5.2, 4.8])
-def test_at_1g_disagreeing_with_the_run_fails(printed):
-    frequency = np.array([1e8, 3e8, 2e9, 3e9])
+@pytest.mark.parametrize("target, printed", [(1e9, 5.2), (1e9, 4.8), (2.4e9, 5.0), (2.4e9, 5.9)])
+def test_at_band_disagreeing_with_the_run_fails(target, printed):
+    frequency = np.array([1e8, 3e8, 2e9, 3e9, 6e9])
     with pytest.raises(SystemExit):
-        plot.at_1g(frequency, 3 + 2 * np.log10(frequency / 1e8), printed, "here")
+        plot.at_band(frequency, 3 + 2 * np.log10(frequency / 1e8), printed, "here", target)
 
 
 # CROSSINGS AND BANDWIDTH
@@ -285,6 +293,110 @@ def test_settled_trace_takes_no_time():
     assert plot.settle_time(time, value, 0.01, 10e-6, time[-1]) == (0.0, OUT_REF)
 
 
+# BAND EDGES
+OUT_LOW, OUT_HIGH = 1.20, 1.23
+BAND_END = 62e-6
+
+
+def band_time():
+    """10 ns steps, 10 ps for 200 ns after each edge"""
+    fine = [edge + np.arange(0, 200e-9, 10e-12) for edge in (plot.BAND_RISE, plot.BAND_FALL)]
+    return np.unique(np.concatenate([np.arange(0, BAND_END + 1e-12, 10e-9)] + fine))
+
+
+def band_data(rise, fall, fall_offset=0.0):
+    """RFOUT steps by (step, tau) after each edge and decays to the new band's operating point."""
+    time = band_time()
+    high = (time >= plot.BAND_RISE) & (time < plot.BAND_FALL)
+    low_after = time >= plot.BAND_FALL
+    band = np.where(high, 1.8, 0.0)
+    out = np.full(len(time), OUT_LOW)
+    out[high] = exponential(time[high], plot.BAND_RISE, OUT_HIGH, *rise)
+    out[low_after] = exponential(time[low_after], plot.BAND_FALL, OUT_LOW + fall_offset, *fall)
+    return np.column_stack([time, band, time, out])
+
+
+def measure(data, out_low=OUT_LOW, out_high=OUT_HIGH):
+    return plot.band_edges(data[:, 0], data[:, 1], data[:, 3], out_low, out_high)
+
+
+@pytest.mark.parametrize("rise, fall", [((0.02, 1e-9), (-0.025, 0.6e-9)), ((-0.04, 3e-9), (0.015, 2e-9))])
+def test_band_edges_known_answer(rise, fall):
+    (rise_peak, rise_settle), (fall_peak, fall_settle), worst = measure(band_data(rise, fall))
+    expected = [tau * math.log(abs(step) / plot.SETTLE_WINDOW) for step, tau in (rise, fall)]
+    assert (rise_settle, fall_settle) == pytest.approx(expected, abs=20e-12)
+    assert (rise_peak, fall_peak) == pytest.approx([rise[0], fall[0]], rel=1e-6)
+    assert worst == max(rise_settle, fall_settle)
+
+
+def test_band_references_are_not_swapped():
+    # against the wrong band's operating point the rising edge would sit 30 mV off for good
+    (_, rise_settle), (_, fall_settle), _ = measure(band_data((0.02, 1e-9), (-0.02, 1e-9)))
+    assert math.isfinite(rise_settle) and math.isfinite(fall_settle)
+    (_, rise_settle), _, worst = measure(band_data((0.02, 1e-9), (-0.02, 1e-9)), OUT_HIGH, OUT_LOW)
+    assert math.isinf(rise_settle) and math.isinf(worst)
+
+
+@pytest.mark.parametrize("rise_tau, fall_tau", [(1e-9, 8e-9), (8e-9, 1e-9)])
+def test_band_worse_edge_is_picked(rise_tau, fall_tau):
+    (_, rise_settle), (_, fall_settle), worst = measure(band_data((0.03, rise_tau), (-0.03, fall_tau)))
+    slower = max(rise_tau, fall_tau) * math.log(3)
+    assert worst == pytest.approx(slower, abs=20e-12)
+    assert min(rise_settle, fall_settle) == pytest.approx(slower / 8, abs=20e-12)
+
+
+def test_band_step_that_never_settles():
+    (_, rise_settle), (fall_peak, fall_settle), worst = measure(band_data((0.02, 1e-9), (0.02, 1e-9), 0.015))
+    assert math.isfinite(rise_settle)
+    assert math.isinf(fall_settle) and math.isinf(worst)
+    assert fall_peak == pytest.approx(0.035, rel=1e-6)
+    assert plot.nanoseconds(worst) == "never"
+
+
+def test_band_trace_inside_the_window_takes_no_time():
+    _, _, worst = measure(band_data((0.005, 1e-9), (-0.009, 1e-9)))
+    assert worst == 0.0
+
+
+@pytest.mark.parametrize("moved", ["rise", "fall", "inverted"])
+def test_band_edges_elsewhere_fail(moved):
+    data = band_data((0.02, 1e-9), (-0.02, 1e-9))
+    if moved == "rise":
+        data[:, 1] = np.where((data[:, 0] >= 3e-6) & (data[:, 0] < plot.BAND_FALL), 1.8, 0.0)
+    elif moved == "fall":
+        data[:, 1] = np.where((data[:, 0] >= plot.BAND_RISE) & (data[:, 0] < 40e-6), 1.8, 0.0)
+    else:
+        data[:, 1] = 1.8 - data[:, 1]
+    with pytest.raises(SystemExit, match="BAND is not"):
+        measure(data)
+
+
+def write_band(runs, corner, rise, fall):
+    write_run(runs, "band_step", corner, band_data(rise, fall), out_low_v=OUT_LOW, out_high_v=OUT_HIGH)
+
+
+@pytest.mark.parametrize("case", ["missing", "garbled"])
+def test_band_run_unreadable_draws_nothing(project, case):
+    write_project(project)
+    path = plot.RUNS / "band_step" / "slow_cold" / "band_step.txt"
+    if case == "missing":
+        path.unlink()
+    else:
+        rows = path.read_text().splitlines()
+        rows[5] = rows[5].rsplit(maxsplit=1)[0]
+        path.write_text("\n".join(rows) + "\n")
+    with pytest.raises(SystemExit, match="band_step"):
+        plot.main()
+    assert list((project / "doc").iterdir()) == []
+
+
+def test_band_run_without_reference_fails(project):
+    write_project(project)
+    write_run(plot.RUNS, "band_step", "tt", band_data((0.02, 1e-9), (-0.02, 1e-9)), out_low_v=OUT_LOW)
+    with pytest.raises(SystemExit, match="out_high_v"):
+        plot.main()
+
+
 # START-UP TABLE
 def startup_data(tau_out, tau_bias, out_end=OUT_REF):
     """RFOUT rises into its window from the ramp and falls into it after EN; the reference drop does the opposite."""
@@ -327,11 +439,29 @@ def test_startup_table(project):
 
 
 # WHOLE SCRIPT
+BAND_STEPS = {"tt": ((0.02, 1e-9), (-0.023, 0.7e-9)), "slow_hot": ((0.025, 1.5e-9), (-0.02, 2e-9)),
+              "slow_cold": ((-0.015, 3e-9), (0.03, 1e-9)), "fast_cold": ((0.02, 1e-9), (-0.02, 1e-9))}
+
+
+def low_pass(frequency, corner):
+    return PEAK - 1 - 10 * np.log10(1 + (frequency / POLES_2G4[corner]) ** 2)
+
+
+def nf_2g4(frequency, corner):
+    return 3 + 10 * np.log10(frequency / MATCH_2G4[corner]) ** 2
+
+
+def s11_2g4(frequency, corner):
+    return -20 + 30 * np.abs(np.log10(frequency / MATCH_2G4[corner]))
+
+
 def write_project(root):
     (root / "limits.toml").write_text(corner_table(SPEC_CORNERS) + "".join(
         f'\n[[spec]]\nfigure = "{figure}"\n{key} = {value}\n'
         for figure, key, value in [("ac.gain_db", "min", 15.0), ("ac.s11_db", "max", -10.0),
-                                   ("noise.nf_db", "max", 5.0), ("supply.settle_us", "max", 20.0)]))
+                                   ("noise.nf_db", "max", 5.0), ("supply.settle_us", "max", 20.0),
+                                   ("ac_2g4.gain_db", "min", 14.0), ("ac_2g4.s11_db", "max", -9.0),
+                                   ("noise_2g4.nf_db", "max", 6.0), ("band.band_settle_us", "max", 20.0)]))
     plot.CONFIG.write_text('include = "limits.toml"\n' + corner_table(SWEEP_CORNERS))
     frequency = grid()
     for corner, (temp, vdd) in {**SPEC_CORNERS, **SWEEP_CORNERS}.items():
@@ -345,6 +475,20 @@ def write_project(root):
         nf = 2 + np.log10(nf_frequency / 1e9) ** 2
         write_run(plot.RUNS, "nf_sweep", corner, np.column_stack([nf_frequency, nf]), nf_db=2.0)
         write_startup(plot.RUNS, corner, 2e-6, 1e-6)
+        write_band(plot.RUNS, corner, *BAND_STEPS[corner])
+
+    # 2.4 GHZ BAND
+    frequency_2g4 = grid_2g4()
+    for corner in SPEC_CORNERS:
+        match = on_grid(frequency_2g4, MATCH_2G4[corner])
+        gain = low_pass(frequency_2g4, corner)
+        s11 = s11_2g4(frequency_2g4, corner)
+        write_run(plot.RUNS, "gain_sweep_2g4", corner, np.column_stack([frequency_2g4, gain, frequency_2g4, s11]),
+                  gain_db=gain[frequency_2g4 == 2.4e9][0], s11_db=s11_2g4(2.4e9, corner))
+        nf_frequency = frequency_2g4[(frequency_2g4 >= 8e8) & (frequency_2g4 <= 5e9)]
+        assert match in nf_frequency
+        write_run(plot.RUNS, "nf_sweep_2g4", corner, np.column_stack([nf_frequency, nf_2g4(nf_frequency, corner)]),
+                  nf_db=nf_2g4(2.4e9, corner))
     return frequency
 
 
@@ -354,17 +498,59 @@ def test_summary_from_runs(project):
     summary = (plot.RUNS / "summary.txt").read_text().splitlines()
     for corner, (temp, vdd) in SPEC_CORNERS.items():
         row = next(line for line in summary if line.startswith(f"{corner} "))
-        gain, s11, nf, peak, at, low, high = map(float, re.findall(r"-?\d+(?:\.\d+)?", row))
+        gain, s11, nf, peak, at, low, high, s11_min, s11_at, nf_min, nf_at = map(
+            float, re.findall(r"-?\d+(?:\.\d+)?", row))
         centre = on_grid(frequency, CENTRES[corner])
         top = PEAK + temp / 100 + (vdd - 1.8)
         assert (gain, s11, nf, peak) == pytest.approx(
             (resonance(1e9, centre, QUALITY, top), -15.0, 2.0, top), abs=0.006)
         edges = [edge / 1e6 for edge in resonance_edges(centre, QUALITY)]
         assert (at, low, high) == pytest.approx([centre / 1e6] + edges, abs=0.6)
+        assert (s11_min, s11_at, nf_min, nf_at) == pytest.approx((-15 - 5 * math.log10(3), 2985, 2.0, 1000), abs=0.6)
     temperatures = summary[summary.index("GAIN AT 1 GHZ AGAINST TEMPERATURE (tt, 1.8 V)") + 1:][:3]
     assert [line.split()[0] for line in temperatures] == ["-40", "27", "105"]
     assert sorted(path.name for path in (project / "doc").iterdir()) == [
-        "curve_gain_s11.png", "curve_gain_temp_supply.png", "curve_nf.png", "curve_startup.png"]
+        "curve_band_change.png", "curve_gain_s11.png", "curve_gain_s11_2g4.png", "curve_gain_temp_supply.png",
+        "curve_nf.png", "curve_nf_2g4.png", "curve_startup.png"]
+
+
+def table_row(summary, title, corner):
+    start = next(index for index, line in enumerate(summary) if line.startswith(title))
+    return next(line for line in summary[start:] if line.startswith(f"{corner} "))
+
+
+def test_summary_of_the_2g4_band(project):
+    write_project(project)
+    plot.main()
+    summary = (plot.RUNS / "summary.txt").read_text().splitlines()
+    frequency = grid_2g4()
+    for corner in SPEC_CORNERS:
+        row = table_row(summary, "AT 2.4 GHZ (BAND high, 4.7 nH coil)", corner)
+        numbers = re.findall(r"[<>]?-?\d+(?:\.\d+)?", row)
+        gain, s11, nf, peak, at = map(float, numbers[:5])
+        low, high = numbers[5:7]
+        s11_min, s11_at, nf_min, nf_at = map(float, numbers[7:])
+        pole, match = POLES_2G4[corner], on_grid(frequency, MATCH_2G4[corner])
+        edge = pole * math.sqrt((1 + (frequency[0] / pole) ** 2) * 10**0.1 - 1)
+        assert (gain, s11, nf, peak) == pytest.approx(
+            (low_pass(2.4e9, corner), s11_2g4(2.4e9, corner), nf_2g4(2.4e9, corner), low_pass(frequency[0], corner)),
+            abs=0.006)
+        assert (at, low, float(high)) == (round(frequency[0] / 1e6), "<100", pytest.approx(edge / 1e6, abs=0.6))
+        # the V of S11 meets its floor between two grid points
+        assert (s11_min, nf_min) == pytest.approx((-20.0, 3.0), abs=0.05)
+        assert (s11_at, nf_at) == pytest.approx((match / 1e6, match / 1e6), abs=0.6)
+
+
+def test_summary_of_the_band_edges(project):
+    write_project(project)
+    plot.main()
+    summary = (plot.RUNS / "summary.txt").read_text().splitlines()
+    for corner, (rise, fall) in BAND_STEPS.items():
+        row = table_row(summary, "BAND EDGES", corner).split()
+        settles = [tau * math.log(abs(step) / plot.SETTLE_WINDOW) * 1e9 for step, tau in (rise, fall)]
+        assert [float(text) for text in row[1:5]] == pytest.approx(
+            [rise[0] * 1e3, settles[0], fall[0] * 1e3, settles[1]], abs=0.006)
+        assert float(row[5]) == pytest.approx(max(settles), abs=0.006)
 
 
 @pytest.mark.parametrize("bench, corner", [("startup", "fast_cold"), ("gain_sweep", "supply_1v98")])

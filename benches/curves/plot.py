@@ -1,3 +1,4 @@
+import math
 import re
 import sys
 import tomllib
@@ -22,7 +23,16 @@ EN_FALL = 60e-6
 EN_RISE = 65e-6
 SETTLE_WINDOW = 0.01   # V on RFOUT
 BIAS_WINDOW = 0.01   # share of the reference drop
-COLUMNS = {"gain_sweep": 4, "nf_sweep": 2, "startup": 8}   # wrdata writes x and y for each vector
+BAND_RISE = 2e-6
+BAND_FALL = 32e-6
+COLUMNS = {"gain_sweep": 4, "nf_sweep": 2, "gain_sweep_2g4": 4, "nf_sweep_2g4": 2,
+           "startup": 8, "band_step": 4}   # wrdata writes x and y for each vector
+BANDS = [
+    {"frequency": 1e9, "name": "1 GHz", "suffix": "", "setting": "BAND low, 14 nH coil",
+     "gain_ticks": [1e8, 2e8, 5e8, 1e9, 2e9, 3e9], "nf_ticks": [3e8, 4e8, 5e8, 7e8, 1e9, 1.5e9, 2e9]},
+    {"frequency": 2.4e9, "name": "2.4 GHz", "suffix": "_2g4", "setting": "BAND high, 4.7 nH coil",
+     "gain_ticks": [1e8, 2e8, 5e8, 1e9, 2e9, 4e9, 6e9], "nf_ticks": [5e8, 7e8, 1e9, 1.5e9, 2e9, 3e9, 4e9, 5e9]},
+]
 FIGURE_LINE = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$")
 
 
@@ -87,10 +97,10 @@ def figure_of(figures, name, where):
     return figures[name]
 
 
-def at_1g(frequency, curve, printed, where):
-    value = np.interp(np.log10(1e9), np.log10(frequency), curve)
+def at_band(frequency, curve, printed, where, target):
+    value = np.interp(np.log10(target), np.log10(frequency), curve)
     if abs(value - printed) > 0.1:
-        fail(f"{where}: the curve reads {value:.3f} dB at 1 GHz, the run printed {printed:.3f}")
+        fail(f"{where}: the curve reads {value:.3f} dB at {target / 1e9:g} GHz, the run printed {printed:.3f}")
     return printed
 
 
@@ -125,6 +135,39 @@ def settle_time(time, value, window, start, end):
     return (time[outside][-1] - start if outside.any() else 0.0), final
 
 
+def edge_settling(time, value, reference, window, start, end):
+    """largest signed excursion from reference in [start, end), and the instant after start at which
+    value last enters the window about reference, interpolated; inf if it is outside at end"""
+    phase = (time >= start) & (time < end)
+    moments, error = time[phase], value[phase] - reference
+    if len(error) < 2:
+        fail(f"fewer than two samples between {start * 1e6:g} and {end * 1e6:g} us")
+    peak = error[np.argmax(np.abs(error))]
+    outside = np.flatnonzero(np.abs(error) > window)
+    if outside.size == 0:
+        return peak, 0.0
+    last = outside[-1]
+    if last == len(error) - 1:
+        return peak, math.inf
+    level = math.copysign(window, error[last])
+    fraction = (error[last] - level) / (error[last] - error[last + 1])
+    return peak, moments[last] + fraction * (moments[last + 1] - moments[last]) - start
+
+
+def band_edges(time, band, out, out_low, out_high):
+    """(peak, settling) of RFOUT after BAND rises and after it falls, and the worse settling"""
+    # A deck whose edges moved would be measured at the wrong instants, so BAND itself is checked.
+    high = band.max()
+    for moment, wanted in ((BAND_RISE - 1e-8, 0), (BAND_RISE + 1e-7, 1), (BAND_FALL - 1e-8, 1),
+                           (BAND_FALL + 1e-7, 0)):
+        level = np.interp(moment, time, band) / high
+        if abs(level - wanted) > 0.1:
+            fail(f"BAND is not {'high' if wanted else 'low'} at {moment * 1e6:g} us, where plot.py expects it")
+    rise = edge_settling(time, out, out_high, SETTLE_WINDOW, BAND_RISE, BAND_FALL)
+    fall = edge_settling(time, out, out_low, SETTLE_WINDOW, BAND_FALL, math.inf)
+    return rise, fall, max(rise[1], fall[1])
+
+
 # TEXT AND FILES
 def edge(value, bound):
     return bound if value is None else f"{value / 1e6:.0f} MHz"
@@ -139,11 +182,16 @@ def frequency_axis(axes, ticks):
     axes.set_xlabel("frequency (GHz)")
 
 
-def save(figure, name, bench, corners="/".join(SPEC_CORNERS)):
-    figure.suptitle(f"extracted lna, signoff sim curves.toml {bench}, corners {corners}", fontsize=10)
+def nanoseconds(settle):
+    return "never" if math.isinf(settle) else f"{settle * 1e9:.2f}"
+
+
+def save(figure, name, bench, corners="/".join(SPEC_CORNERS), setting=""):
+    setting = f", {setting}" if setting else ""
+    figure.suptitle(f"extracted lna{setting}, signoff sim curves.toml {bench}, corners {corners}", fontsize=10)
     figure.tight_layout()
     path = DOC / name
-    figure.savefig(path, dpi=100)
+    figure.savefig(path, dpi=100, metadata={"Software": "benches/curves/plot.py"})
     plt.close(figure)
     kilobytes = path.stat().st_size / 1024
     if kilobytes > 150:
@@ -152,59 +200,85 @@ def save(figure, name, bench, corners="/".join(SPEC_CORNERS)):
 
 
 # GAIN AND S11 AGAINST FREQUENCY
-def gain_s11(limits):
+def gain_s11(limits, band):
+    suffix, target, name = band["suffix"], band["frequency"], band["name"]
+    bench = f"gain_sweep{suffix}"
     figure, (gain_axes, s11_axes) = plt.subplots(1, 2, figsize=SIZE)
     rows = {}
     for corner in SPEC_CORNERS:
-        data, figures = load("gain_sweep", corner)
+        data, figures = load(bench, corner)
         frequency, gain, s11 = data[:, 0], data[:, 1], data[:, 3]
-        where = f"gain_sweep at {corner}"
-        gain_1g = at_1g(frequency, gain, figure_of(figures, "gain_db", where), where)
-        s11_1g = at_1g(frequency, s11, figure_of(figures, "s11_db", where), where)
+        where = f"{bench} at {corner}"
+        gain_band = at_band(frequency, gain, figure_of(figures, "gain_db", where), where, target)
+        s11_band = at_band(frequency, s11, figure_of(figures, "s11_db", where), where, target)
         colour = COLOURS[corner]
-        gain_axes.plot(frequency, gain, color=colour, label=f"{corner}  {gain_1g:.1f} dB")
-        gain_axes.plot(1e9, gain_1g, "o", color=colour, markersize=4)
-        s11_axes.plot(frequency, s11, color=colour, label=f"{corner}  {s11_1g:.1f} dB")
-        s11_axes.plot(1e9, s11_1g, "o", color=colour, markersize=4)
+        gain_axes.plot(frequency, gain, color=colour, label=f"{corner}  {gain_band:.1f} dB")
+        gain_axes.plot(target, gain_band, "o", color=colour, markersize=4)
+        s11_axes.plot(frequency, s11, color=colour, label=f"{corner}  {s11_band:.1f} dB")
+        s11_axes.plot(target, s11_band, "o", color=colour, markersize=4)
         peak, peak_frequency, low, high = bandwidth(frequency, gain)
-        rows[corner] = {"gain": gain_1g, "s11": s11_1g, "peak": peak, "peak_frequency": peak_frequency,
+        lowest = int(np.argmin(s11))
+        rows[corner] = {"gain": gain_band, "s11": s11_band, "peak": peak, "peak_frequency": peak_frequency,
                         "low": edge(low, f"< {frequency[0] / 1e6:.0f} MHz"),
-                        "high": edge(high, f"> {frequency[-1] / 1e6:.0f} MHz")}
-    gain_axes.axhline(limits["gain"], color="grey", linestyle="--", linewidth=0.8)
+                        "high": edge(high, f"> {frequency[-1] / 1e6:.0f} MHz"),
+                        "s11_min": s11[lowest], "s11_min_frequency": frequency[lowest]}
+    gain_axes.axhline(limits[f"gain{suffix}"], color="grey", linestyle="--", linewidth=0.8)
     gain_axes.set_ylabel("gain, Vout / (EMF / 2) (dB)")
-    gain_axes.set_title(f"gain (min {limits['gain']:g} dB at 1 GHz)", fontsize=10)
-    s11_axes.axhline(limits["s11"], color="grey", linestyle="--", linewidth=0.8)
+    gain_axes.set_title(f"gain (min {limits[f'gain{suffix}']:g} dB at {name})", fontsize=10)
+    s11_axes.axhline(limits[f"s11{suffix}"], color="grey", linestyle="--", linewidth=0.8)
     s11_axes.set_ylabel("S11 (dB)")
-    s11_axes.set_title(f"S11 (max {limits['s11']:g} dB at 1 GHz)", fontsize=10)
+    s11_axes.set_title(f"S11 (max {limits[f's11{suffix}']:g} dB at {name})", fontsize=10)
     for axes in (gain_axes, s11_axes):
-        axes.axvline(1e9, color="grey", linewidth=0.5)
-        frequency_axis(axes, [1e8, 2e8, 5e8, 1e9, 2e9, 3e9])
+        axes.axvline(target, color="grey", linewidth=0.5)
+        frequency_axis(axes, band["gain_ticks"])
         axes.grid(True, which="both", linewidth=0.3)
-        axes.legend(fontsize=8, title="at 1 GHz", title_fontsize=8)
-    save(figure, "curve_gain_s11.png", "gain_sweep")
+        axes.legend(fontsize=8, title=f"at {name}", title_fontsize=8)
+    save(figure, f"curve_gain_s11{suffix}.png", bench, setting=band["setting"])
     return rows
 
 
 # NOISE FIGURE AGAINST FREQUENCY
-def noise_figure(limits):
+def noise_figure(limits, band):
+    suffix, target, name = band["suffix"], band["frequency"], band["name"]
+    bench = f"nf_sweep{suffix}"
     figure, axes = plt.subplots(figsize=SIZE)
-    nf_1g = {}
+    rows = {}
     for corner in SPEC_CORNERS:
-        data, figures = load("nf_sweep", corner)
+        data, figures = load(bench, corner)
         frequency, nf = data[:, 0], data[:, 1]
-        nf_1g[corner] = figure_of(figures, "nf_db", f"nf_sweep at {corner}")
+        where = f"{bench} at {corner}"
+        nf_band = at_band(frequency, nf, figure_of(figures, "nf_db", where), where, target)
+        lowest = int(np.argmin(nf))
+        rows[corner] = {"nf": nf_band, "nf_min": nf[lowest], "nf_min_frequency": frequency[lowest]}
         colour = COLOURS[corner]
-        axes.plot(frequency, nf, color=colour, label=f"{corner}  {nf_1g[corner]:.2f} dB")
-        axes.plot(1e9, nf_1g[corner], "o", color=colour, markersize=4)
-    axes.axhline(limits["nf"], color="grey", linestyle="--", linewidth=0.8)
-    axes.axvline(1e9, color="grey", linewidth=0.5)
-    frequency_axis(axes, [3e8, 4e8, 5e8, 7e8, 1e9, 1.5e9, 2e9])
+        axes.plot(frequency, nf, color=colour, label=f"{corner}  {nf_band:.2f} dB")
+        axes.plot(target, nf_band, "o", color=colour, markersize=4)
+    axes.axhline(limits[f"nf{suffix}"], color="grey", linestyle="--", linewidth=0.8)
+    axes.axvline(target, color="grey", linewidth=0.5)
+    frequency_axis(axes, band["nf_ticks"])
     axes.set_ylabel("NF, 290 K source (dB)")
-    axes.set_title(f"noise figure (max {limits['nf']:g} dB at 1 GHz)", fontsize=10)
+    axes.set_title(f"noise figure (max {limits[f'nf{suffix}']:g} dB at {name})", fontsize=10)
     axes.grid(True, which="both", linewidth=0.3)
-    axes.legend(fontsize=8, title="at 1 GHz", title_fontsize=8)
-    save(figure, "curve_nf.png", "nf_sweep")
-    return nf_1g
+    axes.legend(fontsize=8, title=f"at {name}", title_fontsize=8)
+    save(figure, f"curve_nf{suffix}.png", bench, setting=band["setting"])
+    return rows
+
+
+def band_table(band, rows, nf_rows):
+    name = band["name"]
+    lines = [f"AT {name.upper()} ({band['setting']}), SPECIFICATION CORNERS",
+             f"{'':<10} {'at ' + name + ' (dB)':^22} {'peak gain':^14} {'-1 dB band (MHz)':^19} "
+             f"{'S11 minimum':^15} {'NF minimum':^14}",
+             f"{'corner':<10} {'gain':>6} {'S11':>7} {'NF':>6} {'dB':>6} {'MHz':>7} {'low':>9} {'high':>9} "
+             f"{'dB':>7} {'MHz':>7} {'dB':>6} {'MHz':>7}"]
+    for corner in SPEC_CORNERS:
+        row, nf = rows[corner], nf_rows[corner]
+        low, high = (text.replace(" MHz", "").replace(" ", "") for text in (row["low"], row["high"]))
+        lines.append(f"{corner:<10} {row['gain']:>6.2f} {row['s11']:>7.2f} {nf['nf']:>6.2f} {row['peak']:>6.2f} "
+                     f"{row['peak_frequency'] / 1e6:>7.0f} {low:>9} {high:>9} {row['s11_min']:>7.2f} "
+                     f"{row['s11_min_frequency'] / 1e6:>7.0f} {nf['nf_min']:>6.2f} "
+                     f"{nf['nf_min_frequency'] / 1e6:>7.0f}")
+    return lines
 
 
 # GAIN AGAINST TEMPERATURE AND SUPPLY
@@ -293,6 +367,73 @@ def startup(limits):
     return lines
 
 
+# BAND CHANGE
+def band_change(limits):
+    lines = [f"BAND EDGES (14 nH coil, amplifier running), RFOUT against its operating point in the new band, "
+             f"{SETTLE_WINDOW * 1e3:g} mV window (max {limits['band_settle']:g} us)",
+             f"{'':<10} {'BAND rising':^23} {'BAND falling':^23} {'worst':>11}",
+             f"{'corner':<10} {'peak mV':>11} {'settled ns':>11} {'peak mV':>11} {'settled ns':>11} "
+             f"{'ns':>11}"]
+    figure, axes = plt.subplots(3, 2, figsize=(9.0, 6.5), height_ratios=[3, 1.2, 2.2], sharey="row")
+    settles = {}
+    for corner in SPEC_CORNERS:
+        data, figures = load("band_step", corner)
+        time, band, out = data[:, 0], data[:, 1], data[:, 3]
+        where = f"band_step at {corner}"
+        out_low = figure_of(figures, "out_low_v", where)
+        out_high = figure_of(figures, "out_high_v", where)
+        rise, fall, worst = band_edges(time, band, out, out_low, out_high)
+        settles[corner] = (rise[1], fall[1])
+        lines.append(f"{corner:<10} {rise[0] * 1e3:>+11.2f} {nanoseconds(rise[1]):>11} "
+                     f"{fall[0] * 1e3:>+11.2f} {nanoseconds(fall[1]):>11} {nanoseconds(worst):>11}")
+
+        colour = COLOURS[corner]
+        for column, (start, end, reference, (_, settle)) in enumerate(
+                ((BAND_RISE, BAND_FALL, out_high, rise), (BAND_FALL, time[-1], out_low, fall))):
+            near = (time >= start - 20e-9) & (time <= end)
+            after = near & (time > start)
+            moments, error = time[near] - start, (out[near] - reference) * 1e3
+            axes[0, column].plot(moments * 1e9, error, color=colour, linewidth=1.0,
+                                 label=f"{corner}  {nanoseconds(settle)} ns")
+            if math.isfinite(settle):
+                axes[0, column].plot(settle * 1e9, np.interp(settle, moments, error), "o", color=colour,
+                                     markersize=4)
+            axes[1, column].plot(moments * 1e9, band[near], color=colour, linewidth=1.0)
+            axes[2, column].plot((time[after] - start) * 1e6, (out[after] - reference) * 1e3, color=colour,
+                                 linewidth=1.0)
+
+    finite = [settle for pair in settles.values() for settle in pair if math.isfinite(settle)]
+    span = max([10e-9] + [1.5 * settle for settle in finite])
+    for column, title in enumerate(("BAND rising, 1 GHz to 2.4 GHz band", "BAND falling, 2.4 GHz to 1 GHz band")):
+        top, middle, bottom = axes[:, column]
+        top.set_title(title, fontsize=10)
+        for panel in (top, bottom):
+            panel.axhspan(-SETTLE_WINDOW * 1e3, SETTLE_WINDOW * 1e3, color="grey", alpha=0.15, linewidth=0)
+            panel.axhline(0, color="grey", linewidth=0.5)
+            panel.grid(True, linewidth=0.3)
+        for panel in (top, middle):
+            panel.set_xlim(-2, span * 1e9)
+            panel.axvline(0, color="grey", linewidth=0.5)
+        top.legend(fontsize=7, title="settled (dot)", title_fontsize=7, loc="upper right")
+        middle.set_xlabel("time after the BAND edge (ns)")
+        middle.grid(True, linewidth=0.3)
+        bottom.set_xscale("log")
+        bottom.set_xticks([1e-3, 1e-2, 1e-1, 1, 10])
+        bottom.set_xticklabels(["0.001", "0.01", "0.1", "1", "10"])
+        bottom.xaxis.set_minor_formatter(matplotlib.ticker.NullFormatter())
+        bottom.set_xlim(1e-3, 30)
+        bottom.set_xlabel("time after the BAND edge (us)")
+    axes[0, 0].set_ylabel("RFOUT - op (mV)")
+    axes[1, 0].set_ylabel("BAND (V)")
+    axes[2, 0].set_ylabel("RFOUT - op (mV)")
+    save(figure, "curve_band_change.png", "band_step", setting="14 nH coil, 10 mV window shaded")
+
+    lines.append("A peak is the largest excursion from the operating point after the edge; 'settled' is when RFOUT "
+                 "last enters the window, interpolated between samples, and 'never' a trace still outside at the "
+                 "phase's end.")
+    return lines
+
+
 def main():
     if not CONFIG.is_file():
         fail(f"{CONFIG} is missing; make curves writes it")
@@ -301,31 +442,31 @@ def main():
     for name in SPEC_CORNERS:
         if name not in names:
             fail(f"corner {name} is not in {CONFIG}")
-    limits = {"gain": limit(specs, "ac.gain_db", "min"), "s11": limit(specs, "ac.s11_db", "max"),
-              "nf": limit(specs, "noise.nf_db", "max"), "settle": limit(specs, "supply.settle_us", "max")}
+    limits = {"settle": limit(specs, "supply.settle_us", "max"),
+              "band_settle": limit(specs, "band.band_settle_us", "max")}
+    for band in BANDS:
+        suffix = band["suffix"]
+        limits[f"gain{suffix}"] = limit(specs, f"ac{suffix}.gain_db", "min")
+        limits[f"s11{suffix}"] = limit(specs, f"ac{suffix}.s11_db", "max")
+        limits[f"nf{suffix}"] = limit(specs, f"noise{suffix}.nf_db", "max")
 
     # Every run is read once before any figure is drawn, so a missing one leaves all figures as they were.
-    for bench, runs in (("gain_sweep", names), ("nf_sweep", SPEC_CORNERS), ("startup", SPEC_CORNERS)):
+    for bench, runs in (("gain_sweep", names), ("nf_sweep", SPEC_CORNERS), ("gain_sweep_2g4", SPEC_CORNERS),
+                        ("nf_sweep_2g4", SPEC_CORNERS), ("startup", SPEC_CORNERS), ("band_step", SPEC_CORNERS)):
         for name in runs:
             load(bench, name)
 
-    rows = gain_s11(limits)
-    nf_1g = noise_figure(limits)
-    lines = ["extracted lna, signoff sim build/curves/curves.toml BENCH --corner CORNER --samples 0", "",
-             "AT 1 GHZ, SPECIFICATION CORNERS",
-             f"{'corner':<10} {'gain':>9} {'S11':>10} {'NF':>8} {'peak gain':>10} {'at':>9} "
-             f"{'-1 dB low':>11} {'-1 dB high':>11}"]
-    for corner in SPEC_CORNERS:
-        row = rows[corner]
-        lines.append(f"{corner:<10} {row['gain']:>6.2f} dB {row['s11']:>7.2f} dB {nf_1g[corner]:>5.2f} dB "
-                     f"{row['peak']:>7.2f} dB {row['peak_frequency'] / 1e6:>5.0f} MHz "
-                     f"{row['low']:>11} {row['high']:>11}")
-    lines.append("The -1 dB edges are taken from the peak gain of the 100 MHz to 3 GHz sweep; "
+    lines = ["extracted lna, signoff sim build/curves/curves.toml BENCH --corner CORNER --samples 0"]
+    for band in BANDS:
+        lines += [""] + band_table(band, gain_s11(limits, band), noise_figure(limits, band))
+    lines.append("The -1 dB edges are taken from the peak gain of each band's gain sweep; "
                  "an edge outside the sweep is given as a bound.")
     lines.append("")
     lines += gain_temperature_supply(limits, corners)
     lines.append("")
     lines += startup(limits)
+    lines.append("")
+    lines += band_change(limits)
 
     text = "\n".join(lines) + "\n"
     (RUNS / "summary.txt").write_text(text)

@@ -36,7 +36,7 @@ rm -rf "$out"
 mkdir -p "$out"
 {
     echo 'include = "signoff/lna.toml"'
-    for bench in gain_sweep nf_sweep startup; do
+    for bench in gain_sweep nf_sweep gain_sweep_2g4 nf_sweep_2g4 startup band_step; do
         printf '\n[[bench]]\nname = "%s"\ndeck = "benches/curves/%s.sp"\n' "$bench" "$bench"
     done
     while IFS=: read -r name temp vdd; do
@@ -68,18 +68,32 @@ lane() {
 }
 
 # RUNS
-# Three lanes at most, one per bench, since the machine is shared.
+# One lane per bench, the longest first, and three at once at most, since the machine is shared.
+# After a failure no further lane starts, and the ones running finish.
 sweep_corners="$spec_corners $(cut -d: -f1 <<< "$points" | tr '\n' ' ')"
-lane gain_sweep $sweep_corners &
-gain_pid=$!
-lane nf_sweep $spec_corners &
-nf_pid=$!
-lane startup $spec_corners &
-startup_pid=$!
+lanes="startup:$spec_corners
+band_step:$spec_corners
+gain_sweep:$sweep_corners
+nf_sweep:$spec_corners
+gain_sweep_2g4:$spec_corners
+nf_sweep_2g4:$spec_corners"
 
 failed=0
-for pid in $gain_pid $nf_pid $startup_pid; do
-    wait "$pid" || failed=1
+running=0
+while IFS=: read -r bench corners; do
+    if [ "$running" -eq 3 ]; then
+        wait -n || failed=1
+        running=$((running - 1))
+    fi
+    if [ "$failed" -ne 0 ]; then
+        break
+    fi
+    lane "$bench" $corners < /dev/null &
+    running=$((running + 1))
+done <<< "$lanes"
+while [ "$running" -gt 0 ]; do
+    wait -n || failed=1
+    running=$((running - 1))
 done
 if [ "$failed" -ne 0 ]; then
     echo "curves: a run failed, no plots written" >&2

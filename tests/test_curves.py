@@ -455,6 +455,20 @@ def s11_2g4(frequency, corner):
     return -20 + 30 * np.abs(np.log10(frequency / MATCH_2G4[corner]))
 
 
+MODEL_OFFSETS = {"tt": (0.05, -0.08), "slow_hot": (-0.1, 0.2), "slow_cold": (0.0, 0.3), "fast_cold": (0.2, -0.3)}
+MODEL_FREQUENCY = 0.4e9 + 50e6 * np.arange(51)   # to 2.9 GHz, inside the synthetic sweep's 2.985 GHz
+
+
+def write_model(runs, corner, gain, gain_2g4, header=" ".join(plot.MODEL_HEADER)):
+    folder = runs / "model" / corner
+    folder.mkdir(parents=True, exist_ok=True)
+    points = len(MODEL_FREQUENCY)
+    rows = np.column_stack([MODEL_FREQUENCY, gain, np.full(points, -20.0), gain_2g4, np.full(points, -15.0)])
+    lines = [header] + [" ".join(f"{value:.6e}" for value in row) for row in rows]
+    (folder / "model.txt").write_text("\n".join(lines) + "\n")
+    return folder / "model.txt"
+
+
 def write_project(root):
     (root / "limits.toml").write_text(corner_table(SPEC_CORNERS) + "".join(
         f'\n[[spec]]\nfigure = "{figure}"\n{key} = {value}\n'
@@ -489,6 +503,15 @@ def write_project(root):
         assert match in nf_frequency
         write_run(plot.RUNS, "nf_sweep_2g4", corner, np.column_stack([nf_frequency, nf_2g4(nf_frequency, corner)]),
                   nf_db=nf_2g4(2.4e9, corner))
+
+    # MODEL
+    # The transistors' curves moved by a known offset in each band
+    for corner, (temp, vdd) in SPEC_CORNERS.items():
+        centre = on_grid(frequency, CENTRES[corner])
+        top = PEAK + temp / 100 + (vdd - 1.8)
+        offset, offset_2g4 = MODEL_OFFSETS[corner]
+        write_model(plot.RUNS, corner, resonance(MODEL_FREQUENCY, centre, QUALITY, top) + offset,
+                    low_pass(MODEL_FREQUENCY, corner) + offset_2g4)
     return frequency
 
 
@@ -511,7 +534,7 @@ def test_summary_from_runs(project):
     assert [line.split()[0] for line in temperatures] == ["-40", "27", "105"]
     assert sorted(path.name for path in (project / "doc").iterdir()) == [
         "curve_band_change.png", "curve_gain_s11.png", "curve_gain_s11_2g4.png", "curve_gain_temp_supply.png",
-        "curve_nf.png", "curve_nf_2g4.png", "curve_startup.png"]
+        "curve_model.png", "curve_nf.png", "curve_nf_2g4.png", "curve_startup.png"]
 
 
 def table_row(summary, title, corner):
@@ -576,3 +599,56 @@ def test_missing_spec_corner_fails(project):
     with pytest.raises(SystemExit, match="fast_cold"):
         plot.main()
     assert list((project / "doc").iterdir()) == []
+
+
+# MODEL AGAINST TRANSISTORS
+def test_model_difference_known_answer():
+    frequency = 1e8 * 10 ** (np.arange(0, 301) / 200)   # 100 MHz to 3.16 GHz
+    gain = 20 - 2 * np.log10(frequency / 1e9)           # a line in log frequency, so the interpolation is exact
+    model_frequency = np.array([0.5e9, 1.0e9, 2.4e9])
+    model_gain = 20 - 2 * np.log10(model_frequency / 1e9) + np.array([0.3, -0.1, 0.0])
+    assert plot.model_difference(model_frequency, model_gain, frequency, gain) == pytest.approx([0.3, -0.1, 0.0],
+                                                                                                  abs=1e-9)
+
+
+def test_model_outside_the_sweep_fails():
+    frequency = np.array([1e8, 1e9, 3e9])
+    with pytest.raises(SystemExit, match="outside"):
+        plot.model_difference(np.array([0.4e9, 3.4e9]), np.zeros(2), frequency, np.zeros(3))
+
+
+def test_model_table_signs_and_bands(project):
+    write_project(project)
+    plot.main()
+    summary = (plot.RUNS / "summary.txt").read_text().splitlines()
+    start = summary.index(next(line for line in summary if line.startswith("MODEL AGAINST TRANSISTORS")))
+    rows = [line.split() for line in summary[start + 2:start + 10]]
+    for corner, (offset, offset_2g4) in MODEL_OFFSETS.items():
+        first = next(row for row in rows if row[0] == corner and row[1] == "1")
+        second = next(row for row in rows if row[0] == corner and row[1] == "2.4")
+        assert float(first[-2]) == pytest.approx(offset, abs=0.006)
+        assert float(second[-2]) == pytest.approx(offset_2g4, abs=0.006)
+        assert float(first[-1]) == pytest.approx(offset, abs=0.006)
+    assert (project / "doc" / "curve_model.png").is_file()
+
+
+@pytest.mark.parametrize("case", ["missing", "header", "garbled", "columns", "falling"])
+def test_bad_model_run_draws_nothing(project, case):
+    write_project(project)
+    path = plot.RUNS / "model" / "slow_cold" / "model.txt"
+    lines = path.read_text().splitlines()
+    if case == "missing":
+        path.unlink()
+    elif case == "header":
+        path.write_text("\n".join(lines[1:]) + "\n")
+    elif case == "garbled":
+        lines[5] = lines[5].replace("e", "x", 1)
+        path.write_text("\n".join(lines) + "\n")
+    elif case == "columns":
+        path.write_text("\n".join([lines[0]] + [" ".join(line.split()[:4]) for line in lines[1:]]) + "\n")
+    else:
+        lines[3], lines[4] = lines[4], lines[3]
+        path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(SystemExit):
+        plot.main()
+    assert not list((project / "doc").glob("*.png"))

@@ -34,6 +34,7 @@ BANDS = [
      "gain_ticks": [1e8, 2e8, 5e8, 1e9, 2e9, 4e9, 6e9], "nf_ticks": [5e8, 7e8, 1e9, 1.5e9, 2e9, 3e9, 4e9, 5e9]},
 ]
 FIGURE_LINE = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$")
+MODEL_HEADER = ["frequency_hz", "gain_db", "s11_db", "gain_2g4_db", "s11_2g4_db"]   # benches/model/frequency.sv
 
 
 def fail(message):
@@ -89,6 +90,33 @@ def load(bench, corner):
     if figures.get("points") != len(data):
         fail(f"{path} has {len(data)} rows, its run printed points = {figures.get('points')}")
     return data, figures
+
+
+def load_model(corner):
+    """The model's node solution over frequency at one corner: frequency, then gain and S11 in each band."""
+    path = RUNS / "model" / corner / "model.txt"
+    if not path.is_file():
+        fail(f"{path} is missing; make curves runs the model first")
+    lines = path.read_text().splitlines()
+    if not lines or lines[0].split() != MODEL_HEADER:
+        fail(f"{path} does not begin with the header {' '.join(MODEL_HEADER)}")
+    try:
+        data = np.loadtxt(lines[1:], ndmin=2)
+    except ValueError as error:
+        fail(f"{path} is garbled: {error}")
+    if data.shape[0] < 2 or data.shape[1] != len(MODEL_HEADER) or not np.all(np.isfinite(data)):
+        fail(f"{path} must hold two rows or more of {len(MODEL_HEADER)} finite numbers")
+    if np.any(np.diff(data[:, 0]) <= 0):
+        fail(f"{path}: the frequencies do not rise")
+    return data
+
+
+def model_difference(model_frequency, model_gain, frequency, gain):
+    """Model less transistors at the model's frequencies, the transistors' sweep interpolated in log frequency."""
+    if model_frequency[0] < frequency[0] or model_frequency[-1] > frequency[-1]:
+        fail(f"the model's {model_frequency[0] / 1e9:g} to {model_frequency[-1] / 1e9:g} GHz reach outside the "
+             f"transistors' sweep of {frequency[0] / 1e9:g} to {frequency[-1] / 1e9:g} GHz")
+    return model_gain - np.interp(np.log(model_frequency), np.log(frequency), gain)
 
 
 def figure_of(figures, name, where):
@@ -434,6 +462,50 @@ def band_change(limits):
     return lines
 
 
+# MODEL AGAINST TRANSISTORS
+def model_agreement():
+    figure, axes = plt.subplots(2, 2, figsize=(9, 7), sharex="col")
+    lines = ["MODEL AGAINST TRANSISTORS (model/lna.sv node solution, extracted lna)",
+             "corner     band      model dB  transistors dB  difference dB  worst 0.5-3 GHz dB"]
+    for column, band in enumerate(BANDS):
+        suffix, target, name = band["suffix"], band["frequency"], band["name"]
+        gain_axes, difference_axes = axes[0, column], axes[1, column]
+        for corner in SPEC_CORNERS:
+            model = load_model(corner)
+            data, figures = load(f"gain_sweep{suffix}", corner)
+            model_frequency, model_gain = model[:, 0], model[:, 1 + 2 * column]
+            difference = model_difference(model_frequency, model_gain, data[:, 0], data[:, 1])
+            colour = COLOURS[corner]
+            gain_axes.plot(data[:, 0], data[:, 1], color=colour, label=f"{corner}, transistors")
+            gain_axes.plot(model_frequency, model_gain, color=colour, linestyle="--", label=f"{corner}, model")
+            difference_axes.plot(model_frequency, difference, color=colour, label=corner)
+            model_band = float(np.interp(np.log(target), np.log(model_frequency), model_gain))
+            transistors = figure_of(figures, "gain_db", f"gain_sweep{suffix} at {corner}")
+            worst = difference[model_frequency >= 0.5e9]
+            worst = worst[np.argmax(np.abs(worst))]
+            lines.append(f"{corner:<10} {name:<8} {model_band:9.2f} {transistors:15.2f} {model_band - transistors:14.3f}"
+                         f" {worst:19.3f}")
+        gain_axes.set_title(f"{name} band ({band['setting']}): gain", fontsize=10)
+        gain_axes.set_ylabel("gain, Vout / (EMF / 2) (dB)")
+        gain_axes.set_xlim(0.4e9, 3.0e9)
+        gain_axes.set_ylim(5, 21)
+        difference_axes.set_title("model less transistors", fontsize=10)
+        difference_axes.set_ylabel("difference (dB)")
+        difference_axes.set_xlabel("frequency (GHz)")
+        difference_axes.axhline(0.0, color="grey", linewidth=0.5)
+        for limit_line in (-0.5, 0.5):
+            difference_axes.axhline(limit_line, color="grey", linestyle="--", linewidth=0.8)
+        for each in (gain_axes, difference_axes):
+            each.axvline(target, color="grey", linewidth=0.5)
+            each.grid(True, linewidth=0.3)
+        difference_axes.xaxis.set_major_formatter(matplotlib.ticker.FuncFormatter(lambda value, _: f"{value / 1e9:g}"))
+        gain_axes.legend(fontsize=6, ncol=2)
+        difference_axes.legend(fontsize=7)
+    save(figure, "curve_model.png", "gain_sweep, gain_sweep_2g4 and model", setting="model dashed")
+    lines.append("The model bench's gain_err_db and gain_2g4_err_db compare the model's tone with the ac decks.")
+    return lines
+
+
 def main():
     if not CONFIG.is_file():
         fail(f"{CONFIG} is missing; make curves writes it")
@@ -455,6 +527,8 @@ def main():
                         ("nf_sweep_2g4", SPEC_CORNERS), ("startup", SPEC_CORNERS), ("band_step", SPEC_CORNERS)):
         for name in runs:
             load(bench, name)
+    for name in SPEC_CORNERS:
+        load_model(name)
 
     lines = ["extracted lna, signoff sim build/curves/curves.toml BENCH --corner CORNER --samples 0"]
     for band in BANDS:
@@ -467,6 +541,8 @@ def main():
     lines += startup(limits)
     lines.append("")
     lines += band_change(limits)
+    lines.append("")
+    lines += model_agreement()
 
     text = "\n".join(lines) + "\n"
     (RUNS / "summary.txt").write_text(text)

@@ -67,6 +67,34 @@ lane() {
     done
 }
 
+# MODEL, CORNER AFTER CORNER
+# The model bench makes the corner's parameters, and benches/model/frequency.sv solves the model with them
+# over frequency in both bands, for the comparison with the transistors' gain sweeps.
+model_lane() {
+    local corner run keep
+    for corner in "$@"; do
+        run=build/signoff/curves.sim.model/spec/model/$corner
+        keep=$out/model/$corner
+        mkdir -p "$keep"
+        if ! signoff sim "$config" model --corner "$corner" --samples 0 > "$keep/sim.log" 2>&1; then
+            echo "curves: model at $corner failed:" >&2
+            head -n 3 "$keep/sim.log" >&2
+            return 1
+        fi
+        if [ ! -s "$run/lna_params.svh" ]; then
+            echo "curves: the model bench at $corner wrote no $run/lna_params.svh" >&2
+            return 1
+        fi
+        cp "$run/lna_params.svh" "$keep/"
+        if ! iverilog -g2012 -I "$keep" -o "$keep/frequency.vvp" model/lna.sv benches/model/frequency.sv \
+                > "$keep/iverilog.log" 2>&1 || ! vvp -n "$keep/frequency.vvp" > "$keep/model.txt" 2> "$keep/vvp.log"; then
+            echo "curves: the model's frequency sweep at $corner failed; see $keep" >&2
+            return 1
+        fi
+        grep "^model $corner:" "$keep/sim.log" || true
+    done
+}
+
 # RUNS
 # One lane per bench, the longest first, and three at once at most, since the machine is shared.
 # After a failure no further lane starts, and the ones running finish.
@@ -76,7 +104,8 @@ band_step:$spec_corners
 gain_sweep:$sweep_corners
 nf_sweep:$spec_corners
 gain_sweep_2g4:$spec_corners
-nf_sweep_2g4:$spec_corners"
+nf_sweep_2g4:$spec_corners
+model:$spec_corners"
 
 failed=0
 running=0
@@ -88,7 +117,11 @@ while IFS=: read -r bench corners; do
     if [ "$failed" -ne 0 ]; then
         break
     fi
-    lane "$bench" $corners < /dev/null &
+    if [ "$bench" = model ]; then
+        model_lane $corners < /dev/null &
+    else
+        lane "$bench" $corners < /dev/null &
+    fi
     running=$((running + 1))
 done <<< "$lanes"
 while [ "$running" -gt 0 ]; do

@@ -3,8 +3,8 @@
 `include "lna_params.svh"
 
 module lna_frequency;
-  localparam integer POINTS = 61;
-  localparam real START = 0.4e9, STOP = 3.4e9;   // 50 MHz apart
+  localparam integer POINTS = 53;
+  localparam real START = 0.4e9, STOP = 3.0e9;   // 50 MHz apart, inside the transistors' sweeps
 
   initial $display("frequency_hz gain_db s11_db gain_2g4_db s11_2g4_db");
 
@@ -19,5 +19,5 @@ module lna_frequency;
                                   dut.gain_db[1], dut.s11_db[1]);
   end
 
-  initial #(POINTS + 1) $finish;
+  initial #(POINTS + 1) $finish(0);
 endmodule

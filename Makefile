@@ -5,7 +5,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 BENCHES := ac noise ac_2g4 noise_2g4 band poly_noise supply loop vdd_sweep function twotone bias_op replica_op model
 CORNER ?= tt
 
-.PHONY: test unit model-check signoff typical crossings mismatch plot-packages curves linearity layout plots sizing-sweeps sizing-fit sizing clean
+.PHONY: test unit model-check signoff typical crossings mismatch plot-packages curves linearity layout plots antenna sizing-sweeps sizing-fit sizing clean
 
 # CI ENTRY
 test: build/sizing/nfet_params.json layout unit signoff
@@ -31,6 +31,11 @@ layout:
 
 plots: layout
 	$(KLAYOUT_PYTHON) layout/render.py build/layout/lna.gds doc/lna_layout.png 1400 480
+
+# Kit's antenna rules in Magic, outside CI, on a probe cell that must fail and then on lna
+antenna: layout
+	$(KLAYOUT_PYTHON) layout/antenna_cells.py build/antenna build/layout/lna.gds
+	$(PYTHON) layout/antenna.py
 
 # RESULTS AT ONE CORNER
 # Every target that simulates the drawn lna draws it first, so each runs on a fresh clone.

@@ -18,7 +18,7 @@ LAYER = {
     "boundary": (235, 4),
 }
 LABEL = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5), "met5": (72, 5)}
-METALS = ["li", "met1", "met2", "met3", "met4"]
+METALS = ["li", "met1", "met2", "met3", "met4", "met5"]
 
 # CUTS BETWEEN METALS
 # cut layer, size, spacing, enclosure by the lower and by the upper metal (the larger of each
@@ -28,6 +28,7 @@ CUT = {
     ("met1", "met2"): ("via1", 0.15, 0.17, 0.085, 0.085),
     ("met2", "met3"): ("via2", 0.20, 0.20, 0.085, 0.065),
     ("met3", "met4"): ("via3", 0.20, 0.20, 0.09, 0.065),
+    ("met4", "met5"): ("via4", 0.80, 0.80, 0.19, 0.31),
 }
 
 

@@ -1,0 +1,31 @@
+# A Tcl error would not stop Magic, which would then exit with status 0, so every step is caught
+# and ends the run with status 1.
+if {[catch {
+    crashbackups stop
+    drc off
+    units internal
+    snap internal
+
+    # READ
+    gds read $env(ANTENNA_GDS)
+    set cell $env(ANTENNA_CELL)
+    if {[lsearch -exact [cellname list allcells] $cell] < 0} {
+        error "$env(ANTENNA_GDS) holds no cell $cell"
+    }
+    load $cell
+    select top cell
+    expand
+    puts "antenna-unit [cif scale out]"
+
+    # EXTRACT AND CHECK
+    # The debug option is what makes Magic print each violation, on stderr.
+    extract do local
+    extract no all
+    extract all
+    antennacheck debug
+    antennacheck
+} message]} {
+    puts stderr "antenna.tcl: $message"
+    exit 1
+}
+quit -noprompt

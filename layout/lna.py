@@ -107,15 +107,24 @@ def draw(drawing):
     drawing.rect(top, "met4", box(min(points) - 0.4, channel - 0.4, max(points) + 0.4, channel + 0.4))
     drawing.label(top, "met4", "VBIAS", points[0], channel)
 
+    # The EN run is long against its six small gates, so each riser stops on a met4 pad below the run
+    # and reaches it through a met5 jumper. The run then meets the gates only when met5 is etched.
+    # Via3 sits beside via4 on the pad, because Magic counts a stacked pair as more via area than
+    # three gates of EN may carry.
     channel = channel - 6.0
+    pad_y = channel - 2.6
     points = []
     for device in (replica, bias):
         shape = pin_box(device, "EN")
         x = shape.center().x
-        drawing.rect(top, "met3", box(x - 0.3, shape.bottom, x + 0.3, channel + 0.5))
-        drawing.via_at(top, "met3", "met4", x, channel, 0.8, 0.8)
+        drawing.rect(top, "met3", box(x - 0.3, shape.bottom, x + 0.3, pad_y - 1.0))
+        drawing.via_at(top, "met3", "met4", x, pad_y - 1.4, 0.8, 0.8)
+        drawing.rect(top, "met4", box(x - 0.72, pad_y - 1.8, x + 0.72, pad_y))
+        drawing.via_at(top, "met4", "met5", x, pad_y, 1.44, 1.44)
+        drawing.via_at(top, "met4", "met5", x, channel, 1.44, 1.44)
+        drawing.rect(top, "met5", box(x - 0.8, pad_y - 0.8, x + 0.8, channel + 0.8))
         points.append(x)
-    drawing.rect(top, "met4", box(min(points) - 0.4, channel - 0.4, right, channel + 0.4))
+    drawing.rect(top, "met4", box(min(points) - 0.72, channel - 0.4, right, channel + 0.4))
     drawing.pin(top, "met4", "EN", box(right - 2.0, channel - 0.4, right, channel + 0.4))
 
     # BAND

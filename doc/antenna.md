@@ -8,13 +8,7 @@ Magic judges each net once, from the first gate it meets, so gates that a jumper
 
 ## Result
 
-There is one antenna violation in lna.
-
-| Net | Layer | Ratio | Limit | Magic's cell | Gate at (um) |
-|---|---|---|---|---|---|
-| EN | metal4 | 417.8 | 400 | pfet_l0p15_w1_0 | 204.02, 19.50 |
-
-Magic's cell is the device instance from which it judged the net, and the position is that of one gate of the group, in lna's frame.
+There are no antenna violations in lna.
 
 ## Probe
 

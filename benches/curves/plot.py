@@ -501,7 +501,7 @@ def model_agreement():
         difference_axes.xaxis.set_major_formatter(matplotlib.ticker.FuncFormatter(lambda value, _: f"{value / 1e9:g}"))
         gain_axes.legend(fontsize=6, ncol=2)
         difference_axes.legend(fontsize=7)
-    save(figure, "curve_model.png", "gain_sweep, gain_sweep_2g4 and model", setting="model dashed")
+    save(figure, "curve_model.png", "gain_sweep*, model", setting="model dashed")
     lines.append("The model bench's gain_err_db and gain_2g4_err_db compare the model's tone with the ac decks.")
     return lines
 

@@ -61,8 +61,8 @@ The plan was reviewed before any design work by reviewers who took no part in it
      - Row nf on the extracted lna and row poly_noise on the leaf schematics, at every corner.
    * - Eq. 2 alone reads Rp about 25 % high at 1 GHz, because the drain lags and Cgd then adds real conductance at the gate, so a model built on it reads about 1 dB high.
      - blocks model_gain
-     - The model solves the gate and drain nodes at 1 GHz in complex numbers, with Cgd including its overlap (cgd plus cgdo from M1's probes: 158 fF at tt).
-     - Row model_gain at every corner: 0.057, 0.081, 0.061 and 0.041 dB at tt, slow_hot, slow_cold and fast_cold (limit 0.5 dB), with the core of the second band. model/lna_tb.sv checks the solution's low-frequency limit against eqs. 2 and 7 (Rp within 0.1 %, gain within 0.01 dB).
+     - The model solves the gate and drain nodes at each band's frequency in complex numbers, with Cgd including its overlap (cgdo less BSIM4's intrinsic cgd probe, which is dQg/dVd: 61 fF at tt, doc/notes/model-cgd-sign.md).
+     - Row model_gain at every corner: 0.002, 0.005, 0.023 and 0.007 dB at tt, slow_hot, slow_cold and fast_cold (limit 0.5 dB), with the core of the second band. model/lna_tb.sv checks the solution's low-frequency limit against eqs. 2 and 7 in both bands (Rp within 0.1 %, gain within 0.01 dB).
    * - Gate-to-drain strip capacitance in M1 costs 0.2 dB of gain when it bridges GATE and RFOUT, but only 0.04 dB when counted as two grounded capacitances.
      - risks model_gain
      - The model bench reads the extracted capacitors pair by pair, gate to drain into the feedback branch.
@@ -78,7 +78,7 @@ The plan was reviewed before any design work by reviewers who took no part in it
    * - The model bench takes every net outside its signal nets as AC ground, so Cgs' through the band switch reads as grounded and the switch's on resistance is lost, which breaks model_gain at slow_hot.
      - blocks model_gain
      - The switch's drain is a node of the model bench, read pair by pair from the extraction (37.5 fF to ground, 39.9 fF beside Cgs'). The model's Cgs' branch is the MIM in series with the switch's on resistance, 1/gds from a block run of the switch with BAND low (5.3, 8.2, 5.1 and 2.4 ohm at the four corners).
-     - Row model_gain at every corner (0.081 dB worst). tests/test_model_params.py reads a netlist with one known series branch and refuses Cgs' to ground once the switch exists; model/lna_tb.sv checks Cgs' through a 30 ohm switch against its shunt equivalent within 1e-6 dB. The 2.4 GHz agreement waits for the model's BAND input (signoff/pending).
+     - Row model_gain at every corner (0.081 dB worst). tests/test_model_params.py reads a netlist with one known series branch and refuses Cgs' to ground once the switch exists; model/lna_tb.sv checks Cgs' through a 30 ohm switch against its shunt equivalent within 1e-6 dB. With BAND the model carries the open switch in series with Cgs' (83, 95, 87 and 73 fF from a block run with BAND high), and the project's row model_gain_2g4 holds its 2.4 GHz gain to the extracted lna's: 0.084, 0.074, 0.054 and 0.085 dB. model/lna_tb.sv checks the 2.4 GHz solution against the 1 GHz solution of a circuit moved to 2.4 GHz with the 2.4 GHz coil and the open switch folded into the gate, within 1e-6 dB.
    * - A 5 ohm switch leaves about 0.27 pF on the gate with BAND high and costs 0.5 dB at 2.4 GHz; the band solution also lacks the RFIN node, so the sizing buys shunt with a wider switch.
      - risks the 2.4 GHz gain row
      - The kit's switch has about half the Ron*W that the case assumed (0.63 kohm*um at tt, 0.99 at slow_hot), so the 120 um switch gives 8.2 ohm at slow_hot and leaves 74 to 90 fF in series with Cgs' at 2.4 GHz. The sizing's band solution carries the RFIN node (138 fF) and the extracted wiring.

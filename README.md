@@ -56,9 +56,9 @@ M1, MR and MD are at L = 0.2 um rather than the kit's shortest 0.15 um. At this 
 | Band | BAND | Off-chip series coil | Switch |
 |---|---|---|---|
 | 1 GHz | low | 14 nH, Q of 8 at 1 GHz (11 ohm of series loss) | on: 5.3, 8.2, 5.1 and 2.4 ohm at tt, slow_hot, slow_cold and fast_cold, in series with Cgs' |
-| 2.4 GHz | high | 4.7 nH, Q of 8 at 2.4 GHz (8.9 ohm of series loss) | off: 82, 90, 87 and 74 fF of drain junction and overlap in series with Cgs' |
+| 2.4 GHz | high | 4.7 nH, Q of 8 at 2.4 GHz (8.86 ohm of series loss) | off: 83, 95, 87 and 73 fF of drain junction and overlap in series with Cgs' |
 
-The on resistance is 1/gds of the switch at the model bench's operating point (figure model.r_switch_ohm, leaf schematics). The off capacitance comes from `make sizing`, which reads it from the kit's sweeps of the switch. BAND may change while the amplifier runs: RFOUT steps by 12 to 31 mV at each edge and is back within 10 mV of its operating point within 3 ns (band bench), with a residual of about 5 mV that decays through Rbig in about 3 us.
+Both come from the model bench's block runs on the leaf schematics at each corner: the on resistance is 1/gds of the switch with BAND low (figure model.r_switch_ohm), and the off capacitance is the drain junction, overlap and intrinsic gate-drain capacitance of the switch with BAND high (figure model.c_switch_off_ff). BAND may change while the amplifier runs: RFOUT steps by 12 to 31 mV at each edge and is back within 10 mV of its operating point within 3 ns (band bench), with a residual of about 5 mV that decays through Rbig in about 3 us.
 
 ## Layout
 
@@ -72,13 +72,38 @@ The layout is written in klayout.db scripts under layout/, one per block and one
 | lna_core | 66 x 66 um | M1 as one row of 102 fingers along the VSS rail, the end fingers dummies, drain band on the row's upper half; the 17 resistor units in one row of 19 just above it with a dummy at each end, every RFOUT head facing the drain band; Cfb and Cgs' above the resistors, beside each other with a VDD shield between them; the switch and its inverter under Cgs' |
 | lna_replica | 90 x 72.5 um | MR and MD in a row of 2.6 um fingers behind dummies, in line with M1's row at the core's right edge; OTA pair and pfet mirror each A B B A; load and reference strings in one row of 10 units; Cc |
 | lna_bias | 117 x 90 um | MB1 in the middle of eight MB2 instances, dummies at the row ends; MI above MB1 with its cascode; MP1 and MP2 alternating in four rows; RB in a row of three units |
-| lna | 387 x 104 um | The four blocks on one VSS line, VDD joined above them, VBIAS and EN on met4 above the core and replica, BAND on met3 from the core to the top edge |
+| lna | 387 x 104 um | The four blocks on one VSS line, VDD joined above them, VBIAS and EN on met4 above the core and replica (EN's risers reach its run through met5 jumpers), BAND on met3 from the core to the top edge |
 
 The drawn area is 40,383 um2 (figure lna.area_um2 of `signoff run signoff/lna_drawn.toml`). DRC is clean in the kit's KLayout deck and Magic's rules, and LVS matches, for lna and for each block on its own.
+
+signoff does not run antenna rules, so we check the drawn lna against the kit's antenna rules with Magic outside CI (`make antenna`, record in [doc/antenna.md](doc/antenna.md)). Magic judges each net from one gate only, so the check runs on a copy of lna cut above each metal in turn, after a probe cell that it must flag. It finds no violation. The EN run on met4 once read 418 against the limit of 400, and now reaches its six gates through met5 jumpers (doc/notes/layout-en-antenna.md).
 
 RFOUT is short. In the netlist extracted from the drawn lna (`signoff extract signoff/lna_drawn.toml lna`, capacitance only), RFOUT has 57 fF to VSS, most of it M1's own strips and drain band, against 137 fF in the previous core of 6.4 um fingers. GATE has 60 fF to VSS and 12 fF to RFOUT. With the mixer's 150 fF, the resistor ends, M1's drain junction (66 fF) and its Cgd (66 fF), RFOUT carries 0.35 pF against 178 ohm at tt, a drain pole near 2.5 GHz (hand figure from the model bench's parameters at tt). `make sizing` gives 2.67, 2.14, 2.33 and 3.37 GHz at tt, slow_hot, slow_cold and fast_cold in its nodal solution with the same wiring. The previous core's pole was near 1.2 GHz.
 
 Each finger of M1 is contacted at one end at the generator's pitch. The capacitance-only extraction does not carry that gate resistance, about 2 ohm for 2.6 um fingers at L = 0.2 um, which we estimate, without simulation, at under 0.1 dB of noise figure and gain.
+
+## Placing the IP
+
+We deliver the top cell lna in three views. `make layout` draws build/layout/lna.gds and writes its abstract, build/layout/lna.lef, beside it (layout/lef.py). Neither file is committed. The netlist that LVS compares is spice/lna.spice, which instantiates the four leaf blocks from their own files in spice/.
+
+| View | File | Use |
+|---|---|---|
+| LEF | build/layout/lna.lef | placement and routing: size, pins and obstructions |
+| GDS | build/layout/lna.gds | merged into the chip's layout |
+| SPICE | spice/lna.spice with spice/lna_core.spice, lna_bias.spice, lna_replica.spice and lna_gate_bias.spice | chip-level LVS and simulation |
+
+The macro is a block of 386.815 by 104.4 um with its origin at the lower left corner. Each pin holds all of its net's metal on the pin's layer, so VDD and VSS also reach into the cell. All other metal on li1 and met1 to met5 is obstruction. signoff's lef check judges the LEF against the GDS in every CI run (`signoff run signoff/lna_drawn.toml`).
+
+| Port | Direction | Use | Layer | Where it meets the outline |
+|---|---|---|---|---|
+| RFIN | input | signal | met4 | a strip along the left edge, 0.52 to 1.0 um in, from y = 4.06 to 100.34 um |
+| RFOUT | output | signal | met4 | bottom edge, x = 146.095 to 146.695 um |
+| EN | input | signal | met4 | right edge, y = 95.0 to 95.8 um |
+| BAND | input | signal | met3 | top edge, x = 171.765 to 172.365 um |
+| VDD | inout | power | met2 | right edge, y = 87.0 to 90.0 um |
+| VSS | inout | ground | met2 | bottom edge, a rail 3 um high along the full width |
+
+The source and the series coil sit on the pad side of RFIN, and BAND must select the band that the coil is built for: 14 nH with a Q of 8 (11 ohm of series loss) with BAND low, or 4.7 nH with a Q of 8 at 2.4 GHz (8.86 ohm) with BAND high. EN and BAND are 1.8 V CMOS inputs, and RFOUT is designed for the mixer's 150 fF. The pad, its ESD protection and the package are not part of the IP, and their capacitance at RFIN moves the match.
 
 ## Results
 
@@ -97,7 +122,7 @@ Every figure below comes from `make typical CORNER=<corner>`, which runs `signof
 | Least Re(Z) into RFOUT, 10 MHz to 20 GHz (ac) | 0 min | 4.23 | 3.16 | 3.29 | 5.81 | | ohm | extracted |
 | Noise figure at 1 GHz, 290 K source (noise) | 5.0 max | 3.39 | 4.45 | 3.01 | 2.52 | | dB | extracted |
 | IIP3, two-tone transient (twotone, stretch) | -12 min | -2.2 | -2.2 | -3.9 | -2.4 | | dBm | extracted |
-| Model gain less transistor gain, magnitude (model) | 0.5 max | 0.057 | 0.081 | 0.061 | 0.041 | | dB | model, extracted |
+| Model gain less transistor gain, magnitude (model) | 0.5 max | 0.002 | 0.005 | 0.023 | 0.007 | | dB | model, extracted |
 
 ### 2.4 GHz band (BAND high, 4.7 nH)
 
@@ -109,6 +134,8 @@ Every figure below comes from `make typical CORNER=<corner>`, which runs `signof
 | Least Re(Zin) at the pad, 10 MHz to 20 GHz (ac_2g4) | 0 min | 1.02 | 0.83 | 0.85 | 1.28 | | ohm | extracted |
 | Least Re(Z) into RFOUT, 10 MHz to 20 GHz (ac_2g4) | 0 min | 5.03 | 3.63 | 3.89 | 7.04 | | ohm | extracted |
 | Noise figure at 2.4 GHz, 290 K source (noise_2g4) | 5.0 max | 3.25 | 4.12 | 2.78 | 2.44 | | dB | extracted |
+| IIP3, two-tone transient (twotone_2g4, stretch) | -12 min | -2.2 | -2.2 | -4.2 | -2.1 | | dBm | extracted |
+| Model gain less transistor gain, magnitude (model) | 0.5 max | 0.084 | 0.074 | 0.054 | 0.085 | | dB | model, extracted |
 | RFOUT within 10 mV after each BAND edge (band) | 20 max | 0.0021 | 0.0026 | 0.0023 | 0.0017 | | us | extracted |
 
 ### Both bands: supply, bias and stability
@@ -126,7 +153,7 @@ Every figure below comes from `make typical CORNER=<corner>`, which runs `signof
 | Least Vds - Vdsat over the OTA devices (replica_op) | 50 min | 364 | 229 | 139 | 296 | | mV | schematic |
 | gm*Rf from the model's block runs (model) | 45 to 55 | 48.7 | 50.9 | 48.8 | 47.3 | | | schematic |
 
-IIP3 is a stretch row of the specification, asked at tt only; the other corners are printed for reference. The band-settling figure is in microseconds because its row is, so a figure of 0.002 us is 2 ns. The rows at every corner also hold at the seven crossings of process, supply, temperature and passives in doc/crossings.md (`make crossings`), in both bands: 18.20 dB and -17.6 dB at worst at 1 GHz, 15.85 dB and -16.6 dB at 2.4 GHz, noise figures of 4.23 and 3.92 dB at worst, gm*Rf from 46.4 to 51.2 and the model within 0.11 dB of the transistors. The supply current, which the specification limits at tt alone, reads 4.34 to 4.45 mA at the three hot crossings with low passives, where the bias's current rises with the low resistors. Over the 300-sample mismatch runs at tt (doc/mismatch.md, `make mismatch`) the extracted gain spans 18.37 to 18.99 dB at 1 GHz and 15.89 to 16.53 dB at 2.4 GHz, and the core current's sigma over mean is 3.3 % on the leaf schematics. In one of those samples the reference node sits 11.5 mV from the replica drain, past the 10 mV of the replica_tracking row, which is judged without mismatch. The real-number model agrees with the extracted transistors' 1 GHz gain within 0.09 dB at every corner (row model_gain, limit 0.5 dB). It has no BAND input yet, so the 2.4 GHz band is not modelled. The datasheet, [doc/datasheet.md](doc/datasheet.md), gives Min, Typ and Max over the corners of the 1 GHz band with its curves.
+IIP3 is a stretch row of the specification, asked at tt only, and the project holds the 2.4 GHz IIP3 the same way. The other corners come from one `signoff sim signoff/lna.toml twotone --corner CORNER` (and twotone_2g4) each, for reference. The band-settling figure is in microseconds because its row is, so a figure of 0.002 us is 2 ns. The rows at every corner also hold at the seven crossings of process, supply, temperature and passives in doc/crossings.md (`make crossings`), in both bands: 18.20 dB and -17.6 dB at worst at 1 GHz, 15.85 dB and -16.6 dB at 2.4 GHz, noise figures of 4.23 and 3.92 dB at worst, gm*Rf from 46.4 to 51.2 and the model within 0.11 dB of the transistors. The supply current, which the specification limits at tt alone, reads 4.34 to 4.45 mA at the three hot crossings with low passives, where the bias's current rises with the low resistors. Over the 300-sample mismatch runs at tt (doc/mismatch.md, `make mismatch`) the extracted gain spans 18.37 to 18.99 dB at 1 GHz and 15.89 to 16.53 dB at 2.4 GHz, and the core current's sigma over mean is 3.3 % on the leaf schematics. In one of those samples the reference node sits 11.5 mV from the replica drain, past the 10 mV of the replica_tracking row, which is judged without mismatch. The real-number model agrees with the extracted transistors within 0.023 dB at 1 GHz (row model_gain, limit 0.5 dB) and 0.085 dB at 2.4 GHz (the project's row model_gain_2g4, limit 0.5 dB) at every corner. The datasheet, [doc/datasheet.md](doc/datasheet.md), gives Min, Typ and Max over the corners of both bands with their curves.
 
 Two expectations of the second band's plan are not met, though every row is. The 1 GHz noise figure at slow_hot is 4.45 dB where the plan expected 3.5 dB or less: the denser M1 at L = 0.2 um has more channel noise than the old core (3.33 dB there), and the switch's on resistance adds a little. The 2.4 GHz gain is 16.0 to 16.3 dB where hand solutions gave 16.2 to 17.3 dB: the nodal solution of `make sizing` reads the built core 0.6 to 0.95 dB above the extracted transistors at 2.4 GHz, depending on the corner.
 
@@ -146,8 +173,9 @@ make typical            # every bench at tt, with each row's verdict (CORNER=slo
 make crossings          # doc/crossings.md: the short benches at the seven crossings, both bands
 make mismatch           # doc/mismatch.md: ac, ac_2g4 and replica_op over 300 mismatch samples
 make plots              # doc/lna_layout.png
-make curves             # doc/curve_*.png of the datasheet, from the extracted lna
-make linearity          # doc/linearity.md and doc/curve_linearity.png: the model over input power
+make curves             # doc/curve_*.png of the datasheet in both bands, from the extracted lna and the model
+make linearity          # doc/linearity.md and doc/curve_linearity.png: the model over input power in both bands
+make antenna            # doc/antenna.md: Magic's antenna check of the drawn lna, per metal
 make sizing             # the sizing's pick and the built core, per band and corner
 make model-check        # the model's self-checking Icarus testbench, model/lna_tb.sv
 bash .ci/run            # layout and sizing fit rebuilt, unit tests, signoff run on every configuration, pending list
@@ -174,9 +202,10 @@ Benches are plain ngspice decks in benches/. They drive RFIN from 50 ohm through
 | vdd_sweep | i_core_dev_pct, gm_rf_dev_pct | VDD rests at 1.62 V, then walks to 1.98 V in 100 us; worst change against the corner's own supply | leaf schematics |
 | function | gain_db | 30 ns transient of a -40 dBm tone from the operating point, DFT over the last 10 cycles | extracted |
 | twotone | iip3_dbm | 980 and 1020 MHz at -30 dBm each, benches/iip3.py on the last 50 ns | extracted |
+| twotone_2g4 | iip3_dbm | BAND high, 4.7 nH; 2380 and 2420 MHz at -30 dBm each, the same post script | extracted |
 | replica_op | ota_margin_mv, itail_pct, d_err_mv, i_core_ma | lna_bias and lna_replica with the core, operating point from a transient | leaf schematics |
 | bias_op | iref_off_ua, start_us | lna_bias alone | schematic |
-| model | gain_err_db, gain_db, transistor_gain_db, gm_rf, the model's parameters | benches/model/model.sh: block runs, parameters, model/lna.sv in Icarus with a 1 GHz tone, the ac deck | model, leaf schematics, extracted |
+| model | gain_err_db, gain_2g4_err_db, gain_db, gain_2g4_db, transistor_gain_db, transistor_gain_2g4_db, gm_rf, the model's parameters | benches/model/model.sh: block runs, parameters, model/lna.sv in Icarus with a 1 GHz tone, then BAND high and a 2.4 GHz tone, the ac and ac_2g4 decks | model, leaf schematics, extracted |
 
 The supply and band benches print 1000 us when the transient ends off the operating point, or when the operating point has less than half the design drop across the reference resistor or across Ro. The planted faults in tests/faults/ are slips in the circuit or the layout:
 
@@ -192,6 +221,6 @@ Each circuit fault redraws the GDS in its build step (`make layout`), because th
 
 ## Real-number model
 
-model/lna.sv models the amplifier in its 1 GHz band for system simulation in SystemVerilog reals: the 1 GHz gain solved from the gate and drain node equations in complex numbers, the input resistance, added noise from a seeded random term, a cubic term for compression and IM3, the enable and the start-up settling. Cgs' is a branch of its own, the MIM in series with the switch's on resistance, with the switch node's extracted capacitance. Its input is the available source voltage (half the EMF) and its output RFOUT about its operating point. With EN other than exactly 0 or 1 its output is NaN, because a real can't hold X. It has no BAND input yet (signoff/pending).
+model/lna.sv models the amplifier in both bands for system simulation in SystemVerilog reals. At time zero it solves the gate and drain node equations of each band in complex numbers, at the band's frequency with the band's coil, and keeps the gain, the input resistance and S11 of both. Cgs' is a branch of its own, the MIM in series with the switch, which is its on resistance with BAND low and its off capacitance with BAND high, beside the switch node's extracted capacitance. In time the model applies the band's gain magnitude with added noise from a seeded random term and a cubic term for compression and IM3, each from its own band, and carries the enable's settling. A BAND edge moves the gain to the other band's with the switch's time constant. Its input is the available source voltage (half the EMF) and its output RFOUT about its operating point. With EN or BAND other than exactly 0 or 1 its output is NaN, because a real can't hold X.
 
-Its parameters come from the model bench at each corner. benches/model/model.sh runs block runs of the leaf schematics (benches/model/blocks.sp, enable.sp, twotone.sp), among them the switch's gds with BAND low, reads the extracted lna's capacitors pair by pair with the switch's drain as a node of its own, runs .noise on it, writes the parameters with benches/model/params.py into the run's folder, runs the model in Icarus with a 1 GHz tone (benches/model/tone.sv, read by benches/model/readout.py), and runs the ac deck on the extracted lna in the same command. Nothing is cached. model/lna_tb.sv is the model's self-checking testbench (`make model-check`, part of `make test`): the low-frequency limit against eqs. 2 and 7, Cgs' through the switch against its shunt equivalent, the gain against the node solution, compression, noise, EN low, settling with the model's time constant, and NaN for an unknown or floating EN.
+Its parameters come from the model bench at each corner. benches/model/model.sh runs block runs of the leaf schematics (benches/model/blocks.sp, enable.sp, band.sp, twotone.sp and twotone_2g4.sp), among them the switch's gds with BAND low and its drain capacitance with BAND high, reads the extracted lna's capacitors pair by pair with the switch's drain as a node of its own, runs .noise on it in both bands, writes the parameters with benches/model/params.py into the run's folder, runs the model in Icarus with a 1 GHz tone, raises BAND and runs a 2.4 GHz tone (benches/model/tone.sv, read by benches/model/readout.py), and runs the ac and ac_2g4 decks on the extracted lna in the same command. Nothing is cached. model/lna_tb.sv is the model's self-checking testbench (`make model-check`, part of `make test`): the low-frequency limit against eqs. 2 and 7 in both bands, Cgs' through the on switch against its shunt equivalent, the 2.4 GHz solution against the 1 GHz solution of the same circuit moved to 2.4 GHz with the open switch folded in, the tone gain against the node solution, compression and noise in each band, the gain one time constant after a BAND edge with EN high, EN low, settling with the model's time constant, and NaN for an unknown or floating EN or BAND.

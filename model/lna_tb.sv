@@ -92,6 +92,12 @@ module lna_tb;
   real response, mean_square, gain, envelope, expected_db, load, big_input, expected;
   realtime rise, toggled;
 
+  // Ten periods of a small 1 GHz tone, counting the outputs that are NaN
+  task automatic nan_samples(input string what, input integer expected);
+    tone(10 * PERIOD, 3e-3, response, mean_square);
+    check(what, unknown, expected, 0);
+  endtask
+
   // GAIN, COMPRESSION AND NOISE IN ONE BAND
   // At a third of the IIP3 amplitude the cubic takes 3/4 c3 A^2 off the fundamental. Far past the turning
   // point the output holds its peak and never folds back. A tone far below the noise leaves the added
@@ -185,21 +191,16 @@ module lna_tb;
 
     // UNKNOWN AND FLOATING EN AND BAND
     en = 1'bx;
-    tone(10 * PERIOD, 3e-3, response, mean_square);
-    check("NaN samples with EN unknown", unknown, 10 * PERIOD, 0);
+    nan_samples("NaN samples with EN unknown", 10 * PERIOD);
     en = 1'bz;
-    tone(10 * PERIOD, 3e-3, response, mean_square);
-    check("NaN samples with EN floating", unknown, 10 * PERIOD, 0);
+    nan_samples("NaN samples with EN floating", 10 * PERIOD);
     en = 1'b1;
     band = 1'bx;
-    tone(10 * PERIOD, 3e-3, response, mean_square);
-    check("NaN samples with BAND unknown", unknown, 10 * PERIOD, 0);
+    nan_samples("NaN samples with BAND unknown", 10 * PERIOD);
     band = 1'bz;
-    tone(10 * PERIOD, 3e-3, response, mean_square);
-    check("NaN samples with BAND floating", unknown, 10 * PERIOD, 0);
+    nan_samples("NaN samples with BAND floating", 10 * PERIOD);
     band = 1'b0;
-    tone(10 * PERIOD, 3e-3, response, mean_square);
-    check("NaN samples once BAND is low again", unknown, 0, 0);
+    nan_samples("NaN samples once BAND is low again", 0);
 
     // RESTART
     en = 1'b0;

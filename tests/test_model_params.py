@@ -23,6 +23,14 @@ def run_dir(tmp_path):
     return copy
 
 
+def edit_run(run_dir, name, old, new):
+    """One block run's log with one figure's line changed."""
+    log = run_dir / f"{name}.log"
+    text = log.read_text()
+    assert old in text, old
+    log.write_text(text.replace(old, new))
+
+
 def edited_lna(tmp_path, old, new):
     """The lna subcircuit of the cells fixture with one line changed."""
     text = CELLS.read_text()
@@ -137,16 +145,14 @@ def test_parameters_from_block_runs(run_dir):
 
 
 def test_switch_that_is_off_is_refused(run_dir):
-    log = run_dir / "blocks.log"
-    log.write_text(log.read_text().replace("switch_gds = 1.250000e-01", "switch_gds = 0.000000e+00"))
+    edit_run(run_dir, "blocks", "switch_gds = 1.250000e-01", "switch_gds = 0.000000e+00")
     with pytest.raises(params.ParameterError, match="not on"):
         params.parameters(run_dir, CELLS, AC_DECK, AC_DECK_2G4)
 
 
 @pytest.mark.parametrize("reading", ["0.000000e+00", "-1.000000e-14", "2.000000e-12"])
 def test_open_switch_that_reads_no_junction_is_refused(run_dir, reading):
-    log = run_dir / "blocks.log"
-    log.write_text(log.read_text().replace("switch_off_f = 9.000000e-14", f"switch_off_f = {reading}"))
+    edit_run(run_dir, "blocks", "switch_off_f = 9.000000e-14", f"switch_off_f = {reading}")
     with pytest.raises(params.ParameterError, match="when off"):
         params.parameters(run_dir, CELLS, AC_DECK, AC_DECK_2G4)
 
@@ -176,8 +182,7 @@ def test_missing_second_band_run_is_refused(run_dir, run):
 
 
 def test_bias_that_never_started_is_refused(run_dir):
-    log = run_dir / "blocks.log"
-    log.write_text(log.read_text().replace("id = 2.000000e-03", "id = 3.000000e-09"))
+    edit_run(run_dir, "blocks", "id = 2.000000e-03", "id = 3.000000e-09")
     with pytest.raises(params.ParameterError, match="never started"):
         params.parameters(run_dir, CELLS, AC_DECK, AC_DECK_2G4)
 
@@ -189,8 +194,7 @@ def test_bias_that_never_started_is_refused(run_dir):
     ("gds = 1.000000e-03", "gds = 1e-3\ngds = 2e-3"),  # printed twice
 ])
 def test_missing_or_garbled_figure_fails(run_dir, change):
-    log = run_dir / "blocks.log"
-    log.write_text(log.read_text().replace(*change))
+    edit_run(run_dir, "blocks", *change)
     with pytest.raises(params.ParameterError):
         params.parameters(run_dir, CELLS, AC_DECK, AC_DECK_2G4)
 

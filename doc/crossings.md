@@ -73,3 +73,27 @@ noise ff_hot_lowv_plow: nf_db=3.8468
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Noise figure at 1 GHz from .noise, coil loss included | at most 5 | 3.8468 | dB | ff_hot_lowv_plow | 3.8468 | 3.8468 | met |
+
+### ac_2g4
+
+```
+ac_2g4 ff_hot_lowv_plow: out_2g4=10.197, reflection_2g4=0.13717, gain_db=16.217, s11_db=-17.255, zin_re_min_ohm=1.2143, zout_re_min_ohm=6.4042
+```
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Gain at 2.4 GHz, Vout over half the source EMF, BAND high with the 2.4 GHz coil | at least 15 | 16.217 | dB | ff_hot_lowv_plow | 16.217 | 16.217 | met |
+| Highest gain at 2.4 GHz over corners, for the 2.4 GHz spread goal (the bound here is only a ceiling) | at most 40 | 16.217 | dB | ff_hot_lowv_plow | 16.217 | 16.217 | met (stretch) |
+| S11 at 2.4 GHz with one fixed 2.4 GHz coil value | at most -10 | -17.255 | dB | ff_hot_lowv_plow | -17.255 | -17.255 | met |
+| Least real part of the impedance into the RF pad, 10 MHz to 20 GHz, BAND high with the 2.4 GHz coil | at least 0 | 1.2143 | Ohm | ff_hot_lowv_plow | 1.2143 | 1.2143 | met |
+| Least real part of the impedance into RFOUT, 10 MHz to 20 GHz, BAND high with the 2.4 GHz coil | at least 0 | 6.4042 | Ohm | ff_hot_lowv_plow | 6.4042 | 6.4042 | met |
+
+### noise_2g4
+
+```
+noise_2g4 ff_hot_lowv_plow: nf_db=3.7137
+```
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Noise figure at 2.4 GHz from .noise against a 290 K source, coil loss included | at most 5 | 3.7137 | dB | ff_hot_lowv_plow | 3.7137 | 3.7137 | met |

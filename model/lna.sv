@@ -127,7 +127,8 @@ module lna #(
     y_sum = add(add(y_a, y_b), y_c);
     y_feedback = add(div(mul(y_a, y_b), y_sum), jwc(CGD + C_GATE_DRAIN));
 
-    // Cgs' in series with the band switch, on or off, whose node has its own shunt
+    // Cgs' in series with the band switch, on or off, whose node has its own shunt. Bands are picked
+    // with if and else, because vvp 13 crashes on a conditional operator between class handles.
     y_added = jwc(CGS_ADDED + C_GATE_SW);
     if (index) y_switch = jwc(C_SWITCH_OFF + C_SW);
     else y_switch = add(g(1.0 / R_SWITCH), jwc(C_SW));

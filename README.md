@@ -153,7 +153,7 @@ Every figure below comes from `make typical CORNER=<corner>`, which runs `signof
 | Least Vds - Vdsat over the OTA devices (replica_op) | 50 min | 364 | 229 | 139 | 296 | | mV | schematic |
 | gm*Rf from the model's block runs (model) | 45 to 55 | 48.7 | 50.9 | 48.8 | 47.3 | | | schematic |
 
-IIP3 is a stretch row of the specification, asked at tt only, and the project holds the 2.4 GHz IIP3 the same way. The other corners come from one `signoff sim signoff/lna.toml twotone --corner CORNER` (and twotone_2g4) each, for reference. The band-settling figure is in microseconds because its row is, so a figure of 0.002 us is 2 ns. The rows at every corner also hold at the seven crossings of process, supply, temperature and passives in doc/crossings.md (`make crossings`), in both bands: 18.20 dB and -17.6 dB at worst at 1 GHz, 15.85 dB and -16.6 dB at 2.4 GHz, noise figures of 4.23 and 3.92 dB at worst, gm*Rf from 46.4 to 51.2 and the model within 0.11 dB of the transistors. The supply current, which the specification limits at tt alone, reads 4.34 to 4.45 mA at the three hot crossings with low passives, where the bias's current rises with the low resistors. Over the 300-sample mismatch runs at tt (doc/mismatch.md, `make mismatch`) the extracted gain spans 18.37 to 18.99 dB at 1 GHz and 15.89 to 16.53 dB at 2.4 GHz, and the core current's sigma over mean is 3.3 % on the leaf schematics. In one of those samples the reference node sits 11.5 mV from the replica drain, past the 10 mV of the replica_tracking row, which is judged without mismatch. The real-number model agrees with the extracted transistors within 0.023 dB at 1 GHz (row model_gain, limit 0.5 dB) and 0.085 dB at 2.4 GHz (the project's row model_gain_2g4, limit 0.5 dB) at every corner. The datasheet, [doc/datasheet.md](doc/datasheet.md), gives Min, Typ and Max over the corners of both bands with their curves.
+IIP3 is a stretch row of the specification, asked at tt only, and the project holds the 2.4 GHz IIP3 the same way. The other corners come from one `signoff sim signoff/lna.toml twotone --corner CORNER` (and twotone_2g4) each, for reference. The band-settling figure is in microseconds because its row is, so a figure of 0.002 us is 2 ns. The rows at every corner also hold at the seven crossings of process, supply, temperature and passives in doc/crossings.md (`make crossings`), in both bands: 18.20 dB and -17.6 dB at worst at 1 GHz, 15.85 dB and -16.6 dB at 2.4 GHz, noise figures of 4.23 and 3.92 dB at worst, gm*Rf from 46.4 to 51.2 and the model within 0.062 dB of the transistors at 1 GHz and 0.13 dB at 2.4 GHz. The supply current, which the specification limits at tt alone, reads 4.34 to 4.45 mA at the three hot crossings with low passives, where the bias's current rises with the low resistors. Over the 300-sample mismatch runs at tt (doc/mismatch.md, `make mismatch`) the extracted gain spans 18.37 to 18.99 dB at 1 GHz and 15.89 to 16.53 dB at 2.4 GHz, and the core current's sigma over mean is 3.3 % on the leaf schematics. In one of those samples the reference node sits 11.5 mV from the replica drain, past the 10 mV of the replica_tracking row, which is judged without mismatch. The real-number model agrees with the extracted transistors within 0.023 dB at 1 GHz (row model_gain, limit 0.5 dB) and 0.085 dB at 2.4 GHz (the project's row model_gain_2g4, limit 0.5 dB) at every corner. The datasheet, [doc/datasheet.md](doc/datasheet.md), gives Min, Typ and Max over the corners of both bands with their curves.
 
 Two expectations of the second band's plan are not met, though every row is. The 1 GHz noise figure at slow_hot is 4.45 dB where the plan expected 3.5 dB or less: the denser M1 at L = 0.2 um has more channel noise than the old core (3.33 dB there), and the switch's on resistance adds a little. The 2.4 GHz gain is 16.0 to 16.3 dB where hand solutions gave 16.2 to 17.3 dB: the nodal solution of `make sizing` reads the built core 0.6 to 0.95 dB above the extracted transistors at 2.4 GHz, depending on the corner.
 

@@ -900,9 +900,9 @@ def read_coil(path):
         text = Path(path).read_text()
     except OSError:
         raise SizingError(f"{path}: not readable") from None
-    match = re.search(r"^\.param\s+coil\s*=\s*([0-9.]+(?:e-?[0-9]+)?)(n?)\s*$", text, re.MULTILINE | re.IGNORECASE)
+    match = re.search(r"^lcoil\s+\S+\s+\S+\s+([0-9.]+(?:e-?[0-9]+)?)(n?)\s*$", text, re.MULTILINE | re.IGNORECASE)
     if not match:
-        raise SizingError(f"{path}: no '.param coil = ...' line")
+        raise SizingError(f"{path}: no 'lcoil NODE NODE VALUE' line")
     return float(match.group(1)) * (1e-9 if match.group(2) else 1.0)
 
 

@@ -668,3 +668,20 @@ def test_committed_sizes_meet_targets(tmp_path):
     assert "BUILT" in result.stdout and sizes["built"]["bands"]["2.4 GHz"]["tt"]["gain_db"] > 0
     assert sizes["built"]["design"]["mi"] == 8 and "missed" in sizes["built"]
     assert result.stdout.count("targets worst over corners") == 2
+
+
+def test_bench_coil_is_read_from_its_inductor_line(tmp_path):
+    assert math.isclose(size.read_coil(size.BENCH_2G4), 4.7e-9)
+    deck = tmp_path / "ac_2g4.sp"
+    deck.write_text("lcoil coil_in coil_mid 5.2n\nrcoil coil_mid rfin 9.8\n")
+    assert math.isclose(size.read_coil(deck), 5.2e-9)
+    for text in ("lcoil coil_in coil_mid {coil}\n", "rcoil coil_mid rfin 9.8\n", "lcoil coil_in coil_mid 5.x2n\n", None):
+        deck.unlink(missing_ok=True)
+        if text is not None:
+            deck.write_text(text)
+        try:
+            size.read_coil(deck)
+        except size.SizingError as error:
+            assert ("lcoil" if text is not None else "not readable") in str(error), error
+        else:
+            raise AssertionError(f"read_coil took {text!r}")

@@ -896,10 +896,7 @@ def read_bias(path):
 
 def read_coil(path):
     """The 2.4 GHz coil of the ac_2g4 bench."""
-    try:
-        text = Path(path).read_text()
-    except OSError:
-        raise SizingError(f"{path}: not readable") from None
+    text = read_text(path, "not readable")
     match = re.search(r"^lcoil\s+\S+\s+\S+\s+([0-9.]+(?:e-?[0-9]+)?)(n?)\s*$", text, re.MULTILINE | re.IGNORECASE)
     if not match:
         raise SizingError(f"{path}: no 'lcoil NODE NODE VALUE' line")

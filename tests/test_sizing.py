@@ -291,22 +291,24 @@ def s11_minimum(network):
     return frequencies[k], values[k]
 
 
+def assert_centred(network, centre, other):
+    """S11 is deep at centre, its minimum lies within 2 % of centre, and it is shallow at the other band."""
+    assert s11(network, centre) < -30
+    frequency, value = s11_minimum(network)
+    assert abs(frequency / centre - 1) < 0.02 and value < -30
+    assert s11(network, other) > -10
+
+
 def test_l_match_at_2p4_ghz_is_centred_there():
     network = lossless_match(2.4e9)
     assert 5e-9 < network[1].inductance < 7e-9
-    assert s11(network, 2.4e9) < -30
-    frequency, value = s11_minimum(network)
-    assert abs(frequency / 2.4e9 - 1) < 0.02 and value < -30
-    assert s11(network, 1e9) > -10
+    assert_centred(network, 2.4e9, 1e9)
 
 
 def test_l_match_at_1_ghz_on_14_nh_is_centred_there():
     network = lossless_match(1e9, inductance=14e-9)
     assert abs(network[1].inductance - 14e-9) < 1e-15
-    assert s11(network, 1e9) < -30
-    frequency, value = s11_minimum(network)
-    assert abs(frequency / 1e9 - 1) < 0.02 and value < -30
-    assert s11(network, 2.4e9) > -10
+    assert_centred(network, 1e9, 2.4e9)
 
 
 def test_swapped_matches_fail_both_bands():

@@ -44,24 +44,32 @@ mkdir -p "$out"
     done <<< "$points"
 } > "$config"
 
+# ONE RUN
+# Runs BENCH at CORNER, keeps its log in $out/BENCH/CORNER, and fails unless the run wrote FILE.
+# Each run empties build/signoff/curves.sim.BENCH, so what is kept is copied out before the next.
+sim() {
+    local bench=$1 corner=$2 file=$3
+    local run=build/signoff/curves.sim.$bench/spec/$bench/$corner keep=$out/$bench/$corner
+    mkdir -p "$keep"
+    if ! signoff sim "$config" "$bench" --corner "$corner" --samples 0 > "$keep/sim.log" 2>&1; then
+        echo "curves: $bench at $corner failed:" >&2
+        head -n 3 "$keep/sim.log" >&2
+        return 1
+    fi
+    if [ ! -s "$run/$file" ]; then
+        echo "curves: $bench at $corner wrote no $run/$file" >&2
+        return 1
+    fi
+}
+
 # ONE BENCH, CORNER AFTER CORNER
-# Each run empties build/signoff/curves.sim.BENCH, so its data file and log are copied out before the next.
 lane() {
     local bench=$1 corner run keep
     shift
     for corner in "$@"; do
         run=build/signoff/curves.sim.$bench/spec/$bench/$corner
         keep=$out/$bench/$corner
-        mkdir -p "$keep"
-        if ! signoff sim "$config" "$bench" --corner "$corner" --samples 0 > "$keep/sim.log" 2>&1; then
-            echo "curves: $bench at $corner failed:" >&2
-            head -n 3 "$keep/sim.log" >&2
-            return 1
-        fi
-        if [ ! -s "$run/$bench.txt" ]; then
-            echo "curves: $bench at $corner wrote no $run/$bench.txt" >&2
-            return 1
-        fi
+        sim "$bench" "$corner" "$bench.txt" || return 1
         cp "$run/$bench.txt" "$run/run.log" "$keep/"
         grep "^$bench $corner:" "$keep/sim.log" || true
     done
@@ -75,16 +83,7 @@ model_lane() {
     for corner in "$@"; do
         run=build/signoff/curves.sim.model/spec/model/$corner
         keep=$out/model/$corner
-        mkdir -p "$keep"
-        if ! signoff sim "$config" model --corner "$corner" --samples 0 > "$keep/sim.log" 2>&1; then
-            echo "curves: model at $corner failed:" >&2
-            head -n 3 "$keep/sim.log" >&2
-            return 1
-        fi
-        if [ ! -s "$run/lna_params.svh" ]; then
-            echo "curves: the model bench at $corner wrote no $run/lna_params.svh" >&2
-            return 1
-        fi
+        sim model "$corner" lna_params.svh || return 1
         cp "$run/lna_params.svh" "$keep/"
         if ! iverilog -g2012 -I "$keep" -o "$keep/frequency.vvp" model/lna.sv benches/model/frequency.sv \
                 > "$keep/iverilog.log" 2>&1 || ! vvp -n "$keep/frequency.vvp" > "$keep/model.txt" 2> "$keep/vvp.log"; then

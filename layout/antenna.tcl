@@ -1,20 +1,8 @@
 # A Tcl error would not stop Magic, which would then exit with status 0, so every step is caught
 # and ends the run with status 1.
 if {[catch {
-    crashbackups stop
-    drc off
-    units internal
-    snap internal
-
     # READ
-    gds read $env(ANTENNA_GDS)
-    set cell $env(ANTENNA_CELL)
-    if {[lsearch -exact [cellname list allcells] $cell] < 0} {
-        error "$env(ANTENNA_GDS) holds no cell $cell"
-    }
-    load $cell
-    select top cell
-    expand
+    source [file join [file dirname [info script]] antenna_load.tcl]
     puts "antenna-unit [cif scale out]"
 
     # EXTRACT AND CHECK

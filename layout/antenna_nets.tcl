@@ -1,12 +1,5 @@
 if {[catch {
-    crashbackups stop
-    drc off
-    units internal
-    snap internal
-    gds read $env(ANTENNA_GDS)
-    load $env(ANTENNA_CELL)
-    select top cell
-    expand
+    source [file join [file dirname [info script]] antenna_load.tcl]
 
     # NET OF EACH REPORTED GATE
     # The box grows by one unit past the channel, so that it takes in the poly of the gate's ends.

@@ -13,7 +13,7 @@ rref vdd iref_load 5.3k
 viref iref_load iref 0
 vtail itail 0 0.7
 
-xdut iref itail en vdd_dut 0 lna_bias
+xdut iref itail vcas en vdd_dut 0 lna_bias
 
 .control
 set num_threads=1

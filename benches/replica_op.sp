@@ -15,14 +15,14 @@ rband band_drive band 1k
 
 * BIAS
 * The tail current is read in series with the ITAIL pin. Its design value is MT over MB1 (0.24) times IB.
-xbias iref itail_sink en vdd 0 lna_bias
+xbias iref itail_sink vcas en vdd 0 lna_bias
 vitail itail itail_sink 0
 
 * DEVICE, GATE FEED AND CORE
-xdut vbias vbias iref itail en vdd_rep 0 lna_replica
+xdut vbias vbias iref itail vcas en vdd_rep 0 lna_replica
 xgate rfin gate vbias 0 lna_gate_bias
 rsource rfin 0 50
-xcore gate rfout band vdd_core 0 lna_core
+xcore gate rfout vcas band vdd_core 0 lna_core
 xload rfout 0 sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
 
 .control

@@ -1,7 +1,7 @@
-.subckt lna_bias IREF ITAIL EN VDD VSS
+.subckt lna_bias IREF ITAIL VCAS EN VDD VSS
 * BETA MULTIPLIER
 * MB1 is diode-connected through its cascode MC1, so MB1 and MI sit at the same drain voltage.
-* L = 1 um gives MB1 60 um2 for matching at the core's gm/ID at tt. The core is at L = 0.15 um,
+* L = 1 um gives MB1 60 um2 for matching at the core's gm/ID at tt. The core is at L = 0.2 um,
 * so the two gm/ID drift apart over corners, which the gain spread goal carries.
 xmb1 D1 VN VSS VSS sky130_fd_pr__nfet_01v8 w=60 l=1 nf=5
 + ad=10.44 as=10.44 pd=73.74 ps=73.74
@@ -31,14 +31,25 @@ xmd VC VC VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * OUTPUT MIRRORS
-* MI is eight fingers against five in MB1 (IREF = 1.6 IB). MT is not cascoded, since the
+* MI is six fingers against five in MB1 (IREF = 1.2 IB). MT is not cascoded, since the
 * OTA tail sits as low as 0.45 V.
-xmi DI VN VSS VSS sky130_fd_pr__nfet_01v8 w=96 l=1 nf=8
-+ ad=13.92 as=17.4 pd=98.32 ps=122.9
+xmi DI VN VSS VSS sky130_fd_pr__nfet_01v8 w=72 l=1 nf=6
++ ad=10.44 as=13.92 pd=73.74 ps=98.32
 xmci IREF VC DI VSS sky130_fd_pr__nfet_01v8 w=160 l=0.5 nf=16
 + ad=23.2 as=26.1 pd=164.64 ps=185.22
 xmt ITAIL VN VSS VSS sky130_fd_pr__nfet_01v8 w=14.4 l=1 nf=1
 + ad=4.176 as=4.176 pd=29.38 ps=29.38
+
+* CASCODE GATE
+* MCB is a copy of the core's cascode finger at the core's density, on a resistor drop that sets M1's Vds
+* near 0.3 V, so VCAS follows MC's threshold and body effect and not VDD. The MIM holds VCAS at RF and
+* charges from the pfet's 20 uA in about 0.5 us.
+xpcas VCAS VP VDD VDD sky130_fd_pr__pfet_01v8 w=200 l=2 nf=20
++ ad=29 as=31.9 pd=205.8 ps=226.38
+xmcb VCAS VCAS SCAS VSS sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 nf=1
++ ad=0.406 as=0.406 pd=3.38 ps=3.38
+xrcas SCAS VSS VSS sky130_fd_pr__res_high_po w=0.69 l=30
+xccas VCAS VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * START-UP
 * S rises once the pfets carry current. Until then K is high and xsk pulls VP down.
@@ -76,4 +87,6 @@ xen VN ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 xec VC ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xecas VCAS ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends lna_bias

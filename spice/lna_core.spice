@@ -1,11 +1,15 @@
-.subckt lna_core GATE RFOUT BAND VDD VSS
-* 100 fingers of 2.6 um at about 10 uA/um (2.6 mA), high enough in inversion that the gate and drain
-* nodes leave room for the 2.4 GHz match; MR is 5 of these fingers. L = 0.2 um, because at 0.15 and
-* 0.18 um gm/ID at this density rises with Vds and gm*Rf moves 5 % over supply at fast_cold.
-xm1 RFOUT GATE VSS VSS sky130_fd_pr__nfet_01v8 w=260 l=0.2 nf=100
-+ ad=37.7 as=38.454 pd=289 ps=294.78
+.subckt lna_core GATE RFOUT VCAS BAND VDD VSS
+* 100 fingers of 4.2 um near 4.8 uA/um (2.0 mA), low in inversion for M1's channel noise; MR is 5 of
+* these fingers. L = 0.2 um, because at 0.15 um M1's gm/ID rises at fast_cold twice as fast as MB1's.
+xm1 X GATE VSS VSS sky130_fd_pr__nfet_01v8 w=420 l=0.2 nf=100
++ ad=60.9 as=62.118 pd=449 ps=457.98
 
-* load Ro, five units in parallel (211 ohm, D near 0.55 V at 27 C)
+* cascode, a third of M1's width at L = 0.15 um to keep RFOUT's junction small; M1's Cgd then sees
+* a Miller factor near 2 and no path back from RFOUT
+xmc RFOUT VCAS X VSS sky130_fd_pr__nfet_01v8 w=140 l=0.15 nf=40
++ ad=20.3 as=21.315 pd=151.6 ps=159.18
+
+* load Ro, five units in parallel (211 ohm, D near 0.42 V at 27 C)
 xro1 VDD RFOUT VSS sky130_fd_pr__res_high_po w=2.85 l=8
 xro2 VDD RFOUT VSS sky130_fd_pr__res_high_po w=2.85 l=8
 xro3 VDD RFOUT VSS sky130_fd_pr__res_high_po w=2.85 l=8
@@ -26,6 +30,15 @@ xrfc2 FBC1 FBC2 VSS sky130_fd_pr__res_high_po w=2.85 l=8
 xrfc3 FBC2 FBC3 VSS sky130_fd_pr__res_high_po w=2.85 l=8
 xrfc4 FBC3 FB VSS sky130_fd_pr__res_high_po w=2.85 l=8
 xcfb GATE FB sky130_fd_pr__cap_mim_m3_1 w=38.7 l=38.7
+
+* 2.4 GHZ FEEDBACK
+* A second string in parallel with BAND high, to give back the gate's real part at 2.4 GHz that Cgd
+* gave before the cascode. The string sits at RFOUT's DC level, so its switch is a pfet.
+xrg1 RFOUT FBG1 VSS sky130_fd_pr__res_high_po w=2.85 l=8
+xrg2 FBG1 FBG2 VSS sky130_fd_pr__res_high_po w=2.85 l=8
+xrg3 FBG2 FBG3 VSS sky130_fd_pr__res_high_po w=2.85 l=8
+xswf FBG3 BANDB FB VDD sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=8
++ ad=5.8 as=7.25 pd=42.32 ps=52.9
 
 * BAND SWITCH
 * Cgs' (0.9 pF) keeps its top plate on GATE and hangs from VSS through the switch. 120 um gives about

@@ -1,8 +1,11 @@
-.subckt lna_replica VBIAS RGATE IREF ITAIL EN VDD VSS
+.subckt lna_replica VBIAS RGATE IREF ITAIL VCAS EN VDD VSS
 * REPLICA
-* five of the core's 2.6 um fingers, at IREF
-xmr DRAIN RGATE VSS VSS sky130_fd_pr__nfet_01v8 w=13 l=0.2 nf=5
-+ ad=2.262 as=2.262 pd=17.34 ps=17.34
+* five of the core's 4.2 um fingers, at IREF
+xmr XR RGATE VSS VSS sky130_fd_pr__nfet_01v8 w=21 l=0.2 nf=5
++ ad=3.654 as=3.654 pd=26.94 ps=26.94
+* two of the cascode's 3.5 um fingers on the core's VCAS, so MR sits at M1's Vds
+xmrc DRAIN VCAS XR VSS sky130_fd_pr__nfet_01v8 w=7 l=0.15 nf=2
++ ad=1.015 as=2.03 pd=7.58 ps=15.16
 
 * load, four units in series (the core load times the finger ratio)
 xrl1 VDD LOAD1 VSS sky130_fd_pr__res_high_po w=2.85 l=8
@@ -36,8 +39,8 @@ xcc OUT VDD sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 xmcs VBIAS OUT VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=0.18 nf=10
 + ad=5.8 as=6.96 pd=42.9 ps=51.48
 * two core fingers
-xmd VBIAS VBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=5.2 l=0.2 nf=2
-+ ad=0.754 as=1.508 pd=5.78 ps=11.56
+xmd VBIAS VBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=8.4 l=0.2 nf=2
++ ad=1.218 as=2.436 pd=8.98 ps=17.96
 
 * ENABLE
 xinp ENB EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1

@@ -35,6 +35,8 @@ save vdd vbias iref itail rfout xdut.drain i(vidd_rep) i(vidd_core) i(vitail)
 + @m.xdut.xmpb.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xmpb.msky130_fd_pr__pfet_01v8[vdsat]
 + @m.xbias.xmt.msky130_fd_pr__nfet_01v8[vds] @m.xbias.xmt.msky130_fd_pr__nfet_01v8[vdsat]
 + @m.xbias.xmb1.msky130_fd_pr__nfet_01v8[id]
++ @m.xcore.xm1.msky130_fd_pr__nfet_01v8[vds] @m.xcore.xm1.msky130_fd_pr__nfet_01v8[vdsat]
++ @m.xcore.xmc.msky130_fd_pr__nfet_01v8[vds] @m.xcore.xmc.msky130_fd_pr__nfet_01v8[vdsat] vcas
 tran 10n 40u 0 20n
 let last = length(time) - 1
 
@@ -70,6 +72,12 @@ let margin_mirror_mv = margin[2] * 1e3
 let margin_out_mv = margin[3] * 1e3
 let margin_tail_mv = margin[4] * 1e3
 
+* CORE HEADROOM
+let m1_margin_mv = (@m.xcore.xm1.msky130_fd_pr__nfet_01v8[vds][last] - @m.xcore.xm1.msky130_fd_pr__nfet_01v8[vdsat][last]) * 1e3
+let mc_margin_mv = (@m.xcore.xmc.msky130_fd_pr__nfet_01v8[vds][last] - @m.xcore.xmc.msky130_fd_pr__nfet_01v8[vdsat][last]) * 1e3
+let m1_vds_v = @m.xcore.xm1.msky130_fd_pr__nfet_01v8[vds][last]
+let vcas_v = v(vcas)[last]
+
 * SETTLED CHECK
 meas tran vbias_early find v(vbias) at=35u
 let vbias_drift_mv = abs(vbias_v - vbias_early) * 1e3
@@ -77,5 +85,6 @@ let vbias_drift_mv = abs(vbias_v - vbias_early) * 1e3
 print d_v d_err_mv d_core_v i_core_ma i_rep_ua vbias_v itail_ua ota_margin_mv i_md_ua
 print itail_pct tail_v i_block_ua i_off_ua vbias_drift_mv
 print margin_pair_ref_mv margin_pair_rep_mv margin_mirror_mv margin_out_mv margin_tail_mv
+print m1_margin_mv mc_margin_mv m1_vds_v vcas_v
 .endc
 .end

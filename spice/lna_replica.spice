@@ -1,8 +1,8 @@
 .subckt lna_replica VBIAS RGATE IREF ITAIL VCAS EN VDD VSS
 * REPLICA
-* five of the core's 4.2 um fingers, at IREF
-xmr XR RGATE VSS VSS sky130_fd_pr__nfet_01v8 w=21 l=0.2 nf=5
-+ ad=3.654 as=3.654 pd=26.94 ps=26.94
+* five of the core's 5 um fingers, at IREF
+xmr XR RGATE VSS VSS sky130_fd_pr__nfet_01v8 w=25 l=0.15 nf=5
++ ad=4.35 as=4.35 pd=31.74 ps=31.74
 * two of the cascode's 3.5 um fingers on the core's VCAS, so MR sits at M1's Vds
 xmrc DRAIN VCAS XR VSS sky130_fd_pr__nfet_01v8 w=7 l=0.15 nf=2
 + ad=1.015 as=2.03 pd=7.58 ps=15.16
@@ -20,12 +20,12 @@ xrr3 REF2 REF3 VSS sky130_fd_pr__res_high_po w=2.85 l=8
 xrr4 REF3 IREF VSS sky130_fd_pr__res_high_po w=2.85 l=8
 
 * ERROR AMPLIFIER
-* Wide pair in weak inversion. Its Vgs must stay low enough for the tail sink at slow_hot
-* and still exceed the mirror's |Vgs| minus D at the cold corners.
-xma MIRROR IREF ITAIL VSS sky130_fd_pr__nfet_01v8 w=48 l=0.5 nf=6
-+ ad=6.96 as=9.28 pd=49.74 ps=66.32
-xmb OUT DRAIN ITAIL VSS sky130_fd_pr__nfet_01v8 w=48 l=0.5 nf=6
-+ ad=6.96 as=9.28 pd=49.74 ps=66.32
+* A narrow, long pair, so that its Vgs is high enough over the output's |Vgs| less D at the
+* cold corners, where D falls to about 0.34 V, and still low enough for the tail sink at slow_hot.
+xma MIRROR IREF ITAIL VSS sky130_fd_pr__nfet_01v8 w=12 l=1 nf=2
++ ad=1.74 as=3.48 pd=12.58 ps=25.16
+xmb OUT DRAIN ITAIL VSS sky130_fd_pr__nfet_01v8 w=12 l=1 nf=2
++ ad=1.74 as=3.48 pd=12.58 ps=25.16
 * L = 0.18 um keeps |Vgs| near 0.8 V at a gain near 20, where 0.15 um gives under 10
 xmpa MIRROR MIRROR VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.18 nf=4
 + ad=2.32 as=3.48 pd=17.16 ps=25.74
@@ -35,12 +35,12 @@ xmpb OUT MIRROR VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.18 nf=4
 xcc OUT VDD sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
 * BIAS OUTPUT
-* 2.5 times the load pfet, so OUT sits near MIRROR at the typical MD current
-xmcs VBIAS OUT VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=0.18 nf=10
-+ ad=5.8 as=6.96 pd=42.9 ps=51.48
+* wide, so that its |Vgs| and with it the pair's drain stay high at the cold corners
+xmcs VBIAS OUT VDD VDD sky130_fd_pr__pfet_01v8 w=120 l=0.18 nf=30
++ ad=17.4 as=18.56 pd=128.7 ps=137.28
 * two core fingers
-xmd VBIAS VBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=8.4 l=0.2 nf=2
-+ ad=1.218 as=2.436 pd=8.98 ps=17.96
+xmd VBIAS VBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2
++ ad=1.45 as=2.9 pd=10.58 ps=21.16
 
 * ENABLE
 xinp ENB EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1

@@ -225,3 +225,26 @@ def test_script_prints_parameters_and_writes_the_model_overrides(run_dir):
     assert float(figures["gm_rf"]) == pytest.approx(48.0)
     overrides = (run_dir / "lna_params.svh").read_text()
     assert "`define LNA_PARAMS" in overrides and ".RF(1.200000000e+03)" in overrides
+
+
+def test_schematic_lna_is_flattened_with_extraction_net_names(tmp_path):
+    netlist = tmp_path / "schematic.spice"
+    netlist.write_text(
+        ".subckt inner A B\n"
+        "xcap A MID sky130_fd_pr__cap_mim_m3_1 w=5 l=5\n"
+        "cpar MID B 2f\n"
+        ".ends inner\n"
+        ".subckt lna RFIN RFOUT\n"
+        "xcore RFIN RFOUT inner\n"
+        "cwire RFOUT VSS 1f\n"
+        ".ends lna\n")
+    lines = params.flat_lines(netlist, "lna")
+    assert lines == ["xcore_xcap RFIN xcore_MID sky130_fd_pr__cap_mim_m3_1 w=5 l=5",
+                     "xcore_cpar xcore_MID RFOUT 2f", "cwire RFOUT VSS 1f"]
+
+
+def test_instance_with_the_wrong_port_count_is_refused(tmp_path):
+    netlist = tmp_path / "schematic.spice"
+    netlist.write_text(".subckt inner A B\ncpar A B 2f\n.ends inner\n.subckt lna RFIN\nxcore RFIN inner\n.ends lna\n")
+    with pytest.raises(params.ParameterError, match="ports"):
+        params.flat_lines(netlist, "lna")

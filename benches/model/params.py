@@ -56,8 +56,8 @@ def spice_number(text):
     return value * SUFFIXES.get(suffix, 1.0)
 
 
-def subckt_lines(path, name):
-    """The logical lines of one subcircuit, with continuations joined."""
+def subcircuits(path):
+    """Every subcircuit of a netlist as name: (ports, logical lines), with continuations joined."""
     try:
         text = Path(path).read_text()
     except OSError as error:
@@ -68,16 +68,59 @@ def subckt_lines(path, name):
             lines[-1] += " " + raw[1:].strip()
         elif raw.strip() and not raw.lstrip().startswith("*"):
             lines.append(raw.strip())
-    inside, body = False, []
+    found, name, ports, body = {}, None, [], []
     for line in lines:
         words = line.split()
-        if words[0].lower() == ".subckt" and len(words) > 1 and words[1] == name:
-            inside, body = True, []
-        elif inside and words[0].lower() == ".ends":
-            return body
-        elif inside:
+        if words[0].lower() == ".subckt" and len(words) > 1:
+            name, ports, body = words[1], [word for word in words[2:] if "=" not in word], []
+        elif name is not None and words[0].lower() == ".ends":
+            found[name] = (ports, body)
+            name = None
+        elif name is not None:
             body.append(line)
-    raise ParameterError(f"{path} holds no complete subcircuit {name}")
+    return found
+
+
+def subckt_lines(path, name):
+    """The logical lines of one subcircuit."""
+    found = subcircuits(path)
+    if name not in found:
+        raise ParameterError(f"{path} holds no complete subcircuit {name}")
+    return found[name][1]
+
+
+def flat_lines(path, name):
+    """One subcircuit with the instances of the file's own subcircuits expanded. Inner nets take the
+    names that extraction gives them (xcore/fb becomes xcore_fb), so a schematic lna reads as the
+    flat extracted one does, only without wiring."""
+    found = subcircuits(path)
+    if name not in found:
+        raise ParameterError(f"{path} holds no complete subcircuit {name}")
+
+    def expand(cell, nets, prefix, depth):
+        if depth > 20:
+            raise ParameterError(f"{path}: subcircuit {cell} instantiates itself")
+        ports, body = found[cell]
+        def rename(net):
+            return nets.get(net, f"{prefix}{net}" if prefix else net)
+        lines = []
+        for line in body:
+            words = line.split()
+            positional = [word for word in words if "=" not in word]
+            if words[0][0] in "xX" and positional[-1] in found:
+                child = positional[-1]
+                child_nets = positional[1:-1]
+                if len(child_nets) != len(found[child][0]):
+                    raise ParameterError(f"{line}: {child} has {len(found[child][0])} ports")
+                mapping = dict(zip(found[child][0], (rename(net) for net in child_nets)))
+                lines += expand(child, mapping, f"{prefix}{words[0]}_", depth + 1)
+            else:
+                terminals = {"x": len(positional) - 2, "c": 2, "r": 2}.get(words[0][0].lower(), 0)
+                renamed = [rename(net) for net in words[1:1 + terminals]]
+                lines.append(" ".join([prefix + words[0]] + renamed + words[1 + terminals:]))
+        return lines
+
+    return expand(name, {}, "", 0)
 
 
 def instance_parameters(words):
@@ -241,7 +284,7 @@ def parameters(run_dir, netlist, ac_deck, ac_deck_2g4):
     gate_bias = resistor_network(subckt_lines(netlist, "lna_gate_bias"), BIG)
     if len(gate_bias) != 1:
         raise ParameterError(f"lna_gate_bias holds {len(gate_bias)} resistors, not the one Rbig")
-    wiring, mims = extracted_capacitance(subckt_lines(netlist, "lna"))
+    wiring, mims = extracted_capacitance(flat_lines(netlist, "lna"))
     source, source_2g4 = bench_source(ac_deck), bench_source(ac_deck_2g4)
     for name in ("rsrc", "load"):
         if source[name] != source_2g4[name]:

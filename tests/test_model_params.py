@@ -14,6 +14,8 @@ CELLS = CASES / "model_cells.spice"
 RUN = CASES / "model_run"
 AC_DECK = CASES / "model_ac.sp"
 AC_DECK_2G4 = CASES / "model_ac_2g4.sp"
+# the fixture's second string: two units from RFOUT through FBG1 to the switch at FBG2
+STRING = {"xcore_FBG1": 0.5, "xcore_FBG2": 1.0}
 
 
 @pytest.fixture
@@ -51,24 +53,73 @@ def test_spice_numbers_keep_their_suffixes():
 
 
 def test_capacitors_are_read_pair_by_pair():
-    wiring, mims = params.extracted_capacitance(params.subckt_lines(CELLS, "lna"))
+    wiring, mims = params.extracted_capacitance(params.subckt_lines(CELLS, "lna"), STRING)
     # gate to drain bridges the feedback branch, written in either order
     assert wiring["C_GATE_DRAIN"] == pytest.approx(9e-15)
     assert wiring["C_IN_GATE"] == pytest.approx(500e-15)
     assert wiring["C_FB_GATE"] == pytest.approx(100e-15)
     assert wiring["C_FB_DRAIN"] == pytest.approx(3e-15)
-    # to VSS, VDD, VBIAS or an inner net of Rf: a node shunt
+    # to VSS, VDD, VBIAS or an inner net of Rf: a node shunt; half of FBG1's 4 fF is RFOUT's
     assert wiring["C_GATE"] == pytest.approx(60e-15)
-    assert wiring["C_DRAIN"] == pytest.approx(102e-15)
+    assert wiring["C_DRAIN"] == pytest.approx(104e-15)
     assert wiring["C_IN"] == pytest.approx(100e-15)
     assert wiring["C_FB"] == pytest.approx(25e-15)
     assert sorted(mims) == [("CBLOCK", 90, 90), ("CFB", 30, 30), ("CGS_ADDED", 10, 10)]
 
 
+def test_node_x_and_the_second_string_are_read_pair_by_pair():
+    wiring, mims = params.extracted_capacitance(params.subckt_lines(CELLS, "lna"), STRING)
+    # X: 8 fF to VSS and 7 fF to VCAS, which is an AC ground
+    assert wiring["C_X"] == pytest.approx(15e-15)
+    assert wiring["C_GATE_X"] == pytest.approx(5e-15)
+    assert wiring["C_X_DRAIN"] == pytest.approx(2e-15)
+    # FBG1, halfway along, splits its 4 fF to VSS and its 6 fF to RFOUT between RFOUT and FBG2
+    assert wiring["C_STRING"] == pytest.approx(2e-15 + 3e-15)
+    assert wiring["C_STRING_DRAIN"] == pytest.approx(3e-15)
+    assert wiring["C_STRING_FB"] == pytest.approx(1e-15)
+
+
+def test_string_nets_read_without_their_places_land_elsewhere():
+    # the same netlist with the string unknown: its nets are AC grounds, so the figures move
+    wiring, mims = params.extracted_capacitance(params.subckt_lines(CELLS, "lna"))
+    assert wiring["C_STRING"] == 0.0 and wiring["C_STRING_DRAIN"] == 0.0
+    assert wiring["C_DRAIN"] == pytest.approx(108e-15)
+    assert wiring["C_FB"] == pytest.approx(26e-15)
+
+
+def test_x_coupled_to_a_node_without_a_branch_is_refused(tmp_path):
+    with pytest.raises(params.ParameterError, match="no branch"):
+        params.extracted_capacitance(edited_lna(tmp_path, "C19 xcore_x RFOUT 2f", "C19 xcore_x RFIN 2f"), STRING)
+
+
+def test_second_string_is_found_with_its_places():
+    lines = params.subckt_lines(CELLS, "lna_core")
+    units = params.resistor_network(lines, params.UNIT)
+    switch, string, places = params.second_string(lines, units)
+    assert switch == "FBG2"
+    assert sorted(string) == [("FBG1", "FBG2"), ("RFOUT", "FBG1")]
+    assert places == pytest.approx({"FBG1": 0.5, "FBG2": 1.0})
+    assert params.units_between(string, "RFOUT", switch) == pytest.approx(2.0)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("xswf FBG2 BANDB FB VDD sky130_fd_pr__pfet_01v8", "xswf FBG2 BANDB FBX VDD sky130_fd_pr__pfet_01v8", "0 pfets"),
+    ("xrg2 FBG1 FBG2 VSS", "xrg2 FBA1 FBG2 VSS", "joined to Rf"),
+    ("xrg1 RFOUT FBG1 VSS", "xrg1 FBG3 FBG1 VSS", "no resistor reaches RFOUT"),
+])
+def test_broken_second_string_is_refused(tmp_path, old, new, message):
+    text = CELLS.read_text()
+    assert old in text, old
+    (tmp_path / "cells.spice").write_text(text.replace(old, new))
+    lines = params.subckt_lines(tmp_path / "cells.spice", "lna_core")
+    with pytest.raises(params.ParameterError, match=message):
+        params.second_string(lines, params.resistor_network(lines, params.UNIT))
+
+
 def test_cgs_added_is_read_as_a_series_branch_through_the_switch_node():
     # Cgs' sits between GATE and the switch's drain, with the node's own wiring beside it; the
     # switch's gate net BANDB is driven by the inverter, so it is an AC ground like VSS.
-    wiring, mims = params.extracted_capacitance(params.subckt_lines(CELLS, "lna"))
+    wiring, mims = params.extracted_capacitance(params.subckt_lines(CELLS, "lna"), STRING)
     assert ("CGS_ADDED", 10, 10) in mims
     assert wiring["C_GATE_SW"] == pytest.approx(12e-15)
     assert wiring["C_SW"] == pytest.approx(11e-15)
@@ -100,7 +151,7 @@ def test_resistance_between_nets_counts_series_and_parallel_units():
     assert params.units_between(units, "VDD", "RFOUT") == pytest.approx(0.5)
     assert params.units_between(units, "RFOUT", "FB") == pytest.approx(2 * 3 / 5)
     assert params.units_between(units, "FB", "RFOUT") == pytest.approx(2 * 3 / 5)
-    assert params.unit_ends(units, "RFOUT") == 4
+    assert params.unit_ends(units, "RFOUT") == 5
 
 
 def test_nets_not_joined_by_resistors_are_refused():
@@ -129,11 +180,17 @@ def test_parameters_from_block_runs(run_dir):
     found = params.parameters(run_dir, CELLS, AC_DECK, AC_DECK_2G4)
     expected = {
         "GM": 0.04, "GDS": 1e-3, "CGD": 149e-15, "CGS": 551.002e-15, "CDB": 160e-15,
-        "RO": 500.0, "RF": 1200.0, "RBIG": 20e3, "R_SWITCH": 8.0,
+        "GM_C": 0.03, "GMB_C": 4e-3, "GDS_C": 2e-3, "CGS_C": 70e-15, "CSB_C": 30e-15, "CGD_C": 20e-15,
+        "CDB_C": 25e-15,
+        "RO": 500.0, "RF": 1200.0, "RBIG": 20e3, "R_SWITCH": 8.0, "R_STRING": 2000.0, "R_SWITCH_FB": 100.0,
+        "C_STRING_SWITCH_ON": 30e-15, "C_STRING_SWITCH_OFF": 12e-15,
+        "C_FB_SWITCH_ON": 35e-15, "C_FB_SWITCH_OFF": 14e-15,
         "CFB": 1.8e-12, "CGS_ADDED": 200e-15, "CBLOCK": 16.2e-12, "CLOAD": 144.5e-15,
         "C_GATE_DRAIN": 9e-15, "C_IN_GATE": 500e-15, "C_FB_GATE": 100e-15, "C_FB_DRAIN": 3e-15,
-        "C_IN": 100e-15, "C_GATE": 61.4e-15, "C_DRAIN": 108e-15, "C_FB": 28e-15,
-        "C_GATE_SW": 12e-15, "C_SW": 11e-15,
+        "C_GATE_X": 5e-15, "C_X_DRAIN": 2e-15, "C_STRING_DRAIN": 3e-15, "C_STRING_FB": 1e-15,
+        # unit ends of 1.5 fF: five on RFOUT, three on FB, FBG1's two split halfway, one on FBG2
+        "C_IN": 100e-15, "C_GATE": 61.4e-15, "C_DRAIN": 113e-15, "C_FB": 28e-15, "C_X": 15e-15,
+        "C_STRING": 8e-15, "C_GATE_SW": 12e-15, "C_SW": 11e-15,
         "RS": 50.0, "L_COIL": 14e-9, "R_COIL": 11.0, "L_COIL_2G4": 4.7e-9, "R_COIL_2G4": 8.86,
         "C_SWITCH_OFF": 90e-15,
         "NF_DB": 2.5, "NF_DB_2G4": 3.1, "IIP3_DBM": -5.0, "IIP3_DBM_2G4": -7.0,
@@ -144,9 +201,31 @@ def test_parameters_from_block_runs(run_dir):
         assert found[name] == pytest.approx(value, rel=1e-6), name
 
 
-def test_switch_that_is_off_is_refused(run_dir):
-    edit_run(run_dir, "blocks", "switch_gds = 1.250000e-01", "switch_gds = 0.000000e+00")
-    with pytest.raises(params.ParameterError, match="not on"):
+@pytest.mark.parametrize("old, new, message", [
+    ("switch_gds = 1.250000e-01", "switch_gds = 0.000000e+00", "band switch reads gds"),
+    ("string_switch_gds = 1.000000e-02", "string_switch_gds = -1.000000e-09", "string switch reads gds"),
+])
+def test_switch_that_is_off_is_refused(run_dir, old, new, message):
+    edit_run(run_dir, "blocks", old, new)
+    with pytest.raises(params.ParameterError, match=message):
+        params.parameters(run_dir, CELLS, AC_DECK, AC_DECK_2G4)
+
+
+@pytest.mark.parametrize("name", ["string_switch_on_f", "fb_switch_off_f"])
+@pytest.mark.parametrize("reading", ["0.000000e+00", "2.000000e-12"])
+def test_string_switch_that_reads_no_junction_is_refused(run_dir, name, reading):
+    text = (run_dir / "blocks.log").read_text()
+    old = next(line for line in text.splitlines() if line.startswith(f"{name} = "))
+    edit_run(run_dir, "blocks", old, f"{name} = {reading}")
+    with pytest.raises(params.ParameterError, match=name):
+        params.parameters(run_dir, CELLS, AC_DECK, AC_DECK_2G4)
+
+
+@pytest.mark.parametrize("reading", ["0.000000e+00", "3.000000e-03"])
+def test_cascode_without_its_gm_is_refused(run_dir, reading):
+    # 3 mS is under a tenth of M1's 40 mS
+    edit_run(run_dir, "blocks", "gm_c = 3.000000e-02", f"gm_c = {reading}")
+    with pytest.raises(params.ParameterError, match="cascode"):
         params.parameters(run_dir, CELLS, AC_DECK, AC_DECK_2G4)
 
 
@@ -192,6 +271,9 @@ def test_bias_that_never_started_is_refused(run_dir):
     ("gm = 4.000000e-02", "gm = 4.0OOe-02"),           # garbled
     ("gm = 4.000000e-02", "gm = nan"),                 # not finite
     ("gds = 1.000000e-03", "gds = 1e-3\ngds = 2e-3"),  # printed twice
+    ("gm_c = 3.000000e-02\n", ""),                     # cascode missing
+    ("cgs_c = 7.000000e-14", "cgs_c = 7.0e-14fF"),     # cascode garbled
+    ("string_switch_off_f = 1.200000e-14\n", ""),      # string switch missing
 ])
 def test_missing_or_garbled_figure_fails(run_dir, change):
     edit_run(run_dir, "blocks", *change)
@@ -223,6 +305,10 @@ def test_script_prints_parameters_and_writes_the_model_overrides(run_dir):
     assert float(figures["nf_db_2g4"]) == pytest.approx(3.1)
     assert float(figures["l_coil_2g4_nh"]) == pytest.approx(4.7)
     assert float(figures["gm_rf"]) == pytest.approx(48.0)
+    assert float(figures["gm_c_ms"]) == pytest.approx(30.0)
+    assert float(figures["r_string_ohm"]) == pytest.approx(2000.0)
+    assert float(figures["r_switch_fb_ohm"]) == pytest.approx(100.0)
+    assert float(figures["c_x_ff"]) == pytest.approx(15.0)
     overrides = (run_dir / "lna_params.svh").read_text()
     assert "`define LNA_PARAMS" in overrides and ".RF(1.200000000e+03)" in overrides
 

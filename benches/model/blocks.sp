@@ -39,6 +39,18 @@ save all @m.xdut.xcore.xm1.msky130_fd_pr__nfet_01v8[gm] @m.xdut.xcore.xm1.msky13
 + @m.xdut.xcore.xm1.msky130_fd_pr__nfet_01v8[id] @m.xdut.xcore.xsw.msky130_fd_pr__nfet_01v8[gds]
 + @m.xhigh.xcore.xsw.msky130_fd_pr__nfet_01v8[capbd] @m.xhigh.xcore.xsw.msky130_fd_pr__nfet_01v8[cgdo]
 + @m.xhigh.xcore.xsw.msky130_fd_pr__nfet_01v8[cgd]
++ @m.xdut.xcore.xmc.msky130_fd_pr__nfet_01v8[gm] @m.xdut.xcore.xmc.msky130_fd_pr__nfet_01v8[gmbs]
++ @m.xdut.xcore.xmc.msky130_fd_pr__nfet_01v8[gds] @m.xdut.xcore.xmc.msky130_fd_pr__nfet_01v8[cgs]
++ @m.xdut.xcore.xmc.msky130_fd_pr__nfet_01v8[cgso] @m.xdut.xcore.xmc.msky130_fd_pr__nfet_01v8[capbs]
++ @m.xdut.xcore.xmc.msky130_fd_pr__nfet_01v8[cgd] @m.xdut.xcore.xmc.msky130_fd_pr__nfet_01v8[cgdo]
++ @m.xdut.xcore.xmc.msky130_fd_pr__nfet_01v8[capbd]
++ @m.xhigh.xcore.xswf.msky130_fd_pr__pfet_01v8[gds] @m.xhigh.xcore.xswf.msky130_fd_pr__pfet_01v8[cgd]
++ @m.xhigh.xcore.xswf.msky130_fd_pr__pfet_01v8[cgdo] @m.xhigh.xcore.xswf.msky130_fd_pr__pfet_01v8[capbd]
++ @m.xhigh.xcore.xswf.msky130_fd_pr__pfet_01v8[cgs] @m.xhigh.xcore.xswf.msky130_fd_pr__pfet_01v8[cgso]
++ @m.xhigh.xcore.xswf.msky130_fd_pr__pfet_01v8[capbs]
++ @m.xdut.xcore.xswf.msky130_fd_pr__pfet_01v8[cgd] @m.xdut.xcore.xswf.msky130_fd_pr__pfet_01v8[cgdo]
++ @m.xdut.xcore.xswf.msky130_fd_pr__pfet_01v8[capbd] @m.xdut.xcore.xswf.msky130_fd_pr__pfet_01v8[cgs]
++ @m.xdut.xcore.xswf.msky130_fd_pr__pfet_01v8[cgso] @m.xdut.xcore.xswf.msky130_fd_pr__pfet_01v8[capbs]
 op
 
 * CORE DEVICE
@@ -62,9 +74,32 @@ let switch_gds = @m.xdut.xcore.xsw.msky130_fd_pr__nfet_01v8[gds]
 * overlap and the intrinsic gate-drain term are in series with Cgs'.
 let switch_off_f = @m.xhigh.xcore.xsw.msky130_fd_pr__nfet_01v8[capbd] + @m.xhigh.xcore.xsw.msky130_fd_pr__nfet_01v8[cgdo] - @m.xhigh.xcore.xsw.msky130_fd_pr__nfet_01v8[cgd]
 
+* CASCODE
+* Its gate is on VCAS and its body on VSS, both AC grounds, so X drives it through gm and gmbs alike.
+* Cgs and the source junction load X; Cgd and the drain junction load RFOUT.
+let gm_c = @m.xdut.xcore.xmc.msky130_fd_pr__nfet_01v8[gm]
+let gmb_c = @m.xdut.xcore.xmc.msky130_fd_pr__nfet_01v8[gmbs]
+let gds_c = @m.xdut.xcore.xmc.msky130_fd_pr__nfet_01v8[gds]
+let cgs_c = @m.xdut.xcore.xmc.msky130_fd_pr__nfet_01v8[cgso] - @m.xdut.xcore.xmc.msky130_fd_pr__nfet_01v8[cgs]
+let csb_c = @m.xdut.xcore.xmc.msky130_fd_pr__nfet_01v8[capbs]
+let cgd_c = @m.xdut.xcore.xmc.msky130_fd_pr__nfet_01v8[cgdo] - @m.xdut.xcore.xmc.msky130_fd_pr__nfet_01v8[cgd]
+let cdb_c = @m.xdut.xcore.xmc.msky130_fd_pr__nfet_01v8[capbd]
+
+* STRING SWITCH
+* The pfet joins the second Rf string (its drain) to FB (its source) with BAND high. Its gate and
+* body are AC grounds, so each side carries its junction, overlap and intrinsic gate term as a shunt,
+* on or off; there is no capacitance across the open switch.
+let string_switch_gds = @m.xhigh.xcore.xswf.msky130_fd_pr__pfet_01v8[gds]
+let string_switch_on_f = @m.xhigh.xcore.xswf.msky130_fd_pr__pfet_01v8[capbd] + @m.xhigh.xcore.xswf.msky130_fd_pr__pfet_01v8[cgdo] - @m.xhigh.xcore.xswf.msky130_fd_pr__pfet_01v8[cgd]
+let fb_switch_on_f = @m.xhigh.xcore.xswf.msky130_fd_pr__pfet_01v8[capbs] + @m.xhigh.xcore.xswf.msky130_fd_pr__pfet_01v8[cgso] - @m.xhigh.xcore.xswf.msky130_fd_pr__pfet_01v8[cgs]
+let string_switch_off_f = @m.xdut.xcore.xswf.msky130_fd_pr__pfet_01v8[capbd] + @m.xdut.xcore.xswf.msky130_fd_pr__pfet_01v8[cgdo] - @m.xdut.xcore.xswf.msky130_fd_pr__pfet_01v8[cgd]
+let fb_switch_off_f = @m.xdut.xcore.xswf.msky130_fd_pr__pfet_01v8[capbs] + @m.xdut.xcore.xswf.msky130_fd_pr__pfet_01v8[cgso] - @m.xdut.xcore.xswf.msky130_fd_pr__pfet_01v8[cgs]
+
 let unit_ohm = 1 / abs(i(vunit))
 let big_ohm = 1 / abs(i(vbig))
 print gm gds cgg cgd cgdo cgso cgbo cdb id switch_gds switch_off_f unit_ohm big_ohm
+print gm_c gmb_c gds_c cgs_c csb_c cgd_c cdb_c
+print string_switch_gds string_switch_on_f fb_switch_on_f string_switch_off_f fb_switch_off_f
 
 * CAPACITANCE AT 1 GHZ
 ac lin 1 1e9 1e9

@@ -12,25 +12,35 @@ import numpy as np
 SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*$", re.IGNORECASE)
 
-# Nets of the extracted lna that carry the signal, by model node. Every other net is an AC ground.
-# The band switch's drain carries the bottom plate of Cgs', so it is a node of its own.
-SIGNAL_NETS = {"rfin": "in", "gate": "gate", "rfout": "drain", "xcore_fb": "fb", "xcore_csw": "switch"}
+# Nets of the extracted lna that carry the signal, by model node. Every other net is an AC ground,
+# VCAS among them. The band switch's drain carries the bottom plate of Cgs', so it is a node of its
+# own. The second Rf string's nets are found in the core's schematic (second_string).
+CORE = "xcore_"                       # prefix of the core's inner nets in the lna
+SIGNAL_NETS = {"rfin": "in", "gate": "gate", CORE + "x": "x", "rfout": "drain", CORE + "fb": "fb",
+               CORE + "csw": "switch"}
 
 # Where a capacitance between two signal nodes goes in the model
 BRIDGES = {
     ("drain", "gate"): "C_GATE_DRAIN",
+    ("gate", "x"): "C_GATE_X",
+    ("drain", "x"): "C_X_DRAIN",
     ("gate", "in"): "C_IN_GATE",
     ("fb", "gate"): "C_FB_GATE",
     ("drain", "fb"): "C_FB_DRAIN",
     ("gate", "switch"): "C_GATE_SW",
+    ("drain", "string"): "C_STRING_DRAIN",
+    ("fb", "string"): "C_STRING_FB",
 }
-SHUNTS = {"in": "C_IN", "gate": "C_GATE", "drain": "C_DRAIN", "fb": "C_FB", "switch": "C_SW"}
+SHUNTS = {"in": "C_IN", "gate": "C_GATE", "x": "C_X", "drain": "C_DRAIN", "fb": "C_FB", "switch": "C_SW",
+          "string": "C_STRING"}
 MIMS = {("fb", "gate"): "CFB", ("gate", "switch"): "CGS_ADDED", ("gate", "in"): "CBLOCK"}
 
 # Figures that each block run must print
 RUNS = {
     "blocks": ["gm", "gds", "cgg", "cgd", "cgdo", "cgso", "cgbo", "cdb", "id", "unit_ohm", "unit_end_f",
-               "big_ohm", "big_end_f", "mim_small_f", "mim_large_f", "switch_gds", "switch_off_f"],
+               "big_ohm", "big_end_f", "mim_small_f", "mim_large_f", "switch_gds", "switch_off_f",
+               "gm_c", "gmb_c", "gds_c", "cgs_c", "csb_c", "cgd_c", "cdb_c", "string_switch_gds",
+               "string_switch_on_f", "fb_switch_on_f", "string_switch_off_f", "fb_switch_off_f"],
     "noise": ["nf_db"],
     "noise_2g4": ["nf_db"],
     "iip3": ["iip3_dbm"],
@@ -136,9 +146,20 @@ def node(net):
     return SIGNAL_NETS.get(net.lower(), "ground")
 
 
+def node_shares(net, string):
+    """Model nodes that a net stands for, with their shares. A net inside the second string is split
+    between RFOUT and the string's switch node by its place along the string."""
+    place = string.get(net.lower())
+    if place is None:
+        return [(node(net), 1.0)]
+    return [("drain", 1.0 - place), ("string", place)]
+
+
 # EXTRACTED CAPACITANCE
-def extracted_capacitance(lines):
-    """Wiring capacitance read pair by pair, and the MIMs with their sizes."""
+def extracted_capacitance(lines, string=None):
+    """Wiring capacitance read pair by pair, and the MIMs with their sizes. string maps the second
+    string's nets, as they are named in the lna, to their places from RFOUT (0) to the switch (1)."""
+    string = {net.lower(): place for net, place in (string or {}).items()}
     wiring = {name: 0.0 for name in list(BRIDGES.values()) + list(SHUNTS.values())}
     mims = []
     for line in lines:
@@ -146,17 +167,20 @@ def extracted_capacitance(lines):
         if words[0][0] in "cC":
             if len(words) < 4:
                 raise ParameterError(f"capacitor line without a value: {line}")
-            pair = tuple(sorted((node(words[1]), node(words[2]))))
             value = spice_number(words[3])
-            if pair[0] == pair[1]:
-                continue
-            if pair in BRIDGES:
-                wiring[BRIDGES[pair]] += value
-            elif "ground" in pair:
-                signal = pair[0] if pair[1] == "ground" else pair[1]
-                wiring[SHUNTS[signal]] += value
-            else:
-                raise ParameterError(f"the model has no branch for a capacitor between {words[1]} and {words[2]}")
+            for first, first_share in node_shares(words[1], string):
+                for second, second_share in node_shares(words[2], string):
+                    pair = tuple(sorted((first, second)))
+                    if pair[0] == pair[1] or first_share * second_share == 0:
+                        continue
+                    if pair in BRIDGES:
+                        wiring[BRIDGES[pair]] += value * first_share * second_share
+                    elif "ground" in pair:
+                        signal = pair[0] if pair[1] == "ground" else pair[1]
+                        wiring[SHUNTS[signal]] += value * first_share * second_share
+                    else:
+                        raise ParameterError(
+                            f"the model has no branch for a capacitor between {words[1]} and {words[2]}")
         elif words[0][0] in "xX" and any(word.startswith("sky130_fd_pr__cap_mim") for word in words):
             sizes = instance_parameters(words)
             if "w" not in sizes or "l" not in sizes:
@@ -199,6 +223,12 @@ def resistor_network(lines, unit):
 
 def units_between(pairs, start, end):
     """Resistance between two nets of a network of equal units, in units."""
+    return potentials(pairs, start, end)[0]
+
+
+def potentials(pairs, start, end):
+    """Resistance between two nets in units, and every net's potential with one unit of current from
+    start to end, taking end as zero."""
     nets = sorted({net for pair in pairs for net in pair})
     if start not in nets or end not in nets:
         raise ParameterError(f"no resistor reaches {start if start not in nets else end}")
@@ -216,11 +246,41 @@ def units_between(pairs, start, end):
     units = potential[index[start]] - potential[index[end]]
     if not np.isfinite(units) or units > 1e6 or not np.allclose(laplacian @ potential, drive, atol=1e-9):
         raise ParameterError(f"{start} and {end} are not joined by the resistors")
-    return float(units)
+    return float(units), {net: float(potential[index[net]] - potential[index[end]]) for net in nets}
 
 
 def unit_ends(pairs, net):
     return sum((a == net) + (b == net) for a, b in pairs)
+
+
+def second_string(lines, pairs):
+    """The 2.4 GHz string of the core's schematic: the pfet that joins it to FB, its units, and the
+    place of each of its nets from RFOUT (0) to that switch (1)."""
+    switches = []
+    for line in lines:
+        words = line.split()
+        if words[0][0] in "xX" and any(word.startswith("sky130_fd_pr__pfet") for word in words):
+            if "FB" in (words[1], words[3]):
+                switches.append(words[3] if words[1] == "FB" else words[1])
+    if len(switches) != 1:
+        raise ParameterError(f"lna_core holds {len(switches)} pfets on FB, not the one string switch")
+    switch = switches[0]
+
+    # the units that reach the switch without passing RFOUT
+    reached, grown = {switch}, True
+    while grown:
+        grown = False
+        for a, b in pairs:
+            for near, far in ((a, b), (b, a)):
+                if near in reached and far not in reached and far != "RFOUT":
+                    reached.add(far)
+                    grown = True
+    if "FB" in reached or "VDD" in reached:
+        raise ParameterError(f"the string at {switch} is joined to Rf or Ro by resistors")
+    units = [pair for pair in pairs if pair[0] in reached or pair[1] in reached]
+    length, potential = potentials(units, "RFOUT", switch)
+    places = {net: 1.0 - potential[net] / length for net in reached}
+    return switch, units, places
 
 
 # BLOCK RUN FIGURES
@@ -280,11 +340,22 @@ def parameters(run_dir, netlist, ac_deck, ac_deck_2g4):
     if not 0 < device["switch_off_f"] < 1e-12:
         raise ParameterError(f"the band switch reads {device['switch_off_f']:g} F when off, not a junction's")
 
-    core = resistor_network(subckt_lines(netlist, "lna_core"), UNIT)
+    if device["gm_c"] < 0.1 * device["gm"]:
+        raise ParameterError(f"the cascode reads gm = {device['gm_c']:g} S against M1's {device['gm']:g} S")
+    if device["string_switch_gds"] <= 0:
+        raise ParameterError(f"the string switch reads gds = {device['string_switch_gds']:g} S, so it is not on")
+    for name in ("string_switch_on_f", "fb_switch_on_f", "string_switch_off_f", "fb_switch_off_f"):
+        if not 0 < device[name] < 1e-12:
+            raise ParameterError(f"the string switch reads {name} = {device[name]:g} F, not a junction's")
+
+    core_lines = subckt_lines(netlist, "lna_core")
+    core = resistor_network(core_lines, UNIT)
+    switch, string, places = second_string(core_lines, core)
     gate_bias = resistor_network(subckt_lines(netlist, "lna_gate_bias"), BIG)
     if len(gate_bias) != 1:
         raise ParameterError(f"lna_gate_bias holds {len(gate_bias)} resistors, not the one Rbig")
-    wiring, mims = extracted_capacitance(flat_lines(netlist, "lna"))
+    wiring, mims = extracted_capacitance(flat_lines(netlist, "lna"),
+                                         {CORE + net: place for net, place in places.items()})
     source, source_2g4 = bench_source(ac_deck), bench_source(ac_deck_2g4)
     for name in ("rsrc", "load"):
         if source[name] != source_2g4[name]:
@@ -293,18 +364,31 @@ def parameters(run_dir, netlist, ac_deck, ac_deck_2g4):
     unit, unit_end, big_end = device["unit_ohm"], device["unit_end_f"], device["big_end_f"]
     cgd = device["cgdo"] - device["cgd"]   # BSIM4's cgd is dQg/dVd, the negative of a capacitance
     params = {
-        # core device
+        # core device and cascode
         "GM": device["gm"],
         "GDS": device["gds"],
         "CGS": device["cgg"] + device["cgso"] + device["cgdo"] + device["cgbo"] - cgd,
         "CGD": cgd,
         "CDB": device["cdb"],
-        # resistor units
+        "GM_C": device["gm_c"],
+        "GMB_C": device["gmb_c"],
+        "GDS_C": device["gds_c"],
+        "CGS_C": device["cgs_c"],
+        "CSB_C": device["csb_c"],
+        "CGD_C": device["cgd_c"],
+        "CDB_C": device["cdb_c"],
+        # resistor units and switches
         "RO": unit * units_between(core, "VDD", "RFOUT"),
         "RF": unit * units_between(core, "RFOUT", "FB"),
+        "R_STRING": unit * units_between(string, "RFOUT", switch),
         "RBIG": device["big_ohm"],
         "R_SWITCH": 1.0 / device["switch_gds"],
         "C_SWITCH_OFF": device["switch_off_f"],
+        "R_SWITCH_FB": 1.0 / device["string_switch_gds"],
+        "C_STRING_SWITCH_ON": device["string_switch_on_f"],
+        "C_STRING_SWITCH_OFF": device["string_switch_off_f"],
+        "C_FB_SWITCH_ON": device["fb_switch_on_f"],
+        "C_FB_SWITCH_OFF": device["fb_switch_off_f"],
         # source, coil and load of the ac deck
         "RS": source["rsrc"],
         "L_COIL": source["lcoil"],
@@ -325,9 +409,13 @@ def parameters(run_dir, netlist, ac_deck, ac_deck_2g4):
                                                                 device["mim_large_f"])
     params.update(wiring)
 
-    # resistor ends, each unit carrying half its poly-to-substrate capacitance at either end
+    # resistor ends, each unit carrying half its poly-to-substrate capacitance at either end; the
+    # second string's inner ends are split by place as its wiring is
     params["C_DRAIN"] += unit_end * unit_ends(core, "RFOUT")
     params["C_FB"] += unit_end * unit_ends(core, "FB")
+    for net, place in places.items():
+        params["C_DRAIN"] += unit_end * unit_ends(string, net) * (1.0 - place)
+        params["C_STRING"] += unit_end * unit_ends(string, net) * place
     params["C_GATE"] += big_end
     return params
 

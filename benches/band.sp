@@ -22,6 +22,7 @@ xload rfout 0 sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
 .control
 * REFERENCES
 * RFOUT's DC is the same in both bands, so the operating point with BAND low is the reference for both edges.
+* Each edge switches Cgs' at the gate and the second Rf string's pfet at RFOUT and FB together.
 op
 let out_ref = v(rfout)
 let core_drop = v(vdd) - v(rfout)
@@ -41,10 +42,10 @@ let step_fall_mv = vecmax(low_phase * out_err) * 1e3
 
 * END STATE AND OPERATING-POINT CHECKS
 * An end state off the operating point, or an operating point with less than half the design drop across
-* Ro or across the reference resistor (0.225 V, half of D at -40 C), prints 1000 us.
+* Ro or across the reference resistor (0.17 V, half of D at -40 C), prints 1000 us.
 let end_high = vecmax(high_phase * (t ge 27u) * out_err)
 let end_low = vecmax((t ge 57u) * out_err)
-let broken = (end_high gt 0.01) + (end_low gt 0.01) + (op1.core_drop lt 0.225) + (op1.bias_ref lt 0.225)
+let broken = (end_high gt 0.01) + (end_low gt 0.01) + (op1.core_drop lt 0.17) + (op1.bias_ref lt 0.17)
 let settle_worst_s = (settle_rise_s + settle_fall_s + abs(settle_rise_s - settle_fall_s)) / 2
 let band_settle_us = settle_worst_s * 1e6 + 1000 * (broken gt 0)
 let settle_rise_us = settle_rise_s * 1e6

@@ -1,17 +1,16 @@
 .subckt lna_replica VBIAS RGATE IREF ITAIL VCAS EN VDD VSS
 * REPLICA
-* five of the core's 5 um fingers, at IREF
-xmr XR RGATE VSS VSS sky130_fd_pr__nfet_01v8 w=25 l=0.15 nf=5
-+ ad=4.35 as=4.35 pd=31.74 ps=31.74
-* two of the cascode's 3.5 um fingers on the core's VCAS, so MR sits at M1's Vds
-xmrc DRAIN VCAS XR VSS sky130_fd_pr__nfet_01v8 w=7 l=0.15 nf=2
-+ ad=1.015 as=2.03 pd=7.58 ps=15.16
+* ten of the core's 5 um fingers, at twice IREF. Ten rather than five, because M1's gm/ID at this
+* density turns MR's threshold mismatch into 4.8 % of core current at slow_cold with five.
+xmr XR RGATE VSS VSS sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=10
++ ad=7.25 as=8.7 pd=52.9 ps=63.48
+* four of the cascode's 3.5 um fingers on the core's VCAS, so MR sits at M1's Vds
+xmrc DRAIN VCAS XR VSS sky130_fd_pr__nfet_01v8 w=14 l=0.15 nf=4
++ ad=2.03 as=3.045 pd=15.16 ps=22.74
 
-* load, four units in series (the core load times the finger ratio)
+* load, two units in series (the core load times the finger ratio)
 xrl1 VDD LOAD1 VSS sky130_fd_pr__res_high_po w=2.85 l=8
-xrl2 LOAD1 LOAD2 VSS sky130_fd_pr__res_high_po w=2.85 l=8
-xrl3 LOAD2 LOAD3 VSS sky130_fd_pr__res_high_po w=2.85 l=8
-xrl4 LOAD3 DRAIN VSS sky130_fd_pr__res_high_po w=2.85 l=8
+xrl2 LOAD1 DRAIN VSS sky130_fd_pr__res_high_po w=2.85 l=8
 
 * REFERENCE
 xrr1 VDD REF1 VSS sky130_fd_pr__res_high_po w=2.85 l=8

@@ -1,8 +1,8 @@
 .subckt lna_bias IREF ITAIL VCAS EN VDD VSS
 * BETA MULTIPLIER
 * MB1 is diode-connected through its cascode MC1, so MB1 and MI sit at the same drain voltage.
-* L = 1 um gives MB1 60 um2 for matching at the core's gm/ID at tt. The core is at L = 0.2 um,
-* so the two gm/ID drift apart over corners, which the gain spread goal carries.
+* L = 1 um gives MB1 60 um2 for matching at the core's gm/ID at tt. The core is at L = 0.15 um,
+* so the two gm/ID drift apart over corners (gm*Rf 47.9 to 51.2), which the gain spread goal carries.
 xmb1 D1 VN VSS VSS sky130_fd_pr__nfet_01v8 w=60 l=1 nf=5
 + ad=10.44 as=10.44 pd=73.74 ps=73.74
 xmc1 VN VC D1 VSS sky130_fd_pr__nfet_01v8 w=100 l=0.5 nf=10

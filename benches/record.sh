@@ -57,7 +57,7 @@ ff_cold_highv_phigh:ff:1.98:-40:high"
     while IFS=: read -r name process vdd temp passives; do
         echo
         echo "## $name: $process, $vdd V, $temp C, passives $passives"
-        for bench in bias_op replica_op supply loop ac noise ac_2g4 noise_2g4 band model; do
+        for bench in bias_op replica_op supply loop ac noise ac_2g4 noise_2g4 band stability model; do
             run "$config" "$bench" "$name" "$out/$name.$bench.log" --samples 0
         done
     done <<< "$corners"

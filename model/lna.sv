@@ -57,8 +57,8 @@ module lna #(
   parameter real RS = 50.0,
   parameter real L_COIL = 14e-9,         // BAND low
   parameter real R_COIL = 11.0,
-  parameter real L_COIL_2G4 = 4.7e-9,    // BAND high
-  parameter real R_COIL_2G4 = 8.86,
+  parameter real L_COIL_2G4 = 5.5e-9,    // BAND high
+  parameter real R_COIL_2G4 = 10.37,
 
   // NOISE, COMPRESSION AND SETTLING
   parameter real NF_DB = 3.4,

@@ -221,6 +221,6 @@ Each circuit fault redraws the GDS in its build step (`make layout`), because th
 
 ## Real-number model
 
-model/lna.sv models the amplifier in both bands for system simulation in SystemVerilog reals. At time zero it solves the gate and drain node equations of each band in complex numbers, at the band's frequency with the band's coil, and keeps the gain, the input resistance and S11 of both. Cgs' is a branch of its own, the MIM in series with the switch, which is its on resistance with BAND low and its off capacitance with BAND high, beside the switch node's extracted capacitance. In time the model applies the band's gain magnitude with added noise from a seeded random term and a cubic term for compression and IM3, each from its own band, and carries the enable's settling. A BAND edge moves the gain to the other band's with the switch's time constant. Its input is the available source voltage (half the EMF) and its output RFOUT about its operating point. With EN or BAND other than exactly 0 or 1 its output is NaN, because a real can't hold X.
+model/lna.sv models the amplifier in both bands for system simulation in SystemVerilog reals. At time zero it solves the node equations of each band in complex numbers, at the band's frequency with the band's coil, and keeps the gain, the input resistance and S11 of both. The nodes are the pad, the gate, M1's drain X, RFOUT, FB, the band switch's node and the second Rf string's switch node. M1's gm drives X, the cascode MC's gm and gmbs and its gds join X to RFOUT, M1's Cgd bridges the gate and X, and MC's Cgd loads RFOUT against VCAS, an AC ground. Cgs' is a branch of its own, the MIM in series with the switch, which is its on resistance with BAND low and its off capacitance with BAND high, beside the switch node's extracted capacitance. The second Rf string joins FB through its pfet's on resistance with BAND high and hangs from RFOUT with BAND low. In time the model applies the band's gain magnitude with added noise from a seeded random term and a cubic term for compression and IM3, each from its own band, and carries the enable's settling. A BAND edge moves the gain to the other band's with the switch's time constant. Its input is the available source voltage (half the EMF) and its output RFOUT about its operating point. With EN or BAND other than exactly 0 or 1 its output is NaN, because a real can't hold X.
 
-Its parameters come from the model bench at each corner. benches/model/model.sh runs block runs of the leaf schematics (benches/model/blocks.sp, enable.sp, band.sp, twotone.sp and twotone_2g4.sp), among them the switch's gds with BAND low and its drain capacitance with BAND high, reads the extracted lna's capacitors pair by pair with the switch's drain as a node of its own, runs .noise on it in both bands, writes the parameters with benches/model/params.py into the run's folder, runs the model in Icarus with a 1 GHz tone, raises BAND and runs a 2.4 GHz tone (benches/model/tone.sv, read by benches/model/readout.py), and runs the ac and ac_2g4 decks on the extracted lna in the same command. Nothing is cached. model/lna_tb.sv is the model's self-checking testbench (`make model-check`, part of `make test`): the low-frequency limit against eqs. 2 and 7 in both bands, Cgs' through the on switch against its shunt equivalent, the 2.4 GHz solution against the 1 GHz solution of the same circuit moved to 2.4 GHz with the open switch folded in, the tone gain against the node solution, compression and noise in each band, the gain one time constant after a BAND edge with EN high, EN low, settling with the model's time constant, and NaN for an unknown or floating EN or BAND.
+Its parameters come from the model bench at each corner. benches/model/model.sh runs block runs of the leaf schematics (benches/model/blocks.sp, enable.sp, band.sp, twotone.sp and twotone_2g4.sp), among them the switch's gds with BAND low and its drain capacitance with BAND high, reads the extracted lna's capacitors pair by pair with the switch's drain as a node of its own, runs .noise on it in both bands, writes the parameters with benches/model/params.py into the run's folder, runs the model in Icarus with a 1 GHz tone, raises BAND and runs a 2.4 GHz tone (benches/model/tone.sv, read by benches/model/readout.py), and runs the ac and ac_2g4 decks on the extracted lna in the same command. Nothing is cached. model/lna_tb.sv is the model's self-checking testbench (`make model-check`, part of `make test`): the low-frequency gain and input resistance against the feedback amplifier with the cascode's equivalent source in both bands, the reduction to a single device when MC's gm is made very large, M1's Cgd seeing a Miller factor of 1 + gm1/gm_c, the second string in parallel with Rf with BAND high, Cgs' through the on switch against its shunt equivalent, the 2.4 GHz solution against the 1 GHz solution of the same circuit moved to 2.4 GHz with the open switch folded in, the tone gain against the node solution, compression and noise in each band, the gain one time constant after a BAND edge with EN high, EN low, settling with the model's time constant, and NaN for an unknown or floating EN or BAND.

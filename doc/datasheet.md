@@ -169,7 +169,7 @@ model/lna.sv is a SystemVerilog real-number model of both bands for system simul
 | band | input logic | Low for the 1 GHz band, high for the 2.4 GHz band. Any value other than 0 or 1 makes rf_out NaN. |
 | rf_out | output real | RFOUT about its operating point, V. 0.0 while EN is low. |
 
-At time zero the model solves the gate and drain node equations of both bands in complex numbers, each at its own frequency with its own coil: Rf with Cfb, Cgd (overlap included) and the extracted gate-drain coupling in the feedback branch, Ro, gds, the drain junction, wiring and load on the drain, Cgs, Rbig and the wiring on the gate, the source, coil and Cblock in front, and Cgs' in series with the band switch and its node's wiring. The switch is its on resistance with BAND low and its off capacitance with BAND high. At low frequency the solution reduces to eqs. 2 and 7 of the paper in both bands, which model/lna_tb.sv checks. In time, the model applies the band's gain magnitude to the input plus a seeded noise term sized from the band's noise figure, through a cubic term set by the band's IIP3 that saturates past its turning point, and multiplies by 1 - exp(-t/tau) after EN rises. A BAND edge moves the gain to the other band's with the switch's time constant, and the cubic and the noise follow the new band at once. The phase is reported (phase_deg) but not applied.
+At time zero the model solves the node equations of both bands in complex numbers, each at its own frequency with its own coil. M1's gm drives its drain X, where M1's drain junction and MC's source side load it. MC's gm, gmbs and gds carry X to RFOUT, M1's Cgd (overlap included) bridges the gate and X, and MC's Cgd loads RFOUT against VCAS, an AC ground. Rf with Cfb and the extracted couplings form the feedback branch, with the second string through its pfet switch in parallel while BAND is high. Ro, the drain junction, wiring and load sit on RFOUT, Cgs, Rbig and the wiring on the gate, the source, coil and Cblock in front, and Cgs' in series with the band switch and its node's wiring. The switch is its on resistance with BAND low and its off capacitance with BAND high. model/lna_tb.sv checks the low-frequency solution against the feedback amplifier with the cascode's equivalent source, and that it reduces to the single device of eqs. 2 and 7 of the paper when MC's gm is made very large. In time, the model applies the band's gain magnitude to the input plus a seeded noise term sized from the band's noise figure, through a cubic term set by the band's IIP3 that saturates past its turning point, and multiplies by 1 - exp(-t/tau) after EN rises. A BAND edge moves the gain to the other band's with the switch's time constant, and the cubic and the noise follow the new band at once. The phase is reported (phase_deg) but not applied.
 
 The model bench (`signoff sim signoff/lna.toml model`, one of CI's benches) makes the parameters at each corner from block runs of the leaf schematics (M1's operating point, the switch with BAND low and with BAND high, the resistor units, two MIM fixtures, two-tone runs in both bands, an EN transient and a BAND transient), the extracted lna's capacitors read pair by pair, and .noise in both bands on the extracted lna. It then runs the model in Icarus with a 1 GHz tone, raises BAND with the model running, and runs a 2.4 GHz tone, against the ac and ac_2g4 decks on the extracted lna.
 

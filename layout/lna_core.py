@@ -3,18 +3,42 @@ import sys
 import kit
 from kit import box, ring_sides
 
-FINGERS = 100  # M1, between one dummy finger at each end
+# DEVICES
+FINGERS = 100                 # M1, between one dummy finger at each end
+FINGER_W = 5.0
+LENGTH = 0.15
+CASCODE_FINGERS = 40          # MC
+CASCODE_W = 3.5
+FEEDBACK_SIDE = 38.7          # Cfb
+SHUNT_SIDE = 20.0             # Cgs'
+SWITCH_FINGERS = 16           # band switch
+SWITCH_W = 7.5
+SECOND_SWITCH_FINGERS = 8     # xswf
+SECOND_SWITCH_W = 5.0
+
 RAIL = 3.0
 COLUMN = 1.1  # GATE column along the left edge
+BAND = 8.2    # between the upper resistor row and the MIMs
 
-# RESISTOR ROW
-# Units 0 and 18 are dummies. An Rf string of four units starts and ends on the bottom heads, with
-# FB under its first unit and RFOUT under its fourth; Ro is units 13-17, so every RFOUT head faces
-# M1 below. FB climbs to Cfb over the first unit of each string.
-STRINGS = [1, 5, 9]
-RO_UNITS = [13, 14, 15, 16, 17]
-DUMMY_UNITS = [0, 18]
-RISERS = [4, 8, 13, 16]  # RFOUT heads joined straight down to the drain band
+# RESISTOR ROWS
+# Two arrays of res_high_po units on one column grid: the lower row holds columns 0 to 17 and the upper
+# row columns 2 to 18, each with a dummy unit at both ends. A string is listed from its RFOUT end, a
+# bottom head, and its heads alternate from unit to unit. It passes from the lower row to the upper
+# one from a top head to the bottom head above it. Every other end is a top head.
+LOWER_COLUMNS = (0, 17)
+UPPER_COLUMNS = (2, 18)
+FEEDBACK = [  # Rf, four strings from RFOUT to FB
+    [(0, 5), (0, 4), (0, 3), (0, 2), (0, 1)],
+    [(0, 6), (0, 7), (0, 8), (0, 9), (0, 10)],
+    [(0, 12), (0, 13), (0, 14), (0, 15), (0, 16)],
+    [(0, 11)] + [(1, column) for column in range(11, 18)],
+]
+SECOND = [(1, 5), (1, 4), (1, 3)]                  # RFOUT to FBG3, then xswf to FB
+LOAD = [(1, column) for column in range(6, 11)]    # Ro, from RFOUT to VDD
+RFOUT_RISERS = [6, 11]        # from MC's drain band to the lower row
+UPPER_RISERS = [6]            # from the lower row's RFOUT heads to the upper row's
+VDD_DROPS = [7, 9]            # from Ro's top heads to the VDD line
+FEEDBACK_FEEDS = [1, 8]       # from the FB bus into Cfb's bottom plate
 
 
 def via_strip(drawing, cell, strip, y1, y2):
@@ -23,40 +47,73 @@ def via_strip(drawing, cell, strip, y1, y2):
     drawing.via(cell, "met1", "met2", box(x - 0.165, y1, x + 0.165, y2))
 
 
+def band_over(drawing, cell, shapes, y1, y2):
+    """Vias on a set of strips and one met2 band across them."""
+    for strip in shapes:
+        via_strip(drawing, cell, strip, y1, y2)
+    area = box(shapes[0].center().x - 0.165, y1, shapes[-1].center().x + 0.165, y2)
+    drawing.rect(cell, "met2", area)
+    return area
+
+
+def string_heads(string):
+    """The side by which each unit of a string is entered, checked against the grid."""
+    sides = []
+    side = "bottom"
+    for index, (row, column) in enumerate(string):
+        sides.append(side)
+        exit_side = "top" if side == "bottom" else "bottom"
+        if index + 1 == len(string):
+            assert exit_side == "top", f"string {string} must end on a top head"
+            break
+        next_row, next_column = string[index + 1]
+        if next_row == row:
+            assert abs(next_column - column) == 1, f"units of {string} are not side by side"
+            side = exit_side
+        else:
+            assert (next_row, next_column, exit_side) == (row + 1, column, "top"), f"{string} can't climb there"
+            side = "bottom"
+    return sides
+
+
 def draw(drawing):
     cell = drawing.new_cell("lna_core")
     pins = {}
 
-    row = drawing.device("nfet", w=2.6, l=0.2, nf=FINGERS + 2)
-    resistors = drawing.device("res2p85", l=8, nx=DUMMY_UNITS[-1] + 1)
-    feedback = drawing.device("mim", w=38.7, l=38.7)
-    shunt = drawing.device("mim", w=21, l=21)
-    switch = drawing.device("nfet", w=7.5, l=0.15, nf=16)
+    row = drawing.device("nfet", w=FINGER_W, l=LENGTH, nf=FINGERS + 2)
+    cascode = drawing.device("nfet", w=CASCODE_W, l=LENGTH, nf=CASCODE_FINGERS)
+    arrays = [drawing.device("res2p85", l=8, nx=last - first + 1) for first, last in (LOWER_COLUMNS, UPPER_COLUMNS)]
+    feedback = drawing.device("mim", w=FEEDBACK_SIDE, l=FEEDBACK_SIDE)
+    shunt = drawing.device("mim", w=SHUNT_SIDE, l=SHUNT_SIDE)
+    switch = drawing.device("nfet", w=SWITCH_W, l=LENGTH, nf=SWITCH_FINGERS)
+    second = drawing.device("pfet", w=SECOND_SWITCH_W, l=LENGTH, nf=SECOND_SWITCH_FINGERS)
     inverter_n = drawing.device("nfet", w=0.5, l=0.15)
     inverter_p = drawing.device("pfet", w=1, l=0.15)
 
     # FLOORPLAN
-    # M1 lies along the VSS rail at the right edge, where the replica continues its row, and the
-    # resistor row stands just above it. Cfb sits on the left of the resistor row, and Cgs' on the
-    # right over the band switch and its inverter. GATE comes down the left edge over the end of the
-    # resistor row and runs under M1 to both of its ends.
+    # M1 lies along the VSS rail at the right edge, where the replica continues its row, and MC stands on
+    # M1's upper ring side under the RFOUT heads of the lower resistor row. The upper row follows, then a
+    # band that holds xswf, then Cfb and Cgs' side by side. Cgs' stands over the band switch and its
+    # inverter. GATE comes down the left edge and runs under M1 to both of its ends.
+    # The band keeps every FB shape at least 8 um (Magic's coupling halo) from the switch's drain,
+    # because the model bench refuses a capacitance between FB and CSW.
     # Both MIMs are turned so that their bottom-plate contacts clear the met4 that joins their top
-    # plates: Cfb's faces the rail, Cgs' the switch. They stand 2.8 um apart, which leaves room for a
+    # plates: Cfb's faces the VDD rail, Cgs' the switch. They stand 2.8 um apart, which leaves room for a
     # shield line 1.2 um from each bottom plate.
     feedback_outline = feedback.cell.dbbox().transformed(kit.db.DCplxTrans(1.0, 90, False, 0, 0))
     shunt_outline = shunt.cell.dbbox().transformed(kit.db.DCplxTrans(1.0, 270, False, 0, 0))
-    switch_outline = switch.cell.dbbox()
     row_outline = row.cell.dbbox()
-    resistor_outline = resistors.cell.dbbox()
-    resistor_x = 0.3 - resistor_outline.left
+    cascode_outline = cascode.cell.dbbox()
+    switch_outline = switch.cell.dbbox()
+    array_outline = [device.cell.dbbox() for device in arrays]
+    array_x = [0.3 - array_outline[0].left]
+    shared = arrays[0]["top"][UPPER_COLUMNS[0] - LOWER_COLUMNS[0]][1].center().x
+    array_x.append(array_x[0] + shared - arrays[1]["top"][0][1].center().x)
     feedback_x = 0.3 - feedback_outline.left
     shunt_left = feedback_x + feedback_outline.right + 2.8
-    width = max(resistor_x + resistor_outline.right, shunt_left + shunt_outline.width() + 2.0) + 0.3
+    width = max(array_x[1] + array_outline[1].right, shunt_left + shunt_outline.width() + 2.0) + 0.3
     row_x = width - row_outline.right - 0.94
     row_y = RAIL - row_outline.bottom + 0.3
-    resistor_y = row_y + row_outline.top + 0.4 - resistor_outline.bottom
-    mim_bottom = resistor_y + resistor_outline.top + 0.4
-    height = mim_bottom + feedback_outline.height() + 0.3 + RAIL
 
     # M1 ROW
     row = drawing.place(cell, row, row_x, row_y)
@@ -67,18 +124,16 @@ def draw(drawing):
     diffusion = kit.shapes_on(drawing, row.cell, "diff")[0].transformed(row.trans)
     pins["ROW"] = (None, diffusion)
     middle = diffusion.center().y
+    half = FINGER_W / 2
 
     # Odd strips are sources, even strips drains, and strips 0, 1, 101 and 102 belong to the dummies.
-    # Each strip is widened to 0.33 um only where its via1 column lands. The drain band keeps to the
-    # top half and the source band to the bottom, 1.2 um apart, to hold down RFOUT's capacitance.
+    # The drain band (X) keeps to the top half and the source band to the bottom.
     drains = strips[2:FINGERS + 1:2]
     sources = [strips[0]] + strips[1:FINGERS + 2:2] + [strips[-1]]
-    for strip in drains:
-        via_strip(drawing, cell, strip, middle + 0.6, middle + 1.25)
+    drain_band = band_over(drawing, cell, drains, middle + 0.5, middle + half - 0.3)
+    source_y = (middle - half + 0.3, middle - 0.5)
     for strip in sources:
-        via_strip(drawing, cell, strip, middle - 1.25, middle - 0.6)
-    drain_band = box(drains[0].center().x - 0.165, middle + 0.6, drains[-1].center().x + 0.165, middle + 1.25)
-    drawing.rect(cell, "met2", drain_band)
+        via_strip(drawing, cell, strip, *source_y)
 
     # Dummy gates
     dummy_left = gates_bottom[0]
@@ -88,9 +143,10 @@ def draw(drawing):
 
     # Gate straps
     # A bar joins the pads along each side, and a link outside the ring joins the two bars at each
-    # end. Each bar narrows past the dummy pad at its end to clear it by 0.17 um.
-    link_left = box(ring_left.left - 0.96, middle - 2.2, ring_left.left - 0.36, middle + 2.2)
-    link_right = box(ring_right.right + 0.36, middle - 2.2, ring_right.right + 0.96, middle + 2.2)
+    # end. Each bar passes the dummy pad at its end 0.17 um beyond it.
+    reach = gates_top[0].top + 0.75 - middle
+    link_left = box(ring_left.left - 0.96, middle - reach, ring_left.left - 0.36, middle + reach)
+    link_right = box(ring_right.right + 0.36, middle - reach, ring_right.right + 0.96, middle + reach)
     drawing.rect(cell, "met1", link_left)
     drawing.rect(cell, "met1", link_right)
     top_bar = box(link_left.left, gates_top[0].bottom, gates_top[-2].right, gates_top[0].bottom + 0.5)
@@ -101,12 +157,13 @@ def draw(drawing):
     drawing.rect(cell, "met1", box(link_left.left, link_left.bottom, bottom_bar.left + 0.3, dummy_left.bottom - 0.17))
 
     # Source band and body ties
-    left_tap = box(ring_left.center().x - 0.3, middle - 1.25, ring_left.center().x + 0.3, middle - 0.6)
-    right_tap = box(ring_right.center().x - 0.3, middle - 1.25, ring_right.center().x + 0.3, middle + 1.2)
+    left_tap = box(ring_left.center().x - 0.3, source_y[0], ring_left.center().x + 0.3, source_y[1])
+    right_tap = box(ring_right.center().x - 0.3, source_y[0], ring_right.center().x + 0.3, drain_band.top)
     drawing.via(cell, "li", "met2", left_tap)
     drawing.via(cell, "li", "met2", right_tap)
-    drawing.via(cell, "met2", "met3", box(right_tap.left, middle - 0.2, right_tap.right, right_tap.top))
-    drawing.rect(cell, "met2", box(left_tap.left, middle - 1.25, right_tap.right, middle - 0.6))
+    drawing.via(cell, "met2", "met3", box(right_tap.left, middle, right_tap.right, right_tap.top))
+    source_band = box(left_tap.left, source_y[0], right_tap.right, source_y[1])
+    drawing.rect(cell, "met2", source_band)
 
     # A tap alone would sit 0.11 um from the widened outer strip, so the gap is filled in met1.
     drawing.rect(cell, "met1", box(left_tap.right - 0.1, left_tap.bottom, strips[0].center().x, left_tap.top))
@@ -115,71 +172,188 @@ def draw(drawing):
     # VSS straps down to the rail
     for step in (-3, -2, -1, 1, 2, 3):
         x = sources[26 + 8 * step].center().x
-        drawing.rect(cell, "met2", box(x - 0.5, RAIL - 0.5, x + 0.5, middle - 0.6))
+        drawing.rect(cell, "met2", box(x - 0.5, RAIL - 0.5, x + 0.5, source_band.top))
     drawing.rect(cell, "met2", box(right_tap.left, RAIL - 0.5, right_tap.right, right_tap.bottom))
 
-    # RESISTOR ROW
-    resistors = drawing.place(cell, resistors, resistor_x, resistor_y)
-    tops = [shape for _, shape in resistors["top"]]
-    bottoms = [shape for _, shape in resistors["bottom"]]
-    ring_ends = ring_sides(resistors)
+    # CASCODE
+    # MC stands over M1, centred under the lower row's RFOUT heads, with its implant 0.4 um from M1's.
+    # A shared ring side would put the two rows' tap contacts too close. MC's even strips are X and
+    # its 20 inner strips RFOUT, which keeps RFOUT's junction the smaller one.
+    lower_heads = [array_x[0] + shape.center().x for _, shape in arrays[0]["bottom"]]
+    cascode_x = sum(lower_heads[column] for column in RFOUT_RISERS) / len(RFOUT_RISERS)
+    cascode = drawing.place(cell, cascode, cascode_x, row.bbox().top + 0.4 - cascode_outline.bottom)
+    cascode_strips = [shape for _, shape in cascode["sd"]]
+    cascode_middle = cascode.bbox().center().y
+    cascode_half = CASCODE_W / 2
+    x_sources = cascode_strips[0::2]
+    cascode_drains = cascode_strips[1::2]
+    x_top = band_over(drawing, cell, x_sources, cascode_middle - cascode_half + 0.3, cascode_middle - 0.4)
+    rfout_band = band_over(drawing, cell, cascode_drains, cascode_middle + 0.4, cascode_middle + cascode_half - 0.3)
 
-    def link(heads, first, last):
-        drawing.rect(cell, "met1", box(heads[first].left, heads[first].bottom, heads[last].right, heads[first].top))
+    # X from M1's drain band up to MC's sources, on every fourth of them
+    for strip in x_sources[1::4]:
+        x = strip.center().x
+        drawing.rect(cell, "met2", box(x - 0.5, drain_band.bottom, x + 0.5, x_top.top))
 
-    for first in STRINGS:
-        link(tops, first, first + 1)
-        link(bottoms, first + 1, first + 2)
-        link(tops, first + 2, first + 3)
-    link(tops, RO_UNITS[0], RO_UNITS[-1])
-    link(bottoms, STRINGS[-1] + 3, RO_UNITS[-1])
+    # VCAS on both gate bars, joined by a link outside each end of MC's ring
+    pads_top = [shape for _, shape in cascode["gate_top"]]
+    pads_bottom = [shape for _, shape in cascode["gate_bottom"]]
+    cascode_left, cascode_right = ring_sides(cascode)
+    vcas_low = pads_bottom[0].bottom - 0.3
+    vcas_high = pads_top[0].top + 0.3
+    vcas_links = [box(cascode_left.left - 0.96, vcas_low, cascode_left.left - 0.36, vcas_high),
+                  box(cascode_right.right + 0.36, vcas_low, cascode_right.right + 0.96, vcas_high)]
+    for link in vcas_links:
+        drawing.rect(cell, "met1", link)
+    drawing.rect(cell, "met1", box(vcas_links[0].left, pads_top[0].bottom, vcas_links[1].right, pads_top[0].bottom + 0.5))
+    drawing.rect(cell, "met1", box(vcas_links[0].left, pads_bottom[0].top - 0.5, vcas_links[1].right, pads_bottom[0].top))
 
-    # Dummy units tie both heads to the ring in li.
-    for unit, side in zip(DUMMY_UNITS, ring_ends):
-        for head in (tops[unit], bottoms[unit]):
-            drawing.rect(cell, "li", box(side.center().x, head.bottom + 0.3, head.center().x, head.top - 0.3))
+    # VCAS leaves on met4 from the right link, over the replica side of M1, to the right edge.
+    vcas_y = cascode_middle
+    stack = box(vcas_links[1].left, vcas_y - 0.3, vcas_links[1].right, vcas_y + 0.3)
+    drawing.via(cell, "met1", "met4", stack)
+    vcas = box(width - 1.0, vcas_y - 0.4, width, vcas_y + 0.4)
+    drawing.rect(cell, "met4", box(stack.left, vcas.bottom, width, vcas.top))
+    pins["VCAS"] = ("met4", vcas)
+    drawing.pin(cell, "met4", "VCAS", vcas)
+
+    # RESISTOR ROWS
+    lower_y = cascode.bbox().top + 0.4 - array_outline[0].bottom
+    upper_y = lower_y + array_outline[0].top + 0.4 - array_outline[1].bottom
+    placed = [drawing.place(cell, arrays[0], array_x[0], lower_y), drawing.place(cell, arrays[1], array_x[1], upper_y)]
+    first = [LOWER_COLUMNS[0], UPPER_COLUMNS[0]]
+
+    def head(row_index, column, side):
+        return placed[row_index][side][column - first[row_index]][1]
+
+    def link(row_index, side, a, b):
+        left, right = head(row_index, min(a, b), side), head(row_index, max(a, b), side)
+        drawing.rect(cell, "met1", box(left.left, left.bottom, right.right, left.top))
+
+    # Strings
+    ends = {"rfout": [], "fb": [], "fbg3": []}
+    for string, far in [(string, "fb") for string in FEEDBACK] + [(SECOND, "fbg3")]:
+        sides = string_heads(string)
+        ends["rfout"].append(string[0])
+        ends[far].append(string[-1])
+        for (row_index, column), side, (next_row, next_column) in zip(string, sides, string[1:]):
+            exit_side = "top" if side == "bottom" else "bottom"
+            if next_row == row_index:
+                link(row_index, exit_side, column, next_column)
+            else:
+                below = head(row_index, column, "top")
+                above = head(next_row, next_column, "bottom")
+                drawing.rect(cell, "met1", box(below.left + 0.4, below.bottom, below.right - 0.4, above.top))
+    ends["rfout"] += LOAD
+    columns = {row_index: sorted(column for r, column in ends["rfout"] if r == row_index) for row_index in (0, 1)}
+    for row_index, run in columns.items():
+        for a, b in zip(run, run[1:]):
+            if b == a + 1:
+                link(row_index, "bottom", a, b)
+    link(1, "top", LOAD[0][1], LOAD[-1][1])
+
+    # Dummy units tie both heads to their ring in li.
+    for row_index, device in enumerate(placed):
+        outer = ring_sides(device)
+        for column, side in zip((LOWER_COLUMNS, UPPER_COLUMNS)[row_index], outer):
+            for name in ("top", "bottom"):
+                shape = head(row_index, column, name)
+                drawing.rect(cell, "li", box(side.center().x, shape.bottom + 0.3, shape.center().x, shape.top - 0.3))
 
     # RFOUT
-    # Risers from the drain band
-    head_y = bottoms[0].center().y
-    for unit in RISERS:
-        x = bottoms[unit].center().x
-        drawing.via(cell, "met1", "met3", box(x - 0.5, head_y - 0.55, x + 0.5, head_y + 0.55))
-        drawing.via(cell, "met2", "met3", box(x - 0.5, drain_band.bottom, x + 0.5, drain_band.top))
-        drawing.rect(cell, "met3", box(x - 0.5, drain_band.bottom, x + 0.5, head_y + 0.55))
+    # MC's drain band up to the lower row, and on up to the upper row's Ro heads on met3
+    for column in RFOUT_RISERS:
+        shape = head(0, column, "bottom")
+        x = shape.center().x
+        drawing.rect(cell, "met2", box(x - 0.5, rfout_band.bottom, x + 0.5, shape.top - 0.3))
+        drawing.via(cell, "met1", "met2", box(x - 0.5, shape.bottom + 0.3, x + 0.5, shape.top - 0.3))
+    for column in UPPER_RISERS:
+        low, high = head(0, column, "bottom"), head(1, column, "bottom")
+        x = low.center().x
+        drawing.via(cell, "met1", "met3", box(x - 0.5, low.bottom + 0.3, x + 0.5, low.top - 0.3))
+        drawing.via(cell, "met1", "met3", box(x - 0.5, high.bottom + 0.3, x + 0.5, high.top - 0.3))
+        drawing.rect(cell, "met3", box(x - 0.5, low.bottom + 0.3, x + 0.5, high.top - 0.3))
 
-    # The output leaves on met3, under the GATE run, and turns to met4 over the rail.
-    exit_x = row_x + 0.24
-    drawing.via(cell, "met2", "met3", box(exit_x - 0.3, drain_band.bottom, exit_x + 0.3, drain_band.top))
-    drawing.rect(cell, "met3", box(exit_x - 0.3, 0.2, exit_x + 0.3, drain_band.top))
+    # The output leaves MC's drain band on met3 down through M1, between two of its strips, and
+    # turns to met4 over the rail.
+    exit_x = row_x + 0.24 + 0.48 * round((cascode_x - row_x - 0.24) / 0.48)
+    drawing.via(cell, "met2", "met3", box(exit_x - 0.3, rfout_band.bottom, exit_x + 0.3, rfout_band.top))
+    drawing.rect(cell, "met3", box(exit_x - 0.3, 0.2, exit_x + 0.3, rfout_band.top))
     rfout = box(exit_x - 0.3, 0, exit_x + 0.3, 1.4)
     drawing.via(cell, "met3", "met4", box(rfout.left, 0.2, rfout.right, rfout.top))
     pins["RFOUT"] = ("met4", rfout)
     drawing.pin(cell, "met4", "RFOUT", rfout)
 
-    # MIMS
+    # FB
+    # A met3 bus over the upper row's top heads takes every FB end, the lower row's by a climb over the
+    # upper row.
+    fb_y = [shape.center().y for shape in (head(1, UPPER_COLUMNS[0], "top"),)][0]
+    fb_columns = sorted(column for _, column in ends["fb"])
+    fb_bus = box(head(0, fb_columns[0], "top").center().x - 0.5, fb_y - 0.5,
+                 head(0, fb_columns[-1], "top").center().x + 0.5, fb_y + 0.5)
+    for row_index, column in ends["fb"]:
+        shape = head(row_index, column, "top")
+        x = shape.center().x
+        drawing.via(cell, "met1", "met3", box(x - 0.5, shape.bottom + 0.3, x + 0.5, shape.top - 0.3))
+        drawing.rect(cell, "met3", box(x - 0.5, shape.bottom + 0.3, x + 0.5, fb_bus.top))
+    drawing.rect(cell, "met3", fb_bus)
+
+    # Ring ties to VSS on the right side, under the spine below
+    lower_tie = drawing.ring_tap(cell, placed[0], "right", "met3")
+    upper_tie = drawing.ring_tap(cell, placed[1], "right", "met3")
+
+    # BAND
+    # Lines across the band, over the upper row: BANDB on met1 and VDD on met2
+    band_bottom = placed[1].bbox().top + 0.4
+    mim_bottom = band_bottom + BAND
+    bandb_line = (band_bottom + 0.1, band_bottom + 0.5)
+    vdd_line = (band_bottom + 0.2, band_bottom + 0.8)
+
+    # xswf stands in the band over FBG3's head. Its even strips are FB, its odd strips FBG3.
+    fbg3 = head(*ends["fbg3"][0], "top")
+    second_outline = second.cell.dbbox()
+    second_x = fbg3.center().x + 1.4
+    second = drawing.place(cell, second, second_x, band_bottom - second_outline.bottom)
+    second_strips = [shape for _, shape in second["sd"]]
+    second_middle = second.bbox().center().y
+    second_fb = band_over(drawing, cell, second_strips[0::2], second_middle + 0.4, second_middle + 2.2)
+    second_fbg3 = band_over(drawing, cell, second_strips[1::2], second_middle - 2.2, second_middle - 0.4)
+    drawing.via(cell, "met1", "met2", box(fbg3.center().x - 0.4, fbg3.bottom + 0.3, fbg3.center().x + 0.4, fbg3.top - 0.3))
+    drawing.rect(cell, "met2", box(fbg3.center().x - 0.4, fbg3.bottom + 0.3, second_fbg3.left + 0.8, second_fbg3.top))
+
+    # Gate from BANDB, through a link left of the ring
+    second_left, second_right = ring_sides(second)
+    pads_top = [shape for _, shape in second["gate_top"]]
+    pads_bottom = [shape for _, shape in second["gate_bottom"]]
+    gate_link = box(second_left.left - 0.6, bandb_line[0], second_left.left - 0.1, pads_top[0].top + 0.36)
+    drawing.rect(cell, "met1", gate_link)
+    drawing.rect(cell, "met1", box(gate_link.left, pads_top[0].bottom, pads_top[-1].right, gate_link.top))
+    drawing.rect(cell, "met1", box(gate_link.left, bandb_line[0], pads_bottom[-1].right, pads_bottom[0].top))
+
+    # Body on VDD, from its right ring side down to the VDD line
+    body = drawing.ring_tap(cell, second, "right", "met2", width=0.4)
+    drawing.rect(cell, "met2", box(body.left, vdd_line[0], body.right, body.top))
+
+    # FB from xswf up into Cfb's bottom plate
     feedback = drawing.place(cell, feedback, feedback_x, mim_bottom - feedback_outline.bottom, rotation=90)
     feedback_plate = feedback["top"][0][1]
     feedback_bottom = kit.shapes_on(drawing, feedback.cell, "met3")[0].transformed(feedback.trans)
-
-    # FB from the bottom heads up into Cfb's bottom plate
-    for first in STRINGS:
-        x = bottoms[first].center().x
-        drawing.via(cell, "met1", "met3", box(x - 0.5, head_y - 0.55, x + 0.5, head_y + 0.55))
-        drawing.rect(cell, "met3", box(x - 0.5, head_y - 0.55, x + 0.5, feedback_bottom.bottom + 0.5))
+    drawing.via(cell, "met2", "met3", box(second_fb.left, second_fb.bottom, second_fb.right, second_fb.top))
+    drawing.rect(cell, "met3", box(second_fb.left, second_fb.bottom, second_fb.right, feedback_bottom.bottom + 0.5))
+    for column in FEEDBACK_FEEDS:
+        x = head(0, column, "top").center().x
+        drawing.rect(cell, "met3", box(x - 0.5, fb_bus.bottom, x + 0.5, feedback_bottom.bottom + 0.5))
 
     # GATE
-    # The column on the left edge is the port, and it runs into the corner of Cfb's top plate. The run
-    # to the right link keeps halfway between the rail and the source band, where it adds least to
-    # GATE's capacitance.
-    approach = box(0, middle - 0.35, link_left.right, middle + 0.45)
-    gate = box(0, approach.bottom, COLUMN, feedback_plate.bottom + 2.0)
-    drawing.rect(cell, "met4", box(0, feedback_plate.bottom, feedback_plate.left + 2.0, gate.top))
-    drawing.rect(cell, "met4", approach)
-    run = box(link_left.left, link_left.bottom, link_right.right, link_left.bottom + 0.6)
+    # The column on the left edge is the port. It runs into the corner of Cfb's top plate and meets
+    # M1's run, which lies over the source band, at the left link.
+    run = box(link_left.left, middle - 2.0, link_right.right, middle - 1.4)
     drawing.rect(cell, "met4", run)
-    drawing.via(cell, "met1", "met4", box(link_left.left, link_left.bottom, link_left.right, approach.top))
-    drawing.via(cell, "met1", "met4", box(link_right.left, link_right.bottom, link_right.right, bottom_bar.top))
+    for end in (link_left, link_right):
+        drawing.via(cell, "met1", "met4", box(end.left, run.bottom, end.right, run.top))
+    gate = box(0, run.bottom, COLUMN, feedback_plate.bottom + 2.0)
+    drawing.rect(cell, "met4", box(0, run.bottom, link_left.left, run.top))
+    drawing.rect(cell, "met4", box(0, feedback_plate.bottom, feedback_plate.left + 2.0, gate.top))
     pins["GATE"] = ("met4", gate)
     drawing.pin(cell, "met4", "GATE", gate)
 
@@ -193,13 +367,9 @@ def draw(drawing):
     switch_sources = switch_strips[0::2]
 
     # Drain and source bands
-    for strip in switch_drains:
-        via_strip(drawing, cell, strip, switch_middle + 1.0, switch_middle + 3.2)
+    csw = band_over(drawing, cell, switch_drains, switch_middle + 1.0, switch_middle + 3.2)
     for strip in switch_sources:
         via_strip(drawing, cell, strip, switch_middle - 3.2, switch_middle - 1.0)
-    csw = box(switch_drains[0].center().x - 0.165, switch_middle + 1.0,
-              switch_drains[-1].center().x + 0.165, switch_middle + 3.2)
-    drawing.rect(cell, "met2", csw)
     sink_tap = box(switch_left.center().x - 0.3, switch_middle - 3.2,
                    switch_left.center().x + 0.3, switch_middle - 1.0)
     drawing.via(cell, "li", "met2", sink_tap)
@@ -214,49 +384,51 @@ def draw(drawing):
     shunt_bottom = kit.shapes_on(drawing, shunt.cell, "met3")[0].transformed(shunt.trans)
     drawing.rect(cell, "met4", box(feedback_plate.right - 0.5, shunt_plate.center().y - 5.0,
                                    shunt_plate.left + 0.5, shunt_plate.center().y + 5.0))
+    height = max(feedback.bbox().top, shunt.bbox().top) + 0.3 + RAIL
 
     # CSW up into the bottom plate of Cgs'
     drawing.via(cell, "met2", "met3", csw)
     drawing.rect(cell, "met3", box(csw.left, csw.bottom, csw.right, shunt_bottom.bottom + 1.0))
 
-    # A VDD line on met2 and met3 between the bottom plates keeps FB from coupling to CSW.
+    # A VDD line on met2 and met3 between the bottom plates keeps FB from coupling to CSW. Its met2
+    # reaches down to the VDD line in the band.
     shield = box(shunt_left - 1.6, mim_bottom, shunt_left - 1.2, height - 0.3)
-    drawing.rect(cell, "met2", shield)
+    drawing.rect(cell, "met2", box(shield.left, vdd_line[0], shield.right, shield.top))
     drawing.rect(cell, "met3", shield)
     drawing.via(cell, "met2", "met3", box(shield.left, height - RAIL + 0.3, shield.right, height - 0.3))
 
-    # Switch gate, both bars joined on the right
+    # Switch gate, both bars joined on the right and carried down to the BANDB line
     pads_top = [shape for _, shape in switch["gate_top"]]
     pads_bottom = [shape for _, shape in switch["gate_bottom"]]
-    gate_link = box(switch_right.right + 0.1, pads_bottom[0].bottom - 0.36,
-                    switch_right.right + 0.6, pads_top[0].top + 0.36)
-    drawing.rect(cell, "met1", gate_link)
-    drawing.rect(cell, "met1", box(pads_top[0].left, pads_top[0].bottom, gate_link.right, gate_link.top))
-    drawing.rect(cell, "met1", box(pads_bottom[0].left, gate_link.bottom, gate_link.right, pads_bottom[0].top))
+    switch_link = box(switch_right.right + 0.1, bandb_line[0], switch_right.right + 0.6, pads_top[0].top + 0.36)
+    drawing.rect(cell, "met1", switch_link)
+    drawing.rect(cell, "met1", box(pads_top[0].left, pads_top[0].bottom, switch_link.right, switch_link.top))
+    drawing.rect(cell, "met1", box(pads_bottom[0].left, pads_bottom[0].bottom - 0.36, switch_link.right, pads_bottom[0].top))
+    drawing.rect(cell, "met1", box(gate_link.left, bandb_line[0], switch_link.right, bandb_line[1]))
 
     # VSS
-    # The switch reaches the rail through a met3 spine over the right dummy unit, down to M1's right
-    # ring tap. The spine also ties the resistor ring, through the dummy's bottom head.
-    dummy = bottoms[DUMMY_UNITS[-1]]
-    spine = box(dummy.left + 0.2, right_tap.bottom + 1.05, width - 0.25, sink.top)
+    # The switch reaches the rail through a met3 spine along the right edge, down to M1's right ring
+    # tap. The spine also ties the rings of both resistor rows.
+    spine = box(min(lower_tie.left, upper_tie.left), middle, width - 0.25, sink.top)
     drawing.rect(cell, "met3", spine)
-    drawing.via(cell, "met1", "met3", box(spine.left, dummy.bottom + 0.3, dummy.right, dummy.top - 0.3))
     drawing.via(cell, "met2", "met3", box(sink.right - 0.8, sink.bottom, sink.right, sink.top))
     drawing.rect(cell, "met3", box(sink.right - 0.8, sink.bottom, spine.right, sink.top))
 
     # VDD
-    # Ro's top heads join a strap that climbs the right edge past Cgs' to the rail.
-    vdd_strap = box(width - 1.3, tops[0].bottom + 0.3, width - 0.3, height - RAIL + 0.5)
-    feed = box(tops[RO_UNITS[-2]].left, vdd_strap.bottom, vdd_strap.right, tops[0].top - 0.3)
-    for unit in RO_UNITS[-2:]:
-        drawing.via(cell, "met1", "met2", box(tops[unit].left, feed.bottom, tops[unit].right, feed.top))
-    drawing.rect(cell, "met2", feed)
+    # Ro's top heads drop to the VDD line, which runs from xswf's body tie to a strap up the right edge.
+    vdd_strap = box(width - 1.3, vdd_line[0], width - 0.3, height - RAIL + 0.5)
     drawing.rect(cell, "met2", vdd_strap)
+    drawing.rect(cell, "met2", box(body.left, vdd_line[0], vdd_strap.right, vdd_line[1]))
+    for column in VDD_DROPS:
+        shape = head(1, column, "top")
+        x = shape.center().x
+        drawing.via(cell, "met1", "met2", box(x - 0.5, shape.bottom + 0.3, x + 0.5, shape.top - 0.3))
+        drawing.rect(cell, "met2", box(x - 0.5, shape.bottom + 0.3, x + 0.5, vdd_line[1]))
 
     # BAND INVERTER
     inverter_y = sink.top + 3.0
-    inverter_n = drawing.place(cell, inverter_n, gate_link.right + 2.2, inverter_y)
-    inverter_p = drawing.place(cell, inverter_p, gate_link.right + 5.6, inverter_y)
+    inverter_n = drawing.place(cell, inverter_n, switch_link.right + 2.2, inverter_y)
+    inverter_p = drawing.place(cell, inverter_p, switch_link.right + 5.6, inverter_y)
     n_source, n_drain = [shape for _, shape in inverter_n["sd"]]
     p_drain, p_source = [shape for _, shape in inverter_p["sd"]]
     n_ring = ring_sides(inverter_n)
@@ -286,8 +458,8 @@ def draw(drawing):
     drawing.via(cell, "met1", "met2", box(gap_x - 0.3, inverter_y - 0.2, gap_x + 0.3, inverter_y + 0.2))
     bandb_y = inverter_y - 2.5
     drawing.rect(cell, "met2", box(gap_x - 0.3, bandb_y - 0.3, gap_x + 0.3, inverter_y + 0.2))
-    drawing.rect(cell, "met2", box(gate_link.left, bandb_y - 0.3, gap_x + 0.3, bandb_y + 0.3))
-    drawing.via(cell, "met1", "met2", box(gate_link.left, bandb_y - 0.3, gate_link.right, bandb_y + 0.3))
+    drawing.rect(cell, "met2", box(switch_link.left, bandb_y - 0.3, gap_x + 0.3, bandb_y + 0.3))
+    drawing.via(cell, "met1", "met2", box(switch_link.left, bandb_y - 0.3, switch_link.right, bandb_y + 0.3))
 
     # Sources and ring ties
     n_exit = box(n_ring[0].left - 0.6, n_source.bottom, n_source.right, n_source.top)

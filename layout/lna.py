@@ -49,7 +49,8 @@ def draw(drawing):
     # GATE
     gate_a = pin_box(gate_bias, "GATE")
     gate_b = pin_box(core, "GATE")
-    drawing.rect(top, "met4", box(gate_a.left, max(gate_a.bottom, gate_b.bottom), gate_b.right, min(gate_a.top, gate_b.top)))
+    gate_y = max(gate_a.bottom, gate_b.bottom)
+    drawing.rect(top, "met4", box(gate_a.left, gate_y, gate_b.right, min(gate_y + 6.0, gate_a.top, gate_b.top)))
 
     # SUPPLIES
     # The VSS rails of the blocks overlap in height and are joined across the gaps. The VDD rails of
@@ -92,6 +93,16 @@ def draw(drawing):
     drawing.wire(top, "met3", [(iref_start.right, iref_start.center().y), (x, iref_start.center().y),
                                (x, iref_end.center().y), (iref_end.left, iref_end.center().y)], 0.5)
     drawing.label(top, "met3", "IREF", x, iref_start.center().y)
+
+    # VCAS
+    # From the core's right edge straight into the replica, whose MRC stands at the height of MC, then
+    # on met4 over the replica, down to the rail before the gap and along it into the bias block. The
+    # wire stays below ITAIL's met4 in the gap and far from RFOUT and GATE.
+    start = pin_box(core, "VCAS")
+    end = pin_box(bias, "VCAS")
+    x = replica_outline.right - 1.5
+    drawing.wire(top, "met4", [(start.left, start.center().y), (x, start.center().y), (x, end.center().y),
+                               (end.right, end.center().y)], 0.8)
 
     # VBIAS, RGATE AND EN
     # Each climbs on met3 from its top-edge pin to a met4 run above the core and replica.

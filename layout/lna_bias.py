@@ -3,6 +3,13 @@ import sys
 import kit
 from kit import abut, box, ring_sides
 
+IREF_FINGERS = 6       # MI, 12 um each at L = 1 um
+CASCODE_UNITS = 2      # xpcas, units of ten 10 um fingers at L = 2 um beside SS in the top two rows
+DIODE_W = 1.4          # xmcb, L = 0.15 um
+DROP_L = 30            # xrcas, res_high_po of w = 0.69 um
+DECOUPLING_SIDE = 30   # xccas
+CLAMP_W = 1.0          # xecas, L = 0.15 um
+
 
 def strips(device, parity=None):
     shapes = [shape for _, shape in device["sd"]]
@@ -221,7 +228,97 @@ def draw_logic(drawing, cell, y_n, vss, vdd, hat, x_vdd, x_vp, x_s, x_en):
                 drawing.rect(cell, "met1", box(pad.center().x - 0.25, pad.bottom, pad.center().x + 0.25, pad.top))
     result["vp"] = vp_bus
     result["en"] = en_bus
+    result["enb"] = box(kn2["gate_top"][0][1].right, enb_bus[0], kn2["gate_top"][0][1].right + 0.02, enb_bus[1])
     return result
+
+
+def draw_cascode_bias(drawing, cell, left, width, pcas, drains, enb):
+    """The VCAS branch in a column right of the logic: xrcas along the rail, xmcb and xecas above it,
+    xccas over them and xpcas at the end of the top two pfet rows. Returns the VCAS pin."""
+    nfet = lambda w: drawing.device("nfet", w=w, l=0.15)
+
+    # DROP RESISTOR
+    # Turned a quarter, so that its head at the left (SCAS) faces xmcb and the one at the right VSS.
+    drop = drawing.device("res0p69", l=DROP_L)
+    outline = drop.cell.dbbox().transformed(kit.db.DCplxTrans(1.0, 90, False, 0, 0))
+    drop = drawing.place(cell, drop, left - outline.left, 3.5 - outline.bottom, rotation=90)
+    scas = drop["top"][0][1]
+    ground = drop["bottom"][0][1]
+    drawing.via(cell, "met1", "met2", ground)
+    drawing.rect(cell, "met2", box(ground.left, 0, ground.right, ground.top))
+    tie = drawing.ring_tap(cell, drop, "bottom", "met2", length=1.0, width=0.4)
+    drawing.rect(cell, "met2", box(tie.left, 0, tie.right, tie.top))
+
+    # DIODE AND CLAMP
+    y = drop.bbox().top + 2.5
+    diode = drawing.place(cell, nfet(DIODE_W), scas.center().x + 1.2, y)
+    clamp = drawing.place(cell, nfet(CLAMP_W), scas.center().x + 4.6, y)
+    diode_source, diode_drain = strips(diode)
+    clamp_drain, clamp_source = strips(clamp)
+
+    # SCAS out past the diode's ring and down to the resistor head
+    edge, strip = exit_strip(drawing, cell, diode, 0, reach=0.4)
+    column(drawing, cell, edge, scas.bottom, strip.top)
+    drawing.rect(cell, "met1", box(scas.left, scas.bottom, edge[1], scas.top))
+
+    # xmcb diode connected: drain out past the ring and over to its top pad
+    edge, strip = exit_strip(drawing, cell, diode, 1, reach=0.4)
+    pad = diode["gate_top"][0][1]
+    column(drawing, cell, edge, strip.bottom, pad.top + 0.8)
+    drawing.rect(cell, "met1", box(pad.left, pad.bottom, edge[1], pad.top + 0.8))
+    pad = diode["gate_bottom"][0][1]
+    drawing.rect(cell, "met1", box(pad.center().x - 0.25, pad.bottom, pad.center().x + 0.25, pad.top))
+
+    # xecas to VSS on its right, with the ring tie, and its drain to the diode's
+    edge, strip = exit_strip(drawing, cell, clamp, 1, tie=True)
+    column(drawing, cell, edge, 2.3, strip.top, [(2.3, 2.9)])
+    drawing.rect(cell, "met2", box(edge[0], 0, edge[1], 2.9))
+    drawing.rect(cell, "met1", box(diode_drain.left, clamp_drain.bottom, clamp_drain.right, clamp_drain.top))
+
+    # ENB from the logic along its bus, down the column's left side and over the diode on met2 to the
+    # clamp's top pad
+    pad = clamp["gate_top"][0][1]
+    enb_y = (pad.top + 1.3, pad.top + 1.9)
+    drawing.rect(cell, "met2", box(enb.left, enb.bottom, left - 0.2, enb.top))
+    drawing.via(cell, "met2", "met3", box(left - 0.8, enb.bottom - 0.1, left - 0.2, enb.top + 0.1))
+    drawing.rect(cell, "met3", box(left - 0.8, enb_y[0], left - 0.2, enb.top + 0.1))
+    drawing.via(cell, "met2", "met3", box(left - 0.8, enb_y[0], left - 0.2, enb_y[1]))
+    drawing.rect(cell, "met2", box(left - 0.8, enb_y[0], pad.center().x + 0.25, enb_y[1]))
+    drawing.via(cell, "met1", "met2", box(pad.center().x - 0.25, enb_y[0], pad.center().x + 0.25, enb_y[1]))
+    drawing.rect(cell, "met1", box(pad.center().x - 0.25, pad.bottom, pad.center().x + 0.25, enb_y[1]))
+    pad = clamp["gate_bottom"][0][1]
+    drawing.rect(cell, "met1", box(pad.center().x - 0.25, pad.bottom, pad.center().x + 0.25, pad.top))
+
+    # DECOUPLING
+    # xccas over the diode and clamp, its bottom plate strapped to VSS at the right
+    mim = drawing.device("mim", w=DECOUPLING_SIDE, l=DECOUPLING_SIDE)
+    outline = mim.cell.dbbox()
+    mim = drawing.place(cell, mim, width - 0.3 - outline.right, max(diode.bbox().top, clamp.bbox().top) + 1.5 - outline.bottom)
+    plate = mim["top"][0][1]
+    bottom = mim.bbox()
+    strap = box(bottom.right - 4.0, 0.3, bottom.right - 1.0, bottom.bottom + 1.0)
+    drawing.rect(cell, "met3", strap)
+    drawing.via(cell, "met2", "met3", box(strap.left, 0.3, strap.right, 2.7))
+
+    # VCAS
+    # xpcas drains down a met3 riser onto the top plate, and the plate down on met4 to the diode and
+    # clamp drains and to the pin, which runs along the rail to the left edge.
+    x = sum(device.bbox().center().x for device in pcas) / len(pcas)
+    low = bottom.top + 2.0
+    drawing.rect(cell, "met3", box(x - 0.4, low - 0.4, x + 0.4, max(track.top for track in drains)))
+    for track in drains:
+        drawing.via(cell, "met2", "met3", box(x - 0.4, track.bottom, x + 0.4, track.top))
+    drawing.via(cell, "met3", "met4", box(x - 0.4, low - 0.4, x + 0.4, low + 0.4))
+    drawing.rect(cell, "met4", box(x - 0.4, plate.top - 1.0, x + 0.4, low + 0.4))
+    stack = box(diode_drain.left, clamp_drain.bottom, clamp_drain.right, clamp_drain.top)
+    drawing.via(cell, "met1", "met4", box(stack.left, stack.bottom, stack.left + 1.2, stack.top))
+    drop_x = (stack.left, stack.left + 1.2)
+    drawing.rect(cell, "met4", box(drop_x[0], 0.8, drop_x[1], plate.bottom + 1.0))
+    drawing.rect(cell, "met4", box(drop_x[0], plate.bottom, plate.left + 1.0, plate.bottom + 1.0))
+    drawing.rect(cell, "met4", box(0, 0.8, drop_x[1], 2.2))
+    pin = box(0, 0.8, 1.0, 2.2)
+    drawing.pin(cell, "met4", "VCAS", pin)
+    return ("met4", pin)
 
 
 def draw(drawing):
@@ -245,7 +342,7 @@ def draw(drawing):
     # MI sits straight above MB1, MT beside it. MCI shares MI's ring side, which leaves room for the
     # start-up chain at the right end of the row.
     y2 = 26.6
-    mi = drawing.place(cell, nfet(12, 1, 8), mb1.trans.disp.x, y2)
+    mi = drawing.place(cell, nfet(12, 1, IREF_FINGERS), mb1.trans.disp.x, y2)
     mt_device = nfet(14.4, 1)
     mt = drawing.place(cell, mt_device, mi.bbox().left - 1.0 - mt_device.cell.dbbox().right, y2)
     mci_device = nfet(10, 0.5, 16)
@@ -260,7 +357,10 @@ def draw(drawing):
     mp3 = pfet(10, 2, 4)
     y_rows = [80.385, 67.555, 54.725, 41.895]
     tails = [[ss], [ss], [mp3], []]
+    for tail in tails[:CASCODE_UNITS]:
+        tail.append(unit)
     prows = [abut(drawing, cell, [unit] * 4 + tail, 0.5, y) for y, tail in zip(y_rows, tails)]
+    pcas = [prow[5] for prow in prows[:CASCODE_UNITS]]
     mp1 = [prow[k] for r, prow in enumerate(prows) for k in range(4) if (k + r) % 2 == 0]
     mp2 = [prow[k] for r, prow in enumerate(prows) for k in range(4) if (k + r) % 2 == 1]
 
@@ -271,9 +371,14 @@ def draw(drawing):
 
     # NWELL
     # A single well covers every pfet, because separate VDD wells would need 1.27 um between them.
-    wells = [device.bbox() for devices in prows for device in devices]
+    # xpcas reaches past the rows below it, so the well steps down around the VCAS column.
+    wells = [device.bbox() for devices in prows for device in devices if device not in pcas]
     drawing.rect(cell, "nwell", box(min(b.left for b in wells), min(b.bottom for b in wells),
                                     max(b.right for b in wells), max(b.top for b in wells)))
+    cascode_wells = [device.bbox() for device in pcas]
+    drawing.rect(cell, "nwell", box(min(b.left for b in cascode_wells), min(b.bottom for b in cascode_wells),
+                                    max(b.right for b in cascode_wells), max(b.top for b in cascode_wells)))
+    column_left = max(b.right for b in wells) + 0.95
 
     # RISER COLUMNS
     x_d1, x_vn, x_d2, x_vp = 58.0, 59.5, 67.0, 69.8
@@ -284,7 +389,7 @@ def draw(drawing):
     x_hat = 93.4
 
     # MIRROR ROW WIRING
-    width = max(b.right for b in wells) + 0.3
+    width = column_left + drawing.device("res0p69", l=DROP_L).cell.dbbox().height() + 0.6
     vss_rail = box(0, 0, width, 3.0)
     vdd_rail = box(0, 87.0, width, 90.0)
     vn_bar = gate_bar(drawing, cell, mb2 + [mb1], "top", 0.4)
@@ -370,7 +475,7 @@ def draw(drawing):
     riser(drawing, cell, x_d2, [(d2.bottom, d2.top), level_c])
 
     # PFET ROW WIRING
-    vn_tracks, vp_tracks, vdd_tracks, tail_tracks = [], [], [], []
+    vn_tracks, vp_tracks, vdd_tracks, tail_tracks, cascode_tracks = [], [], [], [], []
     for prow, y in zip(prows, y_rows):
         array = prow[:4]
         bar = gate_bar(drawing, cell, prow, "bottom", 0.43)
@@ -385,13 +490,16 @@ def draw(drawing):
             drawing.via(cell, "met1", "met2", box(x - 0.3, bar.bottom, x + 0.3, bar.top))
             drawing.rect(cell, "met2", box(x - 0.3, bar.bottom, x + 0.3, vp.top))
         vdd = track(drawing, cell, "met2", [s for d in prow for s in strips(d, 0)], y + 1.5, y + 4.5,
-                    left=ring_sides(prow[0])[0].left, right=ring_sides(prow[-1])[1].right if len(prow) > 4 else width - 0.3)
+                    left=ring_sides(prow[0])[0].left, right=ring_sides(prow[-1])[1].right if len(prow) > 4 else column_left - 0.95)
         tap_strips(drawing, cell, [s for d in prow for s in strips(d, 0)], y + 1.5, y + 4.5)
         tap_rings(drawing, cell, prow, y + 1.5, y + 4.5)
         if len(prow) > 4:
             tail = prow[4]
             tail_tracks.append(track(drawing, cell, "met2", strips(tail, 1), y - 2.4, y - 1.4))
             tap_strips(drawing, cell, strips(tail, 1), y - 2.4, y - 1.4)
+        if len(prow) > 5:
+            cascode_tracks.append(track(drawing, cell, "met2", strips(prow[5], 1), y - 2.4, y - 1.4))
+            tap_strips(drawing, cell, strips(prow[5], 1), y - 2.4, y - 1.4)
         vn_tracks.append(vn)
         vp_tracks.append(vp)
         vdd_tracks.append(vdd)
@@ -427,6 +535,9 @@ def draw(drawing):
     drawing.via(cell, "met2", "met4", box(x_mp3 - 0.4, mp3_drain.bottom, x_mp3 + 0.4, mp3_drain.top))
     for stack in logic["vc"]:
         drawing.rect(cell, "met4", box(stack.left, vc_line.bottom, stack.right, stack.top))
+
+    # CASCODE GATE
+    pins["VCAS"] = draw_cascode_bias(drawing, cell, column_left, width, pcas, cascode_tracks, logic["enb"])
 
     # RAILS
     drawing.pin(cell, "met2", "VSS", vss_rail)

@@ -303,11 +303,11 @@ def draw(drawing):
     upper_tie = drawing.ring_tap(cell, placed[1], "right", "met3")
 
     # BAND
-    # Lines across the band, over the upper row: BANDB on met1 and VDD on met2
+    # Lines along the band's foot: VDD on met1 and BANDB above it on met2
     band_bottom = placed[1].bbox().top + 0.4
     mim_bottom = band_bottom + BAND
-    bandb_line = (band_bottom + 0.1, band_bottom + 0.5)
-    vdd_line = (band_bottom + 0.2, band_bottom + 0.8)
+    vdd_line = (band_bottom + 0.1, band_bottom + 0.5)
+    bandb_line = (band_bottom + 1.0, band_bottom + 1.6)
 
     # xswf stands in the band over FBG3's head. Its even strips are FB, its odd strips FBG3.
     fbg3 = head(*ends["fbg3"][0], "top")
@@ -321,18 +321,19 @@ def draw(drawing):
     drawing.via(cell, "met1", "met2", box(fbg3.center().x - 0.4, fbg3.bottom + 0.3, fbg3.center().x + 0.4, fbg3.top - 0.3))
     drawing.rect(cell, "met2", box(fbg3.center().x - 0.4, fbg3.bottom + 0.3, second_fbg3.left + 0.8, second_fbg3.top))
 
-    # Gate from BANDB, through a link left of the ring
+    # Gate from BANDB, through a link right of the ring
     second_left, second_right = ring_sides(second)
     pads_top = [shape for _, shape in second["gate_top"]]
     pads_bottom = [shape for _, shape in second["gate_bottom"]]
-    gate_link = box(second_left.left - 0.6, bandb_line[0], second_left.left - 0.1, pads_top[0].top + 0.36)
+    gate_link = box(second_right.right + 0.1, pads_bottom[0].bottom, second_right.right + 0.6, pads_top[0].top + 0.36)
     drawing.rect(cell, "met1", gate_link)
-    drawing.rect(cell, "met1", box(gate_link.left, pads_top[0].bottom, pads_top[-1].right, gate_link.top))
-    drawing.rect(cell, "met1", box(gate_link.left, bandb_line[0], pads_bottom[-1].right, pads_bottom[0].top))
+    drawing.rect(cell, "met1", box(pads_top[0].left, pads_top[0].bottom, gate_link.right, gate_link.top))
+    drawing.rect(cell, "met1", box(pads_bottom[0].left, pads_bottom[0].bottom, gate_link.right, pads_bottom[0].top))
+    drawing.via(cell, "met1", "met2", box(gate_link.left, bandb_line[0], gate_link.right, bandb_line[1]))
 
-    # Body on VDD, from its right ring side down to the VDD line
-    body = drawing.ring_tap(cell, second, "right", "met2", width=0.4)
-    drawing.rect(cell, "met2", box(body.left, vdd_line[0], body.right, body.top))
+    # Body on VDD, from its left ring side down to the VDD line
+    body = drawing.ring_tap(cell, second, "left", "met1", width=0.4)
+    drawing.rect(cell, "met1", box(body.left, vdd_line[0], body.right, body.top))
 
     # FB from xswf up into Cfb's bottom plate
     feedback = drawing.place(cell, feedback, feedback_x, mim_bottom - feedback_outline.bottom, rotation=90)
@@ -390,21 +391,19 @@ def draw(drawing):
     drawing.via(cell, "met2", "met3", csw)
     drawing.rect(cell, "met3", box(csw.left, csw.bottom, csw.right, shunt_bottom.bottom + 1.0))
 
-    # A VDD line on met2 and met3 between the bottom plates keeps FB from coupling to CSW. Its met2
-    # reaches down to the VDD line in the band.
+    # A VDD line on met2 and met3 between the bottom plates keeps FB from coupling to CSW.
     shield = box(shunt_left - 1.6, mim_bottom, shunt_left - 1.2, height - 0.3)
-    drawing.rect(cell, "met2", box(shield.left, vdd_line[0], shield.right, shield.top))
+    drawing.rect(cell, "met2", shield)
     drawing.rect(cell, "met3", shield)
     drawing.via(cell, "met2", "met3", box(shield.left, height - RAIL + 0.3, shield.right, height - 0.3))
 
-    # Switch gate, both bars joined on the right and carried down to the BANDB line
+    # Switch gate, both bars joined on the right
     pads_top = [shape for _, shape in switch["gate_top"]]
     pads_bottom = [shape for _, shape in switch["gate_bottom"]]
-    switch_link = box(switch_right.right + 0.1, bandb_line[0], switch_right.right + 0.6, pads_top[0].top + 0.36)
+    switch_link = box(switch_right.right + 0.1, pads_bottom[0].bottom - 0.36, switch_right.right + 0.6, pads_top[0].top + 0.36)
     drawing.rect(cell, "met1", switch_link)
     drawing.rect(cell, "met1", box(pads_top[0].left, pads_top[0].bottom, switch_link.right, switch_link.top))
-    drawing.rect(cell, "met1", box(pads_bottom[0].left, pads_bottom[0].bottom - 0.36, switch_link.right, pads_bottom[0].top))
-    drawing.rect(cell, "met1", box(gate_link.left, bandb_line[0], switch_link.right, bandb_line[1]))
+    drawing.rect(cell, "met1", box(pads_bottom[0].left, switch_link.bottom, switch_link.right, pads_bottom[0].top))
 
     # VSS
     # The switch reaches the rail through a met3 spine along the right edge, down to M1's right ring
@@ -415,15 +414,15 @@ def draw(drawing):
     drawing.rect(cell, "met3", box(sink.right - 0.8, sink.bottom, spine.right, sink.top))
 
     # VDD
-    # Ro's top heads drop to the VDD line, which runs from xswf's body tie to a strap up the right edge.
+    # Ro's top heads reach the VDD line, which runs from xswf's body tie to a strap up the right edge.
     vdd_strap = box(width - 1.3, vdd_line[0], width - 0.3, height - RAIL + 0.5)
     drawing.rect(cell, "met2", vdd_strap)
-    drawing.rect(cell, "met2", box(body.left, vdd_line[0], vdd_strap.right, vdd_line[1]))
+    drawing.rect(cell, "met1", box(body.left, vdd_line[0], vdd_strap.right, vdd_line[1]))
+    drawing.via(cell, "met1", "met2", box(vdd_strap.left, vdd_line[0], vdd_strap.right, vdd_line[1]))
     for column in VDD_DROPS:
         shape = head(1, column, "top")
         x = shape.center().x
-        drawing.via(cell, "met1", "met2", box(x - 0.5, shape.bottom + 0.3, x + 0.5, shape.top - 0.3))
-        drawing.rect(cell, "met2", box(x - 0.5, shape.bottom + 0.3, x + 0.5, vdd_line[1]))
+        drawing.rect(cell, "met1", box(x - 0.5, shape.bottom + 0.3, x + 0.5, vdd_line[1]))
 
     # BAND INVERTER
     inverter_y = sink.top + 3.0
@@ -460,6 +459,12 @@ def draw(drawing):
     drawing.rect(cell, "met2", box(gap_x - 0.3, bandb_y - 0.3, gap_x + 0.3, inverter_y + 0.2))
     drawing.rect(cell, "met2", box(switch_link.left, bandb_y - 0.3, gap_x + 0.3, bandb_y + 0.3))
     drawing.via(cell, "met1", "met2", box(switch_link.left, bandb_y - 0.3, switch_link.right, bandb_y + 0.3))
+
+    # BANDB to xswf, from the p side of the inverter's drains down to the band
+    x = p_drain.center().x - 0.2
+    drawing.via(cell, "met1", "met2", box(x - 0.2, inverter_y - 0.2, x + 0.2, inverter_y + 0.2))
+    drawing.rect(cell, "met2", box(x - 0.3, bandb_line[0], x + 0.3, inverter_y + 0.2))
+    drawing.rect(cell, "met2", box(gate_link.left, bandb_line[0], x + 0.3, bandb_line[1]))
 
     # Sources and ring ties
     n_exit = box(n_ring[0].left - 0.6, n_source.bottom, n_source.right, n_source.top)

@@ -24,7 +24,7 @@ BAND = 8.2    # between the upper resistor row and the MIMs
 # Two arrays of res_high_po units on one column grid: the lower row holds columns 0 to 17 and the upper
 # row columns 2 to 18, each with a dummy unit at both ends. A string is listed from its RFOUT end, a
 # bottom head, and its heads alternate from unit to unit. It passes from the lower row to the upper
-# one from a top head to the bottom head above it. Every other end is a top head.
+# one from a top head to the bottom head above it. Its far end must be a top head.
 LOWER_COLUMNS = (0, 17)
 UPPER_COLUMNS = (2, 18)
 FEEDBACK = [  # Rf, four strings from RFOUT to FB
@@ -287,7 +287,7 @@ def draw(drawing):
     # FB
     # A met3 bus over the upper row's top heads takes every FB end, the lower row's by a climb over the
     # upper row.
-    fb_y = [shape.center().y for shape in (head(1, UPPER_COLUMNS[0], "top"),)][0]
+    fb_y = head(1, UPPER_COLUMNS[0], "top").center().y
     fb_columns = sorted(column for _, column in ends["fb"])
     fb_bus = box(head(0, fb_columns[0], "top").center().x - 0.5, fb_y - 0.5,
                  head(0, fb_columns[-1], "top").center().x + 0.5, fb_y + 0.5)

@@ -5,8 +5,8 @@ lna ac_2g4: gain, match and port stability in the 2.4 GHz band
 * 2.4 GHz coil, 5.5 nH with Q of 8 at 2.4 GHz
 vsrc emf 0 dc 0 ac 1
 rsrc emf coil_in 50
-lcoil coil_in coil_mid 5.5n
-rcoil coil_mid rfin 10.37
+lcoil coil_in coil_mid 6.0n
+rcoil coil_mid rfin 11.31
 
 * SUPPLY, ENABLE AND BAND
 vdd vdd 0 {vdd}

@@ -2,7 +2,7 @@
 * BETA MULTIPLIER
 * MB1 is diode-connected through its cascode MC1, so MB1 and MI sit at the same drain voltage.
 * L = 1 um gives MB1 60 um2 for matching at the core's gm/ID at tt. The core is at L = 0.15 um,
-* so the two gm/ID drift apart over corners (gm*Rf 47.9 to 51.2), which the gain spread goal carries.
+* so the two gm/ID drift apart over corners (gm*Rf 48.5 to 52.6), which the gain spread goal carries.
 xmb1 D1 VN VSS VSS sky130_fd_pr__nfet_01v8 w=60 l=1 nf=5
 + ad=10.44 as=10.44 pd=73.74 ps=73.74
 xmc1 VN VC D1 VSS sky130_fd_pr__nfet_01v8 w=100 l=0.5 nf=10
@@ -31,25 +31,25 @@ xmd VC VC VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * OUTPUT MIRRORS
-* MI is six fingers against five in MB1 (IREF = 1.2 IB). MT is not cascoded, since the
+* MI is eight fingers against five in MB1 (IREF = 1.6 IB). MT is not cascoded, since the
 * OTA tail sits as low as 0.45 V.
-xmi DI VN VSS VSS sky130_fd_pr__nfet_01v8 w=72 l=1 nf=6
-+ ad=10.44 as=13.92 pd=73.74 ps=98.32
+xmi DI VN VSS VSS sky130_fd_pr__nfet_01v8 w=96 l=1 nf=8
++ ad=13.92 as=17.4 pd=98.32 ps=122.9
 xmci IREF VC DI VSS sky130_fd_pr__nfet_01v8 w=160 l=0.5 nf=16
 + ad=23.2 as=26.1 pd=164.64 ps=185.22
 xmt ITAIL VN VSS VSS sky130_fd_pr__nfet_01v8 w=14.4 l=1 nf=1
 + ad=4.176 as=4.176 pd=29.38 ps=29.38
 
 * CASCODE GATE
-* MCB is a copy of the core's cascode finger at the core's density, on a resistor drop that sets M1's Vds
-* near 0.3 V, so VCAS follows MC's threshold and body effect and not VDD. The MIM holds VCAS at RF and
-* charges from the pfet's 20 uA in about 0.5 us.
+* MCB runs at the core cascode's density, on a resistor drop that sets M1's Vds near 0.3 V, so VCAS
+* follows MC's threshold and body effect and not VDD. The 5 pF MIM holds MC's gate at RF, where 1.8 pF
+* cost 0.15 dB at 2.4 GHz, and charges from the pfet's 20 uA in about 1 us.
 xpcas VCAS VP VDD VDD sky130_fd_pr__pfet_01v8 w=200 l=2 nf=20
 + ad=29 as=31.9 pd=205.8 ps=226.38
-xmcb VCAS VCAS SCAS VSS sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 nf=1
-+ ad=0.406 as=0.406 pd=3.38 ps=3.38
+xmcb VCAS VCAS SCAS VSS sky130_fd_pr__nfet_01v8 w=1.05 l=0.15 nf=1
++ ad=0.3045 as=0.3045 pd=2.68 ps=2.68
 xrcas SCAS VSS VSS sky130_fd_pr__res_high_po w=0.69 l=30
-xccas VCAS VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xccas VCAS VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
 * START-UP
 * S rises once the pfets carry current. Until then K is high and xsk pulls VP down.

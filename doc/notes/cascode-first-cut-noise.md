@@ -22,4 +22,4 @@ M1 moved to L = 0.15 um in 100 fingers of 5 um (about 4 uA/um, same current). Th
 | 5.5 um at L = 0.15 um, 2.0 mA | 3.96 dB | 4.90 dB | -14.1 dB |
 | 5.0 um at L = 0.15 um, 2.0 mA (built) | 4.05 dB | 4.76 dB | -12.0 dB |
 
-gm*Rf on the built core reads 49.7, 51.2, 50.9 and 47.9 at tt, slow_hot, slow_cold and fast_cold with Rf of strings of 5, 5, 5 and 8 units, so the shorter M1 still tracks the L = 1 um MB1.
+gm*Rf on the 5 um core read 49.7, 51.2, 50.9 and 47.9 at tt, slow_hot, slow_cold and fast_cold with Rf of strings of 5, 5, 5 and 8 units, so the shorter M1 still tracks the L = 1 um MB1. That core did not last: once the pad's and gate's wiring were counted, its 2.4 GHz band failed (doc/notes/cascode-2g4-wiring.md).

@@ -30,19 +30,25 @@ VDS_IDVG = 1.2
 DROP_27C = 0.5
 IC_LOW, IC_HIGH = 0.03, 3.0
 
-# GM/ID TABLES
-PLANNED_DROP_27C = 0.6       # the two-band core's drop, for M1's gm/ID and capacitances
+# GM/ID AND NOISE TABLES
+PLANNED_DROP_27C = 0.42      # the cascode core's drop, for RFOUT's level under MC and the feedback switch
+M1_VDS = 0.3                 # node X, as VCAS sets it
+M1_LENGTH = 0.2e-6
 CORE_FINGERS = 100
-# length in hundredths and finger width in tenths of a um, as nfet_sweep.sp names its devices
-LENGTH_TAGS = (15, 20)
-FINGER_TAGS = (20, 25, 30, 35, 40, 64)
-CORE_LENGTHS = tuple(tag * 0.01e-6 for tag in LENGTH_TAGS)
+FINGER_TAGS = (30, 35, 40, 45, 48)    # tenths of a um, as nfet_sweep.sp names its devices
 FINGER_WIDTHS = tuple(tag * 0.1e-6 for tag in FINGER_TAGS)
+MC_LENGTH = 0.15e-6
+MC_FINGER = 3.5e-6
+MC_WIDTH = 40 * MC_FINGER
 DENSITIES = np.geomspace(0.5, 50.0, 25)    # A/m, which is uA/um
+NOISE_DENSITIES = (0.6, 1.1, 2.0, 3.4, 6.0, 10.5, 18.5, 32.0)    # as the deck's foreach lists them
+NOISE_FREQUENCIES = (1e9, 2.4e9)
+NOISE_FINGERS = {"m1": 4.2e-6, "mc": 3.5e-6}
+SWITCH_FINGER_P = 5e-6       # one finger of the 2.4 GHz feedback switch
 BIAS_FLOOR = 1e-6            # MB1 current under which a zero of the torn loop is the off state
 WORKERS = 2                  # corners run at once
-M1_FILES = tuple(f"m1_l{length}w{width}.txt" for length in LENGTH_TAGS for width in FINGER_TAGS)
-SWEEP_FILES = ("idvg.txt", "idvd.txt", "op.txt", *M1_FILES, "bias.txt", "switch.txt")
+TABLE_FILES = tuple(f"m1w{tag}.txt" for tag in FINGER_TAGS) + ("mc.txt",)
+SWEEP_FILES = ("idvg.txt", "idvd.txt", "op.txt", *TABLE_FILES, "noise.txt", "bias.txt", "switch.txt", "pswitch.txt")
 
 RESISTOR_FILES = {"high": "parameters_res_high.spice", "low": "parameters_res_low.spice"}
 CAPACITOR_FILES = {"high": "parameters_cap_high.spice", "low": "parameters_cap_low.spice"}
@@ -152,10 +158,10 @@ def corner_netlist(corner, pdk_root):
         lines.append(f".include {combined / 'continuous' / CAPACITOR_FILES[corner['cap']]}")
 
     vcore = corner["vdd"] - core_drop(corner["temp"])
-    vm1 = corner["vdd"] - core_drop(corner["temp"], PLANNED_DROP_27C)
+    vout = corner["vdd"] - core_drop(corner["temp"], PLANNED_DROP_27C)
     lines.append(f".temp {corner['temp']}")
     lines.append(f".param vdd = {corner['vdd']} vcore = {vcore:.4f} vsat = {VDS_IDVG} idev = {CURRENT}")
-    lines.append(f".param vm1 = {vm1:.4f}")
+    lines.append(f".param vm1 = {M1_VDS} vx = {M1_VDS} vout = {vout:.4f}")
     return "\n".join(lines) + "\n"
 
 
@@ -244,40 +250,84 @@ def rounded(values):
     return [float(f"{value:.4e}") for value in values]
 
 
-def gm_id_tables(folder):
-    """gm/ID, gds/ID and capacitances per width of the core, over drain current per width.
+def device_table(path, width, densities):
+    """gm/ID, gmb/ID, gds/ID, capacitances per width, Vgs and Vdsat of one swept device over ID/W.
 
-    A row of each column per length and finger width. The capacitances are split as in the operating
-    point: Cgs, Cgd (overlap included) and Cdb.
+    The capacitances are split as in the operating point: Cgs, Cgd (overlap included), Cdb and Csb,
+    and Cdg, the drain's charge against the gate voltage (overlap included), which in saturation is
+    not Cgd.
     """
-    keys = ("gm_id", "gds_id", "cgs_per_m", "cgd_per_m", "cdb_per_m")
-    core = {"length": [float(f"{length:.4e}") for length in CORE_LENGTHS],
-            "finger_w": [float(f"{width:.4e}") for width in FINGER_WIDTHS], "density": rounded(DENSITIES),
-            **{key: [[] for _ in LENGTH_TAGS] for key in keys}}
-    for k, length_tag in enumerate(LENGTH_TAGS):
-        for width_tag, finger_w in zip(FINGER_TAGS, FINGER_WIDTHS):
-            path = folder / f"m1_l{length_tag}w{width_tag}.txt"
-            width = CORE_FINGERS * finger_w
-            m1 = read_sweep(path, 9)
-            idrain = m1[:, 1]
-            gm, gds, cgg, cgd, cgso, cgdo, cdb = (m1[:, column] for column in range(2, 9))
-            with np.errstate(divide="ignore", invalid="ignore"):
-                gm_id, gds_id = gm / idrain, gds / idrain
-            cgs = (cgg + cgso + cgd) / width
-            cgd_total = (cgdo - cgd) / width
-            columns = on_density(path, idrain, width, DENSITIES, [gm_id, gds_id, cgs, cgd_total, cdb / width])
-            for key, column in zip(keys, columns):
-                core[key][k].append(rounded(column))
+    sweep = read_sweep(path, 13)
+    vgs, idrain = sweep[:, 0], sweep[:, 1]
+    gm, gmb, gds, cgg, cgd, cgso, cgdo, cdb, csb, cdg, vdsat = (sweep[:, k] for k in range(2, 13))
+    with np.errstate(divide="ignore", invalid="ignore"):
+        columns = {"gm_id": gm / idrain, "gmb_id": gmb / idrain, "gds_id": gds / idrain,
+                   "cgs_per_m": (cgg + cgso + cgd) / width, "cgd_per_m": (cgdo - cgd) / width,
+                   "cdg_per_m": (cgdo - cdg) / width, "cdb_per_m": cdb / width, "csb_per_m": csb / width,
+                   "vgs": vgs, "vdsat": vdsat}
+    resampled = on_density(path, idrain, width, densities, list(columns.values()))
+    return {key: rounded(column) for key, column in zip(columns, resampled)}
 
-    switch = read_operating_point(folder / "switch.txt")
-    for key in ("gds", "cdb", "cgdo"):
-        if key not in switch:
-            raise SizingError(f"switch.txt: '{key}' missing")
-    if switch["gds"] <= 0:
-        raise SizingError("switch.txt: the switch does not conduct")
+
+M1_COLUMNS = ("gm_id", "gds_id", "cgs_per_m", "cgd_per_m", "cdg_per_m", "cdb_per_m", "vdsat")
+
+
+def gm_id_tables(folder):
+    """M1 at each finger width, MC, the beta multiplier and both switches."""
+    m1 = {"l": M1_LENGTH, "vds": M1_VDS, "finger_w": rounded(FINGER_WIDTHS), "density": rounded(DENSITIES),
+          **{key: [] for key in M1_COLUMNS}}
+    for tag, finger_w in zip(FINGER_TAGS, FINGER_WIDTHS):
+        table = device_table(folder / f"m1w{tag}.txt", CORE_FINGERS * finger_w, DENSITIES)
+        for key in M1_COLUMNS:
+            m1[key].append(table[key])
+    mc = {"l": MC_LENGTH, "finger_w": MC_FINGER, "density": rounded(DENSITIES),
+          **device_table(folder / "mc.txt", MC_WIDTH, DENSITIES)}
+
+    switch = {**read_operating_point(folder / "switch.txt"), **read_operating_point(folder / "pswitch.txt")}
+    for key in ("gds", "pgds", "pgds_off", "cdb", "cgdo", "cp_on", "cp_off"):
+        if not switch.get(key, 0) > 0:
+            raise SizingError(f"switch.txt, pswitch.txt: '{key}' missing or not positive")
     switch_table = {"ron_w": float(f"{WIDTH / switch['gds']:.4e}"),
-                    "coff_per_m": float(f"{(switch['cdb'] + switch['cgdo']) / WIDTH:.4e}")}
-    return core, bias_point(folder / "bias.txt"), switch_table
+                    "coff_per_m": float(f"{(switch['cdb'] + switch['cgdo']) / WIDTH:.4e}"),
+                    "p_ron_w": float(f"{SWITCH_FINGER_P / switch['pgds']:.4e}"),
+                    "p_roff_w": float(f"{SWITCH_FINGER_P / switch['pgds_off']:.4e}"),
+                    "p_con_per_m": float(f"{switch['cp_on'] / SWITCH_FINGER_P:.4e}"),
+                    "p_coff_per_m": float(f"{switch['cp_off'] / SWITCH_FINGER_P:.4e}")}
+    return m1, mc, bias_point(folder / "bias.txt"), switch_table
+
+
+def noise_table(path, temp_c):
+    """Drain noise over 4kT*gm of one finger of M1 and of MC at each density and band frequency.
+
+    noise.txt holds one block of lines per density, in the order of NOISE_DENSITIES.
+    """
+    keys = ("density", "m1_id", "m1_gm", "mc_id", "mc_gm", "m1_1g", "m1_2g4", "mc_1g", "mc_2g4")
+    values = {key: [] for key in keys}
+    for line in path.read_text().splitlines():
+        key, _, value = line.partition("=")
+        if key.strip() not in values:
+            continue
+        try:
+            values[key.strip()].append(float(value))
+        except ValueError:
+            raise SizingError(f"{path.name}: '{key.strip()}' is not a number") from None
+    counts = {len(column) for column in values.values()}
+    if counts != {len(NOISE_DENSITIES)}:
+        raise SizingError(f"{path.name}: expected {len(NOISE_DENSITIES)} densities of "
+                          + ", ".join(keys) + f", got {sorted(counts)}")
+    if not all(math.isfinite(v) and v > 0 for column in values.values() for v in column):
+        raise SizingError(f"{path.name}: holds a value that is not a positive number")
+    if any(abs(a - b) > 1e-9 for a, b in zip(values["density"], NOISE_DENSITIES)):
+        raise SizingError(f"{path.name}: densities are not those of NOISE_DENSITIES")
+    four_kt = 4 * BOLTZMANN * (temp_c + 273.15)
+    table = {"density": list(NOISE_DENSITIES), "frequency": list(NOISE_FREQUENCIES)}
+    for device, finger in NOISE_FINGERS.items():
+        found = [current / finger for current in values[f"{device}_id"]]
+        if any(abs(a / b - 1) > 0.02 for a, b in zip(found, NOISE_DENSITIES)):
+            raise SizingError(f"{path.name}: {device} missed its densities")
+        gm = np.array(values[f"{device}_gm"])
+        table[device] = [rounded(np.array(values[f"{device}_{band}"]) ** 2 / (four_kt * gm)) for band in ("1g", "2g4")]
+    return table
 
 
 def bias_point(path):
@@ -285,8 +335,8 @@ def bias_point(path):
 
     Only crossings with MB1 above BIAS_FLOOR count, since the loop also balances with no current.
     """
-    sweep = read_sweep(path, 7)
-    residual, idrain, gm, vgs, vds, vrb = (sweep[:, k] for k in range(1, 7))
+    sweep = read_sweep(path, 8)
+    residual, idrain, gm, vgs, vds, vrb, vcas = (sweep[:, k] for k in range(1, 8))
     crossings = [k for k in range(len(residual) - 1)
                  if (residual[k] * residual[k + 1] < 0 or residual[k + 1] == 0 != residual[k])
                  and min(idrain[k], idrain[k + 1]) > BIAS_FLOOR]
@@ -296,9 +346,10 @@ def bias_point(path):
     k = crossings[0]
     share = residual[k] / (residual[k] - residual[k + 1])
     at = {name: column[k] + share * (column[k + 1] - column[k])
-          for name, column in (("ib", idrain), ("gm", gm), ("vgs", vgs), ("vds", vds), ("vrb", vrb))}
+          for name, column in (("ib", idrain), ("gm", gm), ("vgs", vgs), ("vds", vds), ("vrb", vrb), ("vcas", vcas))}
     return {"ib": float(f"{at['ib']:.5e}"), "gm_id": round(float(at["gm"] / at["ib"]), 4),
-            "vgs": round(float(at["vgs"]), 4), "vds": round(float(at["vds"]), 4), "vrb": round(float(at["vrb"]), 5)}
+            "vgs": round(float(at["vgs"]), 4), "vds": round(float(at["vds"]), 4), "vrb": round(float(at["vrb"]), 5),
+            "vcas": round(float(at["vcas"]), 4)}
 
 
 def fit_corner(corner):
@@ -310,7 +361,7 @@ def fit_corner(corner):
     idvg = np.loadtxt(paths[0])
     idvd = np.loadtxt(paths[1])
     op = read_operating_point(paths[2])
-    core, bias, switch = gm_id_tables(folder)
+    m1, mc, bias, switch = gm_id_tables(folder)
 
     vds = corner["vdd"] - core_drop(corner["temp"])
     if abs(op["id"] / CURRENT - 1) > 0.01:
@@ -339,8 +390,11 @@ def fit_corner(corner):
         "r_unit_l8": round(op["r8"], 2),
         "r_unit_l16": round(op["r16"], 2),
         "mim_per_m2": float(f"{op['cmim'] / 400e-12:.4e}"),
-        "vds_m1": round(corner["vdd"] - core_drop(corner["temp"], PLANNED_DROP_27C), 4),
-        "m1": core,
+        "c_unit_l8": float(f"{op['cunit']:.4e}"),
+        "vout": round(corner["vdd"] - core_drop(corner["temp"], PLANNED_DROP_27C), 4),
+        "m1": m1,
+        "mc": mc,
+        "noise": noise_table(folder / "noise.txt", corner["temp"]),
         "bias": bias,
         "switch": switch,
     }
@@ -358,12 +412,16 @@ def write_params(path=PARAMS):
         "id": CURRENT,
         "vds_idvg": VDS_IDVG,
         "units": "SI; i_sq is EKV's 2 n mu Cox Ut^2 per square; rds = (va + vds) / id at the core density",
-        "resistor_unit": "res_high_po w = 2.85 um, r_unit_l8 and r_unit_l16 at l = 8 and 16 um",
-        "tables": "m1: 100 fingers of each length and finger_w at vds_m1, a row of each column per length and "
-                  "finger_w; density "
-                  "is ID/W in A/m; bias: the beta multiplier of spice/lna_bias.spice, MB1's current ib, "
-                  "gm_id, gate voltage vgs and drain voltage vds, and the drop vrb across RB; switch: the "
-                  "6.4 um finger at Vds = 0, ron_w at Vgs = vdd, coff_per_m (drain junction and overlap) at Vgs = 0",
+        "resistor_unit": "res_high_po w = 2.85 um, r_unit_l8 and r_unit_l16 at l = 8 and 16 um, c_unit_l8 to the "
+                         "substrate with both ends tied (the kit puts half at each end)",
+        "tables": "m1: 100 fingers of each finger_w at Vds = vds, a row of each column per finger_w; mc: 40 "
+                  "fingers with the source at m1's vds and the drain at vout; density is ID/W in A/m; noise: "
+                  "drain noise over 4kT*gm of one finger of m1 (4.2 um) and mc (3.5 um) at each density, a row "
+                  "per frequency; bias: the beta multiplier of spice/lna_bias.spice, MB1's current ib, "
+                  "gm_id, gate voltage vgs and drain voltage vds, the drop vrb across RB and VCAS; switch: the "
+                  "6.4 um finger at Vds = 0, ron_w at Vgs = vdd, coff_per_m (drain junction and overlap) at "
+                  "Vgs = 0; the feedback pfet at vout, ron_w, capacitance per width to its gate and well with drain "
+                  "and source tied, on (gate at 0) and off (gate at vdd)",
         "corners": corners,
     }
     path.write_text(compact_lists(json.dumps(document, indent=2)) + "\n")

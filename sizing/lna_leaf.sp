@@ -1,0 +1,66 @@
+lna leaf schematics in both bands, for the sizing's nodal solution
+* Run from a corner folder whose corner.spice sets models, .temp, vdd, coil_2g4 and rcoil_2g4.
+.include corner.spice
+.include ../spice/lna_bias.spice
+.include ../spice/lna_replica.spice
+.include ../spice/lna_gate_bias.spice
+.include ../spice/lna_core.spice
+.include ../benches/lna_joined.spice
+
+* SUPPLY AND ENABLE
+vdd vdd 0 {vdd}
+ven en_drive 0 {vdd}
+ren en_drive en 1k
+
+* 1 GHZ: BAND LOW, 14 NH
+vsrc1 emf1 0 dc 0 ac 1
+rsrc1 emf1 coil_in1 50
+lcoil1 coil_in1 coil_mid1 14n
+rcoil1 coil_mid1 rfin1 11
+vband1 band_drive1 0 0
+rband1 band_drive1 band1 1k
+xdut1 rfin1 rfout1 en band1 vdd 0 vbias1 vbias1 lna_joined
+xload1 rfout1 0 sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
+
+* 2.4 GHZ: BAND HIGH, THE BENCHES' COIL
+* A second copy on the same ideal supply, so neither copy reaches the other's output.
+vsrc2 emf2 0 dc 0 ac 1
+rsrc2 emf2 coil_in2 50
+lcoil2 coil_in2 coil_mid2 {coil_2g4}
+rcoil2 coil_mid2 rfin2 {rcoil_2g4}
+vband2 band_drive2 0 {vdd}
+rband2 band_drive2 band2 1k
+xdut2 rfin2 rfout2 en band2 vdd 0 vbias2 vbias2 lna_joined
+xload2 rfout2 0 sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
+
+.control
+set num_threads=1
+op
+let id_1g = @m.xdut1.xcore.xm1.msky130_fd_pr__nfet_01v8[id]
+let id_2g4 = @m.xdut2.xcore.xm1.msky130_fd_pr__nfet_01v8[id]
+let d_1g = v(vdd) - v(rfout1)
+let d_2g4 = v(vdd) - v(rfout2)
+print id_1g id_2g4 d_1g d_2g4 > leaf.txt
+
+* gain is Vout over half the EMF
+ac lin 1 1e9 1e9
+let gain_1g = db(v(rfout1)) + db(2)
+let s11_1g = db(2 * v(coil_in1) - 1)
+print gain_1g s11_1g >> leaf.txt
+ac lin 1 2.4e9 2.4e9
+let gain_2g4 = db(v(rfout2)) + db(2)
+let s11_2g4 = db(2 * v(coil_in2) - 1)
+print gain_2g4 s11_2g4 >> leaf.txt
+
+* NF against a 290 K source, as the noise benches take it. A .noise of one point leaves its
+* spectrum as the current plot.
+noise v(rfout1) vsrc1 lin 1 1e9 1e9 1
+let source = 4 * 1.380649e-23 * 290 * 50 * (onoise_spectrum / inoise_spectrum)^2
+let nf_1g = 10 * log10((onoise_spectrum^2 - onoise_rsrc1^2 + source) / source)
+print nf_1g >> leaf.txt
+noise v(rfout2) vsrc2 lin 1 2.4e9 2.4e9 1
+let source = 4 * 1.380649e-23 * 290 * 50 * (onoise_spectrum / inoise_spectrum)^2
+let nf_2g4 = 10 * log10((onoise_spectrum^2 - onoise_rsrc2^2 + source) / source)
+print nf_2g4 >> leaf.txt
+.endc
+.end

@@ -1,4 +1,3 @@
-import importlib.util
 import json
 import math
 import os
@@ -8,26 +7,55 @@ import sys
 from pathlib import Path
 
 import numpy as np
+import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 PARAMS = ROOT / "sizing" / "nfet_params.json"
+CORE = ROOT / "spice" / "lna_core.spice"
+BIAS = ROOT / "spice" / "lna_bias.spice"
+
+sys.path.insert(0, str(ROOT / "sizing"))
+import fit  # noqa: E402
+import report  # noqa: E402
+import size  # noqa: E402
 
 
-def load(name):
-    spec = importlib.util.spec_from_file_location(f"sizing_{name}", ROOT / "sizing" / f"{name}.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+def run_size(tmp_path, *args):
+    command = [sys.executable, str(ROOT / "sizing" / "size.py"), *args, "--out", str(tmp_path / "sizes.json")]
+    return subprocess.run(command, capture_output=True, text=True, timeout=300)
 
 
-fit = load("fit")
-size = load("size")
+def stops_with_one_line(result, message):
+    assert result.returncode != 0, message
+    assert "Traceback" not in result.stderr, message
+    assert result.stderr.strip().count("\n") == 0, result.stderr
+    assert result.stderr.startswith("size.py: error:") and message in result.stderr, result.stderr
 
 
-def run_size(params, tmp_path):
-    return subprocess.run([sys.executable, str(ROOT / "sizing" / "size.py"), "--params", str(params),
-                           "--out", str(tmp_path / "sizes.json")],
-                          capture_output=True, text=True, timeout=60)
+def raises(error, message, function, *args):
+    try:
+        function(*args)
+    except error as caught:
+        assert message in str(caught) and "\n" not in str(caught), str(caught)
+    else:
+        raise AssertionError(f"no error for {message}")
+
+
+@pytest.fixture(scope="module")
+def params():
+    return size.load_params(PARAMS)
+
+
+@pytest.fixture(scope="module")
+def built(params):
+    design = size.built_design(params, size.read_core(CORE), size.read_bias(BIAS), size.read_coil(size.BENCH_2G4))
+    points = size.operating_points(params, design)
+    return design, points, size.evaluate(design, points, size.BANDS)
+
+
+@pytest.fixture(scope="module")
+def surveyed(params):
+    return size.survey(params)
 
 
 # INVERSION COEFFICIENT
@@ -56,10 +84,9 @@ def test_fit_recovers_synthetic_ekv_parameters():
     assert abs(vt_fit / vt - 1) < 0.01
 
 
-def test_early_voltage_matches_ngspice_gds(tmp_path):
+def test_early_voltage_matches_ngspice_gds(tmp_path, params):
     assert shutil.which("ngspice"), "ngspice is not on PATH"
     assert os.environ.get("PDK_ROOT"), "PDK_ROOT is not set"
-    params = size.load_params(PARAMS)
     tt = params["corners"]["tt"]
     library = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
 
@@ -78,8 +105,7 @@ print id gds
 .endc
 .end
 """)
-    result = subprocess.run(["ngspice", "-b", "gds.sp"], cwd=tmp_path, capture_output=True, text=True,
-                            timeout=120)
+    result = subprocess.run(["ngspice", "-b", "gds.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=120)
     assert result.returncode == 0, result.stdout + result.stderr
     values = {}
     for line in result.stdout.splitlines():
@@ -95,60 +121,59 @@ print id gds
 # PARAMETER FILE ERRORS
 
 def each_stops_with_one_line(cases, tmp_path):
-    """Each parameter file text must stop size.py with one error line that holds its message."""
     for message, text in cases.items():
         path = tmp_path / "params.json"
         path.write_text(text)
-        result = run_size(path, tmp_path)
-        assert result.returncode != 0, message
-        assert "Traceback" not in result.stderr, message
-        assert result.stderr.strip().count("\n") == 0, result.stderr
-        assert result.stderr.startswith("size.py: error:") and message in result.stderr, result.stderr
+        stops_with_one_line(run_size(tmp_path, "--params", str(path)), message)
+
+
+def edited(change):
+    document = json.loads(PARAMS.read_text())
+    change(document["corners"])
+    return json.dumps(document)
 
 
 def test_missing_parameter_file_stops_with_one_line(tmp_path):
-    result = run_size(tmp_path / "absent.json", tmp_path)
-    assert result.returncode != 0
-    assert "Traceback" not in result.stderr
-    assert result.stderr.strip().count("\n") == 0
-    assert result.stderr.startswith("size.py: error:") and "not found" in result.stderr
+    stops_with_one_line(run_size(tmp_path, "--params", str(tmp_path / "absent.json")), "not found")
 
 
 def test_garbled_parameter_files_stop_with_one_line(tmp_path):
-    good = json.loads(PARAMS.read_text())
-    missing_key = json.loads(PARAMS.read_text())
-    del missing_key["corners"]["tt"]["va"]
-    not_number = json.loads(PARAMS.read_text())
-    not_number["corners"]["slow_hot"]["i_sq"] = "fast"
-    negative_n = json.loads(PARAMS.read_text())
-    negative_n["corners"]["tt"]["n"] = -1.3
     cases = {
         "not valid JSON": PARAMS.read_text()[:-40],
-        "lacks 'va'": json.dumps(missing_key),
-        "'i_sq' is not a number": json.dumps(not_number),
-        "'n' must be positive": json.dumps(negative_n),
+        "lacks 'va'": edited(lambda corners: corners["tt"].pop("va")),
+        "'i_sq' is not a number": edited(lambda corners: corners["slow_hot"].__setitem__("i_sq", "fast")),
+        "'n' must be positive": edited(lambda corners: corners["tt"].__setitem__("n", -1.3)),
+        "lacks 'c_unit_l8'": edited(lambda corners: corners["fast_cold"].pop("c_unit_l8")),
     }
-    assert good["corners"]["tt"]["n"] > 0
     each_stops_with_one_line(cases, tmp_path)
 
 
 def test_garbled_sweep_tables_stop_with_one_line(tmp_path):
-    def edited(change):
-        document = json.loads(PARAMS.read_text())
-        change(document["corners"])
-        return json.dumps(document)
-
     cases = {
         "sweep table 'm1' missing": edited(lambda corners: corners["fast_cold"].pop("m1")),
-        "sweep table 'm1' lacks 'length'": edited(lambda corners: corners["tt"]["m1"].pop("length")),
+        "sweep table 'm1' lacks 'finger_w'": edited(lambda corners: corners["tt"]["m1"].pop("finger_w")),
         "'gm_id' holds a value that is not a positive number":
-            edited(lambda corners: corners["slow_hot"]["m1"]["gm_id"][0][1].__setitem__(3, "high")),
+            edited(lambda corners: corners["slow_hot"]["m1"]["gm_id"][1].__setitem__(3, "high")),
         "'density' does not rise": edited(lambda corners: corners["tt"]["m1"]["density"].reverse()),
-        "'cdb_per_m' has a row of 24 entries":
-            edited(lambda corners: corners["slow_cold"]["m1"]["cdb_per_m"][1][2].pop()),
-        "'gds_id' is not 2 lengths by 6 finger widths": edited(lambda corners: corners["tt"]["m1"]["gds_id"][0].pop()),
-        "sweep table 'bias': 'ib' missing": edited(lambda corners: corners["slow_hot"]["bias"].pop("ib")),
-        "sweep table 'switch': 'ron_w' missing": edited(lambda corners: corners["tt"]["switch"].pop("ron_w")),
+        "'cdb_per_m' has a row of 24 entries": edited(lambda corners: corners["slow_cold"]["m1"]["cdb_per_m"][2].pop()),
+        "'gds_id' has 4 rows, 'finger_w' has 5": edited(lambda corners: corners["tt"]["m1"]["gds_id"].pop()),
+        "sweep table 'mc' lacks 'gmb_id'": edited(lambda corners: corners["tt"]["mc"].pop("gmb_id")),
+        "sweep table 'bias': 'vcas' missing": edited(lambda corners: corners["slow_hot"]["bias"].pop("vcas")),
+        "sweep table 'switch': 'p_ron_w' missing": edited(lambda corners: corners["tt"]["switch"].pop("p_ron_w")),
+    }
+    each_stops_with_one_line(cases, tmp_path)
+
+
+def test_garbled_noise_tables_stop_with_one_line(tmp_path):
+    cases = {
+        "sweep table 'noise' missing": edited(lambda corners: corners["slow_hot"].pop("noise")),
+        "sweep table 'noise' lacks 'mc'": edited(lambda corners: corners["tt"]["noise"].pop("mc")),
+        "sweep table 'noise': 'm1' holds a value that is not a positive number":
+            edited(lambda corners: corners["fast_cold"]["noise"]["m1"][0].__setitem__(2, None)),
+        "sweep table 'noise': 'm1' has 1 rows, 'frequency' has 2":
+            edited(lambda corners: corners["tt"]["noise"]["m1"].pop()),
+        "sweep table 'noise': 'frequency' lacks a band":
+            edited(lambda corners: corners["slow_cold"]["noise"].__setitem__("frequency", [1e9, 2.5e9])),
     }
     each_stops_with_one_line(cases, tmp_path)
 
@@ -159,52 +184,98 @@ def known_gm_id(density):
     return 25.0 / (1.0 + np.sqrt(density))
 
 
-def write_sweeps(folder, crossing=0.7023):
-    """Sweep files of fit.py's layout: a known gm/ID over density, a 25 ohm switch and a beta multiplier
-    whose torn loop balances at VP = crossing with 80 uA in MB1."""
+KNOWN_NOISE = {"m1": (2.0, 1.5), "mc": (1.2, 1.1)}    # drain noise over 4kT*gm at 1 and 2.4 GHz
+
+
+def write_sweeps(folder, crossing=0.7023, temp=27.0):
+    """Sweep files of fit.py's layout: a known gm/ID over density, known noise factors, a 25 ohm switch
+    and a beta multiplier whose torn loop balances at VP = crossing with 80 uA in MB1."""
     vg = np.linspace(0.0, 1.8, 400)
     idrain = 1e-9 * np.exp(vg / 0.06)
-    zeros = np.zeros_like(vg)
     caps = np.full_like(vg, 1e-15)
     folder.mkdir(parents=True, exist_ok=True)
-    for length in fit.LENGTH_TAGS:
-        for tag, finger_w in zip(fit.FINGER_TAGS, fit.FINGER_WIDTHS):
-            width = fit.CORE_FINGERS * finger_w
-            gm = idrain * known_gm_id(idrain / width)
-            np.savetxt(folder / f"m1_l{length}w{tag}.txt",
-                       np.column_stack([vg, idrain, gm, 0.5 * idrain, caps, zeros, caps, caps, caps]))
+    for name, width in [(f"m1w{tag}", fit.CORE_FINGERS * w) for tag, w in zip(fit.FINGER_TAGS, fit.FINGER_WIDTHS)] + [
+            ("mc", fit.MC_WIDTH)]:
+        gm = idrain * known_gm_id(idrain / width)
+        np.savetxt(folder / f"{name}.txt", np.column_stack([vg, idrain, gm, 0.2 * gm, 0.5 * idrain, caps, 0 * vg, caps,
+                                                            caps, caps, caps, -caps, 0.1 + 0 * vg]))
     vp = np.linspace(1.8, 0.3, 301)
     current = 80e-6 * np.exp((crossing - vp) / 0.1)
     np.savetxt(folder / "bias.txt", np.column_stack([vp, (vp - crossing) * 1e-3, current, 15.0 * current,
-                                                     0.9 - vp / 2, 0.25 + 0 * vp, current * 1000.0]))
-    (folder / "switch.txt").write_text("gds = 4.0e-02\ncdb = 5.0e-15\ncgdo = 3.0e-15\n")
+                                                     0.9 - vp / 2, 0.25 + 0 * vp, current * 1000.0, 1.1 + 0 * vp]))
+    (folder / "switch.txt").write_text("gds = 4.0e-02\npgds = 2.0e-03\npgds_off = 1.0e-12\ncdb = 5.0e-15\n"
+                                       "cgdo = 3.0e-15\n")
+    (folder / "pswitch.txt").write_text("cp_on = 12e-15\ncp_off = 5e-15\n")
+    four_kt = 4 * fit.BOLTZMANN * (temp + 273.15)
+    lines = []
+    for density in fit.NOISE_DENSITIES:
+        values = {"density": density}
+        for device, finger in fit.NOISE_FINGERS.items():
+            gm = 20 * density * finger
+            values.update({f"{device}_id": density * finger, f"{device}_gm": gm,
+                           f"{device}_1g": math.sqrt(KNOWN_NOISE[device][0] * four_kt * gm),
+                           f"{device}_2g4": math.sqrt(KNOWN_NOISE[device][1] * four_kt * gm)})
+        lines += [f"{key} = {value:.6e}" for key, value in values.items()]
+    (folder / "noise.txt").write_text("\n".join(lines) + "\n")
     return folder
 
 
-def test_gm_id_tables_read_known_sweeps(tmp_path):
-    core, bias, switch = fit.gm_id_tables(write_sweeps(tmp_path))
-    assert len(core["length"]) == len(fit.LENGTH_TAGS) and len(core["finger_w"]) == len(fit.FINGER_TAGS)
-    expected = known_gm_id(np.array(core["density"]))
-    for rows in core["gm_id"]:
-        for row in rows:
-            assert np.all(np.abs(np.array(row) / expected - 1) < 0.005)
+def test_tables_read_known_sweeps(tmp_path):
+    m1, mc, bias, switch = fit.gm_id_tables(write_sweeps(tmp_path))
+    assert len(m1["finger_w"]) == len(fit.FINGER_TAGS) and len(m1["gm_id"]) == len(fit.FINGER_TAGS)
+    expected = known_gm_id(np.array(m1["density"]))
+    for row in m1["gm_id"] + [mc["gm_id"]]:
+        assert np.all(np.abs(np.array(row) / expected - 1) < 0.005)
+    assert np.all(np.abs(np.array(mc["gmb_id"]) / expected - 0.2) < 0.001)
     for k, finger_w in enumerate(fit.FINGER_WIDTHS):
         width = fit.CORE_FINGERS * finger_w
-        assert all(abs(value - 0.5) < 1e-9 for value in core["gds_id"][0][k])
-        # the tables keep four digits
-        assert all(abs(value * width / 2e-15 - 1) < 1e-3 for value in core["cgs_per_m"][1][k])
-        assert all(abs(value * width / 1e-15 - 1) < 1e-3 for value in core["cgd_per_m"][0][k])
+        assert all(abs(value - 0.5) < 1e-9 for value in m1["gds_id"][k])
+        # the tables keep four digits; Cdg takes the drain's own probe, which here is twice Cgd
+        assert all(abs(value * width / 2e-15 - 1) < 1e-3 for value in m1["cgs_per_m"][k])
+        assert all(abs(value * width / 1e-15 - 1) < 1e-3 for value in m1["cgd_per_m"][k])
+        assert all(abs(value * width / 2e-15 - 1) < 1e-3 for value in m1["cdg_per_m"][k])
+    assert all(abs(value * fit.MC_WIDTH / 1e-15 - 1) < 1e-3 for value in mc["csb_per_m"])
     assert abs(switch["ron_w"] - 25.0 * fit.WIDTH) < 1e-12
     assert abs(switch["coff_per_m"] - 8e-15 / fit.WIDTH) < 1e-12
+    assert abs(switch["p_ron_w"] - 500.0 * fit.SWITCH_FINGER_P) < 1e-12
+    assert abs(switch["p_con_per_m"] - 12e-15 / fit.SWITCH_FINGER_P) < 1e-12
 
     # the balance point, by interpolation between sweep points
     assert abs(bias["ib"] / 80e-6 - 1) < 1e-3
     assert abs(bias["gm_id"] - 15.0) < 1e-3
     assert abs(bias["vgs"] - (0.9 - 0.7023 / 2)) < 1e-4 and abs(bias["vrb"] - 0.08) < 1e-4
+    assert abs(bias["vcas"] - 1.1) < 1e-9
 
     # a sweep point right on the balance counts once
     on_point = fit.bias_point(write_sweeps(tmp_path / "on_point", crossing=0.7) / "bias.txt")
     assert abs(on_point["ib"] / 80e-6 - 1) < 1e-9
+
+
+def test_noise_table_reads_known_factors(tmp_path):
+    hot = fit.noise_table(write_sweeps(tmp_path, temp=105.0) / "noise.txt", 105.0)
+    assert hot["density"] == list(fit.NOISE_DENSITIES) and hot["frequency"] == [1e9, 2.4e9]
+    for device, factors in KNOWN_NOISE.items():
+        for row, factor in zip(hot[device], factors):
+            assert all(abs(value / factor - 1) < 1e-4 for value in row), (device, row)
+
+    # read at the wrong temperature the factors are off by the ratio of the absolute temperatures
+    cold = fit.noise_table(tmp_path / "noise.txt", -40.0)
+    assert abs(cold["m1"][0][0] / hot["m1"][0][0] - 378.15 / 233.15) < 1e-3
+
+
+def test_garbled_noise_file_stops_with_one_line(tmp_path):
+    text = (write_sweeps(tmp_path) / "noise.txt").read_text()
+    lines = text.splitlines()
+    cases = {
+        "expected 8 densities": "\n".join(line for line in lines if not line.startswith("mc_2g4")),
+        "'m1_1g' is not a number": text.replace("m1_1g = ", "m1_1g = nan? ", 1),
+        "holds a value that is not a positive number": text.replace("mc_gm = ", "mc_gm = -", 1),
+        "densities are not those of NOISE_DENSITIES": text.replace("density = 6.000000e+00", "density = 6.5"),
+        "m1 missed its densities": text.replace(f"m1_id = {6.0 * 4.2e-6:.6e}", f"m1_id = {6.6 * 4.2e-6:.6e}"),
+    }
+    for message, garbled in cases.items():
+        (tmp_path / "noise.txt").write_text(garbled)
+        raises(fit.SizingError, message, fit.noise_table, tmp_path / "noise.txt", 27.0)
 
 
 def test_garbled_sweep_files_stop_with_one_line(tmp_path):
@@ -214,26 +285,23 @@ def test_garbled_sweep_files_stop_with_one_line(tmp_path):
         (folder / name).write_text(text)
         return folder
 
-    rows = (write_sweeps(tmp_path / "good") / "m1_l15w25.txt").read_text().splitlines()
+    rows = (write_sweeps(tmp_path / "good") / "m1w35.txt").read_text().splitlines()
     bias_rows = (tmp_path / "good" / "bias.txt").read_text().splitlines()
     off = "\n".join(" ".join(r.split()[:2] + ["1e-9"] + r.split()[3:]) for r in bias_rows)
     cases = {
-        "m1_l15w25.txt: not a numeric table":
-            garble("m1_l15w25.txt", "\n".join(rows[:50] + ["0.2 nan? 1 2 3 4 5 6 7"])),
-        "m1_l20w40.txt: expected 9 columns": garble("m1_l20w40.txt", "\n".join(" ".join(r.split()[:5]) for r in rows)),
-        "m1_l15w20.txt: sweep covers": garble("m1_l15w20.txt", "\n".join(f"{v} {(v + 1) * 1e-12} 1 1 1 1 1 1 1"
-                                                                          for v in range(20))),
+        "m1w35.txt: not a numeric table":
+            garble("m1w35.txt", "\n".join(rows[:50] + ["0.2 nan? 1 2 3 4 5 6 7 8 9 10 11"])),
+        "mc.txt: expected 13 columns": garble("mc.txt", "\n".join(" ".join(r.split()[:9]) for r in rows)),
+        "m1w30.txt: sweep covers":
+            garble("m1w30.txt", "\n".join(f"{v} {(v + 1) * 1e-12}" + " 1" * 11 for v in range(20))),
         "bias.txt: the beta multiplier has 0 operating points": garble("bias.txt", off),
-        "switch.txt: 'gds' is not a number": garble("switch.txt", "gds = open\ncdb = 1e-15\ncgdo = 1e-15\n"),
-        "switch.txt: 'cdb' missing": garble("switch.txt", "gds = 1e-2\ncgdo = 1e-15\n"),
+        "switch.txt: 'gds' is not a number": garble("switch.txt", "gds = open\npgds = 1e-3\ncdb = 1e-15\n"),
+        "'pgds_off' missing or not positive":
+            garble("switch.txt", "gds = 1e-2\npgds = 1e-3\ncdb = 1e-15\ncgdo = 1e-15\n"),
+        "'cp_on' missing or not positive": garble("pswitch.txt", "cp_off = 1e-15\n"),
     }
     for message, folder in cases.items():
-        try:
-            fit.gm_id_tables(folder)
-        except fit.SizingError as error:
-            assert message in str(error) and "\n" not in str(error), str(error)
-        else:
-            raise AssertionError(f"no error for {message}")
+        raises(fit.SizingError, message, fit.gm_id_tables, folder)
 
 
 def test_missing_sweep_file_stops_fit_with_one_line(tmp_path, monkeypatch, capsys):
@@ -241,23 +309,25 @@ def test_missing_sweep_file_stops_fit_with_one_line(tmp_path, monkeypatch, capsy
         write_sweeps(tmp_path / corner)
         for name in ("idvg.txt", "idvd.txt", "op.txt"):
             (tmp_path / corner / name).write_text("0 0\n")
-    (tmp_path / "tt" / "bias.txt").unlink()
+    (tmp_path / "tt" / "noise.txt").unlink()
     monkeypatch.setattr(fit, "BUILD", tmp_path)
     assert fit.main(["fit.py", "fit", str(tmp_path / "out.json")]) == 1
     error = capsys.readouterr().err
-    assert error.count("\n") == 1 and error.startswith("fit.py: error: tt/bias.txt missing"), error
-
-
-# FEEDBACK RESISTOR
-
-def test_rp_of_follows_eq_2():
-    assert abs(size.rp_of(20e-3, 400.0, 1400.0) - 200.0) < 1e-9
-    assert abs(size.rp_of(35e-3, 230.0, 1390.0) - 179.006) < 1e-3
+    assert error.count("\n") == 1 and error.startswith("fit.py: error: tt/noise.txt missing"), error
 
 
 # MATCH AND NODE SOLUTION
 
 LOSSLESS = math.inf
+
+
+def circuit(**changes):
+    """A bare core: 20 mS into X, MC far stronger, 400 ohm on RFOUT, no feedback and no capacitance."""
+    base = {"source": 50.0, "c_rfin": 0.0, "c_block": 1e-6, "c_gate": 0.0, "r_gate": 1e12, "c_added": 0.0,
+            "r_switch": 0.0, "c_switch": math.inf, "feedback": [], "c_fb": 3e-12, "c_gd": 0.0, "c_dg": 0.0,
+            "gm": 20e-3, "gds": 0.0, "c_x": 0.0, "gm_c": 1e3, "gds_c": 0.0, "ro": 400.0, "c_out": 0.0,
+            "noise_m1": 0.0, "noise_mc": 0.0, "temp": 290.0}
+    return dict(base, **changes)
 
 
 def lossless_match(frequency, rp=200.0, inductance=None):
@@ -272,16 +342,11 @@ def lossless_match(frequency, rp=200.0, inductance=None):
         bare = size.coil_for_match(y_gate, frequency, math.inf)
         c_block = 1 / ((2 * math.pi * frequency) ** 2 * (inductance - bare))
     coil = size.Coil(size.coil_for_match(y_gate, frequency, c_block), LOSSLESS)
-    circuit = {"source": 50.0, "c_rfin": 0.0, "c_block": c_block, "c_gate": c_gate, "r_gate": rp,
-               "c_added": 0.0, "r_switch": 0.0, "c_switch": math.inf, "rf": math.inf, "c_fb": 3e-12,
-               "c_gd": 0.0, "gm": 10e-3, "ro": 300.0, "gds": 0.0, "c_drain": 0.1e-12,
-               "temp": 300.0, "gamma": 0.8}
-    return circuit, coil
+    return circuit(c_block=c_block, c_gate=c_gate, r_gate=rp, gm=10e-3, ro=300.0, c_out=0.1e-12, temp=300.0), coil
 
 
 def s11(network, frequency):
-    circuit, coil = network
-    return size.solve(circuit, frequency, coil)["s11_db"]
+    return size.solve(network[0], frequency, network[1])["s11_db"]
 
 
 def s11_minimum(network):
@@ -328,52 +393,123 @@ def test_lossy_coil_takes_its_share_of_the_source():
         q, c_gate = size.match_terms(frequency, coil, 200.0)
         y_gate = 1 / 200.0 + 2j * math.pi * frequency * c_gate
         coil = size.Coil(size.coil_for_match(y_gate, frequency, size.C_BLOCK), 8.0)
-    circuit, _ = lossless_match(frequency)
-    circuit["c_gate"] = c_gate
-    assert size.solve(circuit, frequency, coil)["s11_db"] < -30
+    network, _ = lossless_match(frequency)
+    assert size.solve(dict(network, c_gate=c_gate), frequency, coil)["s11_db"] < -30
     assert abs(q - math.sqrt(200.0 / (50.0 - size.coil_loss(coil, frequency)) - 1)) < 1e-12
-
-
-def rc_core(resistance, capacitance):
-    return {"source": 50.0, "c_rfin": 0.0, "c_block": 1e-6, "c_gate": 0.0, "r_gate": 50.0,
-            "c_added": 0.0, "r_switch": 0.0, "c_switch": math.inf, "rf": math.inf, "c_fb": 3e-12,
-            "c_gd": 0.0, "gm": 20e-3, "ro": resistance, "gds": 0.0, "c_drain": capacitance,
-            "temp": 290.0, "gamma": 0.8}
 
 
 def test_single_rc_drain_is_3_db_down_at_its_pole():
     resistance, capacitance = 400.0, 0.5e-12
     pole = 1 / (2 * math.pi * resistance * capacitance)
-    circuit = rc_core(resistance, capacitance)
+    core = circuit(r_gate=50.0, ro=resistance, c_out=capacitance)
     no_coil = size.Coil(0.0, 8.0)
-    flat = size.solve(circuit, pole / 1000, no_coil)["gain_db"]
+    flat = size.solve(core, pole / 1000, no_coil)["gain_db"]
 
     # half the EMF reaches the gate, so the gain is gm * R
     assert abs(flat - 20 * math.log10(20e-3 * resistance)) < 0.01
-    assert abs(size.solve(circuit, pole, no_coil)["gain_db"] - flat + 3.0103) < 0.05
-    assert abs(size.solve(circuit, 2 * pole, no_coil)["gain_db"] - flat + 6.9897) < 0.05
+    assert abs(size.solve(core, pole, no_coil)["gain_db"] - flat + 3.0103) < 0.05
+    assert abs(size.solve(core, 2 * pole, no_coil)["gain_db"] - flat + 6.9897) < 0.05
 
 
 def test_noise_figure_of_a_matched_resistor_is_3_db():
-    circuit = rc_core(1e6, 0.0)
-    circuit.update(gamma=0.0, gm=0.1)
+    core = circuit(r_gate=50.0, ro=1e6, gm=0.1)
     no_coil = size.Coil(0.0, 8.0)
-    assert abs(size.solve(circuit, 1e8, no_coil)["nf_db"] - 10 * math.log10(2)) < 0.01
-    circuit["temp"] = 2 * size.T0
-    assert abs(size.solve(circuit, 1e8, no_coil)["nf_db"] - 10 * math.log10(3)) < 0.01
+    assert abs(size.solve(core, 1e8, no_coil)["nf_db"] - 10 * math.log10(2)) < 0.01
+    assert abs(size.solve(dict(core, temp=2 * size.T0), 1e8, no_coil)["nf_db"] - 10 * math.log10(3)) < 0.01
+
+
+def test_drain_noise_conductance_adds_gamma_over_gm_rs():
+    """With the gate open on the source, M1's noise current adds noise_m1 / (gm^2 Rs) to the noise factor;
+    held for two unequal factors."""
+    no_coil = size.Coil(0.0, 8.0)
+    for gamma in (0.8, 2.0):
+        core = circuit(r_gate=1e12, source=50.0, gm=0.1, ro=1e6, noise_m1=gamma * 0.1)
+        expected = 10 * math.log10(1 + gamma * 0.1 / (0.1 ** 2 * 50.0))
+        assert abs(size.solve(core, 1e8, no_coil)["nf_db"] - expected) < 0.01, gamma
 
 
 def test_sizing_functions_take_their_frequency():
     assert not hasattr(size, "FREQUENCY")
-    circuit, _ = lossless_match(2.4e9)
+    network, _ = lossless_match(2.4e9)
     lossless = size.Coil(0.0, LOSSLESS)
-    y_gate = size.gate_admittance(circuit, 2.4e9)
+    y_gate = size.gate_admittance(network, 2.4e9)
     assert abs(y_gate.real - 1 / 200.0) < 1e-9
     assert abs(size.match_capacitance(y_gate, 2.4e9, lossless)) < 1e-18
 
     # the same gate at 1 GHz needs 2.4 times its capacitance, 1.4 times of it added
-    added = size.match_capacitance(size.gate_admittance(circuit, 1e9), 1e9, lossless)
-    assert abs(added / circuit["c_gate"] - 1.4) < 1e-6
+    added = size.match_capacitance(size.gate_admittance(network, 1e9), 1e9, lossless)
+    assert abs(added / network["c_gate"] - 1.4) < 1e-6
+
+
+# NODE X
+
+def single_device(core, frequency, coil, rf):
+    """Gain, S11 and NF of the single-device core of the earlier sizing: nodes RFIN, GATE and the drain,
+    gm and Ro at the drain, Rf behind Cfb from drain to gate, and no node X; gm may be complex."""
+    omega = 2 * math.pi * frequency
+    y_block = 1j * omega * core["c_block"]
+    y_rf = 1 / (rf + 1 / (1j * omega * core["c_fb"]))
+    y_shunt = 1 / (core["r_switch"] + 1 / (1j * omega * core["c_added"]))
+    gate = y_block + 1j * omega * core["c_gate"] + 1 / core["r_gate"] + y_shunt + y_rf
+    drain = 1 / core["ro"] + 1j * omega * core["c_out"] + y_rf
+    matrix = np.array([[1j * omega * core["c_rfin"] + y_block, -y_block, 0], [-y_block, gate, -y_rf],
+                       [0, core["gm"] - y_rf, drain]])
+    r_coil = size.coil_loss(coil, frequency)
+    y_source = 1 / (core["source"] + r_coil + 1j * omega * coil.inductance)
+    z_in = r_coil + 1j * omega * coil.inductance + np.linalg.inv(matrix)[0, 0]
+    matrix[0, 0] += y_source
+    z = np.linalg.inv(matrix)[2]
+    to_out = abs(z) ** 2
+    source = 4 * size.BOLTZMANN * size.T0 * core["source"] * abs(y_source) ** 2 * to_out[0]
+    others = 4 * size.BOLTZMANN * core["temp"] * (r_coil * abs(y_source) ** 2 * to_out[0]
+                                                  + (1 / core["r_gate"] + y_shunt.real) * to_out[1]
+                                                  + y_rf.real * abs(z[1] - z[2]) ** 2 + to_out[2] / core["ro"]
+                                                  + core["noise_m1"] * to_out[2])
+    return {"gain_db": 20 * math.log10(2 * abs(z[0] * y_source)),
+            "s11_db": 20 * math.log10(abs((z_in - 50) / (z_in + 50))), "nf_db": 10 * math.log10(1 + others / source)}
+
+
+def test_strong_cascode_reduces_to_the_single_device_core():
+    """With MC's gm very large, X is held at ground: M1's gds and node X drop out, MC's own noise vanishes,
+    and Cgd loads the gate to ground while its current goes on to RFOUT with M1's."""
+    rf = 1400.0
+    cascode = circuit(c_rfin=138e-15, c_block=18.9e-12, c_gate=0.6e-12, r_gate=20e3, c_added=0.9e-12, r_switch=8.0,
+                      feedback=[(rf / 4 * 3, 0.0, 4, 3)], c_gd=60e-15, c_dg=60e-15, gm=33e-3, gds=1.5e-3, c_x=0.4e-12,
+                      gm_c=1e7, gds_c=1e-3, ro=211.0, c_out=0.35e-12, noise_m1=2.0 * 33e-3, noise_mc=1.5e7,
+                      temp=378.15)
+    for frequency, coil in ((1e9, size.Coil(14e-9, 8.0)), (2.4e9, size.Coil(5e-9, 8.0))):
+        single = dict(cascode, c_gate=0.66e-12, gm=33e-3 - 2j * math.pi * frequency * 60e-15)
+        ours, theirs = size.solve(cascode, frequency, coil), single_device(single, frequency, coil, rf)
+        for key in ("gain_db", "s11_db", "nf_db"):
+            assert abs(ours[key] - theirs[key]) < 2e-3, (frequency, key, ours[key], theirs[key])
+
+    # a cascode of finite gm does not reduce
+    weak = size.solve(dict(cascode, gm_c=30e-3), 2.4e9, size.Coil(5e-9, 8.0))
+    assert abs(weak["gain_db"] - single_device(single, 2.4e9, size.Coil(5e-9, 8.0), rf)["gain_db"]) > 0.1
+
+
+def test_cgd_sees_a_miller_factor_of_one_plus_gm_over_gm_c():
+    for gm_c in (15e-3, 60e-3):
+        core = circuit(c_gd=50e-15, c_dg=50e-15, gm=30e-3, gm_c=gm_c)
+        y_gate = size.gate_admittance(core, 1e6)
+        assert abs(y_gate.imag / (2 * math.pi * 1e6) / (50e-15 * (1 + 30e-3 / gm_c)) - 1) < 1e-3, gm_c
+
+
+def test_ladder_of_units_is_its_resistance_without_capacitance():
+    y = size.ladder(2 * math.pi * 2.4e9, 1000.0, 0.0, 4, 3)
+    assert np.allclose(y, 3 / 4000.0 * np.array([[1, -1], [-1, 1]]))
+
+    # one unit: half its capacitance at each end
+    omega = 2 * math.pi * 2.4e9
+    y = size.ladder(omega, 1000.0, 3e-15, 1)
+    assert abs(y[0, 0] - (1e-3 + 1j * omega * 1.5e-15)) < 1e-12 and abs(y[0, 1] + 1e-3) < 1e-12
+
+    # two units against the nodal solution of their middle node, and a switch at the far end
+    half = 1j * omega * 1.5e-15
+    middle = 2e-3 + 2 * half
+    y11 = 1e-3 + half - 1e-6 / middle
+    assert abs(size.ladder(omega, 1000.0, 3e-15, 2)[0, 0] - y11) < 1e-12
+    assert abs(1 / size.ladder(omega, 1000.0, 0.0, 1, 1, 500.0)[0, 0] - 1500.0) < 1e-9
 
 
 # CONSTANT-GM BIAS
@@ -381,295 +517,83 @@ def test_sizing_functions_take_their_frequency():
 def bias_params(m1_rise, ib_rise, res):
     """Two corners whose M1 gm/ID is flat, 'hot' with M1's gm/ID, MB1's current and the resistors scaled."""
     def table(value):
-        return {"length": [size.CORE_LENGTH], "finger_w": [2e-6, 4e-6], "density": [0.01, 1.0, 100.0],
-                "gm_id": [[[value] * 3, [value] * 3]]}
+        return {"finger_w": [2e-6, 4e-6], "density": [0.01, 1.0, 100.0], "gm_id": [[value] * 3, [value] * 3]}
 
     corners = {}
     for name, m1, ib, r in (("tt", 10.0, 80e-6, 1000.0), ("hot", 10.0 * m1_rise, 80e-6 * ib_rise, 1000.0 * res)):
         corners[name] = {"r_unit_l8": r, "r_unit_l16": 2 * r, "m1": table(m1), "bias": {"ib": ib}}
-    return {"corners": corners, "l": 0.15e-6}
+    return {"corners": corners}
 
 
 def test_core_current_follows_mb1_current():
-    params = bias_params(1.0, 1.25, 1.0)
-    values = size.gm_rf_over_corners(params, 3e-6, 2e-3, (size.UNIT_LENGTH, 2, 1))
+    values = size.gm_rf_over_corners(bias_params(1.0, 1.25, 1.0), 3e-6, 2e-3, (size.UNIT_LENGTH, 2, 1))
     assert abs(values["tt"] - 2e-3 * 10.0 * 2000.0) < 1e-9
     assert abs(values["hot"] / values["tt"] - 1.25) < 1e-12
 
 
 def test_gm_rf_follows_m1_gm_id_and_rf_units():
-    params = bias_params(1.1, 1.0, 0.9)
-    values = size.gm_rf_over_corners(params, 2.5e-6, 2e-3, (size.UNIT_LENGTH, 5, 4))
+    values = size.gm_rf_over_corners(bias_params(1.1, 1.0, 0.9), 2.5e-6, 2e-3, (size.UNIT_LENGTH, 5, 4))
     assert abs(values["hot"] / values["tt"] - 1.1 * 0.9) < 1e-12
 
 
-def test_length_outside_the_sweep_is_refused():
-    params = bias_params(1.0, 1.0, 1.0)
-    try:
-        size.gm_rf_over_corners(params, 2.5e-6, 2e-3, (size.UNIT_LENGTH, 1, 1), 0.15e-6)
-    except size.SizingError as error:
-        assert "L = 0.15 um is not in the sweep" in str(error)
-    else:
-        raise AssertionError("no error for a length the sweep lacks")
-
-
-def test_short_mb1_fails_the_matching_rule():
-    """At every density the search can reach."""
-    params = size.load_params(PARAMS)
-    for _, idrain, finger_w, *_ in size.candidates(params):
-        density = idrain / (size.FINGERS * finger_w)
-        verdicts = size.bias_options(params, density)
-        assert verdicts["a"]["holds"] and verdicts["a"]["area"] >= size.MATCHING_AREA
-        assert not verdicts["b"]["holds"]
-        assert verdicts["b"]["current_for_rule"] > params["corners"]["tt"]["bias"]["ib"]
-
-
-# SCHEMATIC REFERENCE POINTS
-
-def test_bias_model_reproduces_schematic_gm_rf():
-    """Each corner of the known cores within GM_RF_TOLERANCE of M1's gm probe times Rf in schematic runs."""
-    params = size.load_params(PARAMS)
-    assert size.GM_RF_TOLERANCE <= 1.0
-    for core in size.KNOWN_CORES:
-        model = size.gm_rf_over_corners(params, core.finger_w, core.id,
-                                        (size.UNIT_LENGTH, core.rf_series, core.rf_parallel), core.length)
-        for name, figure in zip(size.SCHEMATIC_CORNERS, core.gm_rf):
-            assert abs(model[name] - figure) <= size.GM_RF_TOLERANCE, (core.name, name, model[name], figure)
-
-
-def test_selection_margin_covers_the_nodal_gap():
-    """Nodal gain over the schematic runs' gain stays within NODAL_GAP_DB at every corner."""
-    params = size.load_params(PARAMS)
-    for run in size.SCHEMATIC_RUNS:
-        results, heavy = size.run_results(params, run, size.BANDS)
-        pairs = [(results[band][name]["gain_db"], figure) for band in run.gain
-                 for name, figure in zip(size.SCHEMATIC_CORNERS, run.gain[band])]
-        if run.gain_heavy is not None:
-            pairs += [(heavy[name]["gain_db"], figure)
-                      for name, figure in zip(size.SCHEMATIC_CORNERS, run.gain_heavy)]
-        assert max(nodal - figure for nodal, figure in pairs) <= size.NODAL_GAP_DB, run.name
-
-
-def test_nf_gap_covers_the_runs_at_the_core_length():
-    """The schematic runs' NF over the nodal NF stays within NF_GAP_DB at every corner, at L = 0.2 um."""
-    params = size.load_params(PARAMS)
-    runs = [run for run in size.SCHEMATIC_RUNS if abs(run.length - size.CORE_LENGTH) < 1e-12]
-    assert runs
-    for run in runs:
-        results, _ = size.run_results(params, run, size.BANDS)
-        gaps = [figure - results[band][name]["nf_db"] for band in run.nf
-                for name, figure in zip(size.SCHEMATIC_CORNERS, run.nf[band])]
-        # the runs' figures are rounded to 0.01 dB
-        assert max(gaps) <= size.NF_GAP_DB + 0.005, (run.name, round(max(gaps), 3))
+def test_finger_outside_the_sweep_is_refused():
+    raises(size.SizingError, "finger_w 5e-06 is outside the sweep's 2e-06 to 4e-06", size.gm_rf_over_corners,
+           bias_params(1.0, 1.0, 1.0), 5e-6, 2e-3, (size.UNIT_LENGTH, 1, 1))
 
 
 # BUILT CORE
 
-CORE_TEXT = """.subckt lna_core GATE RFOUT BAND VDD VSS
-xm1 RFOUT GATE VSS VSS sky130_fd_pr__nfet_01v8 w=250 l=0.15 nf=100
-+ ad=36.25 as=36.975 pd=279 ps=284.58
-""" + "".join(f"xro{k} VDD RFOUT VSS sky130_fd_pr__res_high_po w=2.85 l=8\n" for k in range(1, 6)) + "".join(
-    f"xrf{string}{k} {'RFOUT' if k == 1 else f'FB{string}{k - 1}'} {'FB' if k == 5 else f'FB{string}{k}'} VSS "
-    "sky130_fd_pr__res_high_po w=2.85 l=8\n" for string in "abcd" for k in range(1, 6)) + """\
-xcfb GATE FB sky130_fd_pr__cap_mim_m3_1 w=38.7 l=38.7
-* BAND SWITCH
-xcgs GATE CSW sky130_fd_pr__cap_mim_m3_1 w=21 l=21
-xsw CSW BANDB VSS VSS sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=16
-+ ad=17.4 as=19.575 pd=124.64 ps=140.22
-xbandn BANDB BAND VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1
-.ends lna_core
-"""
-
-
-def test_core_netlist_is_read(tmp_path):
-    path = tmp_path / "lna_core.spice"
-    path.write_text(CORE_TEXT)
-    core = size.read_core(path)
-    assert abs(core["finger_w"] - 2.5e-6) < 1e-12 and core["nf"] == 100 and abs(core["l"] - 0.15e-6) < 1e-12
-    assert core["ro_network"] == (8e-6, 1, 5)
-    assert core["rf_network"] == (8e-6, 5, 4)
-    assert abs(core["cgs_side"][0] - 21e-6) < 1e-12 and abs(core["switch_w"] - 120e-6) < 1e-12
-    assert abs(core["cfb_area"] - 38.7e-6 ** 2) < 1e-15
+def test_core_netlist_is_read():
+    core = size.read_core(CORE)
+    assert abs(core["finger_w"] - 4.2e-6) < 1e-12 and core["nf"] == 100 and abs(core["l"] - 0.2e-6) < 1e-12
+    assert core["mc_fingers"] == 40 and abs(core["mc_finger_w"] - 3.5e-6) < 1e-12
+    assert abs(core["mc_l"] - 0.15e-6) < 1e-12
+    assert core["ro_network"] == (8e-6, 1, 5) and core["rf_network"] == (8e-6, 4, 3) and core["rf_2g4_units"] == 3
+    assert abs(core["feedback_switch_w"] - 40e-6) < 1e-12 and abs(core["switch_w"] - 120e-6) < 1e-12
+    assert abs(core["cgs_area"] - 21e-6 ** 2) < 1e-15 and abs(core["cfb_area"] - 38.7e-6 ** 2) < 1e-15
 
 
 def test_garbled_core_netlist_stops_with_one_line(tmp_path):
+    text = CORE.read_text()
     cases = {
         "not found": None,
-        "no single M1": CORE_TEXT.replace("xm1 RFOUT GATE", "xm1 RFOUT GATEX"),
-        "'w=2.x5' is not a number": CORE_TEXT.replace("xro3 VDD RFOUT VSS sky130_fd_pr__res_high_po w=2.85",
-                                                      "xro3 VDD RFOUT VSS sky130_fd_pr__res_high_po w=2.x5"),
-        "Rf is not made of equal units": CORE_TEXT.replace("xrfb3 FBb2 FBb3 VSS sky130_fd_pr__res_high_po w=2.85",
-                                                            "xrfb3 FBb2 FBb3 VSS sky130_fd_pr__res_high_po w=1.41"),
-        "Rf is not equal strings of units": CORE_TEXT.replace("xrfc4 FBc3 FBc4", "xrfc4 FBc3 FB"),
-        "no Ro units between RFOUT and VDD": "".join(line + "\n" for line in CORE_TEXT.splitlines()
+        "no single M1": text.replace("xm1 X GATE VSS", "xm1 X GATEX VSS"),
+        "no single MC": text.replace("xmc RFOUT VCAS X", "xmc RFOUT VDD X"),
+        "'w=2.x5' is not a number": text.replace("xro3 VDD RFOUT VSS sky130_fd_pr__res_high_po w=2.85",
+                                                 "xro3 VDD RFOUT VSS sky130_fd_pr__res_high_po w=2.x5"),
+        "Rf is not made of equal units": text.replace("xrfb3 FBB2 FBB3 VSS sky130_fd_pr__res_high_po w=2.85",
+                                                      "xrfb3 FBB2 FBB3 VSS sky130_fd_pr__res_high_po w=1.41"),
+        "Rf is not equal strings of units": text.replace("xrfc4 FBC3 FB", "xrfc4 FBC2 FB"),
+        "no Ro units between RFOUT and VDD": "".join(line + "\n" for line in text.splitlines()
                                                      if not line.startswith("xro")),
-        "no single Cgs'": CORE_TEXT.replace("xcgs GATE CSW", "xcgs GATE VSS"),
-        "M1 lacks 'nf'": CORE_TEXT.replace(" nf=100", ""),
+        "no single Cgs'": text.replace("xcgs GATE CSW", "xcgs GATE VSS"),
+        "no single second feedback string's pfet": text.replace("xswf FBG3 BANDB FB", "xswf FBG3 BANDB FBX"),
+        "M1 lacks 'nf'": text.replace("l=0.2 nf=100", "l=0.2"),
     }
-    for message, text in cases.items():
+    for message, garbled in cases.items():
         path = tmp_path / "lna_core.spice"
         path.unlink(missing_ok=True)
-        if text is not None:
-            path.write_text(text)
-        result = subprocess.run([sys.executable, str(ROOT / "sizing" / "size.py"), "--core", str(path),
-                                 "--out", str(tmp_path / "sizes.json")], capture_output=True, text=True, timeout=60)
-        assert result.returncode != 0, message
-        assert "Traceback" not in result.stderr, message
-        assert result.stderr.strip().count("\n") == 0, result.stderr
-        assert result.stderr.startswith("size.py: error:") and message in result.stderr, result.stderr
+        if garbled is not None:
+            path.write_text(garbled)
+        result = run_size(tmp_path, "--core", str(path))
+        stops_with_one_line(result, message)
         assert result.stdout == "", message
 
 
 def test_bias_of_another_size_stops_the_sizing(tmp_path):
-    text = (ROOT / "spice" / "lna_bias.spice").read_text()
-    path = tmp_path / "lna_bias.spice"
-    path.write_text(text.replace("xmb1 D1 VN VSS VSS sky130_fd_pr__nfet_01v8 w=60 l=1 nf=5",
-                                 "xmb1 D1 VN VSS VSS sky130_fd_pr__nfet_01v8 w=48 l=1 nf=4"))
-    assert size.read_bias(ROOT / "spice" / "lna_bias.spice") == 8
-    try:
-        size.read_bias(path)
-    except size.SizingError as error:
-        assert "'xmb1' is not the 60 / 1 / 5 that sizing/nfet_sweep.sp solves" in str(error), str(error)
-    else:
-        raise AssertionError("no error for a changed MB1")
-
-
-# CHOICE
-
-def test_currents_come_in_whole_mi_fingers():
-    params = size.load_params(PARAMS)
-    step = size.REPLICA_RATIO * params["corners"]["tt"]["bias"]["ib"] / size.MB1[2]
-    assert abs(size.finger_current(params, 8) - 8 * step) < 1e-15
-
-    # every MI up to the supply target, and no further
-    counts = list(size.mirror_counts(params))
-    assert counts == list(range(1, len(counts) + 1))
-    assert size.supply_current(size.finger_current(params, counts[-1])) <= size.SUPPLY_TARGET
-    assert size.supply_current(size.finger_current(params, counts[-1] + 1)) > size.SUPPLY_TARGET
-
-    found = size.candidates(params)
-    assert found
-    for mirror_fingers, idrain, *_ in found:
-        assert isinstance(mirror_fingers, int) and abs(idrain - mirror_fingers * step) < 1e-12
-    design = size.choose(params, size.BANDS)[0]
-    assert isinstance(design["mi"], int) and design["id"] == size.finger_current(params, design["mi"])
-
-
-def test_nf_ceiling_is_the_limit_less_margin_and_gap():
-    assert abs(size.NF_CEILING_DB - (size.NF_LIMIT_DB - size.NF_MARGIN_DB - size.NF_GAP_DB)) < 1e-12
-    assert size.NF_LIMIT_DB == 5.0 and size.NF_MARGIN_DB == 0.5 and size.NF_GAP_DB == 1.22
-
-
-def test_candidate_over_the_nf_ceiling_is_refused():
-    """Cores under the pick's current that miss only on NF, refused for it and for nothing else."""
-    params = size.load_params(PARAMS)
-    pick = size.choose(params, size.BANDS)[0]
-    refused = []
-    for mirror_fingers, idrain, finger_w, ro_network, rf_network in size.candidates(params):
-        if mirror_fingers >= pick["mi"]:
-            continue
-        for switch_w in size.switch_widths(params):
-            design, points = size.build(params, finger_w, idrain, ro_network, rf_network, switch_w, size.BANDS)
-            results = size.evaluate(design, points, size.BANDS)
-            heavy = size.worst_heavy(params, design, size.BANDS)
-            missed = size.shortfalls(design, results, heavy)
-            if missed and all(name.endswith(" NF") for name in missed):
-                refused.append((design, results, heavy))
-    assert refused
-    for design, results, heavy in refused:
-        assert max(c["nf_db"] for corners in results.values() for c in corners.values()) > size.NF_CEILING_DB
-        held = {band: {name: dict(c, nf_db=min(c["nf_db"], size.NF_CEILING_DB)) for name, c in corners.items()}
-                for band, corners in results.items()}
-        assert size.shortfalls(design, held, heavy) == []
-        over = {band: {name: dict(c, nf_db=size.NF_CEILING_DB + 0.01) if name == "slow_hot" else c
-                       for name, c in corners.items()} for band, corners in held.items()}
-        assert size.shortfalls(design, over, heavy) == ["1 GHz NF", "2.4 GHz NF"]
-
-
-def test_equal_currents_go_to_the_larger_2p4_ghz_gain(monkeypatch):
-    """Of two cores at one current that meet every target, the one with the larger worst 2.4 GHz gain."""
-    params = size.load_params(PARAMS)
-    idrain = size.finger_current(params, 8)
-    switch_w = max(size.switch_widths(params))
-    ro_network = (size.UNIT_LENGTH, 1, 5)
-    narrow = (8, idrain, 2.0e-6, ro_network, (size.UNIT_LENGTH, 3, 2))
-    wide = (8, idrain, 2.6e-6, ro_network, (size.UNIT_LENGTH, 4, 3))
-    worst = {}
-    for _, _, finger_w, ro, rf in (narrow, wide):
-        design, points = size.build(params, finger_w, idrain, ro, rf, switch_w, size.BANDS)
-        results = size.evaluate(design, points, size.BANDS)
-        assert size.shortfalls(design, results, size.worst_heavy(params, design, size.BANDS)) == [], finger_w
-        worst[finger_w] = min(c["gain_db"] for c in results["2.4 GHz"].values())
-    assert worst[2.0e-6] > worst[2.6e-6]
-
-    monkeypatch.setattr(size, "switch_widths", lambda params: [switch_w])
-    monkeypatch.setattr(size, "candidates", lambda params: [narrow, wide])
-    design = size.choose(params, size.BANDS)[0]
-    assert design["finger_w"] == 2.0e-6 and design["rf_network"] == narrow[4]
-
-    # the same pair in the other order
-    monkeypatch.setattr(size, "candidates", lambda params: [wide, narrow])
-    design = size.choose(params, size.BANDS)[0]
-    assert design["finger_w"] == 2.0e-6 and design["rf_network"] == narrow[4]
-
-
-def test_pick_puts_gm_rf_nearest_the_middle():
-    """No Rf of whole units that meets every target with the pick puts gm*Rf nearer 50 over the corners."""
-    params = size.load_params(PARAMS)
-    pick = size.choose(params, size.BANDS)[0]
-
-    def offset(rf_network):
-        values = size.gm_rf_over_corners(params, pick["finger_w"], pick["id"], rf_network)
-        return max(abs(value - 50.0) for value in values.values())
-
-    for series in range(1, size.RF_UNITS_MAX + 1):
-        for parallel_count in range(1, size.RF_UNITS_MAX // series + 1):
-            rf_network = (size.UNIT_LENGTH, series, parallel_count)
-            if offset(rf_network) >= offset(pick["rf_network"]) - 1e-9:
-                continue
-            design, points = size.build(params, pick["finger_w"], pick["id"], pick["ro_network"], rf_network,
-                                        pick["switch_w"], size.BANDS)
-            results = size.evaluate(design, points, size.BANDS)
-            assert size.shortfalls(design, results, size.worst_heavy(params, design, size.BANDS)), rf_network
-
-
-# COMMITTED SIZES
-
-def test_committed_sizes_meet_targets(tmp_path):
-    result = run_size(PARAMS, tmp_path)
-    assert result.returncode == 0, result.stderr
-    sizes = json.loads((tmp_path / "sizes.json").read_text())
-    design = sizes["design"]
-    assert set(sizes["bands"]) == {"1 GHz", "2.4 GHz"}
-    assert design["nf"] == 100 and design["supply"] <= size.SUPPLY_TARGET
-    assert design["l"] == size.CORE_LENGTH == 0.2e-6
-    assert isinstance(design["mi"], int) and abs(design["id"] / size.finger_current(size.load_params(PARAMS), 1)
-                                                 - design["mi"]) < 1e-9
-    assert 2.0e-6 - 1e-12 <= design["finger_w"] <= 4.0e-6 + 1e-12
-    assert abs(design["finger_w"] * 1e7 - round(design["finger_w"] * 1e7)) < 1e-6
-    assert size.DROP_27C[0] - 1e-9 <= design["id"] * design["ro"] <= size.DROP_27C[1] + 1e-9
-    length, series, parallel_count = design["ro_network"]
-    assert length == size.UNIT_LENGTH and series == 1 and parallel_count <= size.RO_PARALLEL_MAX
-    length, series, parallel_count = design["rf_network"]
-    assert length == size.UNIT_LENGTH and series * parallel_count <= size.RF_UNITS_MAX
-    assert 5e-9 <= design["coils"]["2.4 GHz"] <= 7e-9 and design["coils"]["1 GHz"] == 14e-9
-    for band, corners in sizes["bands"].items():
-        assert set(corners) == {"tt", "slow_hot", "slow_cold", "fast_cold"}, band
-        for name, corner in corners.items():
-            assert corner["gain_db"] >= 15 + size.GAIN_MARGIN_DB, (band, name)
-            assert corner["nf_db"] + size.NF_GAP_DB <= 5.0 - size.NF_MARGIN_DB, (band, name)
-            assert corner["s11_db"] < size.S11_TARGET_DB, (band, name)
-            assert 47 <= corner["gm_rf"] <= 53, (band, name)
-    assert sizes["bands"]["1 GHz"]["tt"]["gain_db"] > sizes["bands"]["2.4 GHz"]["tt"]["gain_db"]
-    assert min(sizes["heavy"].values()) >= 15 + size.GAIN_MARGIN_HEAVY_DB
-    assert "bias (a)" in result.stdout and "(b)" in result.stdout and "rejected" in result.stdout
-    assert "IREF" in result.stdout and f"MI      {design['mi']} of MB1's" in result.stdout
-    bench_coil = size.read_coil(size.BENCH_2G4)
-    assert f"{design['coils']['2.4 GHz'] * 1e9:.1f} nH at 2.4 GHz" in result.stdout
-    assert f"the benches' 2.4 GHz coil is {bench_coil * 1e9:.1f} nH" in result.stdout
-    assert "BUILT" in result.stdout and sizes["built"]["bands"]["2.4 GHz"]["tt"]["gain_db"] > 0
-    assert sizes["built"]["design"]["mi"] == 8 and "missed" in sizes["built"]
-    assert result.stdout.count("targets worst over corners") == 2
+    assert size.read_bias(BIAS) == 6
+    text = BIAS.read_text()
+    cases = {"'xmb1' is not the 60 / 1 / 5 that sizing/nfet_sweep.sp solves":
+             text.replace("xmb1 D1 VN VSS VSS sky130_fd_pr__nfet_01v8 w=60 l=1 nf=5",
+                          "xmb1 D1 VN VSS VSS sky130_fd_pr__nfet_01v8 w=48 l=1 nf=4"),
+             "'xmcb' is not the 1.4 / 0.15 / 1": text.replace("xmcb VCAS VCAS SCAS VSS sky130_fd_pr__nfet_01v8 w=1.4",
+                                                             "xmcb VCAS VCAS SCAS VSS sky130_fd_pr__nfet_01v8 w=2.8"),
+             "'xmi' is not whole fingers of MB1's": text.replace("xmi DI VN VSS VSS sky130_fd_pr__nfet_01v8 w=72",
+                                                                 "xmi DI VN VSS VSS sky130_fd_pr__nfet_01v8 w=70")}
+    for message, garbled in cases.items():
+        path = tmp_path / "lna_bias.spice"
+        path.write_text(garbled)
+        raises(size.SizingError, message, size.read_bias, path)
 
 
 def test_bench_coil_is_read_from_its_inductor_line(tmp_path):
@@ -677,13 +601,146 @@ def test_bench_coil_is_read_from_its_inductor_line(tmp_path):
     deck = tmp_path / "ac_2g4.sp"
     deck.write_text("lcoil coil_in coil_mid 5.2n\nrcoil coil_mid rfin 9.8\n")
     assert math.isclose(size.read_coil(deck), 5.2e-9)
-    for text in ("lcoil coil_in coil_mid {coil}\n", "rcoil coil_mid rfin 9.8\n", "lcoil coil_in coil_mid 5.x2n\n", None):
+    for text in ("lcoil coil_in coil_mid {coil}\n", "rcoil coil_mid rfin 9.8\n", "lcoil coil_in coil_mid 5.x2n\n",
+                 None):
         deck.unlink(missing_ok=True)
         if text is not None:
             deck.write_text(text)
-        try:
-            size.read_coil(deck)
-        except size.SizingError as error:
-            assert ("lcoil" if text is not None else "not readable") in str(error), error
-        else:
-            raise AssertionError(f"read_coil took {text!r}")
+        raises(size.SizingError, "lcoil" if text is not None else "not readable", size.read_coil, deck)
+
+
+def test_first_cut_lies_in_the_search(params):
+    core = size.read_core(CORE)
+    assert any(abs(core["finger_w"] - finger_w) < 1e-12 for finger_w in size.FINGER_GRID)
+    assert core["mc_fingers"] in size.MC_FINGER_COUNTS and core["rf_2g4_units"] in size.RF_2G4_UNITS
+    assert core["ro_network"][1] == 1 and core["ro_network"][2] <= size.RO_PARALLEL_MAX
+    assert core["rf_network"] in size.feedback_options(params["corners"]["tt"])
+    assert any(abs(core["switch_w"] - width) < 1e-12 for width in size.SWITCH_WIDTHS)
+    assert abs(core["feedback_switch_w"] - size.FEEDBACK_SWITCH_W) < 1e-12
+    assert size.read_bias(BIAS) in size.mirror_counts(params)
+
+
+# LEAF SCHEMATICS
+
+@pytest.fixture(scope="module")
+def leaf(params):
+    assert shutil.which("ngspice"), "ngspice is not on PATH"
+    return report.schematic_runs(params, size.read_coil(size.BENCH_2G4))
+
+
+def test_nodal_solution_agrees_with_the_leaf_schematics(params, built, leaf):
+    """NF within 0.3 dB in both bands at every corner, the 2.4 GHz gain within its gap and the bias model's
+    current within 2 %."""
+    nodal = report.nodal_for_leaf(params, built[0])
+    for band, corners in report.differences(nodal, leaf, "nf_db").items():
+        assert max(abs(value) for value in corners.values()) <= report.NF_AGREEMENT_DB, (band, corners)
+    gain = report.differences(nodal, leaf, "gain_db")
+    assert max(gain["2.4 GHz"].values()) <= size.GAIN_GAP_2G4_DB, gain
+    assert max(abs(value) for value in gain["1 GHz"].values()) <= 0.3, gain
+    for name, run in leaf.items():
+        assert abs(nodal["1 GHz"][name]["id"] / run["id_1g"] - 1) < 0.02, name
+
+
+def test_leaf_wire_loads_are_read(tmp_path):
+    assert report.leaf_wiring() == pytest.approx({"c_rfin": 30e-15, "c_gate_wiring": 20e-15, "c_rfout_wiring": 25e-15})
+    path = tmp_path / "lna_joined.spice"
+    path.write_text(report.JOINED.read_text().replace("cwire_gate GATE VSS 20f", "cwire_gate GATE VDD 20f"))
+    raises(size.SizingError, "no wire load from GATE to VSS", report.leaf_wiring, path)
+
+
+def test_garbled_leaf_run_stops_with_one_line(tmp_path, params, monkeypatch):
+    path = tmp_path / "leaf.txt"
+    path.write_text("gain_1g = 19.9\nnf_1g = 3.5\n")
+    raises(size.SizingError, "lacks id_1g, id_2g4", report.read_leaf, path)
+    path.write_text("".join(f"{key} = 1.0\n" for key in report.LEAF_KEYS).replace("nf_2g4 = 1.0", "nf_2g4 = nan"))
+    raises(size.SizingError, "lacks nf_2g4", report.read_leaf, path)
+    raises(size.SizingError, "not written", report.read_leaf, tmp_path / "absent.txt")
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    raises(size.SizingError, "PDK_ROOT is not set", report.schematic_runs, params, 4.7e-9)
+
+
+# CHOICE
+
+def test_currents_come_in_whole_mi_fingers(params):
+    step = size.REPLICA_RATIO * params["corners"]["tt"]["bias"]["ib"] / size.MB1[2]
+    assert abs(size.finger_current(params, 6) - 6 * step) < 1e-15
+
+    # every MI up to the supply target, and no further
+    counts = size.mirror_counts(params)
+    assert counts == list(range(1, len(counts) + 1))
+    assert size.supply_current(size.finger_current(params, counts[-1])) <= size.SUPPLY_TARGET
+    assert size.supply_current(size.finger_current(params, counts[-1] + 1)) > size.SUPPLY_TARGET
+
+
+def corners_with(key, values, **others):
+    return {name: {key: value, **others} for name, value in zip(("tt", "slow_hot"), values)}
+
+
+def test_band_targets_take_the_worst_corner():
+    low, high = size.BANDS
+    ceiling = size.NF_TARGETS_DB["1 GHz"] - size.NF_EXTRACTION_DB
+    for values in ((ceiling - 0.5, ceiling + 0.01), (ceiling + 0.01, ceiling - 0.5)):
+        assert "1 GHz NF" in size.shortfalls(size.band_checks(low, corners_with("nf_db", values, s11_db=-20)))
+    under = corners_with("nf_db", (ceiling - 0.5, ceiling - 0.01), s11_db=-20)
+    assert size.shortfalls(size.band_checks(low, under)) == []
+
+    floor = size.GAIN_2G4_TARGET_DB + size.GAIN_GAP_2G4_DB
+    good = {"s11_db": -20, "nf_db": 3.0, "rp": 200.0}
+    for values in ((floor + 1, floor - 0.01), (floor - 0.01, floor + 1)):
+        assert size.shortfalls(size.band_checks(high, corners_with("gain_db", values, **good))) == ["2.4 GHz gain"]
+    rp = corners_with("rp", (100.0, 100.0 * size.RP_SPREAD_2G4 + 1), s11_db=-20, nf_db=3.0, gain_db=floor + 1)
+    assert size.shortfalls(size.band_checks(high, rp)) == ["2.4 GHz Rp spread"]
+
+
+def trial(idrain, nf_1g, gain_2g4, missed=(), nf_2g4=3.0):
+    results = {"1 GHz": corners_with("nf_db", (nf_1g - 0.5, nf_1g)),
+               "2.4 GHz": {name: {"gain_db": gain, "nf_db": nf_2g4} for name, gain in (("tt", gain_2g4 + 1),
+                                                                                     ("slow_hot", gain_2g4))}}
+    return {"id": idrain}, None, results, list(missed)
+
+
+def test_pick_is_the_least_current_then_lowest_nf_then_largest_gain():
+    cheap = trial(1.6e-3, 3.8, 16.5)
+    quiet = trial(2.0e-3, 3.5, 16.5)
+    strong = trial(2.0e-3, 3.5, 17.0)
+    failed = trial(1.3e-3, 3.0, 18.0, missed=["2.4 GHz S11"])
+    for order in ([cheap, quiet, strong, failed], [failed, strong, quiet, cheap]):
+        assert size.choose(order)[0]["id"] == 1.6e-3
+    for order in ([quiet, trial(2.0e-3, 3.6, 18.0)], [trial(2.0e-3, 3.6, 18.0), quiet]):
+        assert max(c["nf_db"] for c in size.choose(order)[2]["1 GHz"].values()) == 3.5
+    for order in ([quiet, strong], [strong, quiet]):
+        assert min(c["gain_db"] for c in size.choose(order)[2]["2.4 GHz"].values()) == 17.0
+    assert size.choose([failed]) is None
+
+
+def test_closest_misses_no_target_but_noise():
+    over = size.NF_TARGETS_DB["1 GHz"] - size.NF_EXTRACTION_DB
+    slightly = trial(2.0e-3, over + 0.1, 16.5, missed=["1 GHz NF"])
+    further = trial(1.6e-3, over + 0.4, 16.5, missed=["1 GHz NF"])
+    both = trial(2.0e-3, over + 0.05, 16.5, missed=["1 GHz NF", "2.4 GHz NF"], nf_2g4=5.5)
+    other = trial(1.3e-3, 3.0, 16.0, missed=["1 GHz NF", "2.4 GHz gain"])
+    for order in ([slightly, further, both, other], [other, both, further, slightly]):
+        assert size.closest(order)[0]["id"] == 2.0e-3
+        assert max(c["nf_db"] for c in size.closest(order)[2]["1 GHz"].values()) == over + 0.1
+    assert size.closest([other]) is None
+
+
+def test_search_stays_in_the_tables(params):
+    """Every core of the search at every MI reads its devices inside the kit's tables."""
+    assert sum(len(size.cores(params, mirror_fingers)) for mirror_fingers in size.mirror_counts(params)) > 0
+
+
+def test_built_core_is_the_pick(params, built, surveyed):
+    pick = size.choose(surveyed)
+    assert pick is not None, "no core of the search meets every target, so spice/lna_core.spice has no pick to follow"
+    differ = [row[0] for row in report.agreement(params, pick[0], built[0]) if not row[3]]
+    assert differ == [], differ
+
+
+def test_committed_run_writes_its_record(tmp_path):
+    result = run_size(tmp_path)
+    sizes = json.loads((tmp_path / "sizes.json").read_text())
+    assert set(sizes["built"]["bands"]) == {"1 GHz", "2.4 GHz"} and set(sizes["schematic"]) == set(fit.load_corners())
+    assert "NODAL AGAINST THE LEAF SCHEMATICS" in result.stdout and "BUILT" in result.stdout
+    assert f"{size.read_coil(size.BENCH_2G4) * 1e9:.1f} nH at 2.4 GHz" in result.stdout
+    assert result.returncode == (0 if "pick" in sizes else 1), result.stderr

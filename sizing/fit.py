@@ -31,19 +31,19 @@ DROP_27C = 0.5
 IC_LOW, IC_HIGH = 0.03, 3.0
 
 # GM/ID AND NOISE TABLES
-PLANNED_DROP_27C = 0.42      # the cascode core's drop, for RFOUT's level under MC and the feedback switch
+PLANNED_DROP_27C = 0.55      # the cascode core's drop, for RFOUT's level under MC and the feedback switch
 M1_VDS = 0.3                 # node X, as VCAS sets it
-M1_LENGTH = 0.2e-6
+M1_LENGTH = 0.15e-6
 CORE_FINGERS = 100
-FINGER_TAGS = (30, 35, 40, 45, 48)    # tenths of a um, as nfet_sweep.sp names its devices
+FINGER_TAGS = (30, 35, 40, 45, 50)    # tenths of a um, as nfet_sweep.sp names its devices
 FINGER_WIDTHS = tuple(tag * 0.1e-6 for tag in FINGER_TAGS)
 MC_LENGTH = 0.15e-6
 MC_FINGER = 3.5e-6
 MC_WIDTH = 40 * MC_FINGER
 DENSITIES = np.geomspace(0.5, 50.0, 25)    # A/m, which is uA/um
-NOISE_DENSITIES = (0.6, 1.1, 2.0, 3.4, 6.0, 10.5, 18.5, 32.0)    # as the deck's foreach lists them
+NOISE_DENSITIES = (0.6, 1.1, 2.0, 3.4, 6.0, 10.5, 18.5, 32.0, 50.0)    # as the deck's foreach lists them
 NOISE_FREQUENCIES = (1e9, 2.4e9)
-NOISE_FINGERS = {"m1": 4.2e-6, "mc": 3.5e-6}
+NOISE_FINGERS = {"m1": 3.5e-6, "mc": 3.5e-6}
 SWITCH_FINGER_P = 5e-6       # one finger of the 2.4 GHz feedback switch
 BIAS_FLOOR = 1e-6            # MB1 current under which a zero of the torn loop is the off state
 WORKERS = 2                  # corners run at once
@@ -416,7 +416,7 @@ def write_params(path=PARAMS):
                          "substrate with both ends tied (the kit puts half at each end)",
         "tables": "m1: 100 fingers of each finger_w at Vds = vds, a row of each column per finger_w; mc: 40 "
                   "fingers with the source at m1's vds and the drain at vout; density is ID/W in A/m; noise: "
-                  "drain noise over 4kT*gm of one finger of m1 (4.2 um) and mc (3.5 um) at each density, a row "
+                  "drain noise over 4kT*gm of one 3.5 um finger of m1 and of mc at each density, a row "
                   "per frequency; bias: the beta multiplier of spice/lna_bias.spice, MB1's current ib, "
                   "gm_id, gate voltage vgs and drain voltage vds, the drop vrb across RB and VCAS; switch: the "
                   "6.4 um finger at Vds = 0, ron_w at Vgs = vdd, coff_per_m (drain junction and overlap) at "

@@ -14,20 +14,20 @@ vd d 0 {vsat}
 vg g 0 0
 
 * CORE FINGERS
-* M1 as 100 fingers at each tabulated finger width, drawn as the core draws them, at L = 0.2 um and
+* M1 as 100 fingers at each tabulated finger width, drawn as the core draws them, at L = 0.15 um and
 * the Vds that VCAS sets. The kit bins the model on the width of one finger, so a table taken on one
-* width does not serve another. Every width lies in the kit's 3 to 5 um bin.
+* width does not serve another. Every width lies in the kit's 3 to 5 um bin, 5 um included.
 vm dm 0 {vm1}
-xm1w30 dm g 0 0 sky130_fd_pr__nfet_01v8 w=300 l=0.2 nf=100
+xm1w30 dm g 0 0 sky130_fd_pr__nfet_01v8 w=300 l=0.15 nf=100
 + ad=43.5 as=44.37 pd=329 ps=335.58
-xm1w35 dm g 0 0 sky130_fd_pr__nfet_01v8 w=350 l=0.2 nf=100
+xm1w35 dm g 0 0 sky130_fd_pr__nfet_01v8 w=350 l=0.15 nf=100
 + ad=50.75 as=51.765 pd=379 ps=386.58
-xm1w40 dm g 0 0 sky130_fd_pr__nfet_01v8 w=400 l=0.2 nf=100
+xm1w40 dm g 0 0 sky130_fd_pr__nfet_01v8 w=400 l=0.15 nf=100
 + ad=58 as=59.16 pd=429 ps=437.58
-xm1w45 dm g 0 0 sky130_fd_pr__nfet_01v8 w=450 l=0.2 nf=100
+xm1w45 dm g 0 0 sky130_fd_pr__nfet_01v8 w=450 l=0.15 nf=100
 + ad=65.25 as=66.555 pd=479 ps=488.58
-xm1w48 dm g 0 0 sky130_fd_pr__nfet_01v8 w=480 l=0.2 nf=100
-+ ad=69.6 as=70.992 pd=509 ps=519.18
+xm1w50 dm g 0 0 sky130_fd_pr__nfet_01v8 w=500 l=0.15 nf=100
++ ad=72.5 as=73.95 pd=529 ps=539.58
 
 * CASCODE FINGERS
 * MC as 40 fingers of 3.5 um at L = 0.15 um, its source on node X at M1's Vds and its drain at RFOUT's
@@ -48,8 +48,8 @@ bg1 gs1 0 v = 1e9 * (v(t1) + i(vdn1))
 rg1 gs1 gn1 1
 cg1 gn1 0 1
 vdn1 dn1 0 {vm1}
-xn1 dn1 gn1 0 0 sky130_fd_pr__nfet_01v8 w=4.2 l=0.2 nf=1
-+ ad=1.218 as=1.218 pd=8.98 ps=8.98
+xn1 dn1 gn1 0 0 sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 nf=1
++ ad=1.015 as=1.015 pd=7.58 ps=7.58
 vtc tc 0 0
 bgc gsc 0 v = v(snc) + 1e9 * (v(tc) + i(vdnc))
 rgc gsc gnc 1
@@ -80,8 +80,8 @@ xmc2 vp vc d2 0 sky130_fd_pr__nfet_01v8 w=100 l=0.5 nf=10
 xrb sb 0 0 sky130_fd_pr__res_high_po w=2.85 l=8
 xpcas vcas vp sup sup sky130_fd_pr__pfet_01v8 w=200 l=2 nf=20
 + ad=29 as=31.9 pd=205.8 ps=226.38
-xmcb vcas vcas scas 0 sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 nf=1
-+ ad=0.406 as=0.406 pd=3.38 ps=3.38
+xmcb vcas vcas scas 0 sky130_fd_pr__nfet_01v8 w=1.05 l=0.15 nf=1
++ ad=0.3045 as=0.3045 pd=2.68 ps=2.68
 xrcas scas 0 0 sky130_fd_pr__res_high_po w=0.69 l=30
 xmp1 vn vp sup sup sky130_fd_pr__pfet_01v8 w=800 l=2 nf=80
 + ad=116 as=118.9 pd=823.2 ps=843.78
@@ -159,8 +159,8 @@ print cp_on cp_off > pswitch.txt
 * At each density of the table, at the two band frequencies. This runs before any save, which would
 * keep the per-device noise vectors out of the noise plot. A .noise of one point leaves its spectrum
 * as the current plot.
-foreach density 0.6 1.1 2 3.4 6 10.5 18.5 32
-  let target1 = $density * 4.2e-6
+foreach density 0.6 1.1 2 3.4 6 10.5 18.5 32 50
+  let target1 = $density * 3.5e-6
   let targetc = $density * 3.5e-6
   alter vt1 $&target1
   alter vtc $&targetc
@@ -187,7 +187,7 @@ alter vtc 0
 * GM/ID SWEEPS
 * M1 at each finger width and MC, one file each
 set wr_singlescale
-foreach dev m1w30 m1w35 m1w40 m1w45 m1w48 mc
+foreach dev m1w30 m1w35 m1w40 m1w45 m1w50 mc
   save @m.x{$dev}.msky130_fd_pr__nfet_01v8[id] @m.x{$dev}.msky130_fd_pr__nfet_01v8[gm]
   save @m.x{$dev}.msky130_fd_pr__nfet_01v8[gmbs] @m.x{$dev}.msky130_fd_pr__nfet_01v8[gds]
   save @m.x{$dev}.msky130_fd_pr__nfet_01v8[cgg] @m.x{$dev}.msky130_fd_pr__nfet_01v8[cgd]
@@ -196,7 +196,7 @@ foreach dev m1w30 m1w35 m1w40 m1w45 m1w48 mc
   save @m.x{$dev}.msky130_fd_pr__nfet_01v8[cdg] @m.x{$dev}.msky130_fd_pr__nfet_01v8[vdsat]
 end
 dc vg 0 $&vdd 2m
-foreach dev m1w30 m1w35 m1w40 m1w45 m1w48 mc
+foreach dev m1w30 m1w35 m1w40 m1w45 m1w50 mc
   let id = @m.x{$dev}.msky130_fd_pr__nfet_01v8[id]
   let gm = @m.x{$dev}.msky130_fd_pr__nfet_01v8[gm]
   let gmb = @m.x{$dev}.msky130_fd_pr__nfet_01v8[gmbs]

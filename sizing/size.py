@@ -1,9 +1,12 @@
 #!/usr/bin/env python3
+import functools
+import itertools
 import json
 import math
 import re
 import sys
-from collections import namedtuple
+from collections import Counter, namedtuple
+from fractions import Fraction
 from pathlib import Path
 
 import numpy as np
@@ -21,42 +24,50 @@ T0 = 290.0
 
 Coil = namedtuple("Coil", "inductance q")
 Band = namedtuple("Band", "name frequency high coil")
-Check = namedtuple("Check", "name worst bound holds")
+Check = namedtuple("Check", "name worst bound excess")    # met while excess <= 0
+Trial = namedtuple("Trial", "design points results rows targets")
 
-# TARGETS
-# The 2.4 GHz NF is held at the nf_2g4 row's limit; the architecture's 4.1 dB for that band is
-# printed and not held.
+# ROWS
+# A pick holds every row at its worst corner, with the margins below.
 SOURCE = 50.0
-NF_TARGETS_DB = {"1 GHz": 4.1, "2.4 GHz": 5.0}    # worst corner, on the extracted lna
-GAIN_2G4_TARGET_DB = 15.8    # worst corner, on the extracted lna
-S11_TARGET_DB = -14.0        # both bands, against a limit of -10 dB
-SUPPLY_TARGET = 2.6e-3       # at tt
-GM_RF_LOW, GM_RF_HIGH = 47.0, 53.0
-SATURATION_MARGIN = 0.1      # Vds - Vdsat of M1 and MC, every corner
+ROW_GAIN_DB = 15.0
+ROW_S11_DB = -10.0
+ROW_NF_DB = 5.0
+ROW_GM_RF = (45.0, 55.0)
 
-# EXTRACTION MARGIN
-# The nodal solution carries the extracted wiring of RFIN, GATE and RFOUT. The previous core read
-# 0.23 dB more NF on its extraction than on its leaf schematics at slow_hot (4.45 against 4.22 dB),
-# and this is held whole against what the wiring figures leave out: node X and the coupling.
+# MARGINS
+# Mismatch at tt moves the gain by a sigma of 0.12 dB and S11 by a sigma of up to 0.3 dB in either
+# band (doc/mismatch.md, 300 samples), and three sigma are held. The bias model's gm*Rf reads within
+# 0.4 of the leaf schematics' for the built core and within 0.7 of transistor cores before, and 1.0
+# is held.
+GAIN_MISMATCH_DB = 0.4
+S11_MISMATCH_DB = 1.0
+GM_RF_MARGIN = 1.0
+
+# The nodal solution carries the extracted wiring. The earlier core read 0.23 dB more NF on its
+# extraction than on its leaf schematics at slow_hot, and this is held whole against what the wiring
+# figures leave out, M1's gate resistance (about 0.2 dB by estimate) among it.
 NF_EXTRACTION_DB = 0.25
 
-# NODAL GAIN AT 2.4 GHZ
-# The nodal solution reads the built core's 2.4 GHz gain up to 0.43 dB over its leaf schematics
-# (slow_cold). VCAS, which the solution holds at AC ground, moves by a tenth of the gate's swing
-# there and takes 0.16 dB of it. The gain target is held with this gap.
+# The nodal solution reads the 2.4 GHz gain up to 0.30 dB over the leaf schematics for the built
+# core and up to 0.43 dB for the earlier one. VCAS, which the solution holds at AC ground, moves by
+# a tenth of the gate's swing there. Every 2.4 GHz gain, row and target, is held with this gap.
 GAIN_GAP_2G4_DB = 0.45
 
-# RP SPREAD AT 2.4 GHZ
-# Largest over least Rp at 2.4 GHz over the corners. With the coil's loss at Q 8, a real part that
-# spreads by 2.8 about the centre of the match takes S11 to -14 dB by itself, so no coil and no
-# reactance can hold the target beyond it. Within it, S11 over the corners decides.
-RP_SPREAD_2G4 = 2.8
+# TARGETS
+# Held in this order. A target that no core meets together with the rows and the targets before it
+# is set aside, and the search's best figure for it is printed.
+S11_TARGET_DB = -14.0        # both bands
+GAIN_2G4_TARGET_DB = 15.8
+GM_RF_TARGET = (47.0, 53.0)
+NF_1G_TARGET_DB = 4.1
+SUPPLY_TARGET = 2.6e-3       # at tt
 
-# DROP
+# DESIGN LIMITS
 # D = ID * Ro at every corner. The floor is the D near 0.34 V at the cold corners for which the
-# replica OTA is re-sized (the cascode moves gm/ID up at the fixed gm of the match). The ceiling is
-# the earlier window's top at slow_hot (0.6 V at 27 C, proportional to absolute temperature), which
-# holds the OTA's tail there.
+# replica OTA is sized. The ceiling is 0.6 V at 27 C, proportional to absolute temperature, which
+# holds the OTA's tail at slow_hot.
+SATURATION_MARGIN = 0.1      # Vds - Vdsat of M1 and MC, every corner
 DROP_RANGE = (0.33, 0.75)
 
 # BANDS
@@ -73,36 +84,42 @@ C_FEEDBACK = 3e-12
 R_BIG = 20e3
 C_LOAD = 150e-15             # mixer input
 FINGERS = 100
-FINGER_GRID = tuple(round(3.0 + 0.2 * k, 1) * 1e-6 for k in range(10))    # the sweep's 3 to 4.8 um
+FINGER_GRID = tuple(round(3.0 + 0.25 * k, 2) * 1e-6 for k in range(9))    # the sweep's 3 to 5 um
 MC_FINGER = 3.5e-6
-MC_FINGER_COUNTS = (20, 40, 60)     # MRC is one, two or three of them at N = 20
-REPLICA_RATIO = 20           # N: MR is five of M1's fingers
-OTHER_CURRENT = 0.26e-3      # beta multiplier, OTA, pfet stage, VCAS branch and start-up
+MC_FINGER_COUNTS = (20, 40, 60)     # MRC is two, four or six of them at N = 10
+MIRROR_FINGERS = range(6, 10)       # MI in MB1's fingers
+REPLICA_RATIO = 10           # N: MR is ten of M1's fingers
+REPLICA_SHARE = 2            # MR carries twice IREF
+OTHER_CURRENT = 0.27e-3      # bias, OTA and VBIAS diode, 0.27 to 0.29 mA on the leaf schematics
 SWITCH_WIDTHS = (80e-6, 100e-6, 120e-6, 140e-6)
 FEEDBACK_SWITCH_W = 40e-6    # pfet of the second string, 8 fingers of 5 um
-RF_2G4_UNITS = range(1, 9)   # the second string, units in series
+RF_2G4_UNITS = range(1, 5)   # the second string, units in series
 
 # RESISTORS
-# Ro and Rf are whole units of RB's geometry, so that gm*Rf and D hold their ratios over the resistor corners.
+# Ro and Rf are parallel strings of RB's unit, so that gm*Rf and D hold their ratios over the
+# resistor corners. Rf's strings stay within RF_SPAN units of each other, which gives steps near
+# 2 % about 1.2 units and keeps the search short.
 UNIT_WIDTH = 2.85e-6
 UNIT_LENGTH = 8e-6
 RO_PARALLEL_MAX = 8
 RF_UNITS_MAX = 24
+RF_STRINGS_MAX = 6
+RF_SPAN = 2
 RF_RANGE = (600.0, 2500.0)
 
 # EXTRACTED WIRING
-# to VSS, from the redrawn lna, flat
-C_GATE_WIRING = 60e-15
-C_RFIN = 138e-15             # Cblock's bottom plate and the pad wiring
-C_RFOUT_WIRING = 57e-15
+# From the drawn lna of the earlier core, flat. RFOUT has 47 fF in all: 10 fF to VSS, 28 fF to X and
+# 9 fF to nets that are AC grounds here, so 19 fF goes to VSS.
+WIRING = {"c_rfin": 138e-15, "c_gate_wiring": 64e-15, "c_x_wiring": 100e-15, "c_x_rfout": 28e-15,
+          "c_x_gate": 14e-15, "c_rfout_wiring": 19e-15}
 
 # BIAS
 # The beta multiplier and the VCAS branch of spice/lna_bias.spice, which sizing/nfet_sweep.sp solves
 # from the kit's devices (width and length in um, fingers). IREF is MI/MB1 times MB1's current, and
-# the replica loop sets M1 at N times IREF, so the core current follows MB1's current over the corners.
+# the replica loop sets M1 at N times twice IREF, so the core current follows MB1's over the corners.
 MB1 = (60.0, 1.0, 5)
 SWEPT_BIAS = {"xmb1": MB1, "xmb2": (480.0, 1.0, 40), "xrb": (2.85, 8.0),
-              "xpcas": (200.0, 2.0, 20), "xmcb": (1.4, 0.15, 1), "xrcas": (0.69, 30.0)}
+              "xpcas": (200.0, 2.0, 20), "xmcb": (1.05, 0.15, 1), "xrcas": (0.69, 30.0)}
 
 CORNER_KEYS = ("process", "vdd", "temp", "n", "i_sq", "vt", "va", "vds", "cgs_per_m", "cgd_per_m",
                "cdb_per_m", "r_unit_l8", "r_unit_l16", "c_unit_l8", "mim_per_m2")
@@ -184,6 +201,7 @@ def section(omega, resistance, capacitance):
     return np.array([[1 + resistance * half, resistance], [2 * half + resistance * half ** 2, 1 + resistance * half]])
 
 
+@functools.lru_cache(maxsize=4096)
 def ladder(omega, resistance, capacitance, series, parallel_count=1, r_end=0.0, c_end=0.0):
     """Two-port admittance of parallel strings of resistor units, each ending in a switch of r_end and c_end."""
     chain = np.linalg.matrix_power(section(omega, resistance, capacitance), series) @ section(omega, r_end, c_end)
@@ -213,9 +231,10 @@ def admittance_matrices(circuit, omega):
     branch(passive, RFIN, None, 1j * omega * circuit["c_rfin"])
     branch(passive, RFIN, GATE, 1j * omega * circuit["c_block"])
     branch(passive, GATE, None, 1j * omega * circuit["c_gate"] + 1 / circuit["r_gate"] + y_shunt)
-    branch(passive, GATE, X, 1j * omega * circuit["c_gd"])
+    branch(passive, GATE, X, 1j * omega * (circuit["c_gd"] + circuit["c_x_gate"]))
     branch(passive, GATE, FB, 1j * omega * circuit["c_fb"])
     branch(passive, X, None, 1j * omega * circuit["c_x"])
+    branch(passive, X, RFOUT, 1j * omega * circuit["c_x_rfout"])
     branch(passive, RFOUT, None, 1 / circuit["ro"] + 1j * omega * circuit["c_out"])
     for string in circuit["feedback"]:
         passive[np.ix_([RFOUT, FB], [RFOUT, FB])] += ladder(omega, *string)
@@ -238,9 +257,9 @@ def gate_admittance(circuit, frequency):
     return gate - matrix[GATE, X:] @ np.linalg.solve(matrix[X:, X:], matrix[X:, GATE])
 
 
-def pad_impedance(circuit, frequency):
-    """Impedance into RFIN."""
-    return np.linalg.inv(sum(admittance_matrices(circuit, 2 * math.pi * frequency)))[RFIN, RFIN]
+def pad_from_gate(circuit, omega, y_gate):
+    """Impedance into RFIN through Cblock, from the admittance into GATE."""
+    return 1 / (1j * omega * circuit["c_rfin"] + 1 / (1 / (1j * omega * circuit["c_block"]) + 1 / y_gate))
 
 
 def reflection_db(z_pad, frequency, coil, source=SOURCE):
@@ -248,25 +267,20 @@ def reflection_db(z_pad, frequency, coil, source=SOURCE):
     return 20 * math.log10(max(abs((z_in - source) / (z_in + source)), 1e-12)), z_in
 
 
-def input_reflection(circuit, frequency, coil):
-    """S11 in dB at the source, through the coil, and the impedance there."""
-    return reflection_db(pad_impedance(circuit, frequency), frequency, coil, circuit["source"])
-
-
 def solve(circuit, frequency, coil):
     """Gain (Vout over half the EMF), S11 and NF of the amplifier with its match.
 
-    The passive parts' noise currents have the correlation 4kT Re(Y) of their own nodal matrix, and
-    M1 and MC each add a drain noise current of 4kT times its noise conductance.
+    The source joins the inverse as a rank-one update at RFIN. The passive parts' noise currents have
+    the correlation 4kT Re(Y) of their own nodal matrix, and M1 and MC each add a drain noise current
+    of 4kT times its noise conductance.
     """
     omega = 2 * math.pi * frequency
     r_coil = coil_loss(coil, frequency)
     y_source = 1 / (circuit["source"] + r_coil + 1j * omega * coil.inductance)
     passive, active = admittance_matrices(circuit, omega)
-    matrix = passive + active
-    matrix[RFIN, RFIN] += y_source
-    z = np.linalg.inv(matrix)[RFOUT]
-    s11_db = input_reflection(circuit, frequency, coil)[0]
+    impedance = np.linalg.inv(passive + active)
+    z_pad = impedance[RFIN, RFIN]
+    z = impedance[RFOUT] - impedance[RFOUT, RFIN] * y_source * impedance[RFIN] / (1 + y_source * z_pad)
 
     # output noise; the source at T0, everything else at the circuit's temperature
     source = 4 * BOLTZMANN * T0 * circuit["source"] * abs(y_source * z[RFIN]) ** 2
@@ -274,10 +288,9 @@ def solve(circuit, frequency, coil):
                                                 + (z @ (passive + passive.conj().T) / 2 @ z.conj()).real
                                                 + circuit["noise_m1"] * abs(z[X]) ** 2
                                                 + circuit["noise_mc"] * abs(z[X] - z[RFOUT]) ** 2)
-    gain = 2 * abs(z[RFIN] * y_source)
     return {
-        "gain_db": 20 * math.log10(max(gain, 1e-12)),
-        "s11_db": s11_db,
+        "gain_db": 20 * math.log10(max(2 * abs(z[RFIN] * y_source), 1e-12)),
+        "s11_db": reflection_db(z_pad, frequency, coil, circuit["source"])[0],
         "nf_db": 10 * math.log10(1 + others / source) if source > 0 else math.inf,
     }
 
@@ -388,6 +401,7 @@ def lookup(table, key, density, along=None, at=None):
 
 
 # RESISTOR UNITS
+# A network is (unit length, string lengths), the strings in parallel and in rising order.
 
 def unit_resistance(corner, length):
     slope = (corner["r_unit_l16"] - corner["r_unit_l8"]) / 8e-6
@@ -395,17 +409,22 @@ def unit_resistance(corner, length):
 
 
 def network_resistance(corner, network):
-    length, series, parallel_count = network
-    return unit_resistance(corner, length) * series / parallel_count
+    length, strings = network
+    return unit_resistance(corner, length) / sum(1 / series for series in strings)
 
 
 def feedback_options(corner):
-    """Rf as s in series by p in parallel, s * p up to RF_UNITS_MAX, fewest units for each value."""
+    """Every Rf of the search, the fewest units for each value, in rising order."""
     unit = unit_resistance(corner, UNIT_LENGTH)
-    arrangements = [(s, p) for s in range(1, RF_UNITS_MAX + 1) for p in range(1, RF_UNITS_MAX + 1)
-                    if s * p <= RF_UNITS_MAX and math.gcd(s, p) == 1]
-    return [(UNIT_LENGTH, s, p) for s, p in sorted(arrangements, key=lambda sp: sp[0] * sp[1])
-            if RF_RANGE[0] <= unit * s / p <= RF_RANGE[1]]
+    found = {}
+    for count in range(1, RF_STRINGS_MAX + 1):
+        for strings in itertools.combinations_with_replacement(range(1, RF_UNITS_MAX + 1), count):
+            if sum(strings) > RF_UNITS_MAX or strings[-1] - strings[0] > RF_SPAN:
+                continue
+            units = 1 / sum(Fraction(1, series) for series in strings)
+            if RF_RANGE[0] <= unit * units <= RF_RANGE[1] and sum(strings) < sum(found.get(units, (math.inf,))):
+                found[units] = strings
+    return [(UNIT_LENGTH, found[units]) for units in sorted(found)]
 
 
 # BIAS MODEL
@@ -426,27 +445,24 @@ def gm_rf_over_corners(params, finger_w, idrain, rf_network):
     return values
 
 
-def gm_rf_holds(values):
-    return GM_RF_LOW <= min(values) and max(values) <= GM_RF_HIGH
+def outside(values, low, high):
+    """How far the values reach past a window, negative while inside it."""
+    return max(low - min(values), max(values) - high)
 
 
 def supply_current(idrain):
-    return idrain * (1 + 2 / REPLICA_RATIO) + OTHER_CURRENT
+    return idrain * (1 + 1 / REPLICA_RATIO + 1 / (REPLICA_RATIO * REPLICA_SHARE)) + OTHER_CURRENT
 
 
 def finger_current(params, mirror_fingers):
     """Core current at tt with MI of this many of MB1's fingers."""
-    return REPLICA_RATIO * params["corners"]["tt"]["bias"]["ib"] * mirror_fingers / MB1[2]
-
-
-def mirror_counts(params):
-    """Whole MI fingers whose core keeps the supply target, fewest first."""
-    return [n for n in range(1, 64) if supply_current(finger_current(params, n)) <= SUPPLY_TARGET]
+    return REPLICA_RATIO * REPLICA_SHARE * params["corners"]["tt"]["bias"]["ib"] * mirror_fingers / MB1[2]
 
 
 # CORNERS
 
-def operating_point(design, corner, tt):
+def device_point(design, corner, tt):
+    """M1, MC and the switches at one corner, from the sweep tables."""
     idrain = design["id"] * bias_scale(corner, tt)
     w, w_mc = design["w"], design["w_mc"]
     density, density_mc = idrain / w, idrain / w_mc
@@ -461,8 +477,6 @@ def operating_point(design, corner, tt):
     gamma = {device: [lookup(noise, device, table_density, "frequency", frequency) for frequency in noise["frequency"]]
              for device, table_density in (("m1", density), ("mc", density_mc))}
     gm, gm_mc = idrain * m1("gm_id"), idrain * mc("gm_id")
-    ro = network_resistance(corner, design["ro_network"])
-    rf = network_resistance(corner, design["rf_network"])
     v_x = corner["bias"]["vcas"] - mc("vgs")
 
     # MC's gate is at AC ground, so its Cgs loads X and its Cgd loads RFOUT
@@ -473,13 +487,26 @@ def operating_point(design, corner, tt):
         "gm_c": gm_mc + idrain * mc("gmb_id"), "gds_c": idrain * mc("gds_id"),
         "c_out": (mc("cdb_per_m") + mc("cgd_per_m")) * w_mc,
         "noise": {f: (gamma["m1"][k] * gm, gamma["mc"][k] * gm_mc) for k, f in enumerate(noise["frequency"])},
-        "ro": ro, "rf": rf, "unit": unit_resistance(corner, UNIT_LENGTH), "c_unit": corner["c_unit_l8"],
+        "unit": unit_resistance(corner, UNIT_LENGTH), "c_unit": corner["c_unit_l8"],
         "res": corner["r_unit_l8"] / tt["r_unit_l8"],
         "cap": corner["mim_per_m2"] / tt["mim_per_m2"], "ic": idrain * design["l"] / (w * corner["i_sq"]),
-        "d": idrain * ro, "gm_rf": gm * rf, "v_x": v_x, "m1_margin": v_x - m1("vdsat"),
-        "mc_margin": corner["vdd"] - idrain * ro - v_x - mc("vdsat"),
+        "v_x": v_x, "m1_margin": v_x - m1("vdsat"), "mc_headroom": corner["vdd"] - v_x - mc("vdsat"),
         "switch": corner["switch"], "temp": corner["temp"] + 273.15,
     }
+
+
+def with_networks(design, point, corner):
+    """A corner's device point with Ro and Rf, and what follows from them."""
+    ro = network_resistance(corner, design["ro_network"])
+    rf = network_resistance(corner, design["rf_network"])
+    d = point["id"] * ro
+    return dict(point, ro=ro, rf=rf, d=d, gm_rf=point["gm"] * rf, mc_margin=point["mc_headroom"] - d)
+
+
+def operating_points(params, design):
+    corners = params["corners"]
+    return {name: with_networks(design, device_point(design, corner, corners["tt"]), corner)
+            for name, corner in corners.items()}
 
 
 def band_circuit(design, point, band):
@@ -489,7 +516,7 @@ def band_circuit(design, point, band):
     pfet_w = design["feedback_switch_w"]
     pfet = ((switch["p_ron_w"] / pfet_w, switch["p_con_per_m"] * pfet_w) if band.high
             else (switch["p_roff_w"] / pfet_w, switch["p_coff_per_m"] * pfet_w))
-    feedback = [(*unit, *design["rf_network"][1:]), (*unit, design["rf_2g4_units"], 1, *pfet)]
+    feedback = [(*unit, series, count) for series, count in sorted(Counter(design["rf_network"][1]).items())]
     noise_m1, noise_mc = point["noise"][band.frequency]
     return {
         "source": SOURCE, "c_rfin": design["c_rfin"], "c_block": C_BLOCK * point["cap"],
@@ -497,20 +524,17 @@ def band_circuit(design, point, band):
         "c_added": design["c_gs_added"] * point["cap"],
         "r_switch": 0.0 if band.high else switch["ron_w"] / design["switch_w"],
         "c_switch": switch["coff_per_m"] * design["switch_w"] if band.high else math.inf,
-        "feedback": feedback, "c_fb": design["c_fb"] * point["cap"], "c_gd": point["c_gd"], "c_dg": point["c_dg"],
-        "gm": point["gm"], "gds": point["gds"], "c_x": point["c_x"], "gm_c": point["gm_c"], "gds_c": point["gds_c"],
+        "feedback": feedback + [(*unit, design["rf_2g4_units"], 1, *pfet)], "c_fb": design["c_fb"] * point["cap"],
+        "c_gd": point["c_gd"], "c_dg": point["c_dg"], "c_x_gate": design["c_x_gate"],
+        "c_x_rfout": design["c_x_rfout"], "gm": point["gm"], "gds": point["gds"],
+        "c_x": point["c_x"] + design["c_x_wiring"], "gm_c": point["gm_c"], "gds_c": point["gds_c"],
         "ro": point["ro"], "c_out": point["c_out"] + C_LOAD + design["c_rfout_wiring"]
-        + design["ro_network"][2] * point["c_unit"] / 2,
+        + len(design["ro_network"][1]) * point["c_unit"] / 2,
         "noise_m1": noise_m1, "noise_mc": noise_mc, "temp": point["temp"],
     }
 
 
-def operating_points(params, design):
-    corners = params["corners"]
-    return {name: operating_point(design, corner, corners["tt"]) for name, corner in corners.items()}
-
-
-# CHOICE
+# MATCH
 
 def minimise(function, low, high, points=12, steps=16):
     """Least of a function over an interval, a coarse grid and then golden-section steps."""
@@ -533,28 +557,44 @@ def minimise(function, low, high, points=12, steps=16):
 
 
 def centre_shunt(design, points, band):
-    """Cgs' for the best worst-corner S11 on the band's coil, searched around eq. 5 at tt."""
-    trial = dict(design, c_gs_added=0.0)
-    y_gate = gate_admittance(band_circuit(trial, points["tt"], band), band.frequency)
-    seed = match_capacitance(y_gate, band.frequency, band.coil)
+    """Cgs' for the best worst-corner S11 on the band's coil, searched around eq. 5 at tt.
+
+    The gate is solved once per corner without Cgs', which then joins it as a shunt.
+    """
+    omega = 2 * math.pi * band.frequency
+    bare = {}
+    for name, point in points.items():
+        circuit = band_circuit(dict(design, c_gs_added=0.0), point, band)
+        bare[name] = circuit, gate_admittance(circuit, band.frequency), point["cap"]
+    seed = match_capacitance(bare["tt"][1], band.frequency, band.coil)
     if seed <= 0:
         raise SizingError(f"the gate already holds more than the {band.name} match needs")
-    return minimise(lambda c: max(input_reflection(band_circuit(dict(design, c_gs_added=c), point, band),
-                                                   band.frequency, band.coil)[0] for point in points.values()),
-                    0.5 * seed, 1.5 * seed)
+
+    def worst(added):
+        return max(reflection_db(pad_from_gate(circuit, omega, y_gate + series_admittance(
+            omega, circuit["r_switch"], added * cap, circuit["c_switch"])), band.frequency, band.coil)[0]
+                   for circuit, y_gate, cap in bare.values())
+
+    return minimise(worst, 0.5 * seed, 1.5 * seed)
 
 
 def centre_coil(design, points, band):
-    """The band's coil for the best worst-corner S11, searched around eq. 4 at tt, on a 0.1 nH step."""
-    y_gate = gate_admittance(band_circuit(design, points["tt"], band), band.frequency)
-    seed = coil_for_match(y_gate, band.frequency, C_BLOCK)
+    """The band's coil on a 0.1 nH step for the best worst-corner S11, searched around eq. 4 at tt."""
+    circuits = {name: band_circuit(design, point, band) for name, point in points.items()}
+    gates = {name: gate_admittance(circuit, band.frequency) for name, circuit in circuits.items()}
+    seed = coil_for_match(gates["tt"], band.frequency, C_BLOCK)
     if seed <= 0:
         raise SizingError(f"the {band.name} gate is inductive")
-    pads = [pad_impedance(band_circuit(design, point, band), band.frequency) for point in points.values()]
-    inductance = minimise(lambda l: max(reflection_db(z, band.frequency, Coil(l, band.coil.q))[0] for z in pads),
-                          0.6 * seed, 1.5 * seed)
-    return round(inductance / COIL_STEP) * COIL_STEP
+    pads = [pad_from_gate(circuits[name], 2 * math.pi * band.frequency, gates[name]) for name in circuits]
 
+    def worst(steps):
+        return max(reflection_db(z, band.frequency, Coil(steps * COIL_STEP, band.coil.q))[0] for z in pads)
+
+    steps = minimise(worst, 0.6 * seed / COIL_STEP, 1.5 * seed / COIL_STEP, steps=12)
+    return min((math.floor(steps), math.ceil(steps)), key=worst) * COIL_STEP
+
+
+# CHOICE
 
 def core_design(params, finger_w, idrain, mc_fingers, ro_network, rf_network, fingers=FINGERS):
     """A core with its parts at tt, before its switches and match are chosen."""
@@ -567,136 +607,148 @@ def core_design(params, finger_w, idrain, mc_fingers, ro_network, rf_network, fi
         "mc_fingers": mc_fingers, "w_mc": mc_fingers * MC_FINGER, "ic": idrain * tt["m1"]["l"] / (width * tt["i_sq"]),
         "gm_rf_tt": gm * rf, "ro_network": ro_network, "ro": network_resistance(tt, ro_network),
         "rf_network": rf_network, "rf": rf, "rf_2g4_units": RF_2G4_UNITS[0], "feedback_switch_w": FEEDBACK_SWITCH_W,
-        "c_fb": C_FEEDBACK, "switch_w": SWITCH_WIDTHS[0], "c_gs_added": 0.0, "c_rfin": C_RFIN,
-        "c_gate_wiring": C_GATE_WIRING, "c_rfout_wiring": C_RFOUT_WIRING, "supply": supply_current(idrain),
+        "c_fb": C_FEEDBACK, "switch_w": SWITCH_WIDTHS[0], "c_gs_added": 0.0, "supply": supply_current(idrain),
+        **WIRING,
     }
 
 
 def evaluate(design, points, bands):
-    """Gain, S11, NF and Rp of every band at every corner, each on its own coil."""
+    """Gain, S11 and NF of every band at every corner, each on its own coil."""
     results = {}
     for band in bands:
         band = band._replace(coil=Coil(design["coils"][band.name], band.coil.q))
-        results[band.name] = {}
-        for name, point in points.items():
-            circuit = band_circuit(design, point, band)
-            results[band.name][name] = {**solve(circuit, band.frequency, band.coil),
-                                        "rp": 1 / gate_admittance(circuit, band.frequency).real,
-                                        **{key: point[key] for key in ("gm_rf", "ic", "id", "d")}}
+        results[band.name] = {name: {**solve(band_circuit(design, point, band), band.frequency, band.coil),
+                                     **{key: point[key] for key in ("gm_rf", "ic", "id", "d")}}
+                              for name, point in points.items()}
     return results
 
 
-def core_checks(design, points):
-    """The targets a core meets or misses before its match: gm*Rf, supply, drop and saturation."""
+def core_rows(points):
+    """The rows a core meets or misses before its match: gm*Rf with its margin, drop and saturation."""
     gm_rf = [point["gm_rf"] for point in points.values()]
     drops = [point["d"] for point in points.values()]
-    m1 = min(point["m1_margin"] for point in points.values())
-    mc = min(point["mc_margin"] for point in points.values())
-    return [Check("gm*Rf", f"{min(gm_rf):.1f} to {max(gm_rf):.1f}", f"within {GM_RF_LOW:.0f} to {GM_RF_HIGH:.0f}",
-                  gm_rf_holds(gm_rf)),
-            Check("supply", f"{design['supply'] * 1e3:.2f} mA", f"at most {SUPPLY_TARGET * 1e3:.2f}",
-                  design["supply"] <= SUPPLY_TARGET),
+    margins = {device: min(point[key] for point in points.values())
+               for device, key in (("M1", "m1_margin"), ("MC", "mc_margin"))}
+    return [Check("gm*Rf", f"{min(gm_rf):.1f} to {max(gm_rf):.1f} +- {GM_RF_MARGIN:.1f}",
+                  "within {:.0f} to {:.0f}".format(*ROW_GM_RF), outside(gm_rf, *ROW_GM_RF) + GM_RF_MARGIN),
             Check("drop", f"{min(drops):.3f} to {max(drops):.3f} V", "within {:.2f} to {:.2f}".format(*DROP_RANGE),
-                  DROP_RANGE[0] <= min(drops) and max(drops) <= DROP_RANGE[1]),
+                  outside(drops, *DROP_RANGE)),
             *(Check(f"{device} Vds - Vdsat", f"{margin * 1e3:.0f} mV", f"at least {SATURATION_MARGIN * 1e3:.0f}",
-                    margin >= SATURATION_MARGIN) for device, margin in (("M1", m1), ("MC", mc)))]
+                    SATURATION_MARGIN - margin) for device, margin in margins.items())]
 
 
-def nf_excess(band, corners):
-    """Worst-corner NF with the extraction margin, less the band's target."""
-    return max(c["nf_db"] for c in corners.values()) + NF_EXTRACTION_DB - NF_TARGETS_DB[band.name]
-
-
-def band_checks(band, corners):
-    """The targets of one band, each at its worst corner."""
+def band_rows(band, corners):
+    """The rows of one band at its worst corner, each with its margin."""
+    gain = min(c["gain_db"] for c in corners.values())
     s11 = max(c["s11_db"] for c in corners.values())
     nf = max(c["nf_db"] for c in corners.values())
-    rows = [Check(f"{band.name} S11", f"{s11:.1f} dB", f"at most {S11_TARGET_DB:.1f}", s11 <= S11_TARGET_DB),
-            Check(f"{band.name} NF", f"{nf:.2f} + {NF_EXTRACTION_DB:.2f} dB", f"at most {NF_TARGETS_DB[band.name]:.2f}",
-                  nf_excess(band, corners) <= 0)]
-    if band.high:
-        gain = min(c["gain_db"] for c in corners.values())
-        rp = [c["rp"] for c in corners.values()]
-        rows += [Check(f"{band.name} gain", f"{gain:.2f} - {GAIN_GAP_2G4_DB:.2f} dB",
-                       f"at least {GAIN_2G4_TARGET_DB:.2f}", gain - GAIN_GAP_2G4_DB >= GAIN_2G4_TARGET_DB),
-                 Check(f"{band.name} Rp spread", f"{max(rp) / min(rp):.2f}", f"at most {RP_SPREAD_2G4:.2f}",
-                       max(rp) / min(rp) <= RP_SPREAD_2G4)]
-    return rows
+    gap = GAIN_MISMATCH_DB + (GAIN_GAP_2G4_DB if band.high else 0.0)
+    return [Check(f"{band.name} gain", f"{gain:.2f} - {gap:.2f} dB", f"at least {ROW_GAIN_DB:.1f}",
+                  ROW_GAIN_DB - gain + gap),
+            Check(f"{band.name} S11", f"{s11:.1f} + {S11_MISMATCH_DB:.1f} dB", f"at most {ROW_S11_DB:.1f}",
+                  s11 + S11_MISMATCH_DB - ROW_S11_DB),
+            Check(f"{band.name} NF", f"{nf:.2f} + {NF_EXTRACTION_DB:.2f} dB", f"at most {ROW_NF_DB:.1f}",
+                  nf + NF_EXTRACTION_DB - ROW_NF_DB)]
 
 
-def checks(design, points, results, bands=BANDS):
-    return core_checks(design, points) + [row for band in bands for row in band_checks(band, results[band.name])]
+def rows(points, results, bands=BANDS):
+    return core_rows(points) + [check for band in bands for check in band_rows(band, results[band.name])]
 
 
-def shortfalls(rows):
-    return [check.name for check in rows if not check.holds]
+def targets(design, points, results, bands=BANDS):
+    """The targets in the order in which they are held."""
+    low, high = (results[band.name].values() for band in bands)
+    s11 = max(c["s11_db"] for band in bands for c in results[band.name].values())
+    gain = min(c["gain_db"] for c in high)
+    gm_rf = [point["gm_rf"] for point in points.values()]
+    nf = max(c["nf_db"] for c in low)
+    return [Check("S11", f"{s11:.1f} dB", f"at most {S11_TARGET_DB:.1f}", s11 - S11_TARGET_DB),
+            Check(f"{bands[1].name} gain", f"{gain:.2f} - {GAIN_GAP_2G4_DB:.2f} dB",
+                  f"at least {GAIN_2G4_TARGET_DB:.2f}", GAIN_2G4_TARGET_DB - gain + GAIN_GAP_2G4_DB),
+            Check("gm*Rf", f"{min(gm_rf):.1f} to {max(gm_rf):.1f}", "within {:.0f} to {:.0f}".format(*GM_RF_TARGET),
+                  outside(gm_rf, *GM_RF_TARGET)),
+            Check(f"{bands[0].name} NF", f"{nf:.2f} + {NF_EXTRACTION_DB:.2f} dB", f"at most {NF_1G_TARGET_DB:.2f}",
+                  nf + NF_EXTRACTION_DB - NF_1G_TARGET_DB),
+            Check("supply", f"{design['supply'] * 1e3:.2f} mA", f"at most {SUPPLY_TARGET * 1e3:.2f}",
+                  design["supply"] - SUPPLY_TARGET)]
+
+
+def trial(design, points, results, bands=BANDS):
+    return Trial(design, points, results, rows(points, results, bands), targets(design, points, results, bands))
+
+
+def missed(checks):
+    return [check.name for check in checks if check.excess > 0]
 
 
 def cores(params, mirror_fingers):
-    """Cores of whole units and fingers at this MI that meet the targets before their match.
-
-    Each as (design, points).
-    """
-    tt = params["corners"]["tt"]
+    """Cores of whole units and fingers at this MI that meet the rows before their match, each as (design, points)."""
+    corners = params["corners"]
     idrain = finger_current(params, mirror_fingers)
+    ro_options = [(UNIT_LENGTH, (1,) * count) for count in range(1, RO_PARALLEL_MAX + 1)]
     found = []
     for finger_w in FINGER_GRID:
-        feedback = [network for network in feedback_options(tt)
-                    if gm_rf_holds(gm_rf_over_corners(params, finger_w, idrain, network).values())]
-        for mc_fingers in MC_FINGER_COUNTS:
-            for rf_network in feedback:
-                for count in range(1, RO_PARALLEL_MAX + 1):
-                    design = core_design(params, finger_w, idrain, mc_fingers, (UNIT_LENGTH, 1, count), rf_network)
-                    points = operating_points(params, design)
-                    if not shortfalls(core_checks(design, points)):
-                        found.append((dict(design, mi=mirror_fingers), points))
+        feedback = [network for network in feedback_options(corners["tt"]) if outside(
+            gm_rf_over_corners(params, finger_w, idrain, network).values(), *ROW_GM_RF) + GM_RF_MARGIN <= 0]
+        for mc_fingers in MC_FINGER_COUNTS if feedback else ():
+            base = core_design(params, finger_w, idrain, mc_fingers, ro_options[0], feedback[0])
+            devices = {name: device_point(base, corner, corners["tt"]) for name, corner in corners.items()}
+            for rf_network, ro_network in itertools.product(feedback, ro_options):
+                design = core_design(params, finger_w, idrain, mc_fingers, ro_network, rf_network)
+                points = {name: with_networks(design, devices[name], corners[name]) for name in corners}
+                if not missed(core_rows(points)):
+                    found.append((dict(design, mi=mirror_fingers), points))
     return found
 
 
-def matched(design, points, bands):
-    """Each switch and second string with both matches centred, but those that miss at 1 GHz on more than NF."""
+def matched(design, points, bands=BANDS):
+    """Each band switch and second string with both matches centred, but those that miss a 1 GHz row."""
     low, high = bands
     found = []
     for switch_w in SWITCH_WIDTHS:
-        trial = dict(design, switch_w=switch_w)
-        trial["c_gs_added"] = round(centre_shunt(trial, points, low), 15)
-        trial["coils"] = {low.name: low.coil.inductance}
-        if set(shortfalls(band_checks(low, evaluate(trial, points, [low])[low.name]))) - {f"{low.name} NF"}:
+        trial_design = dict(design, switch_w=switch_w)
+        trial_design["c_gs_added"] = round(centre_shunt(trial_design, points, low), 15)
+        trial_design["coils"] = {low.name: low.coil.inductance}
+        low_results = evaluate(trial_design, points, [low])
+        if missed(band_rows(low, low_results[low.name])):
             continue
         for units in RF_2G4_UNITS:
-            trial = dict(trial, rf_2g4_units=units)
-            trial["coils"] = {low.name: low.coil.inductance, high.name: centre_coil(trial, points, high)}
-            results = evaluate(trial, points, bands)
-            found.append((trial, points, results, shortfalls(checks(trial, points, results, bands))))
+            trial_design = dict(trial_design, rf_2g4_units=units)
+            trial_design["coils"] = {low.name: low.coil.inductance, high.name: centre_coil(trial_design, points, high)}
+            results = dict(low_results, **evaluate(trial_design, points, [high]))
+            found.append(trial(trial_design, points, results, bands))
     return found
 
 
 def survey(params, bands=BANDS):
-    """Every core of the search at every MI within the supply target, matched."""
-    return [found for mirror_fingers in mirror_counts(params) for design, points in cores(params, mirror_fingers)
+    """Every core of the search, matched."""
+    return [found for mirror_fingers in MIRROR_FINGERS for design, points in cores(params, mirror_fingers)
             for found in matched(design, points, bands)]
 
 
-def choose(surveyed, bands=BANDS):
-    """The least current that meets every target, then the lowest worst 1 GHz NF, then the best worst 2.4 GHz gain."""
-    passed = [found[:3] for found in surveyed if not found[3]]
-    if not passed:
-        return None
-    least = min(design["id"] for design, _, _ in passed)
-    return min((found for found in passed if found[0]["id"] == least), key=lambda found: pick_order(found[2], bands))
+def choose(surveyed):
+    """The pick and the targets set aside, each of these as the check with the least excess left to choose from.
+
+    Of the trials that meet every row, each target in turn keeps those that meet it, unless none
+    does. The pick is then the least current, the lowest worst 1 GHz NF and the largest worst
+    2.4 GHz gain.
+    """
+    kept = [found for found in surveyed if not missed(found.rows)]
+    if not kept:
+        return None, []
+    aside = []
+    for k in range(len(kept[0].targets)):
+        meeting = [found for found in kept if found.targets[k].excess <= 0]
+        if meeting:
+            kept = meeting
+        else:
+            aside.append(min((found.targets[k] for found in kept), key=lambda check: check.excess))
+    return min(kept, key=pick_order), aside
 
 
-def closest(surveyed, bands=BANDS):
-    """Of the cores that miss no target but NF, the least NF over target in the worse band, then the 2.4 GHz gain."""
-    noise = {f"{band.name} NF" for band in bands}
-    near = [found[:3] for found in surveyed if set(found[3]) <= noise]
-    return min(near, key=lambda found: (max(nf_excess(band, found[2][band.name]) for band in bands),
-                                        pick_order(found[2], bands)[1])) if near else None
-
-
-def pick_order(results, bands=BANDS):
-    low, high = (results[band.name].values() for band in bands)
-    return max(c["nf_db"] for c in low), -min(c["gain_db"] for c in high)
+def pick_order(found, bands=BANDS):
+    low, high = (found.results[band.name].values() for band in bands)
+    return found.design["id"], max(c["nf_db"] for c in low), -min(c["gain_db"] for c in high)
 
 
 # BUILT CORE
@@ -704,9 +756,8 @@ def pick_order(results, bands=BANDS):
 
 def read_netlist(path):
     """Instances of a netlist as name, nodes, model and parameters, continuation lines joined."""
-    text = read_text(path)
     lines = []
-    for line in text.splitlines():
+    for line in read_text(path).splitlines():
         line = line.split("$")[0].strip()
         if not line or line.startswith("*"):
             continue
@@ -749,9 +800,9 @@ def of_model(instances, model):
 
 
 def unit_network(path, name, resistors, end, far):
-    """A network of resistor units from end to far, as (length, series, parallel).
+    """The units reached from far without passing end, as (length, string lengths).
 
-    The units are those reached from far without passing end, and must form s equal strings of p.
+    Each string must run from end to far through nodes that join exactly two of the units.
     """
     reached, nodes, queue = {}, {far}, [far]
     while queue:
@@ -769,32 +820,28 @@ def unit_network(path, name, resistors, end, far):
     geometry = {tuple(sizes(path, f"{name} unit '{key}'", resistor, ("w", "l"))) for key, resistor in reached.items()}
     if len(geometry) != 1 or abs(next(iter(geometry))[0] * 1e-6 - UNIT_WIDTH) > 1e-9:
         raise SizingError(f"{path}: {name} is not made of equal units {UNIT_WIDTH * 1e6:.2f} um wide")
-    length = next(iter(geometry))[1] * 1e-6
 
-    # resistance in units, by nodal analysis with far grounded
-    order = sorted(nodes | {end})
-    index = {node: k for k, node in enumerate(order)}
-    matrix = np.zeros((len(order), len(order)))
-    for resistor in reached.values():
-        a, b = (index[node] for node in resistor["nodes"][:2])
-        matrix[a, a] += 1
-        matrix[b, b] += 1
-        matrix[a, b] -= 1
-        matrix[b, a] -= 1
-    keep = [k for node, k in index.items() if node != far]
-    drive = np.zeros(len(keep))
-    drive[keep.index(index[end])] = 1.0
-    try:
-        voltages = np.linalg.solve(matrix[np.ix_(keep, keep)], drive)
-    except np.linalg.LinAlgError:
-        raise SizingError(f"{path}: {name} has a floating unit") from None
-    units = voltages[keep.index(index[end])]
-    count = len(reached)
-    series, parallel_count = math.sqrt(count * units), math.sqrt(count / units)
-    if abs(series - round(series)) > 1e-6 or abs(parallel_count - round(parallel_count)) > 1e-6:
-        raise SizingError(f"{path}: {name} is not equal strings of units "
-                          f"({count} units, {units:.3f} units of resistance)")
-    return (length, round(series), round(parallel_count))
+    # walk each string from end
+    at = {}
+    for key, resistor in reached.items():
+        for node in resistor["nodes"][:2]:
+            at.setdefault(node, []).append(key)
+    strings, used = [], set()
+    for key in at[end]:
+        node, series = end, 0
+        while key is not None:
+            used.add(key)
+            series += 1
+            ends = reached[key]["nodes"][:2]
+            node = ends[1] if ends[0] == node else ends[0]
+            onward = [other for other in at[node] if other != key]
+            key = onward[0] if node not in (end, far) and len(onward) == 1 and onward[0] not in used else None
+        if node != far:
+            raise SizingError(f"{path}: {name} is not parallel strings of units")
+        strings.append(series)
+    if len(used) != len(reached):
+        raise SizingError(f"{path}: {name} is not parallel strings of units")
+    return (next(iter(geometry))[1] * 1e-6, tuple(sorted(strings)))
 
 
 def single(path, found, what):
@@ -833,7 +880,7 @@ def read_core(path):
                              "second feedback string's pfet (to Cfb's far plate)")
     string_end = next(node for node in feedback_switch["nodes"][:3:2] if node != far[feedback])
     rf_2g4 = unit_network(path, "Rf 2.4 GHz", floating, "RFOUT", string_end)
-    if rf_2g4[2] != 1:
+    if len(rf_2g4[1]) != 1:
         raise SizingError(f"{path}: the 2.4 GHz feedback is not a single string of units")
     switch_w, switch_l = sizes(path, "the band switch", switch, ("w", "l"))
     cfb = sizes(path, "Cfb", gate_mims[feedback], ("w", "l"))
@@ -841,7 +888,7 @@ def read_core(path):
     return {
         "finger_w": width / fingers * 1e-6, "nf": round(fingers), "l": length * 1e-6,
         "mc_finger_w": mc_width / mc_fingers * 1e-6, "mc_fingers": round(mc_fingers), "mc_l": mc_length * 1e-6,
-        "ro_network": ro_network, "rf_network": rf_network, "rf_2g4_units": rf_2g4[1],
+        "ro_network": ro_network, "rf_network": rf_network, "rf_2g4_units": rf_2g4[1][0],
         "feedback_switch_w": sizes(path, "the feedback pfet", feedback_switch, ("w",))[0] * 1e-6,
         "cfb_area": cfb[0] * cfb[1] * 1e-12, "cgs_side": (cgs[0] * 1e-6, cgs[1] * 1e-6),
         "cgs_area": cgs[0] * cgs[1] * 1e-12, "switch_w": switch_w * 1e-6, "switch_l": switch_l * 1e-6,

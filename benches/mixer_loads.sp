@@ -4,12 +4,12 @@ lna mixer loads: least real part into the pad with series-inductive mixer loads 
 * SOURCE AND COIL
 * The band's coil, each with Q of 8 at its own frequency
 .param band=0
-.param coil_l={14n - band * 8.5n}
-.param coil_r={11 - band * 0.63}
+.param coil_l={band > 0.5 ? 5.4n : 14n}
+.param coil_r={band > 0.5 ? 10.18 : 11}
 vsrc emf 0 dc 0 ac 1
 rsrc emf coil_in 50
 lcoil coil_in coil_mid {coil_l}
-rcoil coil_mid rfin {coil_r}
+rcoil coil_mid rfin 10.18{coil_r}
 
 * SUPPLY, ENABLE AND BAND
 vdd vdd 0 {vdd}

@@ -2,11 +2,11 @@ lna noise_2g4: noise figure at 2.4 GHz
 .include ../spice/lna.spice
 
 * SOURCE AND COIL
-* 2.4 GHz coil, 5.5 nH with Q of 8 at 2.4 GHz
+* 2.4 GHz coil, 5.4 nH with Q of 8 at 2.4 GHz
 vsrc emf 0 dc 0 ac 1
 rsrc emf coil_in 50
-lcoil coil_in coil_mid 6.0n
-rcoil coil_mid rfin 11.31
+lcoil coil_in coil_mid 5.4n
+rcoil coil_mid rfin 10.18
 
 * SUPPLY AND ENABLE
 vdd vdd 0 {vdd}

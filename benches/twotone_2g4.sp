@@ -6,8 +6,8 @@ lna twotone_2g4: two tones at -30 dBm each for IIP3 in the 2.4 GHz band
 vsrc emf 0 dc 0 sin(0 20m 2380meg)
 vtone2 emf2 emf dc 0 sin(0 20m 2420meg)
 rsrc emf2 coil_in 50
-lcoil coil_in coil_mid 6.0n
-rcoil coil_mid rfin 11.31
+lcoil coil_in coil_mid 5.4n
+rcoil coil_mid rfin 10.18
 
 * SUPPLY, ENABLE AND BAND
 vdd vdd 0 {vdd}

@@ -41,8 +41,8 @@ xmt ITAIL VN VSS VSS sky130_fd_pr__nfet_01v8 w=14.4 l=1 nf=1
 + ad=4.176 as=4.176 pd=29.38 ps=29.38
 
 * CASCODE GATE
-* MCB runs at the core cascode's density, on a resistor drop that sets M1's Vds near 0.3 V, so VCAS
-* follows MC's threshold and body effect and not VDD. The 5 pF MIM holds MC's gate at RF, where 1.8 pF
+* MCB is a short nfet like MC, on a resistor drop that sets M1's Vds near 0.3 V, so VCAS follows MC's
+* threshold and body effect and not VDD. It runs at half MC's density, which leaves M1 0.23 V of Vds at slow_cold. The 5 pF MIM holds MC's gate at RF, where 1.8 pF
 * cost 0.15 dB at 2.4 GHz, and charges from the pfet's 20 uA in about 1 us.
 xpcas VCAS VP VDD VDD sky130_fd_pr__pfet_01v8 w=200 l=2 nf=20
 + ad=29 as=31.9 pd=205.8 ps=226.38

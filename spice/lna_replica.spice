@@ -1,14 +1,14 @@
 .subckt lna_replica VBIAS RGATE IREF ITAIL VCAS EN VDD VSS
 * REPLICA
-* ten of the core's 3.5 um fingers, at twice IREF. Ten rather than five, because five left MR's
+* ten of the core's 3.75 um fingers, at twice IREF. Ten rather than five, because five left MR's
 * threshold mismatch at 4.8 % of core current at slow_cold in the kit's mismatch runs.
-xmr XR RGATE VSS VSS sky130_fd_pr__nfet_01v8 w=35 l=0.15 nf=10
-+ ad=5.075 as=6.09 pd=37.9 ps=45.48
-* four of the cascode's 3.5 um fingers on the core's VCAS, so MR sits at M1's Vds
-xmrc DRAIN VCAS XR VSS sky130_fd_pr__nfet_01v8 w=14 l=0.15 nf=4
-+ ad=2.03 as=3.045 pd=15.16 ps=22.74
+xmr XR RGATE VSS VSS sky130_fd_pr__nfet_01v8 w=37.5 l=0.15 nf=10
++ ad=5.4375 as=6.525 pd=40.4 ps=48.48
+* two of the cascode's 3.5 um fingers on the core's VCAS, so MR sits at M1's Vds whatever D is
+xmrc DRAIN VCAS XR VSS sky130_fd_pr__nfet_01v8 w=7 l=0.15 nf=2
++ ad=1.015 as=2.03 pd=7.58 ps=15.16
 
-* load, two units in series (the core load times the finger ratio)
+* load, two units in series; the cascodes hold MR and M1 at one Vds, so it need not be N times Ro
 xrl1 VDD LOAD1 VSS sky130_fd_pr__res_high_po w=2.85 l=8
 xrl2 LOAD1 DRAIN VSS sky130_fd_pr__res_high_po w=2.85 l=8
 
@@ -38,8 +38,8 @@ xcc OUT VDD sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 xmcs VBIAS OUT VDD VDD sky130_fd_pr__pfet_01v8 w=120 l=0.18 nf=30
 + ad=17.4 as=18.56 pd=128.7 ps=137.28
 * two core fingers
-xmd VBIAS VBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=7 l=0.15 nf=2
-+ ad=1.015 as=2.03 pd=7.58 ps=15.16
+xmd VBIAS VBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=7.5 l=0.15 nf=2
++ ad=1.0875 as=2.175 pd=8.08 ps=16.16
 
 * ENABLE
 xinp ENB EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1

@@ -548,7 +548,7 @@ def test_summary_of_the_2g4_band(project):
     summary = (plot.RUNS / "summary.txt").read_text().splitlines()
     frequency = grid_2g4()
     for corner in SPEC_CORNERS:
-        row = table_row(summary, "AT 2.4 GHZ (BAND high, 5.5 nH coil)", corner)
+        row = table_row(summary, "AT 2.4 GHZ (BAND high, 5.4 nH coil)", corner)
         numbers = re.findall(r"[<>]?-?\d+(?:\.\d+)?", row)
         gain, s11, nf, peak, at = map(float, numbers[:5])
         low, high = numbers[5:7]

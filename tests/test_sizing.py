@@ -863,10 +863,6 @@ def test_search_stays_in_the_tables(params):
     assert sum(len(size.cores(params, mirror_fingers)) for mirror_fingers in size.MIRROR_FINGERS) > 0
 
 
-@pytest.mark.xfail(strict=True, reason="the pick (3.75 um fingers, MC of 20, Ro of six units, Rf strings of 2 and 3, "
-                                       "a second string of four, a 140 um band switch, 5.4 nH) is not the built "
-                                       "core, whose 2.4 GHz NF of 4.81 dB at slow_hot misses the 5.0 dB row with "
-                                       "its 0.25 dB margin; spice/ is not changed by the sizing")
 def test_built_core_is_the_pick(params, built, surveyed):
     pick, _ = size.choose(surveyed)
     assert pick is not None, "no core of the search meets every row, so spice/lna_core.spice has no pick to follow"

@@ -30,7 +30,7 @@ COLUMNS = {"gain_sweep": 4, "nf_sweep": 2, "gain_sweep_2g4": 4, "nf_sweep_2g4": 
 BANDS = [
     {"frequency": 1e9, "name": "1 GHz", "suffix": "", "setting": "BAND low, 14 nH coil",
      "gain_ticks": [1e8, 2e8, 5e8, 1e9, 2e9, 3e9], "nf_ticks": [3e8, 4e8, 5e8, 7e8, 1e9, 1.5e9, 2e9]},
-    {"frequency": 2.4e9, "name": "2.4 GHz", "suffix": "_2g4", "setting": "BAND high, 5.5 nH coil",
+    {"frequency": 2.4e9, "name": "2.4 GHz", "suffix": "_2g4", "setting": "BAND high, 5.4 nH coil",
      "gain_ticks": [1e8, 2e8, 5e8, 1e9, 2e9, 4e9, 6e9], "nf_ticks": [5e8, 7e8, 1e9, 1.5e9, 2e9, 3e9, 4e9, 5e9]},
 ]
 FIGURE_LINE = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$")

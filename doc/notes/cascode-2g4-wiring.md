@@ -12,13 +12,6 @@ At 2.4 GHz Cblock is a few ohms, so the pad's wiring sits at the gate with M1's 
 
 ## Fix
 
-M1 went to 100 fingers of 3.5 um, which frees gate capacitance, and back to eight MI fingers (2.6 mA) to give back the gm that the higher density costs. The second string is two units, Rf strings of 4, 5, 5 and 6 units hold gm*Rf at 48.5 to 52.6, Cgs' is a 21 um MIM, the 2.4 GHz coil is 6.0 nH and the VCAS MIM 5 pF. With the same trial wiring, at every corner:
+First M1 went to 100 fingers of 3.5 um, which frees gate capacitance, and back to eight MI fingers (2.6 mA) to give back the gm that the higher density costs, with a second string of two units, Rf strings of 4, 5, 5 and 6 units, a 21 um Cgs', a 6.0 nH coil and 5 pF on VCAS. With the same trial wiring the leaf schematics met every row, with the 2.4 GHz noise figure at 4.69 dB and S11 at -15.0 dB at slow_hot. Drawn and extracted, that core read 5.05 dB at slow_hot, because the extraction adds GATE to X (11 fF), RFOUT to X (28 fF) and X's own wiring (70 fF), which the trial left out.
 
-| leaf schematics and trial wiring | tt | slow_hot | slow_cold | fast_cold |
-| --- | --- | --- | --- | --- |
-| 1 GHz NF (dB) | 3.17 | 4.07 | 2.79 | 2.47 |
-| 2.4 GHz NF (dB) | 3.92 | 4.69 | 3.33 | 3.28 |
-| 2.4 GHz S11 (dB) | -23.6 | -15.0 | -18.6 | -14.7 |
-| 2.4 GHz gain (dB) | 18.2 | 19.4 | 18.7 | 16.9 |
-
-Supply current at tt rose to 3.3 mA. At the core current of the 5 um core (MI of six fingers) no width from 3.0 to 5.5 um and no coil from 4.0 to 7.0 nH kept the 2.4 GHz noise figure under 5.0 dB with S11 under -12 dB at slow_hot; seven fingers reached 4.9 dB at -13 dB, too close to the row for the extraction. Those runs are summarised in doc/design_review.rst.
+The sizing, which now carries that extracted wiring and M1's and MC's noise from the kit's one-finger runs, then picked the built core: M1 in 3.75 um fingers, MC of 20 fingers (70 um), Ro of six units, Rf strings of two and three units, a second string of four units, a 140 um band switch, a 21.4 um Cgs' and a 5.4 nH coil, still at eight MI fingers. Its nodal solution gives 4.67 dB at slow_hot at 2.4 GHz, and the leaf schematics with the same wiring 4.73 dB. At six and seven MI fingers no core of the sizing's search keeps the 2.4 GHz noise figure under the row with its 0.25 dB margin for extraction, so the supply current at tt stays near 3.3 mA.

@@ -5,12 +5,12 @@ from kit import box, ring_sides
 
 # DEVICES
 FINGERS = 100                 # M1, between one dummy finger at each end
-FINGER_W = 5.0
+FINGER_W = 3.5
 LENGTH = 0.15
 CASCODE_FINGERS = 40          # MC
 CASCODE_W = 3.5
 FEEDBACK_SIDE = 38.7          # Cfb
-SHUNT_SIDE = 20.0             # Cgs'
+SHUNT_SIDE = 21.0             # Cgs'
 SWITCH_FINGERS = 16           # band switch
 SWITCH_W = 7.5
 SECOND_SWITCH_FINGERS = 8     # xswf
@@ -21,24 +21,25 @@ COLUMN = 1.1  # GATE column along the left edge
 BAND = 8.2    # between the upper resistor row and the MIMs
 
 # RESISTOR ROWS
-# Two arrays of res_high_po units on one column grid: the lower row holds columns 0 to 17 and the upper
-# row columns 2 to 18, each with a dummy unit at both ends. A string is listed from its RFOUT end, a
+# Two arrays of res_high_po units on one column grid: the lower row holds columns 0 to 15 and the upper
+# row columns 1 to 15, each with a dummy unit at both ends. A string is listed from its RFOUT end, a
 # bottom head, and its heads alternate from unit to unit. It passes from the lower row to the upper
-# one from a top head to the bottom head above it. Its far end must be a top head.
-LOWER_COLUMNS = (0, 17)
-UPPER_COLUMNS = (2, 18)
+# one from a top head to the bottom head above it. An Rf string ends on a top head under the FB bus.
+# The second string stays in the upper row and ends on a bottom head, which climbs to xswf on met2.
+LOWER_COLUMNS = (0, 15)
+UPPER_COLUMNS = (1, 15)
 FEEDBACK = [  # Rf, four strings from RFOUT to FB
+    [(0, 9), (0, 8), (0, 7), (1, 7)],
     [(0, 5), (0, 4), (0, 3), (0, 2), (0, 1)],
-    [(0, 6), (0, 7), (0, 8), (0, 9), (0, 10)],
-    [(0, 12), (0, 13), (0, 14), (0, 15), (0, 16)],
-    [(0, 11)] + [(1, column) for column in range(11, 18)],
+    [(0, 10), (0, 11), (0, 12), (0, 13), (0, 14)],
+    [(0, 6)] + [(1, column) for column in range(6, 1, -1)],
 ]
-SECOND = [(1, 5), (1, 4), (1, 3)]                  # RFOUT to FBG3, then xswf to FB
-LOAD = [(1, column) for column in range(6, 11)]    # Ro, from RFOUT to VDD
-RFOUT_RISERS = [6, 11]        # from MC's drain band to the lower row
-UPPER_RISERS = [6]            # from the lower row's RFOUT heads to the upper row's
-VDD_DROPS = [7, 9]            # from Ro's top heads to the VDD line
-FEEDBACK_FEEDS = [1, 8]       # from the FB bus into Cfb's bottom plate
+SECOND = [(1, 9), (1, 8)]                          # RFOUT to FBG2, then xswf to FB
+LOAD = [(1, column) for column in range(10, 15)]   # Ro, from RFOUT to VDD
+RFOUT_RISERS = [6, 9]         # from MC's drain band to the lower row
+UPPER_RISERS = [10]           # from the lower row's RFOUT heads to the upper row's
+VDD_DROPS = [11, 13]          # from Ro's top heads to the VDD line
+FEEDBACK_FEEDS = [1, 5]       # from the FB bus into Cfb's bottom plate
 
 
 def via_strip(drawing, cell, strip, y1, y2):
@@ -56,7 +57,7 @@ def band_over(drawing, cell, shapes, y1, y2):
     return area
 
 
-def string_heads(string):
+def string_heads(string, end="top"):
     """The side by which each unit of a string is entered, checked against the grid."""
     sides = []
     side = "bottom"
@@ -64,7 +65,7 @@ def string_heads(string):
         sides.append(side)
         exit_side = "top" if side == "bottom" else "bottom"
         if index + 1 == len(string):
-            assert exit_side == "top", f"string {string} must end on a top head"
+            assert exit_side == end, f"string {string} must end on a {end} head"
             break
         next_row, next_column = string[index + 1]
         if next_row == row:
@@ -106,12 +107,20 @@ def draw(drawing):
     cascode_outline = cascode.cell.dbbox()
     switch_outline = switch.cell.dbbox()
     array_outline = [device.cell.dbbox() for device in arrays]
-    array_x = [0.3 - array_outline[0].left]
-    shared = arrays[0]["top"][UPPER_COLUMNS[0] - LOWER_COLUMNS[0]][1].center().x
-    array_x.append(array_x[0] + shared - arrays[1]["top"][0][1].center().x)
+    first = [LOWER_COLUMNS[0], UPPER_COLUMNS[0]]
+    heads = [device["top"][0][1].center().x for device in arrays]
+    pitch = arrays[0]["top"][1][1].center().x - heads[0]
+    origin = max(0.3 - outline.left + head - pitch * column
+                 for outline, head, column in zip(array_outline, heads, first))
+
+    def grid_x(column):
+        return origin + pitch * column
+
+    array_x = [grid_x(column) - head for column, head in zip(first, heads)]
     feedback_x = 0.3 - feedback_outline.left
     shunt_left = feedback_x + feedback_outline.right + 2.8
-    width = max(array_x[1] + array_outline[1].right, shunt_left + shunt_outline.width() + 2.0) + 0.3
+    width = max(max(x + outline.right for x, outline in zip(array_x, array_outline)),
+                shunt_left + shunt_outline.width() + 2.0) + 0.3
     row_x = width - row_outline.right - 0.94
     row_y = RAIL - row_outline.bottom + 0.3
 
@@ -179,8 +188,7 @@ def draw(drawing):
     # MC stands over M1, centred under the lower row's RFOUT heads, with its implant 0.4 um from M1's.
     # A shared ring side would put the two rows' tap contacts too close. MC's even strips are X and
     # its 20 inner strips RFOUT, which keeps RFOUT's junction the smaller one.
-    lower_heads = [array_x[0] + shape.center().x for _, shape in arrays[0]["bottom"]]
-    cascode_x = sum(lower_heads[column] for column in RFOUT_RISERS) / len(RFOUT_RISERS)
+    cascode_x = sum(grid_x(column) for column in RFOUT_RISERS) / len(RFOUT_RISERS)
     cascode = drawing.place(cell, cascode, cascode_x, row.bbox().top + 0.4 - cascode_outline.bottom)
     cascode_strips = [shape for _, shape in cascode["sd"]]
     cascode_middle = cascode.bbox().center().y
@@ -221,7 +229,6 @@ def draw(drawing):
     lower_y = cascode.bbox().top + 0.4 - array_outline[0].bottom
     upper_y = lower_y + array_outline[0].top + 0.4 - array_outline[1].bottom
     placed = [drawing.place(cell, arrays[0], array_x[0], lower_y), drawing.place(cell, arrays[1], array_x[1], upper_y)]
-    first = [LOWER_COLUMNS[0], UPPER_COLUMNS[0]]
 
     def head(row_index, column, side):
         return placed[row_index][side][column - first[row_index]][1]
@@ -231,9 +238,9 @@ def draw(drawing):
         drawing.rect(cell, "met1", box(left.left, left.bottom, right.right, left.top))
 
     # Strings
-    ends = {"rfout": [], "fb": [], "fbg3": []}
-    for string, far in [(string, "fb") for string in FEEDBACK] + [(SECOND, "fbg3")]:
-        sides = string_heads(string)
+    ends = {"rfout": [], "fb": [], "fbg2": []}
+    for string, far in [(string, "fb") for string in FEEDBACK] + [(SECOND, "fbg2")]:
+        sides = string_heads(string, "top" if far == "fb" else "bottom")
         ends["rfout"].append(string[0])
         ends[far].append(string[-1])
         for (row_index, column), side, (next_row, next_column) in zip(string, sides, string[1:]):
@@ -289,8 +296,7 @@ def draw(drawing):
     # upper row.
     fb_y = head(1, UPPER_COLUMNS[0], "top").center().y
     fb_columns = sorted(column for _, column in ends["fb"])
-    fb_bus = box(head(0, fb_columns[0], "top").center().x - 0.5, fb_y - 0.5,
-                 head(0, fb_columns[-1], "top").center().x + 0.5, fb_y + 0.5)
+    fb_bus = box(grid_x(fb_columns[0]) - 0.5, fb_y - 0.5, grid_x(fb_columns[-1]) + 0.5, fb_y + 0.5)
     for row_index, column in ends["fb"]:
         shape = head(row_index, column, "top")
         x = shape.center().x
@@ -298,7 +304,7 @@ def draw(drawing):
         drawing.rect(cell, "met3", box(x - 0.5, shape.bottom + 0.3, x + 0.5, fb_bus.top))
     drawing.rect(cell, "met3", fb_bus)
 
-    # Ring ties to VSS on the right side, under the spine below
+    # Ring ties to VSS on the right side, out to the spine below
     lower_tie = drawing.ring_tap(cell, placed[0], "right", "met3")
     upper_tie = drawing.ring_tap(cell, placed[1], "right", "met3")
 
@@ -309,17 +315,17 @@ def draw(drawing):
     vdd_line = (band_bottom + 0.1, band_bottom + 0.5)
     bandb_line = (band_bottom + 1.0, band_bottom + 1.6)
 
-    # xswf stands in the band over FBG3's head. Its even strips are FB, its odd strips FBG3.
-    fbg3 = head(*ends["fbg3"][0], "top")
+    # xswf stands in the band over FBG2's head. Its even strips are FB, its odd strips FBG2.
+    fbg2 = head(*ends["fbg2"][0], "bottom")
     second_outline = second.cell.dbbox()
-    second_x = fbg3.center().x + 1.4
+    second_x = fbg2.center().x + 1.4
     second = drawing.place(cell, second, second_x, band_bottom - second_outline.bottom)
     second_strips = [shape for _, shape in second["sd"]]
     second_middle = second.bbox().center().y
     second_fb = band_over(drawing, cell, second_strips[0::2], second_middle + 0.4, second_middle + 2.2)
-    second_fbg3 = band_over(drawing, cell, second_strips[1::2], second_middle - 2.2, second_middle - 0.4)
-    drawing.via(cell, "met1", "met2", box(fbg3.center().x - 0.4, fbg3.bottom + 0.3, fbg3.center().x + 0.4, fbg3.top - 0.3))
-    drawing.rect(cell, "met2", box(fbg3.center().x - 0.4, fbg3.bottom + 0.3, second_fbg3.left + 0.8, second_fbg3.top))
+    second_fbg2 = band_over(drawing, cell, second_strips[1::2], second_middle - 2.2, second_middle - 0.4)
+    drawing.via(cell, "met1", "met2", box(fbg2.center().x - 0.4, fbg2.bottom + 0.3, fbg2.center().x + 0.4, fbg2.top - 0.3))
+    drawing.rect(cell, "met2", box(fbg2.center().x - 0.4, fbg2.bottom + 0.3, second_fbg2.left + 0.8, second_fbg2.top))
 
     # Gate from BANDB, through a link right of the ring
     second_left, second_right = ring_sides(second)
@@ -342,7 +348,7 @@ def draw(drawing):
     drawing.via(cell, "met2", "met3", box(second_fb.left, second_fb.bottom, second_fb.right, second_fb.top))
     drawing.rect(cell, "met3", box(second_fb.left, second_fb.bottom, second_fb.right, feedback_bottom.bottom + 0.5))
     for column in FEEDBACK_FEEDS:
-        x = head(0, column, "top").center().x
+        x = grid_x(column)
         drawing.rect(cell, "met3", box(x - 0.5, fb_bus.bottom, x + 0.5, feedback_bottom.bottom + 0.5))
 
     # GATE
@@ -408,8 +414,10 @@ def draw(drawing):
     # VSS
     # The switch reaches the rail through a met3 spine along the right edge, down to M1's right ring
     # tap. The spine also ties the rings of both resistor rows.
-    spine = box(min(lower_tie.left, upper_tie.left), middle, width - 0.25, sink.top)
+    spine = box(width - 1.6, middle, width - 0.25, sink.top)
     drawing.rect(cell, "met3", spine)
+    for tie in (lower_tie, upper_tie):
+        drawing.rect(cell, "met3", box(tie.left, tie.bottom, spine.right, tie.top))
     drawing.via(cell, "met2", "met3", box(sink.right - 0.8, sink.bottom, sink.right, sink.top))
     drawing.rect(cell, "met3", box(sink.right - 0.8, sink.bottom, spine.right, sink.top))
 

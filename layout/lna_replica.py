@@ -8,13 +8,13 @@ HEIGHT = 72.5
 RAIL = 3.0
 
 # DEVICES
-FINGER_W = 5.0       # the core's M1 finger, at L = 0.15 um
-REPLICA_FINGERS = 5  # MR
-DIODE_FINGERS = 2    # MD
-CASCODE_W = 3.5      # MRC, the core's MC finger
-CASCODE_FINGERS = 2
-PAIR_W = 6.0         # each of the four A B B A quarters of the OTA pair, L = 1 um
-STAGE_FINGERS = 30   # MCS, 4 um at L = 0.18 um
+FINGER_W = 3.5        # the core's M1 finger, at L = 0.15 um
+REPLICA_FINGERS = 10  # MR
+DIODE_FINGERS = 2     # MD
+CASCODE_W = 3.5       # MRC, the core's MC finger
+CASCODE_FINGERS = 4
+PAIR_W = 6.0          # each of the four A B B A quarters of the OTA pair, L = 1 um
+STAGE_FINGERS = 30    # MCS, 4 um at L = 0.18 um
 FLIP = dict(rotation=180, mirror=True)  # mirrored left to right
 
 
@@ -133,27 +133,28 @@ def draw(drawing):
 
     # MRC
     # The cascode stands over MR's right half, 0.4 um above the row as MC stands above M1, so that
-    # VCAS meets both at one height. Its outer strips are XR and its middle strip DRAIN.
+    # VCAS meets both at one height. Its even strips are XR and its odd strips DRAIN.
     cascode = drawing.device("nfet", w=CASCODE_W, l=0.15, nf=CASCODE_FINGERS)
     outline = cascode.cell.dbbox()
     cascode_x = mr["sd"][-2][1].center().x
     mrc = drawing.place(cell, cascode, cascode_x, mr.bbox().top + 0.4 - outline.bottom)
     mrc_middle = mrc.bbox().center().y
     xr_strips = sd(mrc, 0)
-    drain_strip = sd(mrc, 1)[0]
+    drain_strips = sd(mrc, 1)
 
-    # XR from MR's drains up to MRC's outer strips
+    # XR from MR's drains up to MRC's even strips
     xr_bar = bus(drawing, cell, sd(mr, 1), row_y + 0.7)
     xr_top = bus(drawing, cell, xr_strips, mrc_middle - 0.8)
     for strip in xr_strips:
         x = strip.center().x
         drawing.rect(cell, "met2", box(x - 0.165, xr_bar.bottom, x + 0.165, xr_top.top))
 
-    # DRAIN from MRC's middle strip down to the line that runs under the row
+    # DRAIN from MRC's odd strips down to the line that runs under the row
     drain_y = (4.6, 5.2)
-    x = drain_strip.center().x
-    drawing.via(cell, "met1", "met3", box(x - 0.2, mrc_middle + 0.2, x + 0.2, mrc_middle + 1.2))
-    drawing.rect(cell, "met3", box(x - 0.3, drain_y[0], x + 0.3, mrc_middle + 1.2))
+    drain_bar = bus(drawing, cell, drain_strips, mrc_middle + 0.8)
+    x = drain_strips[0].center().x
+    drawing.via(cell, "met2", "met3", box(x - 0.3, drain_bar.bottom, x + 0.3, drain_bar.top))
+    drawing.rect(cell, "met3", box(x - 0.3, drain_y[0], x + 0.3, drain_bar.top))
     drain_x = x
 
     # VCAS on both gate pads, joined right of the ring, and out on met4 to the left edge
@@ -188,12 +189,12 @@ def draw(drawing):
     pair = drawing.device("nfet", w=PAIR_W, l=1, nf=1)
     pair_left, pair_right = ring_sides(pair)
     ota_y = 9.0
-    quad = common_centroid(drawing, cell, pair, 14.0, pair_right.left - pair_left.left, ota_y)
+    quad = common_centroid(drawing, cell, pair, 15.5, pair_right.left - pair_left.left, ota_y)
     ma_left, mb_left, mb_right, ma_right = quad
     quad_right = ma_right.bbox().right
 
     tail = bus(drawing, cell, [s for d in quad for s in sd(d, 0)], ota_y - 2.5, right=quad_right + 1.0)
-    mirror_x = 13.2
+    mirror_x = 14.7
     mirror_bus = bus(drawing, cell, sd(ma_left, 1) + sd(ma_right, 1), ota_y, left=mirror_x - 0.3)
     out_bus = bus(drawing, cell, sd(mb_left, 1) + sd(mb_right, 1), ota_y + 2.5)
 
@@ -369,9 +370,10 @@ def draw(drawing):
     drawing.rect(cell, "met3", box(bottom.left - 1.0, supply.bottom, bottom.left + 1.0, bottom.bottom + 1.0))
 
     # LOAD AND REFERENCE STRINGS
-    # Ten units in one row: a dummy, the load, the reference and a dummy. With four units a string
-    # both ends of each land on the bottom heads, so VDD climbs over its end unit on met2.
-    units = drawing.device("res2p85", l=8, nx=10)
+    # Eight units in one row: a dummy, the load of two, the reference of four and a dummy. Both strings
+    # have an even count, so both ends of each land on the bottom heads, and VDD climbs over its end
+    # unit on met2.
+    units = drawing.device("res2p85", l=8, nx=8)
     outline = units.cell.dbbox()
     units = drawing.place(cell, units, WIDTH - 0.5 - outline.right, 3.5 - outline.bottom)
     top = [shape for _, shape in units["top"]]
@@ -380,13 +382,12 @@ def draw(drawing):
     def link(heads, a, b):
         drawing.rect(cell, "met1", box(heads[a].left, heads[a].bottom, heads[b].right, heads[b].top))
 
-    for a, b in ((2, 3), (6, 7)):
-        link(foot, a, b)
-    for a, b in ((1, 2), (3, 4), (5, 6), (7, 8)):
+    link(foot, 4, 5)
+    for a, b in ((1, 2), (3, 4), (5, 6)):
         link(top, a, b)
 
     # dummy units, both heads on VSS, and the ring tie beside the first
-    for index in (0, 9):
+    for index in (0, 7):
         x = top[index].center().x
         for head in (top[index], foot[index]):
             drawing.via(cell, "met1", "met2", box(x - 0.7, head.bottom + 0.25, x + 0.7, head.top - 0.25))
@@ -395,7 +396,7 @@ def draw(drawing):
     drawing.rect(cell, "met2", box(tap.left, tap.bottom, top[0].center().x, tap.top))
 
     # VDD ends up into the bottom plate
-    for index in (1, 8):
+    for index in (1, 6):
         x = foot[index].center().x
         drawing.via(cell, "met1", "met2", box(x - 0.7, foot[index].bottom + 0.25, x + 0.7, foot[index].top - 0.25))
         drawing.rect(cell, "met2", box(x - 0.7, foot[index].bottom + 0.25, x + 0.7, top[index].top - 0.25))
@@ -403,10 +404,10 @@ def draw(drawing):
         drawing.rect(cell, "met3", box(x - 1.0, top[index].bottom + 0.25, x + 1.0, bottom.bottom + 1.0))
 
     # DRAIN and IREF ends
-    x = foot[4].center().x
+    x = foot[2].center().x
     drawing.via(cell, "met1", "met3", box(x - 1.0, drain_y[0], x + 1.0, drain_y[1]))
     drawing.rect(cell, "met3", box(drain_x - 0.3, drain_y[0], x + 1.0, drain_y[1]))
-    x = foot[5].center().x
+    x = foot[3].center().x
     drawing.via(cell, "met1", "met3", box(x - 1.0, drain_y[0], x + 1.0, drain_y[1]))
     drawing.rect(cell, "met3", box(x - 1.0, iref_y[0], x + 1.0, drain_y[1]))
     drawing.rect(cell, "met3", box(iref_left, iref_y[0], WIDTH, iref_y[1]))

@@ -3,11 +3,11 @@ import sys
 import kit
 from kit import abut, box, ring_sides
 
-IREF_FINGERS = 6       # MI, 12 um each at L = 1 um
+IREF_FINGERS = 8       # MI, 12 um each at L = 1 um
 CASCODE_UNITS = 2      # xpcas, units of ten 10 um fingers at L = 2 um beside SS in the top two rows
-DIODE_W = 1.4          # xmcb, L = 0.15 um
+DIODE_W = 1.05         # xmcb, L = 0.15 um
 DROP_L = 30            # xrcas, res_high_po of w = 0.69 um
-DECOUPLING_SIDE = 30   # xccas
+DECOUPLING_SIDE = 50   # xccas
 CLAMP_W = 1.0          # xecas, L = 0.15 um
 
 
@@ -389,7 +389,11 @@ def draw(drawing):
     x_hat = 93.4
 
     # MIRROR ROW WIRING
-    width = column_left + drawing.device("res0p69", l=DROP_L).cell.dbbox().height() + 0.6
+    # The column is 1 um wider than xccas, so that its plates clear the ENB riser at the column's left
+    # edge by the capm.2b and capm.11 spacings.
+    column_width = max(drawing.device("res0p69", l=DROP_L).cell.dbbox().height(),
+                       drawing.device("mim", w=DECOUPLING_SIDE, l=DECOUPLING_SIDE).cell.dbbox().width() + 1.0)
+    width = column_left + column_width + 0.6
     vss_rail = box(0, 0, width, 3.0)
     vdd_rail = box(0, 87.0, width, 90.0)
     vn_bar = gate_bar(drawing, cell, mb2 + [mb1], "top", 0.4)

@@ -342,11 +342,14 @@ def draw(drawing):
     drawing.rect(cell, "met1", box(body.left, vdd_line[0], body.right, body.top))
 
     # FB from xswf up into Cfb's bottom plate
+    # The met3 covers all of xswf and FBG2's climb from the FB bus up, because FBG2 otherwise couples
+    # to Cfb's top plate, and the model bench refuses a capacitance between GATE and the second string.
     feedback = drawing.place(cell, feedback, feedback_x, mim_bottom - feedback_outline.bottom, rotation=90)
     feedback_plate = feedback["top"][0][1]
     feedback_bottom = kit.shapes_on(drawing, feedback.cell, "met3")[0].transformed(feedback.trans)
     drawing.via(cell, "met2", "met3", box(second_fb.left, second_fb.bottom, second_fb.right, second_fb.top))
-    drawing.rect(cell, "met3", box(second_fb.left, second_fb.bottom, second_fb.right, feedback_bottom.bottom + 0.5))
+    cover_left = min(second_left.left, fbg2.center().x - 0.4)
+    drawing.rect(cell, "met3", box(cover_left, fb_bus.bottom, second_right.right, feedback_bottom.bottom + 0.5))
     for column in FEEDBACK_FEEDS:
         x = grid_x(column)
         drawing.rect(cell, "met3", box(x - 0.5, fb_bus.bottom, x + 0.5, feedback_bottom.bottom + 0.5))

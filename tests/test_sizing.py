@@ -621,13 +621,13 @@ def test_feedback_options_keep_the_fewest_units_for_each_value(params):
 
 def test_core_netlist_is_read():
     core = size.read_core(CORE)
-    assert abs(core["finger_w"] - 3.5e-6) < 1e-12 and core["nf"] == 100 and abs(core["l"] - 0.15e-6) < 1e-12
-    assert core["mc_fingers"] == 40 and abs(core["mc_finger_w"] - 3.5e-6) < 1e-12
+    assert abs(core["finger_w"] - 3.75e-6) < 1e-12 and core["nf"] == 100 and abs(core["l"] - 0.15e-6) < 1e-12
+    assert core["mc_fingers"] == 20 and abs(core["mc_finger_w"] - 3.5e-6) < 1e-12
     assert abs(core["mc_l"] - 0.15e-6) < 1e-12
-    assert core["ro_network"] == (8e-6, (1, 1, 1, 1, 1)) and core["rf_network"] == (8e-6, (4, 5, 5, 6))
-    assert core["rf_2g4_units"] == 2
-    assert abs(core["feedback_switch_w"] - 40e-6) < 1e-12 and abs(core["switch_w"] - 120e-6) < 1e-12
-    assert abs(core["cgs_area"] - 21e-6 ** 2) < 1e-15 and abs(core["cfb_area"] - 38.7e-6 ** 2) < 1e-15
+    assert core["ro_network"] == (8e-6, (1, 1, 1, 1, 1, 1)) and core["rf_network"] == (8e-6, (2, 3))
+    assert core["rf_2g4_units"] == 4
+    assert abs(core["feedback_switch_w"] - 40e-6) < 1e-12 and abs(core["switch_w"] - 140e-6) < 1e-12
+    assert abs(core["cgs_area"] - 21.4e-6 ** 2) < 1e-15 and abs(core["cfb_area"] - 38.7e-6 ** 2) < 1e-15
 
 
 def test_garbled_core_netlist_stops_with_one_line(tmp_path):
@@ -638,14 +638,14 @@ def test_garbled_core_netlist_stops_with_one_line(tmp_path):
         "no single MC": text.replace("xmc RFOUT VCAS X", "xmc RFOUT VDD X"),
         "'w=2.x5' is not a number": text.replace("xro3 VDD RFOUT VSS sky130_fd_pr__res_high_po w=2.85",
                                                  "xro3 VDD RFOUT VSS sky130_fd_pr__res_high_po w=2.x5"),
-        "Rf is not made of equal units": text.replace("xrfb3 FBB2 FBB3 VSS sky130_fd_pr__res_high_po w=2.85",
-                                                      "xrfb3 FBB2 FBB3 VSS sky130_fd_pr__res_high_po w=1.41"),
-        "Rf is not parallel strings of units": text.replace("xrfc4 FBC3 FBC4", "xrfc4 FBC2 FBC4"),
+        "Rf is not made of equal units": text.replace("xrfb3 FBB2 FB VSS sky130_fd_pr__res_high_po w=2.85",
+                                                      "xrfb3 FBB2 FB VSS sky130_fd_pr__res_high_po w=1.41"),
+        "Rf is not parallel strings of units": text.replace("xrfb2 FBB1 FBB2", "xrfb2 FBA1 FBB2"),
         "no Ro units between RFOUT and VDD": "".join(line + "\n" for line in text.splitlines()
                                                      if not line.startswith("xro")),
         "no single Cgs'": text.replace("xcgs GATE CSW", "xcgs GATE VSS"),
-        "no single second feedback string's pfet": text.replace("xswf FBG2 BANDB FB", "xswf FBG2 BANDB FBX"),
-        "M1 lacks 'nf'": text.replace("w=350 l=0.15 nf=100", "w=350 l=0.15"),
+        "no single second feedback string's pfet": text.replace("xswf FBG4 BANDB FB", "xswf FBG4 BANDB FBX"),
+        "M1 lacks 'nf'": text.replace("w=375 l=0.15 nf=100", "w=375 l=0.15"),
     }
     for message, garbled in cases.items():
         path = tmp_path / "lna_core.spice"
@@ -676,7 +676,7 @@ def test_bias_of_another_size_stops_the_sizing(tmp_path):
 
 
 def test_bench_coil_is_read_from_its_inductor_line(tmp_path):
-    assert math.isclose(size.read_coil(size.BENCH_2G4), 6.0e-9)
+    assert math.isclose(size.read_coil(size.BENCH_2G4), 5.4e-9)
     deck = tmp_path / "ac_2g4.sp"
     deck.write_text("lcoil coil_in coil_mid 5.2n\nrcoil coil_mid rfin 9.8\n")
     assert math.isclose(size.read_coil(deck), 5.2e-9)

@@ -4,43 +4,46 @@ heirloom-lna is a single-ended common-source low-noise amplifier with resistive 
 
 A plain mirror-biased stage drifts in gain and input match, because its inversion level and load drop move with temperature and supply. Here a beta-multiplier constant-gm bias sets gm to a multiple of 1/RB, where RB is built from the same res_high_po unit as the feedback resistor Rf and the load Ro. A scaled replica of the core, closed by a five-transistor OTA, sets the core's gate so that the core carries exactly 20 times the reference current at its own drain voltage. gm*Rf and gm*Ro are then resistor ratios, and so are the gain and the input resistance, from 1.62 to 1.98 V and -40 to 105 C. No trim is used.
 
-The second band reuses the core. The match at 1 GHz needs an added shunt capacitance Cgs' of 0.9 pF at the gate, which the 2.4 GHz match cannot carry, so Cgs' hangs from the gate through an nfet switch that BAND opens. The core runs at a higher inversion level than a 1 GHz design alone would need (100 fingers of 2.6 um at 2.6 mA), so that the gate and drain nodes leave room for the 2.4 GHz match.
+The second band reuses the core. The match at 1 GHz needs an added shunt capacitance Cgs' of 0.9 pF at the gate, which the 2.4 GHz match cannot carry, so Cgs' hangs from the gate through an nfet switch that BAND opens. With BAND high a pfet switch puts a second feedback string beside Rf, which gives the gate the real part that the 2.4 GHz match needs.
+
+M1 is cascoded. The cascode MC holds M1's drain (node X) near 0.3 V whatever RFOUT does, so M1's Cgd sees a Miller factor near 2 and carries nothing from RFOUT back to the gate. Without it the die was only conditionally stable with BAND high (Edwards-Sinsky mu of 0.57 to 0.64). The bias block sets MC's gate VCAS from a short nfet diode on a resistor drop, so VCAS follows MC's threshold and not VDD, and the replica carries a copy of MC, so that the replica and the core see the same Vds.
 
 ## Block diagram
 
 ```
           off chip                    lna (everything in this box)
- 50 ohm  14 nH or 4.7 nH, Q 8  +---------------------------------------------------------+
- EMF ---/\/\---mmm-------------+ RFIN --||-- GATE --+------------------------+            |
-                               |      Cblock        |   lna_core             |            |
-                               |      18.9 pF       |   M1 260/0.2 um,       +------------+--- RFOUT --- 150 fF
-                               |                    |   Ro, Rf + Cfb         |            |    (mixer)
-                               |                    +-- Cgs' 0.9 pF --+      |            |
-                               |                    |                 |      |            |
- BAND -------------------------+--> inverter -------|------------> switch    |            |
-                               |             Rbig   |               120 um   |            |
-                               |   lna_gate_bias --/\/\--+          to VSS                |
-                               |                 20 kohm |                                |
-                               |                       VBIAS = RGATE <-- lna_replica      |
-                               |                                  MR = M1/20, 20*Ro,      |
-                               |                                  5T OTA, pfet stage, MD  |
-                               |                                    ^ IREF 131 uA ^ ITAIL |
- EN ---------------------------+-------------------------------> lna_bias: beta multiplier|
- VDD, VSS ---------------------+                                  RB, start-up, enable    |
-                               +---------------------------------------------------------+
+ 50 ohm  14 nH or 5.4 nH, Q 8  +-----------------------------------------------------------+
+ EMF ---/\/\---mmm-------------+ RFIN --||-- GATE --+--------------------------+            |
+                               |      Cblock        |   lna_core               |            |
+                               |      18.9 pF       |   M1 375/0.15 um         |            |
+                               |                    |   MC 70/0.15 um on VCAS  +------------+--- RFOUT --- 150 fF
+                               |                    |   Ro, Rf + Cfb,          |            |    (mixer)
+                               |                    |   second Rf via pfet     |            |
+                               |                    +-- Cgs' 0.92 pF --+       |            |
+ BAND -------------------------+--> inverter -------|------------> switch     |            |
+                               |             Rbig   |               140 um    |            |
+                               |   lna_gate_bias --/\/\--+                               |
+                               |                 20 kohm |                     VCAS        |
+                               |                       VBIAS = RGATE <-- lna_replica  ^    |
+                               |                                  MR = M1/10, MRC,    |    |
+                               |                                  5T OTA, pfet stage, MD   |
+                               |                                    ^ IREF  ^ ITAIL   |    |
+ EN ---------------------------+-------------------------------> lna_bias: beta multiplier, |
+ VDD, VSS ---------------------+                                  RB, start-up, enable, VCAS|
+                               +-----------------------------------------------------------+
 ```
 
 | Block | File | Contents |
 |---|---|---|
-| lna_core | spice/lna_core.spice | M1 (100 fingers of 2.6 um, L 0.2 um, 2.6 mA), Ro of five res_high_po units in parallel (211 ohm), Rf of twelve units (1.41 kohm) behind a 3 pF MIM, Cgs' (0.9 pF MIM) through the band switch (120 um nfet) to VSS, and the two-device inverter that drives the switch from BAND |
-| lna_bias | spice/lna_bias.spice | Cascoded beta multiplier (MB1 60/1 um, K = 8, RB one unit), start-up kick, enable, IREF sink (MI 96/1 um, 1.6 times IB) and ITAIL sink |
-| lna_replica | spice/lna_replica.spice | MR (5 fingers of M1), 20*Ro load, reference resistor, nfet-pair OTA with 5.2 pF compensation, pfet stage, diode MD, VBIAS clamp |
+| lna_core | spice/lna_core.spice | M1 (100 fingers of 3.75 um, L 0.15 um, 2.6 mA) on node X, the cascode MC (20 fingers of 3.5 um, L 0.15 um) from X to RFOUT with its gate on VCAS, Ro of six res_high_po units in parallel (176 ohm), Rf of strings of two and three units (1.27 kohm) behind a 3 pF MIM, a second string of four units through a 40 um pfet switch (on with BAND high), Cgs' (0.92 pF MIM) through the band switch (140 um nfet) to VSS, and the two-device inverter that drives both switches from BAND |
+| lna_bias | spice/lna_bias.spice | Cascoded beta multiplier (MB1 60/1 um, K = 8, RB one unit), start-up kick, enable, IREF sink (MI 96/1 um, 1.6 times IB), ITAIL sink, and VCAS: a 20 uA pfet mirror into a 1.05/0.15 um nfet diode on a 15 kohm drop, a 5 pF MIM and a clamp for EN low |
+| lna_replica | spice/lna_replica.spice | MR (10 fingers of M1) under MRC (2 fingers of MC) on VCAS, a load of two units, the reference resistor, nfet-pair OTA with 5.2 pF compensation, pfet stage, diode MD, VBIAS clamp |
 | lna_gate_bias | spice/lna_gate_bias.spice | Cblock (18.9 pF MIM, bottom plate on RFIN) and Rbig (20 kohm res_high_po) |
 | lna | spice/lna.spice | The four blocks, joined |
 
 Every block is a SPICE subcircuit on sky130_fd_pr nfet_01v8, pfet_01v8, res_high_po and cap_mim_m3_1, with junction areas on every MOSFET. The resistor unit is res_high_po of w = 2.85 um and l = 8 um (1.05 kohm at tt). The inversion coefficient is EKV's, IC = ID / (2 n mu Cox Ut^2 W/L), and the sizing follows S. Bourdel et al., "A gm/ID Design Methodology for 28 nm FD-SOI CMOS Resistive Feedback LNAs", IEEE ICECS 2021, sections II to IV.
 
-M1, MR and MD are at L = 0.2 um rather than the kit's shortest 0.15 um. At this density gm/ID of the 0.15 um device rises with Vds, and gm*Rf moved 5.1 % over the supply range at fast_cold, past the 5 % of the supply_gm_tracking row (doc/notes/core-supply-tracking-short-channel.md).
+M1, MR and MD are at the kit's shortest L of 0.15 um, which gives the lowest channel noise per gm in the kit's one-finger .noise runs. Before the cascode the 0.15 um device moved gm*Rf by 5.1 % over supply at fast_cold, because its gm/ID rose with Vds (doc/notes/core-supply-tracking-short-channel.md). The cascode now holds M1's Vds, and gm*Rf moves 1.1 % over supply at fast_cold on the leaf schematics (vdd_sweep).
 
 ## Interface
 
@@ -159,9 +162,9 @@ Two expectations of the second band's plan are not met, though every row is. The
 
 ## Sizing
 
-sizing/size.py fits EKV's slope factor, specific current, threshold and Early voltage of nfet_01v8 at each corner (sizing/fit.py, from ngspice sweeps), reads gm/ID of M1 from the kit's sweeps of 100-finger devices at each finger width and length, and solves the beta multiplier of lna_bias from the kit's transistors at each corner. At each candidate finger width and whole-finger bias current it solves gain, S11 and noise figure in both bands at every corner: at 1 GHz with Cgs' in series with the switch's on resistance and the 14 nH coil, at 2.4 GHz with Cgs' in series with the switch's off capacitance and the 2.4 GHz coil, with the RFIN node and the extracted wiring of GATE and RFOUT. It picks the least current whose worst-corner 2.4 GHz gain clears 15 dB by a margin measured against transistor runs, with gm*Rf within 47 to 53 at every corner and the noise figure, S11 and supply current within their targets. `make sizing` prints the pick and then the built core of spice/lna_core.spice with the same per-corner tables and constraints.
+sizing/fit.py fits EKV's slope factor, specific current, threshold and Early voltage of nfet_01v8 at each corner from ngspice sweeps, tables M1 at its cascoded Vds on 3 to 5 um fingers at L = 0.15 um and MC with its source on X, solves the beta multiplier and VCAS of lna_bias from the kit's transistors, and runs .noise on one finger of M1 and of MC at each density and corner, so the channel noise comes from the kit and not from a fixed factor. It writes sizing/nfet_params.json, which CI rebuilds and compares.
 
-The pick and the built core share the current (2.63 mA, MI of eight fingers), Ro (five units), the bias, L = 0.2 um and Cgs' (0.93 against 0.90 pF). They differ where the sizing's tie-break among cores of equal current, the largest worst-corner 2.4 GHz gain, prefers the narrowest finger: the pick has 2.0 um fingers, Rf of six units and a 132 um switch, the built core 2.6 um fingers, Rf of twelve units and a 120 um switch. The built core was set by runs of the whole lna on transistors before the sizing's bias and noise models were measured against them, and it meets every one of the sizing's constraints (`make sizing`, "all met"). The 2.4 GHz coil was re-centred on the extracted layout at 4.7 nH, where the nodal solution gives 5.0 nH for the built core (doc/notes/band-sizing-first-pick.md).
+sizing/size.py solves the nodes RFIN, GATE, X, RFOUT and FB in both bands at every corner, with the extracted wiring of the drawn lna, Rf and the second string as ladders of resistor units and the noise of every part. Rows are held with margins for extraction and mismatch. The targets then follow in order: S11 at -14 dB in both bands, a worst 2.4 GHz gain of 15.8 dB, gm*Rf within 47 to 53, a worst 1 GHz noise figure of 4.1 dB and 2.6 mA at tt. A target that no core of the search meets together with the rows and the targets before it is set aside and printed with the best figure reached. The pick is the least current that meets the rest, then the lowest worst 1 GHz noise figure, then the largest worst 2.4 GHz gain. `make sizing` (sizing/report.py) prints the pick beside the built core of spice/lna_core.spice, with MI from spice/lna_bias.spice and the coil from benches/ac_2g4.sp, and the nodal noise figure beside that of the leaf schematics run live in ngspice (sizing/lna_leaf.sp), which agree within 0.15 dB. The pick is the built core in every size. Two targets are out of reach: the worst 1 GHz noise figure (4.08 dB nodal, 4.33 dB with the margin) and the supply current (3.29 mA), because below eight MI fingers no core keeps the 2.4 GHz noise figure under its row with the wiring of the drawn pad and gate (doc/notes/cascode-2g4-wiring.md).
 
 ## Running it
 
@@ -192,29 +195,33 @@ Benches are plain ngspice decks in benches/. They drive RFIN from 50 ohm through
 | Bench | Prints | Method | Netlist |
 |---|---|---|---|
 | ac | gain_db, gain_100m_db, s11_db, zin_re_min_ohm, zout_re_min_ohm | BAND low, 14 nH; AC, 10 MHz to 20 GHz, then a test current into RFOUT | extracted |
-| ac_2g4 | gain_db, s11_db, zin_re_min_ohm, zout_re_min_ohm | BAND high, 4.7 nH; the same at 2.4 GHz | extracted |
+| ac_2g4 | gain_db, s11_db, zin_re_min_ohm, zout_re_min_ohm | BAND high, 5.4 nH; the same at 2.4 GHz | extracted |
 | noise | nf_db | BAND low; .noise at 1 GHz against a 290 K source | extracted |
 | noise_2g4 | nf_db | BAND high; .noise at 2.4 GHz against a 290 K source | extracted |
 | band | band_settle_us, settle_rise_us, settle_fall_us, step_rise_mv, step_fall_mv | 62 us transient from the operating point, BAND up at 2 us and down at 32 us with 1 ns edges | extracted |
 | poly_noise | rf_unit_share | .noise, share of one Rf unit | leaf schematics |
-| supply | idd_ma, idd_off_ua, settle_us, bias_start_us | 105 us transient from all-zero: 10 us ramp of VDD and EN, EN low from 60 to 65 us, references from the operating point | extracted |
+| noise_split | nf_db and each part's share of the source's noise (M1, its flicker part, MC, coil, Rf, Ro, band switch, Rbig, the rest) | BAND low; .noise at 1 GHz, for the datasheet; no row reads it | leaf schematics |
+| stability | mu_1g, mu_2g4, s12_1g_db, s12_2g4_db | sp analysis of the two-port from the pad to RFOUT, 50 ohm ports, DC block at port 2, 100 MHz to 20 GHz, in both bands | extracted |
+| mixer_loads | zin_re_min_1g_ohm, zin_re_min_2g4_ohm | The mixer as 1, 3 or 10 nH in series with 50 fF, 150 fF or 1 pF, least real part into the pad from 100 MHz to 20 GHz, in both bands with their coils | extracted |
+| supply | idd_ma, idd_off_ua, settle_us, bias_start_us, vcas_settle_us | 105 us transient from all-zero: 10 us ramp of VDD and EN, EN low from 60 to 65 us, references from the operating point | extracted |
 | loop | pm_deg, ugf_mhz, dc_gain_db | Voltage and current injection at the VBIAS to RGATE break | leaf schematics |
 | vdd_sweep | i_core_dev_pct, gm_rf_dev_pct | VDD rests at 1.62 V, then walks to 1.98 V in 100 us; worst change against the corner's own supply | leaf schematics |
 | function | gain_db | 30 ns transient of a -40 dBm tone from the operating point, DFT over the last 10 cycles | extracted |
 | twotone | iip3_dbm | 980 and 1020 MHz at -30 dBm each, benches/iip3.py on the last 50 ns | extracted |
-| twotone_2g4 | iip3_dbm | BAND high, 4.7 nH; 2380 and 2420 MHz at -30 dBm each, the same post script | extracted |
-| replica_op | ota_margin_mv, itail_pct, d_err_mv, i_core_ma | lna_bias and lna_replica with the core, operating point from a transient | leaf schematics |
+| twotone_2g4 | iip3_dbm | BAND high, 5.4 nH; 2380 and 2420 MHz at -30 dBm each, the same post script | extracted |
+| replica_op | ota_margin_mv, itail_pct, d_err_mv, i_core_ma, m1_margin_mv, mc_margin_mv | lna_bias and lna_replica with the core, operating point from a transient | leaf schematics |
 | bias_op | iref_off_ua, start_us | lna_bias alone | schematic |
 | model | gain_err_db, gain_2g4_err_db, gain_db, gain_2g4_db, transistor_gain_db, transistor_gain_2g4_db, gm_rf, the model's parameters | benches/model/model.sh: block runs, parameters, model/lna.sv in Icarus with a 1 GHz tone, then BAND high and a 2.4 GHz tone, the ac and ac_2g4 decks | model, leaf schematics, extracted |
 
-The supply and band benches print 1000 us when the transient ends off the operating point, or when the operating point has less than half the design drop across the reference resistor or across Ro. The planted faults in tests/faults/ are slips in the circuit or the layout:
+The supply and band benches print 1000 us when the transient ends off the operating point (in the supply bench RFOUT, the bias current or VCAS), or when the operating point has less than half the design drop across the reference resistor or across Ro. The planted faults in tests/faults/ are slips in the circuit or the layout:
 
 | Fault | Slip | Caught by |
 |---|---|---|
 | startup_cut | start-up kick of the beta multiplier removed, in spice/ and in the drawn bias block | row settle, signoff/lna.toml |
 | ota_tail_open | OTA tail left open between bias and replica, in spice/ and in the drawn top cell | row settle, signoff/lna.toml |
 | band_inverted | band switch driven by BAND instead of its inverse, in spice/ and in the drawn core | row s11 (1 GHz) at three of the four corners (-8.2 dB at worst), signoff/lna.toml |
-| replica_finger_short | MR drawn with four of M1's fingers instead of five, in spice/ and in the drawn replica block | row gm_rf at slow_hot and slow_cold (57.2 at worst), signoff/lna.toml |
+| replica_finger_short | MR drawn with eight of M1's fingers instead of ten, in spice/ and in the drawn replica block | row gm_rf, signoff/lna.toml |
+| vcas_drop_bypassed | the VCAS diode's source on VSS instead of on its resistor drop, in spice/ and in the drawn bias block, so M1 leaves saturation | row core_headroom, signoff/lna.toml |
 | bias_pins_swapped | IREF and ITAIL swapped where the top cell's wires meet the bias block | lvs, signoff/lna_drawn.toml |
 
 Each circuit fault redraws the GDS in its build step (`make layout`), because the benches simulate the extracted lna. The design review and the test behind each of its findings are in doc/design_review.rst, and the design failures met so far are in doc/notes/.

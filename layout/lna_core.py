@@ -5,14 +5,14 @@ from kit import box, ring_sides
 
 # DEVICES
 FINGERS = 100                 # M1, between one dummy finger at each end
-FINGER_W = 3.5
+FINGER_W = 3.75
 LENGTH = 0.15
-CASCODE_FINGERS = 40          # MC
+CASCODE_FINGERS = 20          # MC
 CASCODE_W = 3.5
 FEEDBACK_SIDE = 38.7          # Cfb
-SHUNT_SIDE = 21.0             # Cgs'
+SHUNT_SIDE = 21.4             # Cgs'
 SWITCH_FINGERS = 16           # band switch
-SWITCH_W = 7.5
+SWITCH_W = 8.75
 SECOND_SWITCH_FINGERS = 8     # xswf
 SECOND_SWITCH_W = 5.0
 
@@ -21,25 +21,27 @@ COLUMN = 1.1  # GATE column along the left edge
 BAND = 8.2    # between the upper resistor row and the MIMs
 
 # RESISTOR ROWS
-# Two arrays of res_high_po units on one column grid: the lower row holds columns 0 to 15 and the upper
-# row columns 1 to 15, each with a dummy unit at both ends. A string is listed from its RFOUT end, a
+# Two arrays of res_high_po units on one column grid: the lower row holds columns 9 to 14 and the upper
+# row columns 2 to 14, each with a dummy unit at both ends. A string is listed from its RFOUT end, a
 # bottom head, and its heads alternate from unit to unit. It passes from the lower row to the upper
 # one from a top head to the bottom head above it. An Rf string ends on a top head under the FB bus.
 # The second string stays in the upper row and ends on a bottom head, which climbs to xswf on met2.
-LOWER_COLUMNS = (0, 15)
-UPPER_COLUMNS = (1, 15)
-FEEDBACK = [  # Rf, four strings from RFOUT to FB
-    [(0, 9), (0, 8), (0, 7), (1, 7)],
-    [(0, 5), (0, 4), (0, 3), (0, 2), (0, 1)],
-    [(0, 10), (0, 11), (0, 12), (0, 13), (0, 14)],
-    [(0, 6)] + [(1, column) for column in range(6, 1, -1)],
+LOWER_COLUMNS = (9, 14)
+UPPER_COLUMNS = (2, 14)
+FEEDBACK = [  # Rf, two strings from RFOUT to FB
+    [(0, 13), (1, 13)],
+    [(0, 12), (0, 11), (0, 10)],
 ]
-SECOND = [(1, 9), (1, 8)]                          # RFOUT to FBG2, then xswf to FB
-LOAD = [(1, column) for column in range(10, 15)]   # Ro, from RFOUT to VDD
-RFOUT_RISERS = [6, 9]         # from MC's drain band to the lower row
-UPPER_RISERS = [10]           # from the lower row's RFOUT heads to the upper row's
-VDD_DROPS = [11, 13]          # from Ro's top heads to the VDD line
-FEEDBACK_FEEDS = [1, 5]       # from the FB bus into Cfb's bottom plate
+SECOND = [(1, column) for column in range(6, 2, -1)]   # RFOUT to FBG4, then xswf to FB
+LOAD = [(1, column) for column in range(7, 13)]        # Ro, from RFOUT to VDD
+RFOUT_RISERS = [12, 13]       # from MC's drain band to the lower row
+UPPER_RISERS = [12]           # from the lower row's RFOUT heads to the upper row's
+VDD_DROPS = [8, 11]           # from Ro's top heads to the VDD line
+FEEDBACK_FEEDS = [8, 9]       # from the FB bus into Cfb's bottom plate
+
+# The model bench refuses a capacitance between GATE and the second string, so the string's heads keep
+# this far from the GATE column, beyond Magic's 8 um coupling halo.
+STRING_CLEARANCE = 10.0
 
 
 def via_strip(drawing, cell, strip, y1, y2):
@@ -110,8 +112,10 @@ def draw(drawing):
     first = [LOWER_COLUMNS[0], UPPER_COLUMNS[0]]
     heads = [device["top"][0][1].center().x for device in arrays]
     pitch = arrays[0]["top"][1][1].center().x - heads[0]
-    origin = max(0.3 - outline.left + head - pitch * column
-                 for outline, head, column in zip(array_outline, heads, first))
+    head_half = arrays[1]["top"][0][1].width() / 2
+    origin = max([0.3 - outline.left + head - pitch * column
+                  for outline, head, column in zip(array_outline, heads, first)]
+                 + [COLUMN + STRING_CLEARANCE + head_half - pitch * min(column for _, column in SECOND)])
 
     def grid_x(column):
         return origin + pitch * column
@@ -187,7 +191,7 @@ def draw(drawing):
     # CASCODE
     # MC stands over M1, centred under the lower row's RFOUT heads, with its implant 0.4 um from M1's.
     # A shared ring side would put the two rows' tap contacts too close. MC's even strips are X and
-    # its 20 inner strips RFOUT, which keeps RFOUT's junction the smaller one.
+    # its 10 inner strips RFOUT, which keeps RFOUT's junction the smaller one.
     cascode_x = sum(grid_x(column) for column in RFOUT_RISERS) / len(RFOUT_RISERS)
     cascode = drawing.place(cell, cascode, cascode_x, row.bbox().top + 0.4 - cascode_outline.bottom)
     cascode_strips = [shape for _, shape in cascode["sd"]]
@@ -238,8 +242,8 @@ def draw(drawing):
         drawing.rect(cell, "met1", box(left.left, left.bottom, right.right, left.top))
 
     # Strings
-    ends = {"rfout": [], "fb": [], "fbg2": []}
-    for string, far in [(string, "fb") for string in FEEDBACK] + [(SECOND, "fbg2")]:
+    ends = {"rfout": [], "fb": [], "fbg4": []}
+    for string, far in [(string, "fb") for string in FEEDBACK] + [(SECOND, "fbg4")]:
         sides = string_heads(string, "top" if far == "fb" else "bottom")
         ends["rfout"].append(string[0])
         ends[far].append(string[-1])
@@ -295,7 +299,7 @@ def draw(drawing):
     # A met3 bus over the upper row's top heads takes every FB end, the lower row's by a climb over the
     # upper row.
     fb_y = head(1, UPPER_COLUMNS[0], "top").center().y
-    fb_columns = sorted(column for _, column in ends["fb"])
+    fb_columns = sorted([column for _, column in ends["fb"]] + FEEDBACK_FEEDS)
     fb_bus = box(grid_x(fb_columns[0]) - 0.5, fb_y - 0.5, grid_x(fb_columns[-1]) + 0.5, fb_y + 0.5)
     for row_index, column in ends["fb"]:
         shape = head(row_index, column, "top")
@@ -315,17 +319,17 @@ def draw(drawing):
     vdd_line = (band_bottom + 0.1, band_bottom + 0.5)
     bandb_line = (band_bottom + 1.0, band_bottom + 1.6)
 
-    # xswf stands in the band over FBG2's head. Its even strips are FB, its odd strips FBG2.
-    fbg2 = head(*ends["fbg2"][0], "bottom")
+    # xswf stands in the band over FBG4's head. Its even strips are FB, its odd strips FBG4.
+    fbg4 = head(*ends["fbg4"][0], "bottom")
     second_outline = second.cell.dbbox()
-    second_x = fbg2.center().x + 1.4
+    second_x = fbg4.center().x + 1.4
     second = drawing.place(cell, second, second_x, band_bottom - second_outline.bottom)
     second_strips = [shape for _, shape in second["sd"]]
     second_middle = second.bbox().center().y
     second_fb = band_over(drawing, cell, second_strips[0::2], second_middle + 0.4, second_middle + 2.2)
-    second_fbg2 = band_over(drawing, cell, second_strips[1::2], second_middle - 2.2, second_middle - 0.4)
-    drawing.via(cell, "met1", "met2", box(fbg2.center().x - 0.4, fbg2.bottom + 0.3, fbg2.center().x + 0.4, fbg2.top - 0.3))
-    drawing.rect(cell, "met2", box(fbg2.center().x - 0.4, fbg2.bottom + 0.3, second_fbg2.left + 0.8, second_fbg2.top))
+    second_fbg4 = band_over(drawing, cell, second_strips[1::2], second_middle - 2.2, second_middle - 0.4)
+    drawing.via(cell, "met1", "met2", box(fbg4.center().x - 0.4, fbg4.bottom + 0.3, fbg4.center().x + 0.4, fbg4.top - 0.3))
+    drawing.rect(cell, "met2", box(fbg4.center().x - 0.4, fbg4.bottom + 0.3, second_fbg4.left + 0.8, second_fbg4.top))
 
     # Gate from BANDB, through a link right of the ring
     second_left, second_right = ring_sides(second)
@@ -342,13 +346,13 @@ def draw(drawing):
     drawing.rect(cell, "met1", box(body.left, vdd_line[0], body.right, body.top))
 
     # FB from xswf up into Cfb's bottom plate
-    # The met3 covers all of xswf and FBG2's climb from the FB bus up, because FBG2 otherwise couples
+    # The met3 covers all of xswf and FBG4's climb from the FB bus up, because the string otherwise couples
     # to Cfb's top plate, and the model bench refuses a capacitance between GATE and the second string.
     feedback = drawing.place(cell, feedback, feedback_x, mim_bottom - feedback_outline.bottom, rotation=90)
     feedback_plate = feedback["top"][0][1]
     feedback_bottom = kit.shapes_on(drawing, feedback.cell, "met3")[0].transformed(feedback.trans)
     drawing.via(cell, "met2", "met3", box(second_fb.left, second_fb.bottom, second_fb.right, second_fb.top))
-    cover_left = min(second_left.left, fbg2.center().x - 0.4)
+    cover_left = min(second_left.left, fbg4.center().x - 0.4)
     drawing.rect(cell, "met3", box(cover_left, fb_bus.bottom, second_right.right, feedback_bottom.bottom + 0.5))
     for column in FEEDBACK_FEEDS:
         x = grid_x(column)

@@ -8,11 +8,11 @@ HEIGHT = 72.5
 RAIL = 3.0
 
 # DEVICES
-FINGER_W = 3.5        # the core's M1 finger, at L = 0.15 um
+FINGER_W = 3.75       # the core's M1 finger, at L = 0.15 um
 REPLICA_FINGERS = 10  # MR
 DIODE_FINGERS = 2     # MD
 CASCODE_W = 3.5       # MRC, the core's MC finger
-CASCODE_FINGERS = 4
+CASCODE_FINGERS = 2
 PAIR_W = 6.0          # each of the four A B B A quarters of the OTA pair, L = 1 um
 STAGE_FINGERS = 30    # MCS, 4 um at L = 0.18 um
 FLIP = dict(rotation=180, mirror=True)  # mirrored left to right

@@ -162,6 +162,28 @@ class Drawing:
             self.devices[name] = Device(kind, cell, terminals(self, kind, cell))
         return self.devices[name]
 
+    def trimmed(self, device, name, keep):
+        """A copy of a MOSFET whose listed source/drain strips keep their met1, and the mcons under it,
+        only between two heights of the device's frame (strip index to (y1, y2))."""
+        cell = self.layout.create_cell(name)
+        cell.copy_tree(device.cell)
+        met1 = cell.shapes(self.layer("met1"))
+        mcon = cell.shapes(self.layer("mcon"))
+        for index, (y1, y2) in keep.items():
+            strip = device["sd"][index][1]
+            for shape in [shape for shape in met1.each_overlapping(strip) if shape.dbox == strip]:
+                met1.erase(shape)
+            met1.insert(box(strip.left, y1, strip.right, y2))
+            # met1 must pass each kept mcon's ends by 0.06 um
+            cuts = list(mcon.each_overlapping(strip))
+            outside = [shape for shape in cuts
+                       if shape.dbox.bottom < y1 + 0.06 - 1e-6 or shape.dbox.top > y2 - 0.06 + 1e-6]
+            if len(outside) == len(cuts):
+                raise ValueError(f"strip {index} of {device.cell.name} keeps no mcon between {y1} and {y2}")
+            for shape in outside:
+                mcon.erase(shape)
+        return Device(device.kind, cell, terminals(self, device.kind, cell))
+
 
 def write_block(draw, path=None):
     """Draws one block alone and writes its GDS, by default build/layout/CELL.gds."""

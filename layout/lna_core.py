@@ -85,6 +85,20 @@ def draw(drawing):
 
     row = drawing.device("nfet", w=FINGER_W, l=LENGTH, nf=FINGERS + 2)
     cascode = drawing.device("nfet", w=CASCODE_W, l=LENGTH, nf=CASCODE_FINGERS)
+
+    # X's strips keep met1 only around their via bands (M1's drains in the upper half, MC's sources at
+    # the bottom), and MC's drains keep theirs at the top. Met1 along the whole finger gave X about
+    # 30 fF more to VSS and 8 fF more to RFOUT. The li carries each finger's current to its band.
+    half = FINGER_W / 2
+    drain_y = (0.45, 1.05)
+    row = drawing.trimmed(row, "lna_core_m1",
+                          {index: (drain_y[0] - 0.1, drain_y[1] + 0.1) for index in range(2, FINGERS + 1, 2)})
+    cascode_half = CASCODE_W / 2
+    x_y = (-cascode_half + 0.3, -cascode_half + 0.75)
+    rfout_y = (cascode_half - 0.75, cascode_half - 0.3)
+    keep = {index: (-cascode_half, x_y[1] + 0.1) if index % 2 == 0 else (rfout_y[0] - 0.1, cascode_half)
+            for index in range(CASCODE_FINGERS + 1)}
+    cascode = drawing.trimmed(cascode, "lna_core_mc", keep)
     arrays = [drawing.device("res2p85", l=8, nx=last - first + 1) for first, last in (LOWER_COLUMNS, UPPER_COLUMNS)]
     feedback = drawing.device("mim", w=FEEDBACK_SIDE, l=FEEDBACK_SIDE)
     shunt = drawing.device("mim", w=SHUNT_SIDE, l=SHUNT_SIDE)
@@ -137,14 +151,13 @@ def draw(drawing):
     diffusion = kit.shapes_on(drawing, row.cell, "diff")[0].transformed(row.trans)
     pins["ROW"] = (None, diffusion)
     middle = diffusion.center().y
-    half = FINGER_W / 2
 
     # Odd strips are sources, even strips drains, and strips 0, 1, 101 and 102 belong to the dummies.
-    # The drain band (X) keeps to the top half and the source band to the bottom.
+    # The drain band (X) lies in the upper half and the source band at the foot of the fingers.
     drains = strips[2:FINGERS + 1:2]
     sources = [strips[0]] + strips[1:FINGERS + 2:2] + [strips[-1]]
-    drain_band = band_over(drawing, cell, drains, middle + 0.5, middle + half - 0.3)
-    source_y = (middle - half + 0.3, middle - 0.5)
+    drain_band = band_over(drawing, cell, drains, middle + drain_y[0], middle + drain_y[1])
+    source_y = (middle - half + 0.3, middle - half + 0.9)
     for strip in sources:
         via_strip(drawing, cell, strip, *source_y)
 
@@ -196,16 +209,15 @@ def draw(drawing):
     cascode = drawing.place(cell, cascode, cascode_x, row.bbox().top + 0.4 - cascode_outline.bottom)
     cascode_strips = [shape for _, shape in cascode["sd"]]
     cascode_middle = cascode.bbox().center().y
-    cascode_half = CASCODE_W / 2
     x_sources = cascode_strips[0::2]
     cascode_drains = cascode_strips[1::2]
-    x_top = band_over(drawing, cell, x_sources, cascode_middle - cascode_half + 0.3, cascode_middle - 0.4)
-    rfout_band = band_over(drawing, cell, cascode_drains, cascode_middle + 0.4, cascode_middle + cascode_half - 0.3)
+    x_top = band_over(drawing, cell, x_sources, cascode_middle + x_y[0], cascode_middle + x_y[1])
+    rfout_band = band_over(drawing, cell, cascode_drains, cascode_middle + rfout_y[0], cascode_middle + rfout_y[1])
 
-    # X from M1's drain band up to MC's sources, on every fourth of them
-    for strip in x_sources[1::4]:
-        x = strip.center().x
-        drawing.rect(cell, "met2", box(x - 0.5, drain_band.bottom, x + 0.5, x_top.top))
+    # X from M1's drain band up to MC's sources, in one riser between the columns of the RFOUT risers
+    middle_strips = x_sources[len(x_sources) // 2 - 1:len(x_sources) // 2 + 2]
+    drawing.rect(cell, "met2", box(middle_strips[0].center().x - 0.165, drain_band.bottom,
+                                   middle_strips[-1].center().x + 0.165, x_top.top))
 
     # VCAS on both gate bars, joined by a link outside each end of MC's ring
     pads_top = [shape for _, shape in cascode["gate_top"]]
@@ -285,9 +297,10 @@ def draw(drawing):
         drawing.via(cell, "met1", "met3", box(x - 0.5, high.bottom + 0.3, x + 0.5, high.top - 0.3))
         drawing.rect(cell, "met3", box(x - 0.5, low.bottom + 0.3, x + 0.5, high.top - 0.3))
 
-    # The output leaves MC's drain band on met3 down through M1, between two of its strips, and
-    # turns to met4 over the rail.
-    exit_x = row_x + 0.24 + 0.48 * round((cascode_x - row_x - 0.24) / 0.48)
+    # The output leaves MC's drain band past its first X strip, on met3 down over MC's left ring side and
+    # through M1 between two of its strips, and turns to met4 over the rail. It crosses X's bands only.
+    exit_x = row_x + 0.24 + 0.48 * round((x_top.left - 0.6 - row_x - 0.24) / 0.48)
+    drawing.rect(cell, "met2", box(exit_x - 0.3, rfout_band.bottom, rfout_band.right, rfout_band.top))
     drawing.via(cell, "met2", "met3", box(exit_x - 0.3, rfout_band.bottom, exit_x + 0.3, rfout_band.top))
     drawing.rect(cell, "met3", box(exit_x - 0.3, 0.2, exit_x + 0.3, rfout_band.top))
     rfout = box(exit_x - 0.3, 0, exit_x + 0.3, 1.4)
@@ -346,8 +359,8 @@ def draw(drawing):
     drawing.rect(cell, "met1", box(body.left, vdd_line[0], body.right, body.top))
 
     # FB from xswf up into Cfb's bottom plate
-    # The met3 covers all of xswf and FBG4's climb from the FB bus up, because the string otherwise couples
-    # to Cfb's top plate, and the model bench refuses a capacitance between GATE and the second string.
+    # The met3 covers all of xswf and FBG4's climb from the FB bus up, because the string otherwise
+    # couples to Cfb's top plate, and the model bench refuses a capacitance between GATE and the string.
     feedback = drawing.place(cell, feedback, feedback_x, mim_bottom - feedback_outline.bottom, rotation=90)
     feedback_plate = feedback["top"][0][1]
     feedback_bottom = kit.shapes_on(drawing, feedback.cell, "met3")[0].transformed(feedback.trans)

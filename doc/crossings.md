@@ -9,809 +9,928 @@ Rows are the specification's and the project's own, judged by signoff; the bench
 ### bias_op
 
 ```
-bias_op ff_hot_lowv_plow: ib_ua=114.12, iref_ua=182.53, itail_ua=28.491, idd_ua=235.2, gm_rb=1.3417, iref_off_ua=0.001633, start_us=8.3094, restart_us=0.9124
+bias_op ff_hot_lowv_plow: ib_ua=114.12, iref_ua=182.53, itail_ua=28.491, idd_ua=263.38, gm_rb=1.3417, iref_off_ua=0.0016349, start_us=8.2905, restart_us=1.0062
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| IREF with EN low and VDD up: the enable removes the bias current | at most 1 | 0.001633 | uA | ff_hot_lowv_plow | 0.001633 | 0.001633 | met on the schematic |
+| IREF with EN low and VDD up: the enable removes the bias current | at most 1 | 0.0016349 | uA | ff_hot_lowv_plow | 0.0016349 | 0.0016349 | met on the schematic |
 
 ### replica_op
 
 ```
-replica_op ff_hot_lowv_plow: i_off=1.24e-08, vbias_early=0.75456, d_v=0.68614, d_err_mv=-2.3323, d_core_v=0.68168, i_core_ma=3.6161, i_rep_ua=181.99, vbias_v=0.75456, itail_ua=27.548, ota_margin_mv=199.44, i_md_ua=69.387, itail_pct=100.58, tail_v=0.34736, i_block_ua=461.58, i_off_ua=0.0124, vbias_drift_mv=2.9861e-05, margin_pair_ref_mv=592.18, margin_pair_rep_mv=545.31, margin_mirror_mv=508.69, margin_out_mv=554.16, margin_tail_mv=199.44
+replica_op ff_hot_lowv_plow: i_off=3.4712e-08, vbias_early=0.7273, d_v=0.6888, d_err_mv=0.33473, d_core_v=0.57699, i_core_ma=3.6729, i_rep_ua=365.39, vbias_v=0.7273, itail_ua=27.148, ota_margin_mv=118.48, i_md_ua=114.76, itail_pct=99.122, tail_v=0.2664, i_block_ua=689.95, i_off_ua=0.034712, vbias_drift_mv=4.125e-05, margin_pair_ref_mv=618.69, margin_pair_rep_mv=625.44, margin_mirror_mv=508.92, margin_out_mv=502.51, margin_tail_mv=118.48, m1_margin_mv=213.14, mc_margin_mv=543.05, m1_vds_v=0.31782, vcas_v=1.2369
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Least Vds - Vdsat over the replica OTA's pair, load and tail devices | at least 50 | 199.44 | mV | ff_hot_lowv_plow | 199.44 | 199.44 | met on the schematic |
-| OTA tail current as a share of its mirror's design value | at least 90 | 100.58 | % | ff_hot_lowv_plow | 100.58 | 100.58 | met on the schematic |
-| Reference node less replica drain, so the core sits at the replica's drain voltage | at least -10, at most 10 | -2.3323 | mV | ff_hot_lowv_plow | -2.3323 | -2.3323 | met on the schematic |
+| Least Vds - Vdsat over the replica OTA's pair, load and tail devices | at least 50 | 118.48 | mV | ff_hot_lowv_plow | 118.48 | 118.48 | met on the schematic |
+| Vds - Vdsat of the core's M1, which the cascode holds near 0.3 V of Vds | at least 50 | 213.14 | mV | ff_hot_lowv_plow | 213.14 | 213.14 | met on the schematic |
+| Vds - Vdsat of the core's cascode MC | at least 50 | 543.05 | mV | ff_hot_lowv_plow | 543.05 | 543.05 | met on the schematic |
+| OTA tail current as a share of its mirror's design value | at least 90 | 99.122 | % | ff_hot_lowv_plow | 99.122 | 99.122 | met on the schematic |
+| Reference node less replica drain, so the core sits at the replica's drain voltage | at least -10, at most 10 | 0.33473 | mV | ff_hot_lowv_plow | 0.33473 | 0.33473 | met on the schematic |
 
 ### supply
 
 The run failed (exit 1). Its last lines:
 
 ```
-supply ff_hot_lowv_plow: idd_avg=-0.0043401, idd_off_avg=-7.5945e-08, idd_ma=4.3401, settle_us=10.832, bias_start_us=8.0713, bias_ref_v=0.68917, core_drop_v=0.68691, idd_off_ua=0.075945
-row idd, missed: 4.340146 mA (at most 4) at ff_hot_lowv_plow
-row settle, met: 10.83229 us (at most 20) at ff_hot_lowv_plow
-row startup, met: 8.071258 us (at most 20) at ff_hot_lowv_plow
+supply ff_hot_lowv_plow: idd_avg=-0.0046458, idd_off_avg=-9.9488e-08, idd_ma=4.6458, settle_us=11.329, bias_start_us=8.0627, bias_ref_v=0.68917, core_drop_v=0.5803, idd_off_ua=0.099488, vcas_v=1.2372, vcas_settle_us=8.745
+row idd, missed: 4.645829 mA (at most 4) at ff_hot_lowv_plow
+row settle, met: 11.32949 us (at most 20) at ff_hot_lowv_plow
+row startup, met: 8.062725 us (at most 20) at ff_hot_lowv_plow
 Not a sign-off. Configured netlists; runs in build/signoff/crossings.sim.supply/spec
 ```
 
 ### loop
 
 ```
-loop ff_hot_lowv_plow: ugf=4.5862e+07, phase_ugf=-103.83, pm_deg=76.166, ugf_mhz=45.862, dc_gain_db=40.893, d_err_mv=-2.3323
+loop ff_hot_lowv_plow: ugf=4.078e+07, phase_ugf=-96.96, pm_deg=83.04, ugf_mhz=40.78, dc_gain_db=40.78, d_err_mv=0.33473
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Phase margin of the replica loop | at least 60 | 76.166 | deg | ff_hot_lowv_plow | 76.166 | 76.166 | met on the schematic |
+| Phase margin of the replica loop | at least 60 | 83.04 | deg | ff_hot_lowv_plow | 83.04 | 83.04 | met on the schematic |
 
 ### ac
 
 ```
-ac ff_hot_lowv_plow: out_1g=12.364, out_100m=10.911, reflection_1g=0.047129, gain_db=18.384, gain_100m_db=16.932, s11_db=-26.534, zin_re_min_ohm=2.4691, zout_re_min_ohm=5.4584
+ac ff_hot_lowv_plow: out_1g=11.997, out_100m=10.327, reflection_1g=0.033467, gain_db=18.018, gain_100m_db=16.347, s11_db=-29.508, zin_re_min_ohm=1.9786, zout_re_min_ohm=12.014
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Gain at 1 GHz, Vout over half the source EMF | at least 15 | 18.384 | dB | ff_hot_lowv_plow | 18.384 | 18.384 | met |
-| Highest gain over corners, for the spread goal (the bound here is only a ceiling) | at most 40 | 18.384 | dB | ff_hot_lowv_plow | 18.384 | 18.384 | met (stretch) |
-| S11 at 1 GHz with one fixed coil value | at most -10 | -26.534 | dB | ff_hot_lowv_plow | -26.534 | -26.534 | met |
-| Least real part of the impedance into the RF pad, 10 MHz to 20 GHz, with the mixer load | at least 0 | 2.4691 | Ohm | ff_hot_lowv_plow | 2.4691 | 2.4691 | met |
-| Least real part of the impedance into RFOUT, 10 MHz to 20 GHz, with source, coil and load in place | at least 0 | 5.4584 | Ohm | ff_hot_lowv_plow | 5.4584 | 5.4584 | met |
+| Gain at 1 GHz, Vout over half the source EMF | at least 15 | 18.018 | dB | ff_hot_lowv_plow | 18.018 | 18.018 | met |
+| Highest gain over corners, for the spread goal (the bound here is only a ceiling) | at most 40 | 18.018 | dB | ff_hot_lowv_plow | 18.018 | 18.018 | met (stretch) |
+| S11 at 1 GHz with one fixed coil value | at most -10 | -29.508 | dB | ff_hot_lowv_plow | -29.508 | -29.508 | met |
+| Least real part of the impedance into the RF pad, 10 MHz to 20 GHz, with the mixer load | at least 0 | 1.9786 | Ohm | ff_hot_lowv_plow | 1.9786 | 1.9786 | met |
+| Least real part of the impedance into RFOUT, 10 MHz to 20 GHz, with source, coil and load in place | at least 0 | 12.014 | Ohm | ff_hot_lowv_plow | 12.014 | 12.014 | met |
 
 ### noise
 
 ```
-noise ff_hot_lowv_plow: nf_db=3.8468
+noise ff_hot_lowv_plow: nf_db=3.8033
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Noise figure at 1 GHz from .noise, coil loss included | at most 5 | 3.8468 | dB | ff_hot_lowv_plow | 3.8468 | 3.8468 | met |
+| Noise figure at 1 GHz from .noise, coil loss included | at most 5 | 3.8033 | dB | ff_hot_lowv_plow | 3.8033 | 3.8033 | met |
 
 ### ac_2g4
 
 ```
-ac_2g4 ff_hot_lowv_plow: out_2g4=10.197, reflection_2g4=0.13717, gain_db=16.217, s11_db=-17.255, zin_re_min_ohm=1.2143, zout_re_min_ohm=6.4042
+ac_2g4 ff_hot_lowv_plow: out_2g4=10.494, reflection_2g4=0.19906, gain_db=16.515, s11_db=-14.02, zin_re_min_ohm=1.1376, zout_re_min_ohm=11.901
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Gain at 2.4 GHz, Vout over half the source EMF, BAND high with the 2.4 GHz coil | at least 15 | 16.217 | dB | ff_hot_lowv_plow | 16.217 | 16.217 | met |
-| Highest gain at 2.4 GHz over corners, for the 2.4 GHz spread goal (the bound here is only a ceiling) | at most 40 | 16.217 | dB | ff_hot_lowv_plow | 16.217 | 16.217 | met (stretch) |
-| S11 at 2.4 GHz with one fixed 2.4 GHz coil value | at most -10 | -17.255 | dB | ff_hot_lowv_plow | -17.255 | -17.255 | met |
-| Least real part of the impedance into the RF pad, 10 MHz to 20 GHz, BAND high with the 2.4 GHz coil | at least 0 | 1.2143 | Ohm | ff_hot_lowv_plow | 1.2143 | 1.2143 | met |
-| Least real part of the impedance into RFOUT, 10 MHz to 20 GHz, BAND high with the 2.4 GHz coil | at least 0 | 6.4042 | Ohm | ff_hot_lowv_plow | 6.4042 | 6.4042 | met |
+| Gain at 2.4 GHz, Vout over half the source EMF, BAND high with the 2.4 GHz coil | at least 15 | 16.515 | dB | ff_hot_lowv_plow | 16.515 | 16.515 | met |
+| Highest gain at 2.4 GHz over corners, for the 2.4 GHz spread goal (the bound here is only a ceiling) | at most 40 | 16.515 | dB | ff_hot_lowv_plow | 16.515 | 16.515 | met (stretch) |
+| S11 at 2.4 GHz with one fixed 2.4 GHz coil value | at most -10 | -14.02 | dB | ff_hot_lowv_plow | -14.02 | -14.02 | met |
+| Least real part of the impedance into the RF pad, 10 MHz to 20 GHz, BAND high with the 2.4 GHz coil | at least 0 | 1.1376 | Ohm | ff_hot_lowv_plow | 1.1376 | 1.1376 | met |
+| Least real part of the impedance into RFOUT, 10 MHz to 20 GHz, BAND high with the 2.4 GHz coil | at least 0 | 11.901 | Ohm | ff_hot_lowv_plow | 11.901 | 11.901 | met |
 
 ### noise_2g4
 
 ```
-noise_2g4 ff_hot_lowv_plow: nf_db=3.7137
+noise_2g4 ff_hot_lowv_plow: nf_db=4.5034
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Noise figure at 2.4 GHz from .noise against a 290 K source, coil loss included | at most 5 | 3.7137 | dB | ff_hot_lowv_plow | 3.7137 | 3.7137 | met |
+| Noise figure at 2.4 GHz from .noise against a 290 K source, coil loss included | at most 5 | 4.5034 | dB | ff_hot_lowv_plow | 4.5034 | 4.5034 | met |
 
 ### band
 
 ```
-band ff_hot_lowv_plow: band_settle_us=0.0021965, settle_rise_us=0.0021965, settle_fall_us=0.0013013, step_rise_mv=14.538, step_fall_mv=18.105
+band ff_hot_lowv_plow: band_settle_us=0.0028189, settle_rise_us=0.0028189, settle_fall_us=0.0013214, step_rise_mv=13.547, step_fall_mv=17.712
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| RFOUT back within 10 mV of its operating point after each BAND edge (1 GHz to 2.4 GHz and back), amplifier running | at most 20 | 0.0021965 | us | ff_hot_lowv_plow | 0.0021965 | 0.0021965 | met |
+| RFOUT back within 10 mV of its operating point after each BAND edge (1 GHz to 2.4 GHz and back), amplifier running | at most 20 | 0.0028189 | us | ff_hot_lowv_plow | 0.0028189 | 0.0028189 | met |
+
+### stability
+
+```
+stability ff_hot_lowv_plow: s12_at_band=-26.207..-25.161, mu_at_band=2.2301..2.2451, mu_1g=1.5115, mu_2g4=1.3704, s12_1g_db=-26.207, s12_2g4_db=-25.161, mu_at_1g=2.2301, mu_at_2g4=2.2451
+```
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Least Edwards-Sinsky mu of the two-port from the pad to RFOUT, 100 MHz to 20 GHz, BAND low | at least 1 | 1.5115 |  | ff_hot_lowv_plow | 1.5115 | 1.5115 | met |
+| Least Edwards-Sinsky mu of the two-port from the pad to RFOUT, 100 MHz to 20 GHz, BAND high | at least 1 | 1.3704 |  | ff_hot_lowv_plow | 1.3704 | 1.3704 | met |
+| The design's margin on mu, BAND low | at least 1.05 | 1.5115 |  | ff_hot_lowv_plow | 1.5115 | 1.5115 | met (stretch) |
+| The design's margin on mu, BAND high | at least 1.05 | 1.3704 |  | ff_hot_lowv_plow | 1.3704 | 1.3704 | met (stretch) |
+| S12 from the pad to RFOUT at 1 GHz, 50 ohm ports, BAND low | at most -24 | -26.207 | dB | ff_hot_lowv_plow | -26.207 | -26.207 | met (stretch) |
+| S12 from the pad to RFOUT at 2.4 GHz, 50 ohm ports, BAND high | at most -24 | -25.161 | dB | ff_hot_lowv_plow | -25.161 | -25.161 | met (stretch) |
 
 ### model
 
 ```
-model ff_hot_lowv_plow: cblock_ff=16423, cdb_ff=61.207, cfb_ff=2673.5, cgd_ff=65.046, cgs_ff=328.5, cgs_added_ff=789.1, cload_ff=130.28, c_drain_ff=68.356, c_fb_ff=42.751, c_fb_drain_ff=0.84333, c_fb_gate_ff=131.65, c_gate_ff=64.474, c_gate_drain_ff=12.285, c_gate_sw_ff=39.876, c_in_ff=137.97, c_in_gate_ff=785.8, c_sw_ff=37.507, c_switch_off_ff=77.992, gds_ms=1.196, gm_ms=38.519, iip3_dbm=-1.4751, iip3_dbm_2g4=-1.1334, l_coil_nh=14, l_coil_2g4_nh=4.7, nf_db=3.8468, nf_db_2g4=3.7137, rbig_ohm=17553, rf_ohm=1256.8, ro_ohm=188.51, rs_ohm=50 and 22 more
+model ff_hot_lowv_plow: cblock_ff=16423, cdb_ff=114.76, cdb_c_ff=15.862, cfb_ff=2673.5, cgd_ff=97.087, cgd_c_ff=17.732, cgs_ff=359.34, cgs_added_ff=819.36, cgs_c_ff=56.832, cload_ff=130.28, csb_c_ff=22.634, c_drain_ff=28.708, c_fb_ff=46.496, c_fb_drain_ff=0.46988, c_fb_gate_ff=131.18, c_fb_switch_off_ff=14.536, c_fb_switch_on_ff=31.434, c_gate_ff=67.372, c_gate_drain_ff=0.44172, c_gate_sw_ff=41.351, c_gate_x_ff=7.9277, c_in_ff=137.97, c_in_gate_ff=785.8, c_string_ff=9.3068, c_string_drain_ff=0, c_string_fb_ff=9.402, c_string_switch_off_ff=13.013, c_string_switch_on_ff=30.424, c_sw_ff=41.127, c_switch_off_ff=90.969 and 41 more
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Real-number model gain at 1 GHz against the transistors, same corner | at most 0.5 | 0.0029 | dB | ff_hot_lowv_plow | 0.0029 | 0.0029 | met on the schematic |
-| gm of M1 times Rf from the model's block runs, which the constant-gm bias holds near 50 at every corner | at least 45, at most 55 | 48.41 |  | ff_hot_lowv_plow | 48.41 | 48.41 | met on the schematic |
-| Real-number model gain at 2.4 GHz against the transistors, same corner, BAND high | at most 0.5 | 0.085 | dB | ff_hot_lowv_plow | 0.085 | 0.085 | met on the schematic |
+| Real-number model gain at 1 GHz against the transistors, same corner | at most 0.5 | 0.0862 | dB | ff_hot_lowv_plow | 0.0862 | 0.0862 | met on the schematic |
+| gm of M1 times Rf from the model's block runs, which the constant-gm bias holds near 50 at every corner | at least 45, at most 55 | 50.26 |  | ff_hot_lowv_plow | 50.26 | 50.26 | met on the schematic |
+| Real-number model gain at 2.4 GHz against the transistors, same corner, BAND high | at most 0.5 | 0.1072 | dB | ff_hot_lowv_plow | 0.1072 | 0.1072 | met on the schematic |
 
 ## ff_hot_lowv_phigh: ff, 1.62 V, 105 C, passives high
 
 ### bias_op
 
 ```
-bias_op ff_hot_lowv_phigh: ib_ua=80.986, iref_ua=129.6, itail_ua=20.436, idd_ua=167.24, gm_rb=1.3938, iref_off_ua=0.0016376, start_us=7.8663, restart_us=0.95895
+bias_op ff_hot_lowv_phigh: ib_ua=80.986, iref_ua=129.6, itail_ua=20.436, idd_ua=187.27, gm_rb=1.3938, iref_off_ua=0.0016348, start_us=7.8643, restart_us=1.0332
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| IREF with EN low and VDD up: the enable removes the bias current | at most 1 | 0.0016376 | uA | ff_hot_lowv_phigh | 0.0016376 | 0.0016376 | met on the schematic |
+| IREF with EN low and VDD up: the enable removes the bias current | at most 1 | 0.0016348 | uA | ff_hot_lowv_phigh | 0.0016348 | 0.0016348 | met on the schematic |
 
 ### replica_op
 
 ```
-replica_op ff_hot_lowv_phigh: i_off=1.24e-08, vbias_early=0.72266, d_v=0.64819, d_err_mv=-1.8889, d_core_v=0.64351, i_core_ma=2.5659, i_rep_ua=129.23, vbias_v=0.72266, itail_ua=19.86, ota_margin_mv=263.56, i_md_ua=47.755, itail_pct=102.18, tail_v=0.39379, i_block_ua=326.5, i_off_ua=0.0124, vbias_drift_mv=4.0177e-05, margin_pair_ref_mv=573.66, margin_pair_rep_mv=536.53, margin_mirror_mv=493.41, margin_out_mv=529.6, margin_tail_mv=263.56
+replica_op ff_hot_lowv_phigh: i_off=3.4712e-08, vbias_early=0.70004, d_v=0.65062, d_err_mv=0.53512, d_core_v=0.54452, i_core_ma=2.6054, i_rep_ua=259.42, vbias_v=0.70004, itail_ua=19.651, ota_margin_mv=185.67, i_md_ua=82.462, itail_pct=101.1, tail_v=0.3159, i_block_ua=491.19, i_off_ua=0.034712, vbias_drift_mv=1.1583e-05, margin_pair_ref_mv=606.03, margin_pair_rep_mv=616.92, margin_mirror_mv=493.78, margin_out_mv=483.38, margin_tail_mv=185.67, m1_margin_mv=221.44, mc_margin_mv=605.21, m1_vds_v=0.3149, vcas_v=1.1815
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Least Vds - Vdsat over the replica OTA's pair, load and tail devices | at least 50 | 263.56 | mV | ff_hot_lowv_phigh | 263.56 | 263.56 | met on the schematic |
-| OTA tail current as a share of its mirror's design value | at least 90 | 102.18 | % | ff_hot_lowv_phigh | 102.18 | 102.18 | met on the schematic |
-| Reference node less replica drain, so the core sits at the replica's drain voltage | at least -10, at most 10 | -1.8889 | mV | ff_hot_lowv_phigh | -1.8889 | -1.8889 | met on the schematic |
+| Least Vds - Vdsat over the replica OTA's pair, load and tail devices | at least 50 | 185.67 | mV | ff_hot_lowv_phigh | 185.67 | 185.67 | met on the schematic |
+| Vds - Vdsat of the core's M1, which the cascode holds near 0.3 V of Vds | at least 50 | 221.44 | mV | ff_hot_lowv_phigh | 221.44 | 221.44 | met on the schematic |
+| Vds - Vdsat of the core's cascode MC | at least 50 | 605.21 | mV | ff_hot_lowv_phigh | 605.21 | 605.21 | met on the schematic |
+| OTA tail current as a share of its mirror's design value | at least 90 | 101.1 | % | ff_hot_lowv_phigh | 101.1 | 101.1 | met on the schematic |
+| Reference node less replica drain, so the core sits at the replica's drain voltage | at least -10, at most 10 | 0.53512 | mV | ff_hot_lowv_phigh | 0.53512 | 0.53512 | met on the schematic |
 
 ### supply
 
 ```
-supply ff_hot_lowv_phigh: idd_avg=-0.003081, idd_off_avg=-8.878e-08, idd_ma=3.081, settle_us=10.555, bias_start_us=7.7194, bias_ref_v=0.65078, core_drop_v=0.64897, idd_off_ua=0.08878
+supply ff_hot_lowv_phigh: idd_avg=-0.003299, idd_off_avg=-1.1241e-07, idd_ma=3.299, settle_us=13.091, bias_start_us=7.8315, bias_ref_v=0.65078, core_drop_v=0.54792, idd_off_ua=0.11241, vcas_v=1.1817, vcas_settle_us=8.5571
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Supply current, enabled, no signal | at most 4 | 3.081 | mA | ff_hot_lowv_phigh | 3.081 | 3.081 | met |
-| Output DC within 10 mV of its operating point for good, counted from the start of a 10 us supply ramp | at most 20 | 10.555 | us | ff_hot_lowv_phigh | 10.555 | 10.555 | met |
-| Constant-gm bias current within 1% of its operating point for good: the worse of the start after the 10 us supply ramp (from its start) and the restart after EN rises with VDD steady | at most 20 | 7.7194 | us | ff_hot_lowv_phigh | 7.7194 | 7.7194 | met |
+| Supply current, enabled, no signal | at most 4 | 3.299 | mA | ff_hot_lowv_phigh | 3.299 | 3.299 | met |
+| Output DC within 10 mV of its operating point for good, counted from the start of a 10 us supply ramp | at most 20 | 13.091 | us | ff_hot_lowv_phigh | 13.091 | 13.091 | met |
+| Constant-gm bias current within 1% of its operating point for good: the worse of the start after the 10 us supply ramp (from its start) and the restart after EN rises with VDD steady | at most 20 | 7.8315 | us | ff_hot_lowv_phigh | 7.8315 | 7.8315 | met |
 
 ### loop
 
 ```
-loop ff_hot_lowv_phigh: ugf=2.6647e+07, phase_ugf=-100.49, pm_deg=79.506, ugf_mhz=26.647, dc_gain_db=40.662, d_err_mv=-1.8889
+loop ff_hot_lowv_phigh: ugf=2.4719e+07, phase_ugf=-95.388, pm_deg=84.612, ugf_mhz=24.719, dc_gain_db=40.883, d_err_mv=0.53512
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Phase margin of the replica loop | at least 60 | 79.506 | deg | ff_hot_lowv_phigh | 79.506 | 79.506 | met on the schematic |
+| Phase margin of the replica loop | at least 60 | 84.612 | deg | ff_hot_lowv_phigh | 84.612 | 84.612 | met on the schematic |
 
 ### ac
 
 ```
-ac ff_hot_lowv_phigh: out_1g=12.827, out_100m=12.103, reflection_1g=0.123, gain_db=18.847, gain_100m_db=18.124, s11_db=-18.202, zin_re_min_ohm=2.7221, zout_re_min_ohm=3.5486
+ac ff_hot_lowv_phigh: out_1g=12.649, out_100m=11.351, reflection_1g=0.12583, gain_db=18.67, gain_100m_db=17.372, s11_db=-18.005, zin_re_min_ohm=2.2464, zout_re_min_ohm=6.8596
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Gain at 1 GHz, Vout over half the source EMF | at least 15 | 18.847 | dB | ff_hot_lowv_phigh | 18.847 | 18.847 | met |
-| Highest gain over corners, for the spread goal (the bound here is only a ceiling) | at most 40 | 18.847 | dB | ff_hot_lowv_phigh | 18.847 | 18.847 | met (stretch) |
-| S11 at 1 GHz with one fixed coil value | at most -10 | -18.202 | dB | ff_hot_lowv_phigh | -18.202 | -18.202 | met |
-| Least real part of the impedance into the RF pad, 10 MHz to 20 GHz, with the mixer load | at least 0 | 2.7221 | Ohm | ff_hot_lowv_phigh | 2.7221 | 2.7221 | met |
-| Least real part of the impedance into RFOUT, 10 MHz to 20 GHz, with source, coil and load in place | at least 0 | 3.5486 | Ohm | ff_hot_lowv_phigh | 3.5486 | 3.5486 | met |
+| Gain at 1 GHz, Vout over half the source EMF | at least 15 | 18.67 | dB | ff_hot_lowv_phigh | 18.67 | 18.67 | met |
+| Highest gain over corners, for the spread goal (the bound here is only a ceiling) | at most 40 | 18.67 | dB | ff_hot_lowv_phigh | 18.67 | 18.67 | met (stretch) |
+| S11 at 1 GHz with one fixed coil value | at most -10 | -18.005 | dB | ff_hot_lowv_phigh | -18.005 | -18.005 | met |
+| Least real part of the impedance into the RF pad, 10 MHz to 20 GHz, with the mixer load | at least 0 | 2.2464 | Ohm | ff_hot_lowv_phigh | 2.2464 | 2.2464 | met |
+| Least real part of the impedance into RFOUT, 10 MHz to 20 GHz, with source, coil and load in place | at least 0 | 6.8596 | Ohm | ff_hot_lowv_phigh | 6.8596 | 6.8596 | met |
 
 ### noise
 
 ```
-noise ff_hot_lowv_phigh: nf_db=4.2272
+noise ff_hot_lowv_phigh: nf_db=4.261
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Noise figure at 1 GHz from .noise, coil loss included | at most 5 | 4.2272 | dB | ff_hot_lowv_phigh | 4.2272 | 4.2272 | met |
+| Noise figure at 1 GHz from .noise, coil loss included | at most 5 | 4.261 | dB | ff_hot_lowv_phigh | 4.261 | 4.261 | met |
 
 ### ac_2g4
 
 ```
-ac_2g4 ff_hot_lowv_phigh: out_2g4=10.003, reflection_2g4=0.14428, gain_db=16.024, s11_db=-16.816, zin_re_min_ohm=0.94729, zout_re_min_ohm=4.1798
+ac_2g4 ff_hot_lowv_phigh: out_2g4=11.144, reflection_2g4=0.25757, gain_db=17.165, s11_db=-11.782, zin_re_min_ohm=1.0808, zout_re_min_ohm=6.8066
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Gain at 2.4 GHz, Vout over half the source EMF, BAND high with the 2.4 GHz coil | at least 15 | 16.024 | dB | ff_hot_lowv_phigh | 16.024 | 16.024 | met |
-| Highest gain at 2.4 GHz over corners, for the 2.4 GHz spread goal (the bound here is only a ceiling) | at most 40 | 16.024 | dB | ff_hot_lowv_phigh | 16.024 | 16.024 | met (stretch) |
-| S11 at 2.4 GHz with one fixed 2.4 GHz coil value | at most -10 | -16.816 | dB | ff_hot_lowv_phigh | -16.816 | -16.816 | met |
-| Least real part of the impedance into the RF pad, 10 MHz to 20 GHz, BAND high with the 2.4 GHz coil | at least 0 | 0.94729 | Ohm | ff_hot_lowv_phigh | 0.94729 | 0.94729 | met |
-| Least real part of the impedance into RFOUT, 10 MHz to 20 GHz, BAND high with the 2.4 GHz coil | at least 0 | 4.1798 | Ohm | ff_hot_lowv_phigh | 4.1798 | 4.1798 | met |
+| Gain at 2.4 GHz, Vout over half the source EMF, BAND high with the 2.4 GHz coil | at least 15 | 17.165 | dB | ff_hot_lowv_phigh | 17.165 | 17.165 | met |
+| Highest gain at 2.4 GHz over corners, for the 2.4 GHz spread goal (the bound here is only a ceiling) | at most 40 | 17.165 | dB | ff_hot_lowv_phigh | 17.165 | 17.165 | met (stretch) |
+| S11 at 2.4 GHz with one fixed 2.4 GHz coil value | at most -10 | -11.782 | dB | ff_hot_lowv_phigh | -11.782 | -11.782 | met |
+| Least real part of the impedance into the RF pad, 10 MHz to 20 GHz, BAND high with the 2.4 GHz coil | at least 0 | 1.0808 | Ohm | ff_hot_lowv_phigh | 1.0808 | 1.0808 | met |
+| Least real part of the impedance into RFOUT, 10 MHz to 20 GHz, BAND high with the 2.4 GHz coil | at least 0 | 6.8066 | Ohm | ff_hot_lowv_phigh | 6.8066 | 6.8066 | met |
 
 ### noise_2g4
 
 ```
-noise_2g4 ff_hot_lowv_phigh: nf_db=3.8805
+noise_2g4 ff_hot_lowv_phigh: nf_db=4.7679
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Noise figure at 2.4 GHz from .noise against a 290 K source, coil loss included | at most 5 | 3.8805 | dB | ff_hot_lowv_phigh | 3.8805 | 3.8805 | met |
+| Noise figure at 2.4 GHz from .noise against a 290 K source, coil loss included | at most 5 | 4.7679 | dB | ff_hot_lowv_phigh | 4.7679 | 4.7679 | met |
 
 ### band
 
 ```
-band ff_hot_lowv_phigh: band_settle_us=0.0021903, settle_rise_us=0.0021903, settle_fall_us=0.0012891, step_rise_mv=16.442, step_fall_mv=20.862
+band ff_hot_lowv_phigh: band_settle_us=0.0027618, settle_rise_us=0.0027618, settle_fall_us=0.0013882, step_rise_mv=15.948, step_fall_mv=20.294
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| RFOUT back within 10 mV of its operating point after each BAND edge (1 GHz to 2.4 GHz and back), amplifier running | at most 20 | 0.0021903 | us | ff_hot_lowv_phigh | 0.0021903 | 0.0021903 | met |
+| RFOUT back within 10 mV of its operating point after each BAND edge (1 GHz to 2.4 GHz and back), amplifier running | at most 20 | 0.0027618 | us | ff_hot_lowv_phigh | 0.0027618 | 0.0027618 | met |
+
+### stability
+
+```
+stability ff_hot_lowv_phigh: s12_at_band=-27.904..-26.734, mu_at_band=1.7935..1.8196, mu_1g=1.621, mu_2g4=1.5737, s12_1g_db=-27.904, s12_2g4_db=-26.734, mu_at_1g=1.8196, mu_at_2g4=1.7935
+```
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Least Edwards-Sinsky mu of the two-port from the pad to RFOUT, 100 MHz to 20 GHz, BAND low | at least 1 | 1.621 |  | ff_hot_lowv_phigh | 1.621 | 1.621 | met |
+| Least Edwards-Sinsky mu of the two-port from the pad to RFOUT, 100 MHz to 20 GHz, BAND high | at least 1 | 1.5737 |  | ff_hot_lowv_phigh | 1.5737 | 1.5737 | met |
+| The design's margin on mu, BAND low | at least 1.05 | 1.621 |  | ff_hot_lowv_phigh | 1.621 | 1.621 | met (stretch) |
+| The design's margin on mu, BAND high | at least 1.05 | 1.5737 |  | ff_hot_lowv_phigh | 1.5737 | 1.5737 | met (stretch) |
+| S12 from the pad to RFOUT at 1 GHz, 50 ohm ports, BAND low | at most -24 | -27.904 | dB | ff_hot_lowv_phigh | -27.904 | -27.904 | met (stretch) |
+| S12 from the pad to RFOUT at 2.4 GHz, 50 ohm ports, BAND high | at most -24 | -26.734 | dB | ff_hot_lowv_phigh | -26.734 | -26.734 | met (stretch) |
 
 ### model
 
 ```
-model ff_hot_lowv_phigh: cblock_ff=20657, cdb_ff=60.408, cfb_ff=3382.3, cgd_ff=65.06, cgs_ff=322.73, cgs_added_ff=1006.5, cload_ff=170.54, c_drain_ff=72.966, c_fb_ff=44.479, c_fb_drain_ff=0.84333, c_fb_gate_ff=131.65, c_gate_ff=65.049, c_gate_drain_ff=12.285, c_gate_sw_ff=39.876, c_in_ff=137.97, c_in_gate_ff=785.8, c_sw_ff=37.507, c_switch_off_ff=77.992, gds_ms=0.92608, gm_ms=30.617, iip3_dbm=-1.9812, iip3_dbm_2g4=-2.2588, l_coil_nh=14, l_coil_2g4_nh=4.7, nf_db=4.2272, nf_db_2g4=3.8805, rbig_ohm=23428, rf_ohm=1672, ro_ohm=250.79, rs_ohm=50 and 22 more
+model ff_hot_lowv_phigh: cblock_ff=20657, cdb_ff=114.95, cdb_c_ff=15.691, cfb_ff=3382.3, cgd_ff=96.797, cgd_c_ff=17.711, cgs_ff=353.88, cgs_added_ff=1044.8, cgs_c_ff=55.26, cload_ff=170.54, csb_c_ff=22.686, c_drain_ff=35.621, c_fb_ff=47.649, c_fb_drain_ff=0.46988, c_fb_gate_ff=131.18, c_fb_switch_off_ff=14.675, c_fb_switch_on_ff=31.962, c_gate_ff=67.946, c_gate_drain_ff=0.44172, c_gate_sw_ff=41.351, c_gate_x_ff=7.9277, c_in_ff=137.97, c_in_gate_ff=785.8, c_string_ff=11.611, c_string_drain_ff=0, c_string_fb_ff=9.402, c_string_switch_off_ff=13.182, c_string_switch_on_ff=30.628, c_sw_ff=41.127, c_switch_off_ff=90.969 and 41 more
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Real-number model gain at 1 GHz against the transistors, same corner | at most 0.5 | 0.0503 | dB | ff_hot_lowv_phigh | 0.0503 | 0.0503 | met on the schematic |
-| gm of M1 times Rf from the model's block runs, which the constant-gm bias holds near 50 at every corner | at least 45, at most 55 | 51.19 |  | ff_hot_lowv_phigh | 51.19 | 51.19 | met on the schematic |
-| Real-number model gain at 2.4 GHz against the transistors, same corner, BAND high | at most 0.5 | 0.1256 | dB | ff_hot_lowv_phigh | 0.1256 | 0.1256 | met on the schematic |
+| Real-number model gain at 1 GHz against the transistors, same corner | at most 0.5 | 0.0655 | dB | ff_hot_lowv_phigh | 0.0655 | 0.0655 | met on the schematic |
+| gm of M1 times Rf from the model's block runs, which the constant-gm bias holds near 50 at every corner | at least 45, at most 55 | 50.85 |  | ff_hot_lowv_phigh | 50.85 | 50.85 | met on the schematic |
+| Real-number model gain at 2.4 GHz against the transistors, same corner, BAND high | at most 0.5 | 0.2061 | dB | ff_hot_lowv_phigh | 0.2061 | 0.2061 | met on the schematic |
 
 ## ss_cold_lowv_plow: ss, 1.62 V, -40 C, passives low
 
 ### bias_op
 
 ```
-bias_op ss_cold_lowv_plow: ib_ua=85.261, iref_ua=136.53, itail_ua=21.708, idd_ua=176.6, gm_rb=1.3313, iref_off_ua=0.00045981, start_us=8.7289, restart_us=0.98423
+bias_op ss_cold_lowv_plow: ib_ua=85.261, iref_ua=136.53, itail_ua=21.708, idd_ua=197.69, gm_rb=1.3313, iref_off_ua=0.00045882, start_us=8.7304, restart_us=0.92478
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| IREF with EN low and VDD up: the enable removes the bias current | at most 1 | 0.00045981 | uA | ss_cold_lowv_plow | 0.00045981 | 0.00045981 | met on the schematic |
+| IREF with EN low and VDD up: the enable removes the bias current | at most 1 | 0.00045882 | uA | ss_cold_lowv_plow | 0.00045882 | 0.00045882 | met on the schematic |
 
 ### replica_op
 
 ```
-replica_op ss_cold_lowv_plow: i_off=1.4025e-11, vbias_early=0.8411, d_v=0.47621, d_err_mv=-1.8866, d_core_v=0.48062, i_core_ma=2.746, i_rep_ua=136.04, vbias_v=0.8411, itail_ua=21.044, ota_margin_mv=148.28, i_md_ua=48.112, itail_pct=102.84, tail_v=0.41285, i_block_ua=341.78, i_off_ua=1.4025e-05, vbias_drift_mv=1.4123e-05, margin_pair_ref_mv=190.43, margin_pair_rep_mv=148.28, margin_mirror_mv=907.5, margin_out_mv=948.75, margin_tail_mv=324.37
+replica_op ss_cold_lowv_plow: i_off=1.5988e-11, vbias_early=0.836, d_v=0.47751, d_err_mv=-0.5946, d_core_v=0.40169, i_core_ma=2.754, i_rep_ua=272.82, vbias_v=0.836, itail_ua=20.896, ota_margin_mv=196.21, i_md_ua=85.911, itail_pct=102.12, tail_v=0.36012, i_block_ua=516.21, i_off_ua=1.5988e-05, vbias_drift_mv=4.5602e-05, margin_pair_ref_mv=209.17, margin_pair_rep_mv=196.21, margin_mirror_mv=907.62, margin_out_mv=920.09, margin_tail_mv=271.65, m1_margin_mv=162.77, mc_margin_mv=863.02, m1_vds_v=0.23471, vcas_v=1.212
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Least Vds - Vdsat over the replica OTA's pair, load and tail devices | at least 50 | 148.28 | mV | ss_cold_lowv_plow | 148.28 | 148.28 | met on the schematic |
-| OTA tail current as a share of its mirror's design value | at least 90 | 102.84 | % | ss_cold_lowv_plow | 102.84 | 102.84 | met on the schematic |
-| Reference node less replica drain, so the core sits at the replica's drain voltage | at least -10, at most 10 | -1.8866 | mV | ss_cold_lowv_plow | -1.8866 | -1.8866 | met on the schematic |
+| Least Vds - Vdsat over the replica OTA's pair, load and tail devices | at least 50 | 196.21 | mV | ss_cold_lowv_plow | 196.21 | 196.21 | met on the schematic |
+| Vds - Vdsat of the core's M1, which the cascode holds near 0.3 V of Vds | at least 50 | 162.77 | mV | ss_cold_lowv_plow | 162.77 | 162.77 | met on the schematic |
+| Vds - Vdsat of the core's cascode MC | at least 50 | 863.02 | mV | ss_cold_lowv_plow | 863.02 | 863.02 | met on the schematic |
+| OTA tail current as a share of its mirror's design value | at least 90 | 102.12 | % | ss_cold_lowv_plow | 102.12 | 102.12 | met on the schematic |
+| Reference node less replica drain, so the core sits at the replica's drain voltage | at least -10, at most 10 | -0.5946 | mV | ss_cold_lowv_plow | -0.5946 | -0.5946 | met on the schematic |
 
 ### supply
 
 ```
-supply ss_cold_lowv_plow: idd_avg=-0.0032352, idd_off_avg=-2.1421e-09, idd_ma=3.2352, settle_us=10.471, bias_start_us=8.5675, bias_ref_v=0.4774, core_drop_v=0.47546, idd_off_ua=0.0021421
+supply ss_cold_lowv_plow: idd_avg=-0.0034482, idd_off_avg=-1.8062e-09, idd_ma=3.4482, settle_us=11.292, bias_start_us=8.7037, bias_ref_v=0.4774, core_drop_v=0.39861, idd_off_ua=0.0018062, vcas_v=1.2117, vcas_settle_us=8.8424
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Supply current, enabled, no signal | at most 4 | 3.2352 | mA | ss_cold_lowv_plow | 3.2352 | 3.2352 | met |
-| Output DC within 10 mV of its operating point for good, counted from the start of a 10 us supply ramp | at most 20 | 10.471 | us | ss_cold_lowv_plow | 10.471 | 10.471 | met |
-| Constant-gm bias current within 1% of its operating point for good: the worse of the start after the 10 us supply ramp (from its start) and the restart after EN rises with VDD steady | at most 20 | 8.5675 | us | ss_cold_lowv_plow | 8.5675 | 8.5675 | met |
+| Supply current, enabled, no signal | at most 4 | 3.4482 | mA | ss_cold_lowv_plow | 3.4482 | 3.4482 | met |
+| Output DC within 10 mV of its operating point for good, counted from the start of a 10 us supply ramp | at most 20 | 11.292 | us | ss_cold_lowv_plow | 11.292 | 11.292 | met |
+| Constant-gm bias current within 1% of its operating point for good: the worse of the start after the 10 us supply ramp (from its start) and the restart after EN rises with VDD steady | at most 20 | 8.7037 | us | ss_cold_lowv_plow | 8.7037 | 8.7037 | met |
 
 ### loop
 
 ```
-loop ss_cold_lowv_plow: ugf=5.5527e+07, phase_ugf=-107.04, pm_deg=72.957, ugf_mhz=55.527, dc_gain_db=42.575, d_err_mv=-1.8866
+loop ss_cold_lowv_plow: ugf=5.5823e+07, phase_ugf=-99.979, pm_deg=80.021, ugf_mhz=55.823, dc_gain_db=44.562, d_err_mv=-0.5946
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Phase margin of the replica loop | at least 60 | 72.957 | deg | ss_cold_lowv_plow | 72.957 | 72.957 | met on the schematic |
+| Phase margin of the replica loop | at least 60 | 80.021 | deg | ss_cold_lowv_plow | 80.021 | 80.021 | met on the schematic |
 
 ### ac
 
 ```
-ac ss_cold_lowv_plow: out_1g=12.178, out_100m=10.714, reflection_1g=0.053543, gain_db=18.198, gain_100m_db=16.735, s11_db=-25.426, zin_re_min_ohm=2.0029, zout_re_min_ohm=5.0798
+ac ss_cold_lowv_plow: out_1g=12.083, out_100m=10.49, reflection_1g=0.06364, gain_db=18.104, gain_100m_db=16.511, s11_db=-23.925, zin_re_min_ohm=1.613, zout_re_min_ohm=11.872
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Gain at 1 GHz, Vout over half the source EMF | at least 15 | 18.198 | dB | ss_cold_lowv_plow | 18.198 | 18.198 | met |
-| Highest gain over corners, for the spread goal (the bound here is only a ceiling) | at most 40 | 18.198 | dB | ss_cold_lowv_plow | 18.198 | 18.198 | met (stretch) |
-| S11 at 1 GHz with one fixed coil value | at most -10 | -25.426 | dB | ss_cold_lowv_plow | -25.426 | -25.426 | met |
-| Least real part of the impedance into the RF pad, 10 MHz to 20 GHz, with the mixer load | at least 0 | 2.0029 | Ohm | ss_cold_lowv_plow | 2.0029 | 2.0029 | met |
-| Least real part of the impedance into RFOUT, 10 MHz to 20 GHz, with source, coil and load in place | at least 0 | 5.0798 | Ohm | ss_cold_lowv_plow | 5.0798 | 5.0798 | met |
+| Gain at 1 GHz, Vout over half the source EMF | at least 15 | 18.104 | dB | ss_cold_lowv_plow | 18.104 | 18.104 | met |
+| Highest gain over corners, for the spread goal (the bound here is only a ceiling) | at most 40 | 18.104 | dB | ss_cold_lowv_plow | 18.104 | 18.104 | met (stretch) |
+| S11 at 1 GHz with one fixed coil value | at most -10 | -23.925 | dB | ss_cold_lowv_plow | -23.925 | -23.925 | met |
+| Least real part of the impedance into the RF pad, 10 MHz to 20 GHz, with the mixer load | at least 0 | 1.613 | Ohm | ss_cold_lowv_plow | 1.613 | 1.613 | met |
+| Least real part of the impedance into RFOUT, 10 MHz to 20 GHz, with source, coil and load in place | at least 0 | 11.872 | Ohm | ss_cold_lowv_plow | 11.872 | 11.872 | met |
 
 ### noise
 
 ```
-noise ss_cold_lowv_plow: nf_db=2.7388
+noise ss_cold_lowv_plow: nf_db=2.6506
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Noise figure at 1 GHz from .noise, coil loss included | at most 5 | 2.7388 | dB | ss_cold_lowv_plow | 2.7388 | 2.7388 | met |
+| Noise figure at 1 GHz from .noise, coil loss included | at most 5 | 2.6506 | dB | ss_cold_lowv_plow | 2.6506 | 2.6506 | met |
 
 ### ac_2g4
 
 ```
-ac_2g4 ss_cold_lowv_plow: out_2g4=10.157, reflection_2g4=0.12539, gain_db=16.178, s11_db=-18.035, zin_re_min_ohm=1.086, zout_re_min_ohm=5.944
+ac_2g4 ss_cold_lowv_plow: out_2g4=10.737, reflection_2g4=0.18622, gain_db=16.758, s11_db=-14.6, zin_re_min_ohm=1.014, zout_re_min_ohm=11.761
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Gain at 2.4 GHz, Vout over half the source EMF, BAND high with the 2.4 GHz coil | at least 15 | 16.178 | dB | ss_cold_lowv_plow | 16.178 | 16.178 | met |
-| Highest gain at 2.4 GHz over corners, for the 2.4 GHz spread goal (the bound here is only a ceiling) | at most 40 | 16.178 | dB | ss_cold_lowv_plow | 16.178 | 16.178 | met (stretch) |
-| S11 at 2.4 GHz with one fixed 2.4 GHz coil value | at most -10 | -18.035 | dB | ss_cold_lowv_plow | -18.035 | -18.035 | met |
-| Least real part of the impedance into the RF pad, 10 MHz to 20 GHz, BAND high with the 2.4 GHz coil | at least 0 | 1.086 | Ohm | ss_cold_lowv_plow | 1.086 | 1.086 | met |
-| Least real part of the impedance into RFOUT, 10 MHz to 20 GHz, BAND high with the 2.4 GHz coil | at least 0 | 5.944 | Ohm | ss_cold_lowv_plow | 5.944 | 5.944 | met |
+| Gain at 2.4 GHz, Vout over half the source EMF, BAND high with the 2.4 GHz coil | at least 15 | 16.758 | dB | ss_cold_lowv_plow | 16.758 | 16.758 | met |
+| Highest gain at 2.4 GHz over corners, for the 2.4 GHz spread goal (the bound here is only a ceiling) | at most 40 | 16.758 | dB | ss_cold_lowv_plow | 16.758 | 16.758 | met (stretch) |
+| S11 at 2.4 GHz with one fixed 2.4 GHz coil value | at most -10 | -14.6 | dB | ss_cold_lowv_plow | -14.6 | -14.6 | met |
+| Least real part of the impedance into the RF pad, 10 MHz to 20 GHz, BAND high with the 2.4 GHz coil | at least 0 | 1.014 | Ohm | ss_cold_lowv_plow | 1.014 | 1.014 | met |
+| Least real part of the impedance into RFOUT, 10 MHz to 20 GHz, BAND high with the 2.4 GHz coil | at least 0 | 11.761 | Ohm | ss_cold_lowv_plow | 11.761 | 11.761 | met |
 
 ### noise_2g4
 
 ```
-noise_2g4 ss_cold_lowv_plow: nf_db=2.656
+noise_2g4 ss_cold_lowv_plow: nf_db=3.2423
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Noise figure at 2.4 GHz from .noise against a 290 K source, coil loss included | at most 5 | 2.656 | dB | ss_cold_lowv_plow | 2.656 | 2.656 | met |
+| Noise figure at 2.4 GHz from .noise against a 290 K source, coil loss included | at most 5 | 3.2423 | dB | ss_cold_lowv_plow | 3.2423 | 3.2423 | met |
 
 ### band
 
 ```
-band ss_cold_lowv_plow: band_settle_us=0.0022796, settle_rise_us=0.0022796, settle_fall_us=0.0018354, step_rise_mv=15.202, step_fall_mv=12.734
+band ss_cold_lowv_plow: band_settle_us=0.0027185, settle_rise_us=0.0027185, settle_fall_us=0.0023101, step_rise_mv=12.725, step_fall_mv=12.98
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| RFOUT back within 10 mV of its operating point after each BAND edge (1 GHz to 2.4 GHz and back), amplifier running | at most 20 | 0.0022796 | us | ss_cold_lowv_plow | 0.0022796 | 0.0022796 | met |
+| RFOUT back within 10 mV of its operating point after each BAND edge (1 GHz to 2.4 GHz and back), amplifier running | at most 20 | 0.0027185 | us | ss_cold_lowv_plow | 0.0027185 | 0.0027185 | met |
+
+### stability
+
+```
+stability ss_cold_lowv_plow: s12_at_band=-25.806..-24.885, mu_at_band=2.247..2.3358, mu_1g=1.4465, mu_2g4=1.3044, s12_1g_db=-25.806, s12_2g4_db=-24.885, mu_at_1g=2.3358, mu_at_2g4=2.247
+```
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Least Edwards-Sinsky mu of the two-port from the pad to RFOUT, 100 MHz to 20 GHz, BAND low | at least 1 | 1.4465 |  | ss_cold_lowv_plow | 1.4465 | 1.4465 | met |
+| Least Edwards-Sinsky mu of the two-port from the pad to RFOUT, 100 MHz to 20 GHz, BAND high | at least 1 | 1.3044 |  | ss_cold_lowv_plow | 1.3044 | 1.3044 | met |
+| The design's margin on mu, BAND low | at least 1.05 | 1.4465 |  | ss_cold_lowv_plow | 1.4465 | 1.4465 | met (stretch) |
+| The design's margin on mu, BAND high | at least 1.05 | 1.3044 |  | ss_cold_lowv_plow | 1.3044 | 1.3044 | met (stretch) |
+| S12 from the pad to RFOUT at 1 GHz, 50 ohm ports, BAND low | at most -24 | -25.806 | dB | ss_cold_lowv_plow | -25.806 | -25.806 | met (stretch) |
+| S12 from the pad to RFOUT at 2.4 GHz, 50 ohm ports, BAND high | at most -24 | -24.885 | dB | ss_cold_lowv_plow | -24.885 | -24.885 | met (stretch) |
 
 ### model
 
 ```
-model ss_cold_lowv_plow: cblock_ff=16423, cdb_ff=76.757, cfb_ff=2673.5, cgd_ff=59.633, cgs_ff=340.56, cgs_added_ff=789.1, cload_ff=130.28, c_drain_ff=68.433, c_fb_ff=42.779, c_fb_drain_ff=0.84333, c_fb_gate_ff=131.65, c_gate_ff=64.514, c_gate_drain_ff=12.285, c_gate_sw_ff=39.876, c_in_ff=137.97, c_in_gate_ff=785.8, c_sw_ff=37.507, c_switch_off_ff=87.169, gds_ms=0.92156, gm_ms=39.744, iip3_dbm=-2.7879, iip3_dbm_2g4=-2.6584, l_coil_nh=14, l_coil_2g4_nh=4.7, nf_db=2.7388, nf_db_2g4=2.656, rbig_ohm=15802, rf_ohm=1166.8, ro_ohm=175.03, rs_ohm=50 and 22 more
+model ss_cold_lowv_plow: cblock_ff=16423, cdb_ff=158.44, cdb_c_ff=20.119, cfb_ff=2673.5, cgd_ff=91.666, cgd_c_ff=16.498, cgs_ff=371.73, cgs_added_ff=819.36, cgs_c_ff=59.153, cload_ff=130.28, csb_c_ff=31.189, c_drain_ff=28.822, c_fb_ff=46.515, c_fb_drain_ff=0.46988, c_fb_gate_ff=131.18, c_fb_switch_off_ff=16.547, c_fb_switch_on_ff=31.816, c_gate_ff=67.411, c_gate_drain_ff=0.44172, c_gate_sw_ff=41.351, c_gate_x_ff=7.9277, c_in_ff=137.97, c_in_gate_ff=785.8, c_string_ff=9.3449, c_string_drain_ff=0, c_string_fb_ff=9.402, c_string_switch_off_ff=14.658, c_string_switch_on_ff=33.935, c_sw_ff=41.127, c_switch_off_ff=101.66 and 41 more
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Real-number model gain at 1 GHz against the transistors, same corner | at most 0.5 | 0.0594 | dB | ss_cold_lowv_plow | 0.0594 | 0.0594 | met on the schematic |
-| gm of M1 times Rf from the model's block runs, which the constant-gm bias holds near 50 at every corner | at least 45, at most 55 | 46.37 |  | ss_cold_lowv_plow | 46.37 | 46.37 | met on the schematic |
-| Real-number model gain at 2.4 GHz against the transistors, same corner, BAND high | at most 0.5 | 0.0269 | dB | ss_cold_lowv_plow | 0.0269 | 0.0269 | met on the schematic |
+| Real-number model gain at 1 GHz against the transistors, same corner | at most 0.5 | 0.1218 | dB | ss_cold_lowv_plow | 0.1218 | 0.1218 | met on the schematic |
+| gm of M1 times Rf from the model's block runs, which the constant-gm bias holds near 50 at every corner | at least 45, at most 55 | 48.8 |  | ss_cold_lowv_plow | 48.8 | 48.8 | met on the schematic |
+| Real-number model gain at 2.4 GHz against the transistors, same corner, BAND high | at most 0.5 | 0.04 | dB | ss_cold_lowv_plow | 0.04 | 0.04 | met on the schematic |
 
 ## ss_hot_lowv_plow: ss, 1.62 V, 105 C, passives low
 
 ### bias_op
 
 ```
-bias_op ss_hot_lowv_plow: ib_ua=116.04, iref_ua=185.71, itail_ua=28.675, idd_ua=238.81, gm_rb=1.3351, iref_off_ua=0.0015979, start_us=8.5138, restart_us=1.1316
+bias_op ss_hot_lowv_plow: ib_ua=116.04, iref_ua=185.71, itail_ua=28.675, idd_ua=267.35, gm_rb=1.3351, iref_off_ua=0.001603, start_us=8.5017, restart_us=1.2334
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| IREF with EN low and VDD up: the enable removes the bias current | at most 1 | 0.0015979 | uA | ss_hot_lowv_plow | 0.0015979 | 0.0015979 | met on the schematic |
+| IREF with EN low and VDD up: the enable removes the bias current | at most 1 | 0.001603 | uA | ss_hot_lowv_plow | 0.001603 | 0.001603 | met on the schematic |
 
 ### replica_op
 
 ```
-replica_op ss_hot_lowv_plow: i_off=1.4859e-09, vbias_early=0.80888, d_v=0.69284, d_err_mv=-2.2845, d_core_v=0.69737, i_core_ma=3.7278, i_rep_ua=185.18, vbias_v=0.80888, itail_ua=27.592, ota_margin_mv=162.81, i_md_ua=71.016, itail_pct=99.077, tail_v=0.31297, i_block_ua=469.58, i_off_ua=0.0014859, vbias_drift_mv=6.4653e-07, margin_pair_ref_mv=539.49, margin_pair_rep_mv=481.21, margin_mirror_mv=594.33, margin_out_mv=651.37, margin_tail_mv=162.81
+replica_op ss_hot_lowv_plow: i_off=2.7329e-09, vbias_early=0.78475, d_v=0.69564, d_err_mv=0.5208, d_core_v=0.58454, i_core_ma=3.7496, i_rep_ua=371.86, vbias_v=0.78475, itail_ua=27.08, ota_margin_mv=83.261, i_md_ua=95.465, itail_pct=97.24, tail_v=0.23342, i_block_ua=680.19, i_off_ua=0.0027329, vbias_drift_mv=3.7457e-05, margin_pair_ref_mv=564.3, margin_pair_rep_mv=576.37, margin_mirror_mv=594.36, margin_out_mv=582.77, margin_tail_mv=83.261, m1_margin_mv=193.05, mc_margin_mv=516.51, m1_vds_v=0.30931, vcas_v=1.3229
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Least Vds - Vdsat over the replica OTA's pair, load and tail devices | at least 50 | 162.81 | mV | ss_hot_lowv_plow | 162.81 | 162.81 | met on the schematic |
-| OTA tail current as a share of its mirror's design value | at least 90 | 99.077 | % | ss_hot_lowv_plow | 99.077 | 99.077 | met on the schematic |
-| Reference node less replica drain, so the core sits at the replica's drain voltage | at least -10, at most 10 | -2.2845 | mV | ss_hot_lowv_plow | -2.2845 | -2.2845 | met on the schematic |
+| Least Vds - Vdsat over the replica OTA's pair, load and tail devices | at least 50 | 83.261 | mV | ss_hot_lowv_plow | 83.261 | 83.261 | met on the schematic |
+| Vds - Vdsat of the core's M1, which the cascode holds near 0.3 V of Vds | at least 50 | 193.05 | mV | ss_hot_lowv_plow | 193.05 | 193.05 | met on the schematic |
+| Vds - Vdsat of the core's cascode MC | at least 50 | 516.51 | mV | ss_hot_lowv_plow | 516.51 | 516.51 | met on the schematic |
+| OTA tail current as a share of its mirror's design value | at least 90 | 97.24 | % | ss_hot_lowv_plow | 97.24 | 97.24 | met on the schematic |
+| Reference node less replica drain, so the core sits at the replica's drain voltage | at least -10, at most 10 | 0.5208 | mV | ss_hot_lowv_plow | 0.5208 | 0.5208 | met on the schematic |
 
 ### supply
 
 The run failed (exit 1). Its last lines:
 
 ```
-supply ss_hot_lowv_plow: idd_avg=-0.0044084, idd_off_avg=-1.0131e-08, idd_ma=4.4084, settle_us=10.106, bias_start_us=8.1404, bias_ref_v=0.69442, core_drop_v=0.69209, idd_off_ua=0.010131
-row idd, missed: 4.408384 mA (at most 4) at ss_hot_lowv_plow
-row settle, met: 10.10616 us (at most 20) at ss_hot_lowv_plow
-row startup, met: 8.140373 us (at most 20) at ss_hot_lowv_plow
+supply ss_hot_lowv_plow: idd_avg=-0.0046779, idd_off_avg=-1.1198e-08, idd_ma=4.6779, settle_us=11.49, bias_start_us=8.2645, bias_ref_v=0.69442, core_drop_v=0.58138, idd_off_ua=0.011198, vcas_v=1.3226, vcas_settle_us=9.1818
+row idd, missed: 4.677946 mA (at most 4) at ss_hot_lowv_plow
+row settle, met: 11.48964 us (at most 20) at ss_hot_lowv_plow
+row startup, met: 8.264499 us (at most 20) at ss_hot_lowv_plow
 Not a sign-off. Configured netlists; runs in build/signoff/crossings.sim.supply/spec
 ```
 
 ### loop
 
 ```
-loop ss_hot_lowv_plow: ugf=4.8747e+07, phase_ugf=-105.23, pm_deg=74.765, ugf_mhz=48.747, dc_gain_db=43.501, d_err_mv=-2.2845
+loop ss_hot_lowv_plow: ugf=4.5545e+07, phase_ugf=-98.505, pm_deg=81.495, ugf_mhz=45.545, dc_gain_db=44.114, d_err_mv=0.5208
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Phase margin of the replica loop | at least 60 | 74.765 | deg | ss_hot_lowv_plow | 74.765 | 74.765 | met on the schematic |
+| Phase margin of the replica loop | at least 60 | 81.495 | deg | ss_hot_lowv_plow | 81.495 | 81.495 | met on the schematic |
 
 ### ac
 
 ```
-ac ss_hot_lowv_plow: out_1g=12.401, out_100m=10.978, reflection_1g=0.040928, gain_db=18.421, gain_100m_db=16.998, s11_db=-27.76, zin_re_min_ohm=2.5636, zout_re_min_ohm=4.7995
+ac ss_hot_lowv_plow: out_1g=12.528, out_100m=10.961, reflection_1g=0.059116, gain_db=18.548, gain_100m_db=16.981, s11_db=-24.566, zin_re_min_ohm=2.0956, zout_re_min_ohm=11.291
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Gain at 1 GHz, Vout over half the source EMF | at least 15 | 18.421 | dB | ss_hot_lowv_plow | 18.421 | 18.421 | met |
-| Highest gain over corners, for the spread goal (the bound here is only a ceiling) | at most 40 | 18.421 | dB | ss_hot_lowv_plow | 18.421 | 18.421 | met (stretch) |
-| S11 at 1 GHz with one fixed coil value | at most -10 | -27.76 | dB | ss_hot_lowv_plow | -27.76 | -27.76 | met |
-| Least real part of the impedance into the RF pad, 10 MHz to 20 GHz, with the mixer load | at least 0 | 2.5636 | Ohm | ss_hot_lowv_plow | 2.5636 | 2.5636 | met |
-| Least real part of the impedance into RFOUT, 10 MHz to 20 GHz, with source, coil and load in place | at least 0 | 4.7995 | Ohm | ss_hot_lowv_plow | 4.7995 | 4.7995 | met |
+| Gain at 1 GHz, Vout over half the source EMF | at least 15 | 18.548 | dB | ss_hot_lowv_plow | 18.548 | 18.548 | met |
+| Highest gain over corners, for the spread goal (the bound here is only a ceiling) | at most 40 | 18.548 | dB | ss_hot_lowv_plow | 18.548 | 18.548 | met (stretch) |
+| S11 at 1 GHz with one fixed coil value | at most -10 | -24.566 | dB | ss_hot_lowv_plow | -24.566 | -24.566 | met |
+| Least real part of the impedance into the RF pad, 10 MHz to 20 GHz, with the mixer load | at least 0 | 2.0956 | Ohm | ss_hot_lowv_plow | 2.0956 | 2.0956 | met |
+| Least real part of the impedance into RFOUT, 10 MHz to 20 GHz, with source, coil and load in place | at least 0 | 11.291 | Ohm | ss_hot_lowv_plow | 11.291 | 11.291 | met |
 
 ### noise
 
 ```
-noise ss_hot_lowv_plow: nf_db=4.027
+noise ss_hot_lowv_plow: nf_db=3.8295
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Noise figure at 1 GHz from .noise, coil loss included | at most 5 | 4.027 | dB | ss_hot_lowv_plow | 4.027 | 4.027 | met |
+| Noise figure at 1 GHz from .noise, coil loss included | at most 5 | 3.8295 | dB | ss_hot_lowv_plow | 3.8295 | 3.8295 | met |
 
 ### ac_2g4
 
 ```
-ac_2g4 ss_hot_lowv_plow: out_2g4=10.239, reflection_2g4=0.12099, gain_db=16.26, s11_db=-18.345, zin_re_min_ohm=1.0488, zout_re_min_ohm=5.4915
+ac_2g4 ss_hot_lowv_plow: out_2g4=11.179, reflection_2g4=0.18266, gain_db=17.199, s11_db=-14.767, zin_re_min_ohm=1.0419, zout_re_min_ohm=11.193
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Gain at 2.4 GHz, Vout over half the source EMF, BAND high with the 2.4 GHz coil | at least 15 | 16.26 | dB | ss_hot_lowv_plow | 16.26 | 16.26 | met |
-| Highest gain at 2.4 GHz over corners, for the 2.4 GHz spread goal (the bound here is only a ceiling) | at most 40 | 16.26 | dB | ss_hot_lowv_plow | 16.26 | 16.26 | met (stretch) |
-| S11 at 2.4 GHz with one fixed 2.4 GHz coil value | at most -10 | -18.345 | dB | ss_hot_lowv_plow | -18.345 | -18.345 | met |
-| Least real part of the impedance into the RF pad, 10 MHz to 20 GHz, BAND high with the 2.4 GHz coil | at least 0 | 1.0488 | Ohm | ss_hot_lowv_plow | 1.0488 | 1.0488 | met |
-| Least real part of the impedance into RFOUT, 10 MHz to 20 GHz, BAND high with the 2.4 GHz coil | at least 0 | 5.4915 | Ohm | ss_hot_lowv_plow | 5.4915 | 5.4915 | met |
+| Gain at 2.4 GHz, Vout over half the source EMF, BAND high with the 2.4 GHz coil | at least 15 | 17.199 | dB | ss_hot_lowv_plow | 17.199 | 17.199 | met |
+| Highest gain at 2.4 GHz over corners, for the 2.4 GHz spread goal (the bound here is only a ceiling) | at most 40 | 17.199 | dB | ss_hot_lowv_plow | 17.199 | 17.199 | met (stretch) |
+| S11 at 2.4 GHz with one fixed 2.4 GHz coil value | at most -10 | -14.767 | dB | ss_hot_lowv_plow | -14.767 | -14.767 | met |
+| Least real part of the impedance into the RF pad, 10 MHz to 20 GHz, BAND high with the 2.4 GHz coil | at least 0 | 1.0419 | Ohm | ss_hot_lowv_plow | 1.0419 | 1.0419 | met |
+| Least real part of the impedance into RFOUT, 10 MHz to 20 GHz, BAND high with the 2.4 GHz coil | at least 0 | 11.193 | Ohm | ss_hot_lowv_plow | 11.193 | 11.193 | met |
 
 ### noise_2g4
 
 ```
-noise_2g4 ss_hot_lowv_plow: nf_db=3.9229
+noise_2g4 ss_hot_lowv_plow: nf_db=4.5446
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Noise figure at 2.4 GHz from .noise against a 290 K source, coil loss included | at most 5 | 3.9229 | dB | ss_hot_lowv_plow | 3.9229 | 3.9229 | met |
+| Noise figure at 2.4 GHz from .noise against a 290 K source, coil loss included | at most 5 | 4.5446 | dB | ss_hot_lowv_plow | 4.5446 | 4.5446 | met |
 
 ### band
 
 ```
-band ss_hot_lowv_plow: band_settle_us=0.0025905, settle_rise_us=0.0025905, settle_fall_us=0.0014572, step_rise_mv=10.776, step_fall_mv=14.346
+band ss_hot_lowv_plow: band_settle_us=0.0015256, settle_rise_us=-0, settle_fall_us=0.0015256, step_rise_mv=9.8188, step_fall_mv=13.922
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| RFOUT back within 10 mV of its operating point after each BAND edge (1 GHz to 2.4 GHz and back), amplifier running | at most 20 | 0.0025905 | us | ss_hot_lowv_plow | 0.0025905 | 0.0025905 | met |
+| RFOUT back within 10 mV of its operating point after each BAND edge (1 GHz to 2.4 GHz and back), amplifier running | at most 20 | 0.0015256 | us | ss_hot_lowv_plow | 0.0015256 | 0.0015256 | met |
+
+### stability
+
+```
+stability ss_hot_lowv_plow: s12_at_band=-26.179..-25.259, mu_at_band=2.1318..2.2098, mu_1g=1.4575, mu_2g4=1.3238, s12_1g_db=-26.179, s12_2g4_db=-25.259, mu_at_1g=2.2098, mu_at_2g4=2.1318
+```
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Least Edwards-Sinsky mu of the two-port from the pad to RFOUT, 100 MHz to 20 GHz, BAND low | at least 1 | 1.4575 |  | ss_hot_lowv_plow | 1.4575 | 1.4575 | met |
+| Least Edwards-Sinsky mu of the two-port from the pad to RFOUT, 100 MHz to 20 GHz, BAND high | at least 1 | 1.3238 |  | ss_hot_lowv_plow | 1.3238 | 1.3238 | met |
+| The design's margin on mu, BAND low | at least 1.05 | 1.4575 |  | ss_hot_lowv_plow | 1.4575 | 1.4575 | met (stretch) |
+| The design's margin on mu, BAND high | at least 1.05 | 1.3238 |  | ss_hot_lowv_plow | 1.3238 | 1.3238 | met (stretch) |
+| S12 from the pad to RFOUT at 1 GHz, 50 ohm ports, BAND low | at most -24 | -26.179 | dB | ss_hot_lowv_plow | -26.179 | -26.179 | met (stretch) |
+| S12 from the pad to RFOUT at 2.4 GHz, 50 ohm ports, BAND high | at most -24 | -25.259 | dB | ss_hot_lowv_plow | -25.259 | -25.259 | met (stretch) |
 
 ### model
 
 ```
-model ss_hot_lowv_plow: cblock_ff=16423, cdb_ff=84.416, cfb_ff=2673.5, cgd_ff=59.72, cgs_ff=329.94, cgs_added_ff=789.1, cload_ff=130.28, c_drain_ff=68.433, c_fb_ff=42.779, c_fb_drain_ff=0.84333, c_fb_gate_ff=131.65, c_gate_ff=64.514, c_gate_drain_ff=12.285, c_gate_sw_ff=39.876, c_in_ff=137.97, c_in_gate_ff=785.8, c_sw_ff=37.507, c_switch_off_ff=95.257, gds_ms=0.91996, gm_ms=38.013, iip3_dbm=-1.4509, iip3_dbm_2g4=-1.1731, l_coil_nh=14, l_coil_2g4_nh=4.7, nf_db=4.027, nf_db_2g4=3.9229, rbig_ohm=17003, rf_ohm=1247.2, ro_ohm=187.07, rs_ohm=50 and 22 more
+model ss_hot_lowv_plow: cblock_ff=16423, cdb_ff=158.14, cdb_c_ff=21.812, cfb_ff=2673.5, cgd_ff=90.662, cgd_c_ff=16.486, cgs_ff=359.85, cgs_added_ff=819.36, cgs_c_ff=58.808, cload_ff=130.28, csb_c_ff=31.186, c_drain_ff=28.822, c_fb_ff=46.515, c_fb_drain_ff=0.46988, c_fb_gate_ff=131.18, c_fb_switch_off_ff=16.037, c_fb_switch_on_ff=30.272, c_gate_ff=67.411, c_gate_drain_ff=0.44172, c_gate_sw_ff=41.351, c_gate_x_ff=7.9277, c_in_ff=137.97, c_in_gate_ff=785.8, c_string_ff=9.3449, c_string_drain_ff=0, c_string_fb_ff=9.402, c_string_switch_off_ff=14.182, c_string_switch_on_ff=34.167, c_sw_ff=41.127, c_switch_off_ff=111.11 and 41 more
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Real-number model gain at 1 GHz against the transistors, same corner | at most 0.5 | 0.0432 | dB | ss_hot_lowv_plow | 0.0432 | 0.0432 | met on the schematic |
-| gm of M1 times Rf from the model's block runs, which the constant-gm bias holds near 50 at every corner | at least 45, at most 55 | 47.41 |  | ss_hot_lowv_plow | 47.41 | 47.41 | met on the schematic |
-| Real-number model gain at 2.4 GHz against the transistors, same corner, BAND high | at most 0.5 | 0.0501 | dB | ss_hot_lowv_plow | 0.0501 | 0.0501 | met on the schematic |
+| Real-number model gain at 1 GHz against the transistors, same corner | at most 0.5 | 0.1097 | dB | ss_hot_lowv_plow | 0.1097 | 0.1097 | met on the schematic |
+| gm of M1 times Rf from the model's block runs, which the constant-gm bias holds near 50 at every corner | at least 45, at most 55 | 51.3 |  | ss_hot_lowv_plow | 51.3 | 51.3 | met on the schematic |
+| Real-number model gain at 2.4 GHz against the transistors, same corner, BAND high | at most 0.5 | 0.0783 | dB | ss_hot_lowv_plow | 0.0783 | 0.0783 | met on the schematic |
 
 ## ss_hot_highv_plow: ss, 1.98 V, 105 C, passives low
 
 ### bias_op
 
 ```
-bias_op ss_hot_highv_plow: ib_ua=117.01, iref_ua=187.36, itail_ua=28.907, idd_ua=240.88, gm_rb=1.3428, iref_off_ua=0.0016214, start_us=7.7348, restart_us=0.84619
+bias_op ss_hot_highv_plow: ib_ua=117.01, iref_ua=187.36, itail_ua=28.907, idd_ua=269.86, gm_rb=1.3428, iref_off_ua=0.001623, start_us=7.7006, restart_us=0.80183
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| IREF with EN low and VDD up: the enable removes the bias current | at most 1 | 0.0016214 | uA | ss_hot_highv_plow | 0.0016214 | 0.0016214 | met on the schematic |
+| IREF with EN low and VDD up: the enable removes the bias current | at most 1 | 0.001623 | uA | ss_hot_highv_plow | 0.001623 | 0.001623 | met on the schematic |
 
 ### replica_op
 
 ```
-replica_op ss_hot_highv_plow: i_off=1.7695e-09, vbias_early=0.80183, d_v=0.69997, d_err_mv=-1.2184, d_core_v=0.70462, i_core_ma=3.7666, i_rep_ua=187.08, vbias_v=0.80183, itail_ua=28.712, ota_margin_mv=459.17, i_md_ua=65.875, itail_pct=102.24, tail_v=0.60982, i_block_ua=469.09, i_off_ua=0.0017695, vbias_drift_mv=4.2569e-05, margin_pair_ref_mv=597.01, margin_pair_rep_mv=565, margin_mirror_mv=596.47, margin_out_mv=627.79, margin_tail_mv=459.17
+replica_op ss_hot_highv_plow: i_off=3.5188e-09, vbias_early=0.78421, d_v=0.70261, d_err_mv=1.4202, d_core_v=0.58991, i_core_ma=3.7841, i_rep_ua=375.58, vbias_v=0.78421, itail_ua=28.513, ota_margin_mv=375.75, i_md_ua=94.854, itail_pct=101.53, tail_v=0.52639, i_block_ua=686.36, i_off_ua=0.0035188, vbias_drift_mv=3.4666e-05, margin_pair_ref_mv=620.98, margin_pair_rep_mv=654.01, margin_mirror_mv=596.95, margin_out_mv=565.27, margin_tail_mv=375.75, m1_margin_mv=214.8, mc_margin_mv=856.57, m1_vds_v=0.33077, vcas_v=1.331
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Least Vds - Vdsat over the replica OTA's pair, load and tail devices | at least 50 | 459.17 | mV | ss_hot_highv_plow | 459.17 | 459.17 | met on the schematic |
-| OTA tail current as a share of its mirror's design value | at least 90 | 102.24 | % | ss_hot_highv_plow | 102.24 | 102.24 | met on the schematic |
-| Reference node less replica drain, so the core sits at the replica's drain voltage | at least -10, at most 10 | -1.2184 | mV | ss_hot_highv_plow | -1.2184 | -1.2184 | met on the schematic |
+| Least Vds - Vdsat over the replica OTA's pair, load and tail devices | at least 50 | 375.75 | mV | ss_hot_highv_plow | 375.75 | 375.75 | met on the schematic |
+| Vds - Vdsat of the core's M1, which the cascode holds near 0.3 V of Vds | at least 50 | 214.8 | mV | ss_hot_highv_plow | 214.8 | 214.8 | met on the schematic |
+| Vds - Vdsat of the core's cascode MC | at least 50 | 856.57 | mV | ss_hot_highv_plow | 856.57 | 856.57 | met on the schematic |
+| OTA tail current as a share of its mirror's design value | at least 90 | 101.53 | % | ss_hot_highv_plow | 101.53 | 101.53 | met on the schematic |
+| Reference node less replica drain, so the core sits at the replica's drain voltage | at least -10, at most 10 | 1.4202 | mV | ss_hot_highv_plow | 1.4202 | 1.4202 | met on the schematic |
 
 ### supply
 
 The run failed (exit 1). Its last lines:
 
 ```
-supply ss_hot_highv_plow: idd_avg=-0.0044481, idd_off_avg=-1.2465e-08, idd_ma=4.4481, settle_us=11.182, bias_start_us=7.4935, bias_ref_v=0.70049, core_drop_v=0.69922, idd_off_ua=0.012465
-row idd, missed: 4.448057 mA (at most 4) at ss_hot_highv_plow
-row settle, met: 11.18176 us (at most 20) at ss_hot_highv_plow
-row startup, met: 7.493491 us (at most 20) at ss_hot_highv_plow
+supply ss_hot_highv_plow: idd_avg=-0.0047209, idd_off_avg=-1.4051e-08, idd_ma=4.7209, settle_us=11.269, bias_start_us=7.4055, bias_ref_v=0.70049, core_drop_v=0.58673, idd_off_ua=0.014051, vcas_v=1.3307, vcas_settle_us=7.9055
+row idd, missed: 4.720927 mA (at most 4) at ss_hot_highv_plow
+row settle, met: 11.26884 us (at most 20) at ss_hot_highv_plow
+row startup, met: 7.405469 us (at most 20) at ss_hot_highv_plow
 Not a sign-off. Configured netlists; runs in build/signoff/crossings.sim.supply/spec
 ```
 
 ### loop
 
 ```
-loop ss_hot_highv_plow: ugf=5.1818e+07, phase_ugf=-105.9, pm_deg=74.097, ugf_mhz=51.818, dc_gain_db=43.906, d_err_mv=-1.2184
+loop ss_hot_highv_plow: ugf=4.8468e+07, phase_ugf=-98.924, pm_deg=81.076, ugf_mhz=48.468, dc_gain_db=44.32, d_err_mv=1.4202
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Phase margin of the replica loop | at least 60 | 74.097 | deg | ss_hot_highv_plow | 74.097 | 74.097 | met on the schematic |
+| Phase margin of the replica loop | at least 60 | 81.076 | deg | ss_hot_highv_plow | 81.076 | 81.076 | met on the schematic |
 
 ### ac
 
 ```
-ac ss_hot_highv_plow: out_1g=12.571, out_100m=11.144, reflection_1g=0.04659, gain_db=18.592, gain_100m_db=17.164, s11_db=-26.634, zin_re_min_ohm=2.3565, zout_re_min_ohm=4.9513
+ac ss_hot_highv_plow: out_1g=12.668, out_100m=11.08, reflection_1g=0.062117, gain_db=18.688, gain_100m_db=17.1, s11_db=-24.136, zin_re_min_ohm=1.9128, zout_re_min_ohm=11.404
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Gain at 1 GHz, Vout over half the source EMF | at least 15 | 18.592 | dB | ss_hot_highv_plow | 18.592 | 18.592 | met |
-| Highest gain over corners, for the spread goal (the bound here is only a ceiling) | at most 40 | 18.592 | dB | ss_hot_highv_plow | 18.592 | 18.592 | met (stretch) |
-| S11 at 1 GHz with one fixed coil value | at most -10 | -26.634 | dB | ss_hot_highv_plow | -26.634 | -26.634 | met |
-| Least real part of the impedance into the RF pad, 10 MHz to 20 GHz, with the mixer load | at least 0 | 2.3565 | Ohm | ss_hot_highv_plow | 2.3565 | 2.3565 | met |
-| Least real part of the impedance into RFOUT, 10 MHz to 20 GHz, with source, coil and load in place | at least 0 | 4.9513 | Ohm | ss_hot_highv_plow | 4.9513 | 4.9513 | met |
+| Gain at 1 GHz, Vout over half the source EMF | at least 15 | 18.688 | dB | ss_hot_highv_plow | 18.688 | 18.688 | met |
+| Highest gain over corners, for the spread goal (the bound here is only a ceiling) | at most 40 | 18.688 | dB | ss_hot_highv_plow | 18.688 | 18.688 | met (stretch) |
+| S11 at 1 GHz with one fixed coil value | at most -10 | -24.136 | dB | ss_hot_highv_plow | -24.136 | -24.136 | met |
+| Least real part of the impedance into the RF pad, 10 MHz to 20 GHz, with the mixer load | at least 0 | 1.9128 | Ohm | ss_hot_highv_plow | 1.9128 | 1.9128 | met |
+| Least real part of the impedance into RFOUT, 10 MHz to 20 GHz, with source, coil and load in place | at least 0 | 11.404 | Ohm | ss_hot_highv_plow | 11.404 | 11.404 | met |
 
 ### noise
 
 ```
-noise ss_hot_highv_plow: nf_db=3.9623
+noise ss_hot_highv_plow: nf_db=3.7787
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Noise figure at 1 GHz from .noise, coil loss included | at most 5 | 3.9623 | dB | ss_hot_highv_plow | 3.9623 | 3.9623 | met |
+| Noise figure at 1 GHz from .noise, coil loss included | at most 5 | 3.7787 | dB | ss_hot_highv_plow | 3.7787 | 3.7787 | met |
 
 ### ac_2g4
 
 ```
-ac_2g4 ss_hot_highv_plow: out_2g4=10.402, reflection_2g4=0.12115, gain_db=16.423, s11_db=-18.333, zin_re_min_ohm=1.0844, zout_re_min_ohm=5.7483
+ac_2g4 ss_hot_highv_plow: out_2g4=11.277, reflection_2g4=0.18221, gain_db=17.297, s11_db=-14.788, zin_re_min_ohm=1.0759, zout_re_min_ohm=11.298
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Gain at 2.4 GHz, Vout over half the source EMF, BAND high with the 2.4 GHz coil | at least 15 | 16.423 | dB | ss_hot_highv_plow | 16.423 | 16.423 | met |
-| Highest gain at 2.4 GHz over corners, for the 2.4 GHz spread goal (the bound here is only a ceiling) | at most 40 | 16.423 | dB | ss_hot_highv_plow | 16.423 | 16.423 | met (stretch) |
-| S11 at 2.4 GHz with one fixed 2.4 GHz coil value | at most -10 | -18.333 | dB | ss_hot_highv_plow | -18.333 | -18.333 | met |
-| Least real part of the impedance into the RF pad, 10 MHz to 20 GHz, BAND high with the 2.4 GHz coil | at least 0 | 1.0844 | Ohm | ss_hot_highv_plow | 1.0844 | 1.0844 | met |
-| Least real part of the impedance into RFOUT, 10 MHz to 20 GHz, BAND high with the 2.4 GHz coil | at least 0 | 5.7483 | Ohm | ss_hot_highv_plow | 5.7483 | 5.7483 | met |
+| Gain at 2.4 GHz, Vout over half the source EMF, BAND high with the 2.4 GHz coil | at least 15 | 17.297 | dB | ss_hot_highv_plow | 17.297 | 17.297 | met |
+| Highest gain at 2.4 GHz over corners, for the 2.4 GHz spread goal (the bound here is only a ceiling) | at most 40 | 17.297 | dB | ss_hot_highv_plow | 17.297 | 17.297 | met (stretch) |
+| S11 at 2.4 GHz with one fixed 2.4 GHz coil value | at most -10 | -14.788 | dB | ss_hot_highv_plow | -14.788 | -14.788 | met |
+| Least real part of the impedance into the RF pad, 10 MHz to 20 GHz, BAND high with the 2.4 GHz coil | at least 0 | 1.0759 | Ohm | ss_hot_highv_plow | 1.0759 | 1.0759 | met |
+| Least real part of the impedance into RFOUT, 10 MHz to 20 GHz, BAND high with the 2.4 GHz coil | at least 0 | 11.298 | Ohm | ss_hot_highv_plow | 11.298 | 11.298 | met |
 
 ### noise_2g4
 
 ```
-noise_2g4 ss_hot_highv_plow: nf_db=3.8836
+noise_2g4 ss_hot_highv_plow: nf_db=4.5388
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Noise figure at 2.4 GHz from .noise against a 290 K source, coil loss included | at most 5 | 3.8836 | dB | ss_hot_highv_plow | 3.8836 | 3.8836 | met |
+| Noise figure at 2.4 GHz from .noise against a 290 K source, coil loss included | at most 5 | 4.5388 | dB | ss_hot_highv_plow | 4.5388 | 4.5388 | met |
 
 ### band
 
 ```
-band ss_hot_highv_plow: band_settle_us=0.0024526, settle_rise_us=0.0024526, settle_fall_us=0.0012184, step_rise_mv=15.543, step_fall_mv=22.419
+band ss_hot_highv_plow: band_settle_us=0.0032419, settle_rise_us=0.0032419, settle_fall_us=0.0013129, step_rise_mv=16.642, step_fall_mv=26.321
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| RFOUT back within 10 mV of its operating point after each BAND edge (1 GHz to 2.4 GHz and back), amplifier running | at most 20 | 0.0024526 | us | ss_hot_highv_plow | 0.0024526 | 0.0024526 | met |
+| RFOUT back within 10 mV of its operating point after each BAND edge (1 GHz to 2.4 GHz and back), amplifier running | at most 20 | 0.0032419 | us | ss_hot_highv_plow | 0.0032419 | 0.0032419 | met |
+
+### stability
+
+```
+stability ss_hot_highv_plow: s12_at_band=-26.17..-25.164, mu_at_band=2.1205..2.2039, mu_1g=1.4477, mu_2g4=1.3074, s12_1g_db=-26.17, s12_2g4_db=-25.164, mu_at_1g=2.2039, mu_at_2g4=2.1205
+```
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Least Edwards-Sinsky mu of the two-port from the pad to RFOUT, 100 MHz to 20 GHz, BAND low | at least 1 | 1.4477 |  | ss_hot_highv_plow | 1.4477 | 1.4477 | met |
+| Least Edwards-Sinsky mu of the two-port from the pad to RFOUT, 100 MHz to 20 GHz, BAND high | at least 1 | 1.3074 |  | ss_hot_highv_plow | 1.3074 | 1.3074 | met |
+| The design's margin on mu, BAND low | at least 1.05 | 1.4477 |  | ss_hot_highv_plow | 1.4477 | 1.4477 | met (stretch) |
+| The design's margin on mu, BAND high | at least 1.05 | 1.3074 |  | ss_hot_highv_plow | 1.3074 | 1.3074 | met (stretch) |
+| S12 from the pad to RFOUT at 1 GHz, 50 ohm ports, BAND low | at most -24 | -26.17 | dB | ss_hot_highv_plow | -26.17 | -26.17 | met (stretch) |
+| S12 from the pad to RFOUT at 2.4 GHz, 50 ohm ports, BAND high | at most -24 | -25.164 | dB | ss_hot_highv_plow | -25.164 | -25.164 | met (stretch) |
 
 ### model
 
 ```
-model ss_hot_highv_plow: cblock_ff=16423, cdb_ff=75.499, cfb_ff=2673.5, cgd_ff=59.69, cgs_ff=329.33, cgs_added_ff=789.1, cload_ff=130.28, c_drain_ff=68.433, c_fb_ff=42.779, c_fb_drain_ff=0.84333, c_fb_gate_ff=131.65, c_gate_ff=64.514, c_gate_drain_ff=12.285, c_gate_sw_ff=39.876, c_in_ff=137.97, c_in_gate_ff=785.8, c_sw_ff=37.507, c_switch_off_ff=95.257, gds_ms=0.8446, gm_ms=38.583, iip3_dbm=-0.7584, iip3_dbm_2g4=-0.5998, l_coil_nh=14, l_coil_2g4_nh=4.7, nf_db=3.9623, nf_db_2g4=3.8836, rbig_ohm=17003, rf_ohm=1247.2, ro_ohm=187.07, rs_ohm=50 and 22 more
+model ss_hot_highv_plow: cblock_ff=16423, cdb_ff=156.31, cdb_c_ff=19.613, cfb_ff=2673.5, cgd_ff=90.163, cgd_c_ff=16.442, cgs_ff=359.95, cgs_added_ff=819.36, cgs_c_ff=58.234, cload_ff=130.28, csb_c_ff=30.832, c_drain_ff=28.822, c_fb_ff=46.515, c_fb_drain_ff=0.46988, c_fb_gate_ff=131.18, c_fb_switch_off_ff=16.009, c_fb_switch_on_ff=33.776, c_gate_ff=67.411, c_gate_drain_ff=0.44172, c_gate_sw_ff=41.351, c_gate_x_ff=7.9277, c_in_ff=137.97, c_in_gate_ff=785.8, c_string_ff=9.3449, c_string_drain_ff=0, c_string_fb_ff=9.402, c_string_switch_off_ff=14.154, c_string_switch_on_ff=35.018, c_sw_ff=41.127, c_switch_off_ff=111.11 and 41 more
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Real-number model gain at 1 GHz against the transistors, same corner | at most 0.5 | 0.0456 | dB | ss_hot_highv_plow | 0.0456 | 0.0456 | met on the schematic |
-| gm of M1 times Rf from the model's block runs, which the constant-gm bias holds near 50 at every corner | at least 45, at most 55 | 48.12 |  | ss_hot_highv_plow | 48.12 | 48.12 | met on the schematic |
-| Real-number model gain at 2.4 GHz against the transistors, same corner, BAND high | at most 0.5 | 0.0478 | dB | ss_hot_highv_plow | 0.0478 | 0.0478 | met on the schematic |
+| Real-number model gain at 1 GHz against the transistors, same corner | at most 0.5 | 0.1096 | dB | ss_hot_highv_plow | 0.1096 | 0.1096 | met on the schematic |
+| gm of M1 times Rf from the model's block runs, which the constant-gm bias holds near 50 at every corner | at least 45, at most 55 | 51.74 |  | ss_hot_highv_plow | 51.74 | 51.74 | met on the schematic |
+| Real-number model gain at 2.4 GHz against the transistors, same corner, BAND high | at most 0.5 | 0.1136 | dB | ss_hot_highv_plow | 0.1136 | 0.1136 | met on the schematic |
 
 ## ff_cold_lowv_phigh: ff, 1.62 V, -40 C, passives high
 
 ### bias_op
 
 ```
-bias_op ff_cold_lowv_phigh: ib_ua=59.52, iref_ua=95.285, itail_ua=15.587, idd_ua=124.24, gm_rb=1.3735, iref_off_ua=0.00087477, start_us=8.3697, restart_us=0.7311
+bias_op ff_cold_lowv_phigh: ib_ua=59.52, iref_ua=95.285, itail_ua=15.587, idd_ua=139, gm_rb=1.3735, iref_off_ua=0.00087534, start_us=8.3746, restart_us=0.81735
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| IREF with EN low and VDD up: the enable removes the bias current | at most 1 | 0.00087477 | uA | ff_cold_lowv_phigh | 0.00087477 | 0.00087477 | met on the schematic |
+| IREF with EN low and VDD up: the enable removes the bias current | at most 1 | 0.00087534 | uA | ff_cold_lowv_phigh | 0.00087534 | 0.00087534 | met on the schematic |
 
 ### replica_op
 
 ```
-replica_op ff_cold_lowv_phigh: i_off=1.3222e-11, vbias_early=0.77188, d_v=0.44555, d_err_mv=-1.5452, d_core_v=0.44111, i_core_ma=1.8805, i_rep_ua=94.967, vbias_v=0.77188, itail_ua=15.192, ota_margin_mv=201.48, i_md_ua=31.193, itail_pct=106.35, tail_v=0.47789, i_block_ua=236.65, i_off_ua=1.3222e-05, vbias_drift_mv=2.8213e-05, margin_pair_ref_mv=229.98, margin_pair_rep_mv=201.48, margin_mirror_mv=812.48, margin_out_mv=840.27, margin_tail_mv=400.49
+replica_op ff_cold_lowv_phigh: i_off=1.3176e-11, vbias_early=0.75552, d_v=0.44579, d_err_mv=-1.3054, d_core_v=0.37166, i_core_ma=1.9012, i_rep_ua=190.04, vbias_v=0.75552, itail_ua=15.091, ota_margin_mv=230.91, i_md_ua=84.744, itail_pct=105.65, tail_v=0.42658, i_block_ua=385.17, i_off_ua=1.3176e-05, vbias_drift_mv=3.9275e-05, margin_pair_ref_mv=253.94, margin_pair_rep_mv=230.91, margin_mirror_mv=812.37, margin_out_mv=834.37, margin_tail_mv=349.18, m1_margin_mv=173.04, mc_margin_mv=934.25, m1_vds_v=0.23126, vcas_v=1.0757
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Least Vds - Vdsat over the replica OTA's pair, load and tail devices | at least 50 | 201.48 | mV | ff_cold_lowv_phigh | 201.48 | 201.48 | met on the schematic |
-| OTA tail current as a share of its mirror's design value | at least 90 | 106.35 | % | ff_cold_lowv_phigh | 106.35 | 106.35 | met on the schematic |
-| Reference node less replica drain, so the core sits at the replica's drain voltage | at least -10, at most 10 | -1.5452 | mV | ff_cold_lowv_phigh | -1.5452 | -1.5452 | met on the schematic |
+| Least Vds - Vdsat over the replica OTA's pair, load and tail devices | at least 50 | 230.91 | mV | ff_cold_lowv_phigh | 230.91 | 230.91 | met on the schematic |
+| Vds - Vdsat of the core's M1, which the cascode holds near 0.3 V of Vds | at least 50 | 173.04 | mV | ff_cold_lowv_phigh | 173.04 | 173.04 | met on the schematic |
+| Vds - Vdsat of the core's cascode MC | at least 50 | 934.25 | mV | ff_cold_lowv_phigh | 934.25 | 934.25 | met on the schematic |
+| OTA tail current as a share of its mirror's design value | at least 90 | 105.65 | % | ff_cold_lowv_phigh | 105.65 | 105.65 | met on the schematic |
+| Reference node less replica drain, so the core sits at the replica's drain voltage | at least -10, at most 10 | -1.3054 | mV | ff_cold_lowv_phigh | -1.3054 | -1.3054 | met on the schematic |
 
 ### supply
 
 ```
-supply ff_cold_lowv_phigh: idd_avg=-0.0022633, idd_off_avg=-1.1482e-08, idd_ma=2.2633, settle_us=9.8614, bias_start_us=8.2114, bias_ref_v=0.44779, core_drop_v=0.44632, idd_off_ua=0.011482
+supply ff_cold_lowv_phigh: idd_avg=-0.0024408, idd_off_avg=-1.1292e-08, idd_ma=2.4408, settle_us=12.491, bias_start_us=8.2666, bias_ref_v=0.44779, core_drop_v=0.37499, idd_off_ua=0.011292, vcas_v=1.076, vcas_settle_us=8.793
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Supply current, enabled, no signal | at most 4 | 2.2633 | mA | ff_cold_lowv_phigh | 2.2633 | 2.2633 | met |
-| Output DC within 10 mV of its operating point for good, counted from the start of a 10 us supply ramp | at most 20 | 9.8614 | us | ff_cold_lowv_phigh | 9.8614 | 9.8614 | met |
-| Constant-gm bias current within 1% of its operating point for good: the worse of the start after the 10 us supply ramp (from its start) and the restart after EN rises with VDD steady | at most 20 | 8.2114 | us | ff_cold_lowv_phigh | 8.2114 | 8.2114 | met |
+| Supply current, enabled, no signal | at most 4 | 2.4408 | mA | ff_cold_lowv_phigh | 2.4408 | 2.4408 | met |
+| Output DC within 10 mV of its operating point for good, counted from the start of a 10 us supply ramp | at most 20 | 12.491 | us | ff_cold_lowv_phigh | 12.491 | 12.491 | met |
+| Constant-gm bias current within 1% of its operating point for good: the worse of the start after the 10 us supply ramp (from its start) and the restart after EN rises with VDD steady | at most 20 | 8.2666 | us | ff_cold_lowv_phigh | 8.2666 | 8.2666 | met |
 
 ### loop
 
 ```
-loop ff_cold_lowv_phigh: ugf=3.0835e+07, phase_ugf=-101.87, pm_deg=78.128, ugf_mhz=30.835, dc_gain_db=40.39, d_err_mv=-1.5452
+loop ff_cold_lowv_phigh: ugf=3.0284e+07, phase_ugf=-96.18, pm_deg=83.82, ugf_mhz=30.284, dc_gain_db=41.276, d_err_mv=-1.3054
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Phase margin of the replica loop | at least 60 | 78.128 | deg | ff_cold_lowv_phigh | 78.128 | 78.128 | met on the schematic |
+| Phase margin of the replica loop | at least 60 | 83.82 | deg | ff_cold_lowv_phigh | 83.82 | 83.82 | met on the schematic |
 
 ### ac
 
 ```
-ac ff_cold_lowv_phigh: out_1g=12.561, out_100m=11.624, reflection_1g=0.1314, gain_db=18.582, gain_100m_db=17.644, s11_db=-17.628, zin_re_min_ohm=1.6082, zout_re_min_ohm=3.6071
+ac ff_cold_lowv_phigh: out_1g=12.399, out_100m=10.967, reflection_1g=0.1314, gain_db=18.419, gain_100m_db=16.987, s11_db=-17.628, zin_re_min_ohm=1.3301, zout_re_min_ohm=7.0771
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Gain at 1 GHz, Vout over half the source EMF | at least 15 | 18.582 | dB | ff_cold_lowv_phigh | 18.582 | 18.582 | met |
-| Highest gain over corners, for the spread goal (the bound here is only a ceiling) | at most 40 | 18.582 | dB | ff_cold_lowv_phigh | 18.582 | 18.582 | met (stretch) |
+| Gain at 1 GHz, Vout over half the source EMF | at least 15 | 18.419 | dB | ff_cold_lowv_phigh | 18.419 | 18.419 | met |
+| Highest gain over corners, for the spread goal (the bound here is only a ceiling) | at most 40 | 18.419 | dB | ff_cold_lowv_phigh | 18.419 | 18.419 | met (stretch) |
 | S11 at 1 GHz with one fixed coil value | at most -10 | -17.628 | dB | ff_cold_lowv_phigh | -17.628 | -17.628 | met |
-| Least real part of the impedance into the RF pad, 10 MHz to 20 GHz, with the mixer load | at least 0 | 1.6082 | Ohm | ff_cold_lowv_phigh | 1.6082 | 1.6082 | met |
-| Least real part of the impedance into RFOUT, 10 MHz to 20 GHz, with source, coil and load in place | at least 0 | 3.6071 | Ohm | ff_cold_lowv_phigh | 3.6071 | 3.6071 | met |
+| Least real part of the impedance into the RF pad, 10 MHz to 20 GHz, with the mixer load | at least 0 | 1.3301 | Ohm | ff_cold_lowv_phigh | 1.3301 | 1.3301 | met |
+| Least real part of the impedance into RFOUT, 10 MHz to 20 GHz, with source, coil and load in place | at least 0 | 7.0771 | Ohm | ff_cold_lowv_phigh | 7.0771 | 7.0771 | met |
 
 ### noise
 
 ```
-noise ff_cold_lowv_phigh: nf_db=2.7798
+noise ff_cold_lowv_phigh: nf_db=2.914
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Noise figure at 1 GHz from .noise, coil loss included | at most 5 | 2.7798 | dB | ff_cold_lowv_phigh | 2.7798 | 2.7798 | met |
+| Noise figure at 1 GHz from .noise, coil loss included | at most 5 | 2.914 | dB | ff_cold_lowv_phigh | 2.914 | 2.914 | met |
 
 ### ac_2g4
 
 ```
-ac_2g4 ff_cold_lowv_phigh: out_2g4=9.827, reflection_2g4=0.14748, gain_db=15.848, s11_db=-16.625, zin_re_min_ohm=0.95425, zout_re_min_ohm=4.4275
+ac_2g4 ff_cold_lowv_phigh: out_2g4=10.906, reflection_2g4=0.24568, gain_db=16.926, s11_db=-12.193, zin_re_min_ohm=1.049, zout_re_min_ohm=7.0211
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Gain at 2.4 GHz, Vout over half the source EMF, BAND high with the 2.4 GHz coil | at least 15 | 15.848 | dB | ff_cold_lowv_phigh | 15.848 | 15.848 | met |
-| Highest gain at 2.4 GHz over corners, for the 2.4 GHz spread goal (the bound here is only a ceiling) | at most 40 | 15.848 | dB | ff_cold_lowv_phigh | 15.848 | 15.848 | met (stretch) |
-| S11 at 2.4 GHz with one fixed 2.4 GHz coil value | at most -10 | -16.625 | dB | ff_cold_lowv_phigh | -16.625 | -16.625 | met |
-| Least real part of the impedance into the RF pad, 10 MHz to 20 GHz, BAND high with the 2.4 GHz coil | at least 0 | 0.95425 | Ohm | ff_cold_lowv_phigh | 0.95425 | 0.95425 | met |
-| Least real part of the impedance into RFOUT, 10 MHz to 20 GHz, BAND high with the 2.4 GHz coil | at least 0 | 4.4275 | Ohm | ff_cold_lowv_phigh | 4.4275 | 4.4275 | met |
+| Gain at 2.4 GHz, Vout over half the source EMF, BAND high with the 2.4 GHz coil | at least 15 | 16.926 | dB | ff_cold_lowv_phigh | 16.926 | 16.926 | met |
+| Highest gain at 2.4 GHz over corners, for the 2.4 GHz spread goal (the bound here is only a ceiling) | at most 40 | 16.926 | dB | ff_cold_lowv_phigh | 16.926 | 16.926 | met (stretch) |
+| S11 at 2.4 GHz with one fixed 2.4 GHz coil value | at most -10 | -12.193 | dB | ff_cold_lowv_phigh | -12.193 | -12.193 | met |
+| Least real part of the impedance into the RF pad, 10 MHz to 20 GHz, BAND high with the 2.4 GHz coil | at least 0 | 1.049 | Ohm | ff_cold_lowv_phigh | 1.049 | 1.049 | met |
+| Least real part of the impedance into RFOUT, 10 MHz to 20 GHz, BAND high with the 2.4 GHz coil | at least 0 | 7.0211 | Ohm | ff_cold_lowv_phigh | 7.0211 | 7.0211 | met |
 
 ### noise_2g4
 
 ```
-noise_2g4 ff_cold_lowv_phigh: nf_db=2.5857
+noise_2g4 ff_cold_lowv_phigh: nf_db=3.4241
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Noise figure at 2.4 GHz from .noise against a 290 K source, coil loss included | at most 5 | 2.5857 | dB | ff_cold_lowv_phigh | 2.5857 | 2.5857 | met |
+| Noise figure at 2.4 GHz from .noise against a 290 K source, coil loss included | at most 5 | 3.4241 | dB | ff_cold_lowv_phigh | 3.4241 | 3.4241 | met |
 
 ### band
 
 ```
-band ff_cold_lowv_phigh: band_settle_us=0.0019665, settle_rise_us=0.0019665, settle_fall_us=0.0015686, step_rise_mv=23.071, step_fall_mv=14.979
+band ff_cold_lowv_phigh: band_settle_us=0.0025232, settle_rise_us=0.0025232, settle_fall_us=0.001932, step_rise_mv=19.651, step_fall_mv=15.708
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| RFOUT back within 10 mV of its operating point after each BAND edge (1 GHz to 2.4 GHz and back), amplifier running | at most 20 | 0.0019665 | us | ff_cold_lowv_phigh | 0.0019665 | 0.0019665 | met |
+| RFOUT back within 10 mV of its operating point after each BAND edge (1 GHz to 2.4 GHz and back), amplifier running | at most 20 | 0.0025232 | us | ff_cold_lowv_phigh | 0.0025232 | 0.0025232 | met |
+
+### stability
+
+```
+stability ff_cold_lowv_phigh: s12_at_band=-27.479..-26.33, mu_at_band=1.8552..1.8902, mu_1g=1.6482, mu_2g4=1.5868, s12_1g_db=-27.479, s12_2g4_db=-26.33, mu_at_1g=1.8902, mu_at_2g4=1.8552
+```
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Least Edwards-Sinsky mu of the two-port from the pad to RFOUT, 100 MHz to 20 GHz, BAND low | at least 1 | 1.6482 |  | ff_cold_lowv_phigh | 1.6482 | 1.6482 | met |
+| Least Edwards-Sinsky mu of the two-port from the pad to RFOUT, 100 MHz to 20 GHz, BAND high | at least 1 | 1.5868 |  | ff_cold_lowv_phigh | 1.5868 | 1.5868 | met |
+| The design's margin on mu, BAND low | at least 1.05 | 1.6482 |  | ff_cold_lowv_phigh | 1.6482 | 1.6482 | met (stretch) |
+| The design's margin on mu, BAND high | at least 1.05 | 1.5868 |  | ff_cold_lowv_phigh | 1.5868 | 1.5868 | met (stretch) |
+| S12 from the pad to RFOUT at 1 GHz, 50 ohm ports, BAND low | at most -24 | -27.479 | dB | ff_cold_lowv_phigh | -27.479 | -27.479 | met (stretch) |
+| S12 from the pad to RFOUT at 2.4 GHz, 50 ohm ports, BAND high | at most -24 | -26.33 | dB | ff_cold_lowv_phigh | -26.33 | -26.33 | met (stretch) |
 
 ### model
 
 ```
-model ff_cold_lowv_phigh: cblock_ff=20657, cdb_ff=55.303, cfb_ff=3382.3, cgd_ff=65.064, cgs_ff=332.97, cgs_added_ff=1006.5, cload_ff=170.54, c_drain_ff=72.966, c_fb_ff=44.479, c_fb_drain_ff=0.84333, c_fb_gate_ff=131.65, c_gate_ff=65.049, c_gate_drain_ff=12.285, c_gate_sw_ff=39.876, c_in_ff=137.97, c_in_gate_ff=785.8, c_sw_ff=37.507, c_switch_off_ff=73.332, gds_ms=0.9498, gm_ms=30.883, iip3_dbm=-3.0568, iip3_dbm_2g4=-3.4244, l_coil_nh=14, l_coil_2g4_nh=4.7, nf_db=2.7798, nf_db_2g4=2.5857, rbig_ohm=21771, rf_ohm=1563.8, ro_ohm=234.58, rs_ohm=50 and 22 more
+model ff_cold_lowv_phigh: cblock_ff=20657, cdb_ff=115.74, cdb_c_ff=14.538, cfb_ff=3382.3, cgd_ff=97.871, cgd_c_ff=17.776, cgs_ff=365.13, cgs_added_ff=1044.8, cgs_c_ff=55.081, cload_ff=170.54, csb_c_ff=22.794, c_drain_ff=35.621, c_fb_ff=47.649, c_fb_drain_ff=0.46988, c_fb_gate_ff=131.18, c_fb_switch_off_ff=15.153, c_fb_switch_on_ff=32.305, c_gate_ff=67.946, c_gate_drain_ff=0.44172, c_gate_sw_ff=41.351, c_gate_x_ff=7.9277, c_in_ff=137.97, c_in_gate_ff=785.8, c_string_ff=11.611, c_string_drain_ff=0, c_string_fb_ff=9.402, c_string_switch_off_ff=13.481, c_string_switch_on_ff=30.329, c_sw_ff=41.127, c_switch_off_ff=85.53 and 41 more
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Real-number model gain at 1 GHz against the transistors, same corner | at most 0.5 | 0.0613 | dB | ff_cold_lowv_phigh | 0.0613 | 0.0613 | met on the schematic |
-| gm of M1 times Rf from the model's block runs, which the constant-gm bias holds near 50 at every corner | at least 45, at most 55 | 48.3 |  | ff_cold_lowv_phigh | 48.3 | 48.3 | met on the schematic |
-| Real-number model gain at 2.4 GHz against the transistors, same corner, BAND high | at most 0.5 | 0.1321 | dB | ff_cold_lowv_phigh | 0.1321 | 0.1321 | met on the schematic |
+| Real-number model gain at 1 GHz against the transistors, same corner | at most 0.5 | 0.0534 | dB | ff_cold_lowv_phigh | 0.0534 | 0.0534 | met on the schematic |
+| gm of M1 times Rf from the model's block runs, which the constant-gm bias holds near 50 at every corner | at least 45, at most 55 | 48.81 |  | ff_cold_lowv_phigh | 48.81 | 48.81 | met on the schematic |
+| Real-number model gain at 2.4 GHz against the transistors, same corner, BAND high | at most 0.5 | 0.1865 | dB | ff_cold_lowv_phigh | 0.1865 | 0.1865 | met on the schematic |
 
 ## ff_cold_highv_phigh: ff, 1.98 V, -40 C, passives high
 
 ### bias_op
 
 ```
-bias_op ff_cold_highv_phigh: ib_ua=60.173, iref_ua=96.402, itail_ua=15.751, idd_ua=126.72, gm_rb=1.385, iref_off_ua=0.00090242, start_us=8.0656, restart_us=0.52266
+bias_op ff_cold_highv_phigh: ib_ua=60.173, iref_ua=96.402, itail_ua=15.751, idd_ua=141.67, gm_rb=1.385, iref_off_ua=0.00090065, start_us=8.0698, restart_us=0.52604
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| IREF with EN low and VDD up: the enable removes the bias current | at most 1 | 0.00090242 | uA | ff_cold_highv_phigh | 0.00090242 | 0.00090242 | met on the schematic |
+| IREF with EN low and VDD up: the enable removes the bias current | at most 1 | 0.00090065 | uA | ff_cold_highv_phigh | 0.00090065 | 0.00090065 | met on the schematic |
 
 ### replica_op
 
 ```
-replica_op ff_cold_highv_phigh: i_off=1.6324e-11, vbias_early=0.76237, d_v=0.45255, d_err_mv=0.22072, d_core_v=0.44803, i_core_ma=1.91, i_rep_ua=96.44, vbias_v=0.76237, itail_ua=15.885, ota_margin_mv=282.97, i_md_ua=26.281, itail_pct=110, tail_v=0.78089, i_block_ua=235.04, i_off_ua=1.6324e-05, vbias_drift_mv=2.8045e-05, margin_pair_ref_mv=282.97, margin_pair_rep_mv=287.21, margin_mirror_mv=814.35, margin_out_mv=810.21, margin_tail_mv=703.18
+replica_op ff_cold_highv_phigh: i_off=1.6318e-11, vbias_early=0.75384, d_v=0.45244, d_err_mv=0.11004, d_core_v=0.37658, i_core_ma=1.9264, i_rep_ua=192.87, vbias_v=0.75384, itail_ua=15.794, ota_margin_mv=309.02, i_md_ua=82.373, itail_pct=109.37, tail_v=0.72602, i_block_ua=387.46, i_off_ua=1.6318e-05, vbias_drift_mv=2.3357e-05, margin_pair_ref_mv=309.02, margin_pair_rep_mv=311, margin_mirror_mv=814.14, margin_out_mv=812.25, margin_tail_mv=648.32, m1_margin_mv=193.08, mc_margin_mv=1277.1, m1_vds_v=0.25071, vcas_v=1.08
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Least Vds - Vdsat over the replica OTA's pair, load and tail devices | at least 50 | 282.97 | mV | ff_cold_highv_phigh | 282.97 | 282.97 | met on the schematic |
-| OTA tail current as a share of its mirror's design value | at least 90 | 110 | % | ff_cold_highv_phigh | 110 | 110 | met on the schematic |
-| Reference node less replica drain, so the core sits at the replica's drain voltage | at least -10, at most 10 | 0.22072 | mV | ff_cold_highv_phigh | 0.22072 | 0.22072 | met on the schematic |
+| Least Vds - Vdsat over the replica OTA's pair, load and tail devices | at least 50 | 309.02 | mV | ff_cold_highv_phigh | 309.02 | 309.02 | met on the schematic |
+| Vds - Vdsat of the core's M1, which the cascode holds near 0.3 V of Vds | at least 50 | 193.08 | mV | ff_cold_highv_phigh | 193.08 | 193.08 | met on the schematic |
+| Vds - Vdsat of the core's cascode MC | at least 50 | 1277.1 | mV | ff_cold_highv_phigh | 1277.1 | 1277.1 | met on the schematic |
+| OTA tail current as a share of its mirror's design value | at least 90 | 109.37 | % | ff_cold_highv_phigh | 109.37 | 109.37 | met on the schematic |
+| Reference node less replica drain, so the core sits at the replica's drain voltage | at least -10, at most 10 | 0.11004 | mV | ff_cold_highv_phigh | 0.11004 | 0.11004 | met on the schematic |
 
 ### supply
 
 ```
-supply ff_cold_highv_phigh: idd_avg=-0.0022941, idd_off_avg=-1.1766e-08, idd_ma=2.2941, settle_us=12.243, bias_start_us=7.7492, bias_ref_v=0.45303, core_drop_v=0.45332, idd_off_ua=0.011766
+supply ff_cold_highv_phigh: idd_avg=-0.0024713, idd_off_avg=-1.137e-08, idd_ma=2.4713, settle_us=12.51, bias_start_us=7.7602, bias_ref_v=0.45303, core_drop_v=0.37997, idd_off_ua=0.01137, vcas_v=1.0803, vcas_settle_us=7.6102
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Supply current, enabled, no signal | at most 4 | 2.2941 | mA | ff_cold_highv_phigh | 2.2941 | 2.2941 | met |
-| Output DC within 10 mV of its operating point for good, counted from the start of a 10 us supply ramp | at most 20 | 12.243 | us | ff_cold_highv_phigh | 12.243 | 12.243 | met |
-| Constant-gm bias current within 1% of its operating point for good: the worse of the start after the 10 us supply ramp (from its start) and the restart after EN rises with VDD steady | at most 20 | 7.7492 | us | ff_cold_highv_phigh | 7.7492 | 7.7492 | met |
+| Supply current, enabled, no signal | at most 4 | 2.4713 | mA | ff_cold_highv_phigh | 2.4713 | 2.4713 | met |
+| Output DC within 10 mV of its operating point for good, counted from the start of a 10 us supply ramp | at most 20 | 12.51 | us | ff_cold_highv_phigh | 12.51 | 12.51 | met |
+| Constant-gm bias current within 1% of its operating point for good: the worse of the start after the 10 us supply ramp (from its start) and the restart after EN rises with VDD steady | at most 20 | 7.7602 | us | ff_cold_highv_phigh | 7.7602 | 7.7602 | met |
 
 ### loop
 
 ```
-loop ff_cold_highv_phigh: ugf=3.1631e+07, phase_ugf=-102.08, pm_deg=77.922, ugf_mhz=31.631, dc_gain_db=40.858, d_err_mv=0.22072
+loop ff_cold_highv_phigh: ugf=3.225e+07, phase_ugf=-96.4, pm_deg=83.6, ugf_mhz=32.25, dc_gain_db=41.712, d_err_mv=0.11004
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Phase margin of the replica loop | at least 60 | 77.922 | deg | ff_cold_highv_phigh | 77.922 | 77.922 | met on the schematic |
+| Phase margin of the replica loop | at least 60 | 83.6 | deg | ff_cold_highv_phigh | 83.6 | 83.6 | met on the schematic |
 
 ### ac
 
 ```
-ac ff_cold_highv_phigh: out_1g=12.706, out_100m=11.774, reflection_1g=0.13075, gain_db=18.726, gain_100m_db=17.795, s11_db=-17.671, zin_re_min_ohm=1.4447, zout_re_min_ohm=3.6643
+ac ff_cold_highv_phigh: out_1g=12.64, out_100m=11.187, reflection_1g=0.12339, gain_db=18.661, gain_100m_db=17.208, s11_db=-18.174, zin_re_min_ohm=1.1912, zout_re_min_ohm=7.0129
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Gain at 1 GHz, Vout over half the source EMF | at least 15 | 18.726 | dB | ff_cold_highv_phigh | 18.726 | 18.726 | met |
-| Highest gain over corners, for the spread goal (the bound here is only a ceiling) | at most 40 | 18.726 | dB | ff_cold_highv_phigh | 18.726 | 18.726 | met (stretch) |
-| S11 at 1 GHz with one fixed coil value | at most -10 | -17.671 | dB | ff_cold_highv_phigh | -17.671 | -17.671 | met |
-| Least real part of the impedance into the RF pad, 10 MHz to 20 GHz, with the mixer load | at least 0 | 1.4447 | Ohm | ff_cold_highv_phigh | 1.4447 | 1.4447 | met |
-| Least real part of the impedance into RFOUT, 10 MHz to 20 GHz, with source, coil and load in place | at least 0 | 3.6643 | Ohm | ff_cold_highv_phigh | 3.6643 | 3.6643 | met |
+| Gain at 1 GHz, Vout over half the source EMF | at least 15 | 18.661 | dB | ff_cold_highv_phigh | 18.661 | 18.661 | met |
+| Highest gain over corners, for the spread goal (the bound here is only a ceiling) | at most 40 | 18.661 | dB | ff_cold_highv_phigh | 18.661 | 18.661 | met (stretch) |
+| S11 at 1 GHz with one fixed coil value | at most -10 | -18.174 | dB | ff_cold_highv_phigh | -18.174 | -18.174 | met |
+| Least real part of the impedance into the RF pad, 10 MHz to 20 GHz, with the mixer load | at least 0 | 1.1912 | Ohm | ff_cold_highv_phigh | 1.1912 | 1.1912 | met |
+| Least real part of the impedance into RFOUT, 10 MHz to 20 GHz, with source, coil and load in place | at least 0 | 7.0129 | Ohm | ff_cold_highv_phigh | 7.0129 | 7.0129 | met |
 
 ### noise
 
 ```
-noise ff_cold_highv_phigh: nf_db=2.6983
+noise ff_cold_highv_phigh: nf_db=2.8472
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Noise figure at 1 GHz from .noise, coil loss included | at most 5 | 2.6983 | dB | ff_cold_highv_phigh | 2.6983 | 2.6983 | met |
+| Noise figure at 1 GHz from .noise, coil loss included | at most 5 | 2.8472 | dB | ff_cold_highv_phigh | 2.8472 | 2.8472 | met |
 
 ### ac_2g4
 
 ```
-ac_2g4 ff_cold_highv_phigh: out_2g4=9.9588, reflection_2g4=0.14259, gain_db=15.979, s11_db=-16.918, zin_re_min_ohm=0.97831, zout_re_min_ohm=4.5385
+ac_2g4 ff_cold_highv_phigh: out_2g4=11.196, reflection_2g4=0.23399, gain_db=17.216, s11_db=-12.616, zin_re_min_ohm=1.0158, zout_re_min_ohm=6.9559
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Gain at 2.4 GHz, Vout over half the source EMF, BAND high with the 2.4 GHz coil | at least 15 | 15.979 | dB | ff_cold_highv_phigh | 15.979 | 15.979 | met |
-| Highest gain at 2.4 GHz over corners, for the 2.4 GHz spread goal (the bound here is only a ceiling) | at most 40 | 15.979 | dB | ff_cold_highv_phigh | 15.979 | 15.979 | met (stretch) |
-| S11 at 2.4 GHz with one fixed 2.4 GHz coil value | at most -10 | -16.918 | dB | ff_cold_highv_phigh | -16.918 | -16.918 | met |
-| Least real part of the impedance into the RF pad, 10 MHz to 20 GHz, BAND high with the 2.4 GHz coil | at least 0 | 0.97831 | Ohm | ff_cold_highv_phigh | 0.97831 | 0.97831 | met |
-| Least real part of the impedance into RFOUT, 10 MHz to 20 GHz, BAND high with the 2.4 GHz coil | at least 0 | 4.5385 | Ohm | ff_cold_highv_phigh | 4.5385 | 4.5385 | met |
+| Gain at 2.4 GHz, Vout over half the source EMF, BAND high with the 2.4 GHz coil | at least 15 | 17.216 | dB | ff_cold_highv_phigh | 17.216 | 17.216 | met |
+| Highest gain at 2.4 GHz over corners, for the 2.4 GHz spread goal (the bound here is only a ceiling) | at most 40 | 17.216 | dB | ff_cold_highv_phigh | 17.216 | 17.216 | met (stretch) |
+| S11 at 2.4 GHz with one fixed 2.4 GHz coil value | at most -10 | -12.616 | dB | ff_cold_highv_phigh | -12.616 | -12.616 | met |
+| Least real part of the impedance into the RF pad, 10 MHz to 20 GHz, BAND high with the 2.4 GHz coil | at least 0 | 1.0158 | Ohm | ff_cold_highv_phigh | 1.0158 | 1.0158 | met |
+| Least real part of the impedance into RFOUT, 10 MHz to 20 GHz, BAND high with the 2.4 GHz coil | at least 0 | 6.9559 | Ohm | ff_cold_highv_phigh | 6.9559 | 6.9559 | met |
 
 ### noise_2g4
 
 ```
-noise_2g4 ff_cold_highv_phigh: nf_db=2.5244
+noise_2g4 ff_cold_highv_phigh: nf_db=3.3765
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Noise figure at 2.4 GHz from .noise against a 290 K source, coil loss included | at most 5 | 2.5244 | dB | ff_cold_highv_phigh | 2.5244 | 2.5244 | met |
+| Noise figure at 2.4 GHz from .noise against a 290 K source, coil loss included | at most 5 | 3.3765 | dB | ff_cold_highv_phigh | 3.3765 | 3.3765 | met |
 
 ### band
 
 ```
-band ff_cold_highv_phigh: band_settle_us=0.0018295, settle_rise_us=0.0018295, settle_fall_us=0.0013087, step_rise_mv=33.395, step_fall_mv=27.567
+band ff_cold_highv_phigh: band_settle_us=0.0022532, settle_rise_us=0.0022532, settle_fall_us=0.0015879, step_rise_mv=39.823, step_fall_mv=28.485
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| RFOUT back within 10 mV of its operating point after each BAND edge (1 GHz to 2.4 GHz and back), amplifier running | at most 20 | 0.0018295 | us | ff_cold_highv_phigh | 0.0018295 | 0.0018295 | met |
+| RFOUT back within 10 mV of its operating point after each BAND edge (1 GHz to 2.4 GHz and back), amplifier running | at most 20 | 0.0022532 | us | ff_cold_highv_phigh | 0.0022532 | 0.0022532 | met |
+
+### stability
+
+```
+stability ff_cold_highv_phigh: s12_at_band=-27.467..-26.271, mu_at_band=1.8425..1.8812, mu_1g=1.6358, mu_2g4=1.571, s12_1g_db=-27.467, s12_2g4_db=-26.271, mu_at_1g=1.8812, mu_at_2g4=1.8425
+```
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Least Edwards-Sinsky mu of the two-port from the pad to RFOUT, 100 MHz to 20 GHz, BAND low | at least 1 | 1.6358 |  | ff_cold_highv_phigh | 1.6358 | 1.6358 | met |
+| Least Edwards-Sinsky mu of the two-port from the pad to RFOUT, 100 MHz to 20 GHz, BAND high | at least 1 | 1.571 |  | ff_cold_highv_phigh | 1.571 | 1.571 | met |
+| The design's margin on mu, BAND low | at least 1.05 | 1.6358 |  | ff_cold_highv_phigh | 1.6358 | 1.6358 | met (stretch) |
+| The design's margin on mu, BAND high | at least 1.05 | 1.571 |  | ff_cold_highv_phigh | 1.571 | 1.571 | met (stretch) |
+| S12 from the pad to RFOUT at 1 GHz, 50 ohm ports, BAND low | at most -24 | -27.467 | dB | ff_cold_highv_phigh | -27.467 | -27.467 | met (stretch) |
+| S12 from the pad to RFOUT at 2.4 GHz, 50 ohm ports, BAND high | at most -24 | -26.271 | dB | ff_cold_highv_phigh | -26.271 | -26.271 | met (stretch) |
 
 ### model
 
 ```
-model ff_cold_highv_phigh: cblock_ff=20657, cdb_ff=50.281, cfb_ff=3382.3, cgd_ff=65.069, cgs_ff=330.93, cgs_added_ff=1006.5, cload_ff=170.54, c_drain_ff=72.966, c_fb_ff=44.479, c_fb_drain_ff=0.84333, c_fb_gate_ff=131.65, c_gate_ff=65.049, c_gate_drain_ff=12.285, c_gate_sw_ff=39.876, c_in_ff=137.97, c_in_gate_ff=785.8, c_sw_ff=37.507, c_switch_off_ff=73.332, gds_ms=0.89267, gm_ms=31.247, iip3_dbm=-2.844, iip3_dbm_2g4=-3.1645, l_coil_nh=14, l_coil_2g4_nh=4.7, nf_db=2.6983, nf_db_2g4=2.5244, rbig_ohm=21771, rf_ohm=1563.8, ro_ohm=234.58, rs_ohm=50 and 22 more
+model ff_cold_highv_phigh: cblock_ff=20657, cdb_ff=114.51, cdb_c_ff=13.245, cfb_ff=3382.3, cgd_ff=97.26, cgd_c_ff=17.758, cgs_ff=364.81, cgs_added_ff=1044.8, cgs_c_ff=53.926, cload_ff=170.54, csb_c_ff=22.557, c_drain_ff=35.621, c_fb_ff=47.649, c_fb_drain_ff=0.46988, c_fb_gate_ff=131.18, c_fb_switch_off_ff=15.127, c_fb_switch_on_ff=32.866, c_gate_ff=67.946, c_gate_drain_ff=0.44172, c_gate_sw_ff=41.351, c_gate_x_ff=7.9277, c_in_ff=137.97, c_in_gate_ff=785.8, c_string_ff=11.611, c_string_drain_ff=0, c_string_fb_ff=9.402, c_string_switch_off_ff=13.456, c_string_switch_on_ff=31.198, c_sw_ff=41.127, c_switch_off_ff=85.53 and 41 more
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Real-number model gain at 1 GHz against the transistors, same corner | at most 0.5 | 0.0616 | dB | ff_cold_highv_phigh | 0.0616 | 0.0616 | met on the schematic |
-| gm of M1 times Rf from the model's block runs, which the constant-gm bias holds near 50 at every corner | at least 45, at most 55 | 48.86 |  | ff_cold_highv_phigh | 48.86 | 48.86 | met on the schematic |
-| Real-number model gain at 2.4 GHz against the transistors, same corner, BAND high | at most 0.5 | 0.1304 | dB | ff_cold_highv_phigh | 0.1304 | 0.1304 | met on the schematic |
+| Real-number model gain at 1 GHz against the transistors, same corner | at most 0.5 | 0.0526 | dB | ff_cold_highv_phigh | 0.0526 | 0.0526 | met on the schematic |
+| gm of M1 times Rf from the model's block runs, which the constant-gm bias holds near 50 at every corner | at least 45, at most 55 | 49.38 |  | ff_cold_highv_phigh | 49.38 | 49.38 | met on the schematic |
+| Real-number model gain at 2.4 GHz against the transistors, same corner, BAND high | at most 0.5 | 0.188 | dB | ff_cold_highv_phigh | 0.188 | 0.188 | met on the schematic |

@@ -39,9 +39,9 @@ let coil_share = onoise_rcoil^2 / source
 * Each res_high_po unit makes noise in its body and in its two heads. The units of one string carry the
 * same current, so the string's share is its first unit's times its length.
 let unit_a = onoise_r.xdut.xcore.xrfa1.rbody^2 + onoise_r.xdut.xcore.xrfa1.rhead^2
-let unit_d = onoise_r.xdut.xcore.xrfd1.rbody^2 + onoise_r.xdut.xcore.xrfd1.rhead^2
-let rf_share = (15 * unit_a + 8 * unit_d) / source
-let ro_share = 5 * (onoise_r.xdut.xcore.xro1.rbody^2 + onoise_r.xdut.xcore.xro1.rhead^2) / source
+let unit_b = onoise_r.xdut.xcore.xrfb1.rbody^2 + onoise_r.xdut.xcore.xrfb1.rhead^2
+let rf_share = (2 * unit_a + 3 * unit_b) / source
+let ro_share = 6 * (onoise_r.xdut.xcore.xro1.rbody^2 + onoise_r.xdut.xcore.xro1.rhead^2) / source
 let switch_share = onoise.m.xdut.xcore.xsw.msky130_fd_pr__nfet_01v8^2 / source
 let rbig_share = (onoise_r.xdut.xgate.xrbig.rbody^2 + onoise_r.xdut.xgate.xrbig.rhead^2) / source
 let added = onoise_spectrum^2 - onoise_rsrc^2

@@ -2,7 +2,7 @@ SHELL := /bin/bash
 PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIGS := $(wildcard signoff/*.toml)
-BENCHES := ac noise ac_2g4 noise_2g4 band poly_noise supply loop vdd_sweep function twotone bias_op replica_op model
+BENCHES := ac noise ac_2g4 noise_2g4 band poly_noise noise_split stability mixer_loads supply loop vdd_sweep function twotone bias_op replica_op model
 CORNER ?= tt
 
 .PHONY: test unit model-check signoff typical crossings mismatch plot-packages curves linearity layout plots antenna sizing-sweeps sizing-fit sizing clean

@@ -1,6 +1,6 @@
 # heirloom-lna: 1 GHz and 2.4 GHz resistive-feedback LNA in SKY130
 
-heirloom-lna is a single-ended common-source low-noise amplifier with resistive shunt feedback, for the receiver of an IoT radio on the SKY130 open PDK. One die serves two bands, chosen by the BAND pin. With BAND low it is matched at 1 GHz by an off-chip 14 nH coil and gives 18.3 to 19.0 dB of gain with a noise figure of 4.5 dB or less. With BAND high it is matched at 2.4 GHz by an off-chip 4.7 nH coil and gives 16.0 to 16.3 dB with a noise figure of 4.2 dB or less. It drives the mixer's 150 fF and draws 3.1 mA at 1.8 V. The whole amplifier except the coils and the load is drawn in 0.040 mm2, and every figure below is simulated on its extracted layout unless it says otherwise. The datasheet is [doc/datasheet.md](doc/datasheet.md).
+heirloom-lna is a single-ended cascoded common-source low-noise amplifier with resistive shunt feedback, for the receiver of an IoT radio on the SKY130 open PDK. One die serves two bands, chosen by the BAND pin. With BAND low it is matched at 1 GHz by an off-chip 14 nH coil and gives 17.8 to 19.4 dB of gain with a noise figure of 4.3 dB or less. With BAND high it is matched at 2.4 GHz by an off-chip 5.4 nH coil and gives 16.3 to 18.0 dB with a noise figure of 4.8 dB or less. The chip two-port is unconditionally stable from 100 MHz to 20 GHz in both bands. It drives the mixer's 150 fF and draws 3.3 mA at 1.8 V. The whole amplifier except the coils and the load is drawn in 0.047 mm2, and every figure below is simulated on its extracted layout unless it says otherwise. The datasheet is [doc/datasheet.md](doc/datasheet.md).
 
 A plain mirror-biased stage drifts in gain and input match, because its inversion level and load drop move with temperature and supply. Here a beta-multiplier constant-gm bias sets gm to a multiple of 1/RB, where RB is built from the same res_high_po unit as the feedback resistor Rf and the load Ro. A scaled replica of the core, closed by a five-transistor OTA, sets the core's gate so that the core carries exactly 20 times the reference current at its own drain voltage. gm*Rf and gm*Ro are then resistor ratios, and so are the gain and the input resistance, from 1.62 to 1.98 V and -40 to 105 C. No trim is used.
 
@@ -52,16 +52,16 @@ M1, MR and MD are at the kit's shortest L of 0.15 um, which gives the lowest cha
 | RFIN | input | RF pad side of the DC block. The coil and the source are off chip. |
 | RFOUT | output | Core drain, at VDD - D (D is 0.55 V at tt, 0.45 to 0.65 V over the corners). Drives the mixer (150 fF). |
 | EN | input | 1.8 V CMOS. High enables. Low removes all bias current and grounds VBIAS. |
-| BAND | input | 1.8 V CMOS. Low selects the 1 GHz band (Cgs' switched in), high the 2.4 GHz band (Cgs' out). |
+| BAND | input | 1.8 V CMOS. Low selects the 1 GHz band (Cgs' switched in), high the 2.4 GHz band (Cgs' out, the second Rf string in). |
 | VDD | supply | 1.62 V to 1.98 V. |
 | VSS | ground | Substrate tie. |
 
 | Band | BAND | Off-chip series coil | Switch |
 |---|---|---|---|
-| 1 GHz | low | 14 nH, Q of 8 at 1 GHz (11 ohm of series loss) | on: 5.3, 8.2, 5.1 and 2.4 ohm at tt, slow_hot, slow_cold and fast_cold, in series with Cgs' |
-| 2.4 GHz | high | 4.7 nH, Q of 8 at 2.4 GHz (8.86 ohm of series loss) | off: 83, 95, 87 and 73 fF of drain junction and overlap in series with Cgs' |
+| 1 GHz | low | 14 nH, Q of 8 at 1 GHz (11 ohm of series loss) | on: 4.5, 7.0, 4.4 and 2.0 ohm at tt, slow_hot, slow_cold and fast_cold, in series with Cgs' |
+| 2.4 GHz | high | 5.4 nH, Q of 8 at 2.4 GHz (10.18 ohm of series loss) | off: 96, 111, 102 and 86 fF of drain junction and overlap in series with Cgs'; the second string's pfet on at 142, 306, 290 and 83 ohm |
 
-Both come from the model bench's block runs on the leaf schematics at each corner: the on resistance is 1/gds of the switch with BAND low (figure model.r_switch_ohm), and the off capacitance is the drain junction, overlap and intrinsic gate-drain capacitance of the switch with BAND high (figure model.c_switch_off_ff). BAND may change while the amplifier runs: RFOUT steps by 12 to 31 mV at each edge and is back within 10 mV of its operating point within 3 ns (band bench), with a residual of about 5 mV that decays through Rbig in about 3 us.
+Both come from the model bench's block runs on the leaf schematics at each corner: the on resistance is 1/gds of the switch with BAND low (figure model.r_switch_ohm), and the off capacitance is the drain junction, overlap and intrinsic gate-drain capacitance of the switch with BAND high (figure model.c_switch_off_ff). BAND may change while the amplifier runs: RFOUT steps by 11 to 35 mV at each edge and is back within 10 mV of its operating point within 3.5 ns (band bench).
 
 ## Layout
 
@@ -72,18 +72,18 @@ The layout is written in klayout.db scripts under layout/, one per block and one
 | Cell | Size | Contents and matching |
 |---|---|---|
 | lna_gate_bias | 106 x 104 um | Cblock turned so that its bottom-plate contact, RFIN, faces the pad; Rbig beside it |
-| lna_core | 66 x 66 um | M1 as one row of 102 fingers along the VSS rail, the end fingers dummies, drain band on the row's upper half; the 17 resistor units in one row of 19 just above it with a dummy at each end, every RFOUT head facing the drain band; Cfb and Cgs' above the resistors, beside each other with a VDD shield between them; the switch and its inverter under Cgs' |
-| lna_replica | 90 x 72.5 um | MR and MD in a row of 2.6 um fingers behind dummies, in line with M1's row at the core's right edge; OTA pair and pfet mirror each A B B A; load and reference strings in one row of 10 units; Cc |
-| lna_bias | 117 x 90 um | MB1 in the middle of eight MB2 instances, dummies at the row ends; MI above MB1 with its cascode; MP1 and MP2 alternating in four rows; RB in a row of three units |
-| lna | 387 x 104 um | The four blocks on one VSS line, VDD joined above them, VBIAS and EN on met4 above the core and replica (EN's risers reach its run through met5 jumpers), BAND on met3 from the core to the top edge |
+| lna_core | 66 x 96 um | M1 as one row of 102 fingers of 3.75 um along the VSS rail, the end fingers dummies; MC just above it, centred under the RFOUT risers, with node X joined by one riser and X's strips on metal 1 only around their via bands; the 15 resistor units in two rows with a dummy at each end; Cfb and Cgs' above the resistors, beside each other with a VDD shield between them; the band switch, the second string's pfet and the inverter under the MIMs |
+| lna_replica | 98 x 72.5 um | MR and MD in a row of 3.75 um fingers behind dummies, in line with M1's row at the core's right edge, MRC above MR at MC's height; OTA pair and pfet mirror each A B B A; load and reference strings in one row of 8 units; Cc |
+| lna_bias | 171 x 90 um | MB1 in the middle of eight MB2 instances, dummies at the row ends; MI above MB1 with its cascode; MP1 and MP2 alternating in four rows; RB in a row of three units; the VCAS column with its pfet, diode, 15 kohm drop, 5 pF MIM and clamp |
+| lna | 449 x 104 um | The four blocks on one VSS line, VDD joined above them, VBIAS and EN on met4 above the core and replica (EN's risers reach its run through met5 jumpers), VCAS on met4 from the bias through the replica to the core, BAND on met3 from the core to the top edge |
 
-The drawn area is 40,383 um2 (figure lna.area_um2 of `signoff run signoff/lna_drawn.toml`). DRC is clean in the kit's KLayout deck and Magic's rules, and LVS matches, for lna and for each block on its own.
+The drawn area is 46,910 um2 (figure lna.area_um2 of `signoff run signoff/lna_drawn.toml`). DRC is clean in the kit's KLayout deck and Magic's rules, and LVS matches, for lna and for each block on its own.
 
 signoff does not run antenna rules, so we check the drawn lna against the kit's antenna rules with Magic outside CI (`make antenna`, record in [doc/antenna.md](doc/antenna.md)). Magic judges each net from one gate only, so the check runs on a copy of lna cut above each metal in turn, after a probe cell that it must flag. It finds no violation. The EN run on met4 once read 418 against the limit of 400, and now reaches its six gates through met5 jumpers (doc/notes/layout-en-antenna.md).
 
-RFOUT is short. In the netlist extracted from the drawn lna (`signoff extract signoff/lna_drawn.toml lna`, capacitance only), RFOUT has 57 fF to VSS, most of it M1's own strips and drain band, against 137 fF in the previous core of 6.4 um fingers. GATE has 60 fF to VSS and 12 fF to RFOUT. With the mixer's 150 fF, the resistor ends, M1's drain junction (66 fF) and its Cgd (66 fF), RFOUT carries 0.35 pF against 178 ohm at tt, a drain pole near 2.5 GHz (hand figure from the model bench's parameters at tt). `make sizing` gives 2.67, 2.14, 2.33 and 3.37 GHz at tt, slow_hot, slow_cold and fast_cold in its nodal solution with the same wiring. The previous core's pole was near 1.2 GHz.
+RFOUT and X are short. In the netlist extracted from the drawn lna (`signoff extract signoff/lna_drawn.toml lna`, capacitance only), RFOUT has 9.7 fF to VSS and 5.7 fF to X, and X has 43.5 fF to VSS and 7.9 fF to GATE. GATE has 63 fF to VSS and RFIN 138 fF, most of it Cblock's bottom plate. At 2.4 GHz Cblock is a few ohms, so RFIN's and GATE's wiring sit at the gate beside M1, and with them the 2.4 GHz match holds less of M1's width than the schematic suggests (doc/notes/cascode-2g4-wiring.md).
 
-Each finger of M1 is contacted at one end at the generator's pitch. The capacitance-only extraction does not carry that gate resistance, about 2 ohm for 2.6 um fingers at L = 0.2 um, which we estimate, without simulation, at under 0.1 dB of noise figure and gain.
+Each finger of M1 is contacted at one end at the generator's pitch. The capacitance-only extraction does not carry that gate resistance, about 4 ohm for 3.75 um fingers at L = 0.15 um (a hand figure from the poly's sheet resistance), which we estimate, without simulation, at under 0.15 dB of noise figure and gain.
 
 ## Placing the IP
 
@@ -95,70 +95,78 @@ We deliver the top cell lna in three views. `make layout` draws build/layout/lna
 | GDS | build/layout/lna.gds | merged into the chip's layout |
 | SPICE | spice/lna.spice with spice/lna_core.spice, lna_bias.spice, lna_replica.spice and lna_gate_bias.spice | chip-level LVS and simulation |
 
-The macro is a block of 386.815 by 104.4 um with its origin at the lower left corner. Each pin holds all of its net's metal on the pin's layer, so VDD and VSS also reach into the cell. All other metal on li1 and met1 to met5 is obstruction. signoff's lef check judges the LEF against the GDS in every CI run (`signoff run signoff/lna_drawn.toml`).
+The macro is a block of 449.325 by 104.4 um with its origin at the lower left corner. Each pin holds all of its net's metal on the pin's layer, so VDD and VSS also reach into the cell. All other metal on li1 and met1 to met5 is obstruction. signoff's lef check judges the LEF against the GDS in every CI run (`signoff run signoff/lna_drawn.toml`).
 
 | Port | Direction | Use | Layer | Where it meets the outline |
 |---|---|---|---|---|
 | RFIN | input | signal | met4 | a strip along the left edge, 0.52 to 1.0 um in, from y = 4.06 to 100.34 um |
-| RFOUT | output | signal | met4 | bottom edge, x = 146.095 to 146.695 um |
+| RFOUT | output | signal | met4 | bottom edge, x = 145.085 to 145.685 um |
 | EN | input | signal | met4 | right edge, y = 95.0 to 95.8 um |
-| BAND | input | signal | met3 | top edge, x = 171.765 to 172.365 um |
+| BAND | input | signal | met3 | top edge, x = 172.165 to 172.765 um |
 | VDD | inout | power | met2 | right edge, y = 87.0 to 90.0 um |
 | VSS | inout | ground | met2 | bottom edge, a rail 3 um high along the full width |
 
-The source and the series coil sit on the pad side of RFIN, and BAND must select the band that the coil is built for: 14 nH with a Q of 8 (11 ohm of series loss) with BAND low, or 4.7 nH with a Q of 8 at 2.4 GHz (8.86 ohm) with BAND high. EN and BAND are 1.8 V CMOS inputs, and RFOUT is designed for the mixer's 150 fF. The pad, its ESD protection and the package are not part of the IP, and their capacitance at RFIN moves the match.
+The source and the series coil sit on the pad side of RFIN, and BAND must select the band that the coil is built for: 14 nH with a Q of 8 (11 ohm of series loss) with BAND low, or 5.4 nH with a Q of 8 at 2.4 GHz (10.18 ohm) with BAND high. EN and BAND are 1.8 V CMOS inputs, and RFOUT is designed for the mixer's 150 fF. The pad, its ESD protection and the package are not part of the IP, and their capacitance at RFIN moves the match.
 
 ## Results
 
-Every figure below comes from `make typical CORNER=<corner>`, which runs `signoff sim signoff/lna.toml BENCH --corner <corner>` for each bench, at each of the four corners. Decks that instantiate lna (ac, noise, ac_2g4, noise_2g4, band, supply, function, twotone) simulate the netlist extracted from the drawn layout. Decks that probe devices by their schematic names or break the replica loop (loop, vdd_sweep, replica_op, bias_op, poly_noise) join the leaf schematics, every block as transistors. The mismatch column is 20 fixed-seed samples at tt from the same run. Corners: tt (1.8 V, 27 C), slow_hot (ss, 1.62 V, 105 C, passives high), slow_cold (ss, 1.62 V, -40 C, passives high), fast_cold (ff, 1.98 V, -40 C, passives low). CI's `signoff run` makes the same runs and judges every row.
+Every figure below comes from `make typical CORNER=<corner>`, which runs `signoff sim signoff/lna.toml BENCH --corner <corner>` for each bench, at each of the four corners. Decks that instantiate lna (ac, noise, ac_2g4, noise_2g4, band, supply, function, twotone, stability, mixer_loads) simulate the netlist extracted from the drawn layout. Decks that probe devices by their schematic names or break the replica loop (loop, vdd_sweep, replica_op, bias_op, poly_noise, noise_split) join the leaf schematics, every block as transistors. The mismatch column is 20 fixed-seed samples at tt from the same run. Corners: tt (1.8 V, 27 C), slow_hot (ss, 1.62 V, 105 C, passives high), slow_cold (ss, 1.62 V, -40 C, passives high), fast_cold (ff, 1.98 V, -40 C, passives low). CI's `signoff run` makes the same runs and judges every row.
 
 ### 1 GHz band (BAND low, 14 nH)
 
 | Parameter | Limit | tt | slow_hot | slow_cold | fast_cold | Mismatch at tt | Unit | Netlist |
 |---|---|---|---|---|---|---|---|---|
-| Gain at 1 GHz, Vout over half the EMF (ac) | 15 min | 18.72 | 18.97 | 18.74 | 18.25 | 18.48 to 18.89 | dB | extracted |
-| Gain spread over corners and mismatch (goal gain_spread_db) | 2.0 max | | | | | 0.72 | dB | extracted |
-| Gain at 100 MHz (ac) | | 17.53 | 18.30 | 17.89 | 16.74 | | dB | extracted |
-| Transient gain, -40 dBm tone (function) | 15 min | 18.72 | 18.97 | 18.74 | 18.25 | | dB | extracted |
-| S11 at 1 GHz (ac) | -10 max | -23.6 | -20.0 | -19.4 | -24.5 | | dB | extracted |
-| Least Re(Zin) at the pad, 10 MHz to 20 GHz (ac) | 0 min | 2.17 | 2.83 | 2.21 | 1.36 | | ohm | extracted |
-| Least Re(Z) into RFOUT, 10 MHz to 20 GHz (ac) | 0 min | 4.23 | 3.16 | 3.29 | 5.81 | | ohm | extracted |
-| Noise figure at 1 GHz, 290 K source (noise) | 5.0 max | 3.39 | 4.45 | 3.01 | 2.52 | | dB | extracted |
-| IIP3, two-tone transient (twotone, stretch) | -12 min | -2.2 | -2.2 | -3.9 | -2.4 | | dBm | extracted |
-| Model gain less transistor gain, magnitude (model) | 0.5 max | 0.002 | 0.005 | 0.023 | 0.007 | | dB | model, extracted |
+| Gain at 1 GHz, Vout over half the EMF (ac) | 15 min | 18.80 | 19.39 | 18.96 | 17.85 | 18.46 to 18.97 | dB | extracted |
+| Gain spread over corners and mismatch (goal gain_spread_db) | 2.0 max | | | | | 1.54 | dB | extracted |
+| Gain at 100 MHz (ac) |  | 17.29 | 18.17 | 17.64 | 16.13 |  | dB | extracted |
+| Transient gain, -40 dBm tone (function) | 15 min | 18.80 | 19.39 | 18.95 | 17.84 |  | dB | extracted |
+| S11 at 1 GHz (ac) | -10 max | -25.5 | -20.6 | -19.8 | -27.5 |  | dB | extracted |
+| Least Re(Zin) at the pad, 10 MHz to 20 GHz (ac) | 0 min | 1.77 | 2.36 | 1.83 | 1.07 |  | ohm | extracted |
+| Least Re(Z) into RFOUT, 10 MHz to 20 GHz (ac) | 0 min | 8.94 | 6.37 | 6.72 | 12.49 |  | ohm | extracted |
+| Noise figure at 1 GHz, 290 K source (noise) | 5.0 max | 3.32 | 4.28 | 2.95 | 2.59 |  | dB | extracted |
+| IIP3, two-tone transient (twotone, stretch) | -12 min | -4.0 | -4.3 | -5.7 | -3.5 |  | dBm | extracted |
+| Model gain less transistor gain, magnitude (model) | 0.5 max | 0.085 | 0.099 | 0.113 | 0.079 |  | dB | model, extracted |
 
-### 2.4 GHz band (BAND high, 4.7 nH)
+### 2.4 GHz band (BAND high, 5.4 nH)
 
 | Parameter | Limit | tt | slow_hot | slow_cold | fast_cold | Mismatch at tt | Unit | Netlist |
 |---|---|---|---|---|---|---|---|---|
-| Gain at 2.4 GHz, Vout over half the EMF (ac_2g4) | 15 min | 16.25 | 16.08 | 16.00 | 16.18 | 16.01 to 16.43 | dB | extracted |
-| Gain spread over corners and mismatch (goal gain_spread_2g4_db) | 2.0 max | | | | | 0.43 | dB | extracted |
-| S11 at 2.4 GHz (ac_2g4) | -10 max | -17.8 | -16.3 | -16.5 | -16.7 | | dB | extracted |
-| Least Re(Zin) at the pad, 10 MHz to 20 GHz (ac_2g4) | 0 min | 1.02 | 0.83 | 0.85 | 1.28 | | ohm | extracted |
-| Least Re(Z) into RFOUT, 10 MHz to 20 GHz (ac_2g4) | 0 min | 5.03 | 3.63 | 3.89 | 7.04 | | ohm | extracted |
-| Noise figure at 2.4 GHz, 290 K source (noise_2g4) | 5.0 max | 3.25 | 4.12 | 2.78 | 2.44 | | dB | extracted |
-| IIP3, two-tone transient (twotone_2g4, stretch) | -12 min | -2.2 | -2.2 | -4.2 | -2.1 | | dBm | extracted |
-| Model gain less transistor gain, magnitude (model) | 0.5 max | 0.084 | 0.074 | 0.054 | 0.085 | | dB | model, extracted |
-| RFOUT within 10 mV after each BAND edge (band) | 20 max | 0.0021 | 0.0026 | 0.0023 | 0.0017 | | us | extracted |
+| Gain at 2.4 GHz, Vout over half the EMF (ac_2g4) | 15 min | 17.41 | 18.01 | 17.61 | 16.32 | 17.01 to 17.60 | dB | extracted |
+| Gain spread over corners and mismatch (goal gain_spread_2g4_db) | 2.0 max | | | | | 1.69 | dB | extracted |
+| S11 at 2.4 GHz (ac_2g4) | -10 max | -14.2 | -12.2 | -12.6 | -14.1 |  | dB | extracted |
+| Least Re(Zin) at the pad, 10 MHz to 20 GHz (ac_2g4) | 0 min | 1.05 | 0.96 | 0.95 | 1.04 |  | ohm | extracted |
+| Least Re(Z) into RFOUT, 10 MHz to 20 GHz (ac_2g4) | 0 min | 8.86 | 6.33 | 6.68 | 12.37 |  | ohm | extracted |
+| Noise figure at 2.4 GHz, 290 K source (noise_2g4) | 5.0 max | 3.95 | 4.82 | 3.44 | 3.22 |  | dB | extracted |
+| IIP3, two-tone transient (twotone_2g4, stretch) | -12 min | -4.8 | -5.6 | -7.0 | -3.7 |  | dBm | extracted |
+| Model gain less transistor gain, magnitude (model) | 0.5 max | 0.147 | 0.182 | 0.135 | 0.073 |  | dB | model, extracted |
+| RFOUT within 10 mV after each BAND edge (band) | 20 max | 0.0028 | 0.0035 | 0.0029 | 0.0022 |  | us | extracted |
 
 ### Both bands: supply, bias and stability
 
 | Parameter | Limit | tt | slow_hot | slow_cold | fast_cold | Mismatch at tt | Unit | Netlist |
 |---|---|---|---|---|---|---|---|---|
-| Supply current, enabled (supply) | 4 max | 3.12 | 3.12 | 2.29 | 3.23 | | mA | extracted |
-| Supply current, EN low (supply) | | 0.007 | 0.023 | 0.011 | 0.003 | | uA | extracted |
-| Output settled within 10 mV, from the ramp start (supply) | 20 max | 11.4 | 12.3 | 11.4 | 11.2 | | us | extracted |
-| Bias start, worse of ramp and EN restart (supply) | 20 max | 7.7 | 8.4 | 8.6 | 7.8 | | us | extracted |
-| Replica loop phase margin (loop) | 60 min | 76.4 | 78.2 | 76.8 | 74.2 | | deg | schematic |
-| Core current change over 1.62 to 1.98 V (vdd_sweep) | 5 max | 0.84 | 1.10 | 1.79 | 1.43 | | % | schematic |
-| gm*Rf change over 1.62 to 1.98 V (vdd_sweep) | 5 max | 0.69 | 1.21 | 1.23 | 1.14 | | % | schematic |
-| Core current sigma over mean (replica_op) | 4 max | | | | | 2.6 | % | schematic |
-| Least Vds - Vdsat over the OTA devices (replica_op) | 50 min | 364 | 229 | 139 | 296 | | mV | schematic |
-| gm*Rf from the model's block runs (model) | 45 to 55 | 48.7 | 50.9 | 48.8 | 47.3 | | | schematic |
+| Supply current, enabled (supply) | 4 max | 3.33 | 3.32 | 2.44 | 3.48 |  | mA | extracted |
+| Supply current, EN low (supply) |  | 0.007 | 0.023 | 0.010 | 0.003 |  | uA | extracted |
+| Output settled within 10 mV, from the ramp start (supply) | 20 max | 12.0 | 13.5 | 12.8 | 11.0 |  | us | extracted |
+| Bias start, worse of ramp and EN restart (supply) | 20 max | 7.8 | 8.0 | 8.5 | 7.8 |  | us | extracted |
+| Least mu, pad to RFOUT, 100 MHz to 20 GHz, BAND low (stability) | 1.0 min | 1.57 | 1.59 | 1.62 | 1.48 |  |  | extracted |
+| Least mu, pad to RFOUT, 100 MHz to 20 GHz, BAND high (stability) | 1.0 min | 1.46 | 1.53 | 1.55 | 1.33 |  |  | extracted |
+| S12 at 1 GHz, BAND low (stability, stretch) | -24 max | -26.8 | -27.9 | -27.5 | -25.8 |  | dB | extracted |
+| S12 at 2.4 GHz, BAND high (stability, stretch) | -24 max | -25.7 | -26.8 | -26.4 | -24.7 |  | dB | extracted |
+| Least Re(Zin) at the pad with series-inductive mixer loads, BAND low (mixer_loads) | 0 min | 1.77 | 2.36 | 1.83 | 1.07 |  | ohm | extracted |
+| The same, BAND high (mixer_loads) | 0 min | 1.03 | 0.93 | 0.92 | 1.05 |  | ohm | extracted |
+| Replica loop phase margin (loop) | 60 min | 82.4 | 83.3 | 82.2 | 81.7 |  | deg | schematic |
+| Core current change over 1.62 to 1.98 V (vdd_sweep) | 5 max | 0.80 | 1.00 | 1.69 | 1.23 |  | % | schematic |
+| gm*Rf change over 1.62 to 1.98 V (vdd_sweep) | 5 max | 0.62 | 0.83 | 1.36 | 1.05 |  | % | schematic |
+| Core current sigma over mean (replica_op) | 4 max | | | | | 2.5 | % | schematic |
+| Least Vds - Vdsat over the OTA devices (replica_op) | 50 min | 387 | 152 | 185 | 322 |  | mV | schematic |
+| M1 Vds - Vdsat (replica_op) | 50 min | 192 | 202 | 166 | 194 |  | mV | schematic |
+| MC Vds - Vdsat (replica_op) | 50 min | 926 | 581 | 908 | 1231 |  | mV | schematic |
+| gm*Rf from the model's block runs (model) | 45 to 55 | 51.0 | 52.8 | 50.2 | 48.4 |  |  | schematic |
 
-IIP3 is a stretch row of the specification, asked at tt only, and the project holds the 2.4 GHz IIP3 the same way. The other corners come from one `signoff sim signoff/lna.toml twotone --corner CORNER` (and twotone_2g4) each, for reference. The band-settling figure is in microseconds because its row is, so a figure of 0.002 us is 2 ns. The rows at every corner also hold at the seven crossings of process, supply, temperature and passives in doc/crossings.md (`make crossings`), in both bands: 18.20 dB and -17.6 dB at worst at 1 GHz, 15.85 dB and -16.6 dB at 2.4 GHz, noise figures of 4.23 and 3.92 dB at worst, gm*Rf from 46.4 to 51.2 and the model within 0.062 dB of the transistors at 1 GHz and 0.13 dB at 2.4 GHz. The supply current, which the specification limits at tt alone, reads 4.34 to 4.45 mA at the three hot crossings with low passives, where the bias's current rises with the low resistors. Over the 300-sample mismatch runs at tt (doc/mismatch.md, `make mismatch`) the extracted gain spans 18.37 to 18.99 dB at 1 GHz and 15.89 to 16.53 dB at 2.4 GHz, and the core current's sigma over mean is 3.3 % on the leaf schematics. In one of those samples the reference node sits 11.5 mV from the replica drain, past the 10 mV of the replica_tracking row, which is judged without mismatch. The real-number model agrees with the extracted transistors within 0.023 dB at 1 GHz (row model_gain, limit 0.5 dB) and 0.085 dB at 2.4 GHz (the project's row model_gain_2g4, limit 0.5 dB) at every corner. The datasheet, [doc/datasheet.md](doc/datasheet.md), gives Min, Typ and Max over the corners of both bands with their curves.
+IIP3 is a stretch row of the specification, asked at tt only, and the project holds the 2.4 GHz IIP3 the same way. The other corners come from one `signoff sim signoff/lna.toml twotone --corner CORNER` (and twotone_2g4) each, for reference. The band-settling figure is in microseconds because its row is, so a figure of 0.003 us is 3 ns. mu and S12 come from ngspice's sp analysis with 50 ohm ports, a DC block at port 2 and no mixer load. The rows at every corner also hold at the seven crossings of process, supply, temperature and passives in doc/crossings.md (`make crossings`), in both bands, apart from the supply current, which the specification limits at tt alone and which reads 4.65 to 4.72 mA at the three hot crossings with low passives. Over the 300-sample mismatch runs at tt (doc/mismatch.md, `make mismatch`) the extracted gain spans 18.40 to 19.19 dB at 1 GHz and 16.93 to 17.86 dB at 2.4 GHz, and the core current's sigma over mean is 3.2 % on the leaf schematics. The reference node sits -12.9 to 16.3 mV from the replica drain over those samples, past the 10 mV of the replica_tracking row, which is judged without mismatch. The datasheet, [doc/datasheet.md](doc/datasheet.md), gives Min, Typ and Max over the corners of both bands with their curves and the 1 GHz noise split by part.
 
-Two expectations of the second band's plan are not met, though every row is. The 1 GHz noise figure at slow_hot is 4.45 dB where the plan expected 3.5 dB or less: the denser M1 at L = 0.2 um has more channel noise than the old core (3.33 dB there), and the switch's on resistance adds a little. The 2.4 GHz gain is 16.0 to 16.3 dB where hand solutions gave 16.2 to 17.3 dB: the nodal solution of `make sizing` reads the built core 0.6 to 0.95 dB above the extracted transistors at 2.4 GHz, depending on the corner.
+The cascode made the die unconditionally stable in both bands (least mu 1.33 against 0.57 to 0.64 before) and cut the worst 1 GHz noise figure from 4.45 to 4.28 dB, but five of the design's targets are not met, though every row is. They stand in signoff/pending with their best figures: the worst 1 GHz noise figure (target 4.1 dB), the supply current at tt (3.3 against 2.6 mA) and at the hot crossings (4.65 to 4.72 against 4 mA), S11 at 2.4 GHz at the slow corners (-12.2 against -14 dB) and the worst 2.4 GHz noise figure (4.82 against 4.1 dB). Without Cgd's noiseless real part the 2.4 GHz band needs its own feedback string, and with the pad's and gate's wiring it holds its noise row only at eight MI fingers, the same core current as before (doc/notes/cascode-2g4-wiring.md).
 
 ## Sizing
 

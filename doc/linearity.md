@@ -12,12 +12,12 @@ Model cubic term from 960 and 1040 MHz; the sweep's two tones are 20 MHz either 
 
 | Corner | Model IIP3 parameter (dBm) | Model two-tone IIP3 at -40 dBm (dBm) | Model P1dB, input (dBm) | Model small-signal gain (dB) |
 |---|---|---|---|---|
-| tt | -2.18 | -2.18 | -11.83 | 18.72 |
-| slow_hot | -2.19 | -2.19 | -11.84 | 18.98 |
-| slow_cold | -3.26 | -3.27 | -12.90 | 18.76 |
-| fast_cold | -2.59 | -2.59 | -12.24 | 18.24 |
+| tt | -3.51 | -3.51 | -13.15 | 18.89 |
+| slow_hot | -3.86 | -3.86 | -13.52 | 19.49 |
+| slow_cold | -5.05 | -5.06 | -14.70 | 19.07 |
+| fast_cold | -3.05 | -3.06 | -12.71 | 17.93 |
 
-Transistors at tt, extracted lna, twotone (980 and 1020 MHz): IIP3 -2.21 dBm.
+Transistors at tt, extracted lna, twotone (980 and 1020 MHz): IIP3 -4.02 dBm.
 
 ## 2.4 GHz band (BAND high)
 
@@ -25,9 +25,9 @@ Model cubic term from 2320 and 2480 MHz; the sweep's two tones are 20 MHz either
 
 | Corner | Model IIP3 parameter (dBm) | Model two-tone IIP3 at -40 dBm (dBm) | Model P1dB, input (dBm) | Model small-signal gain (dB) |
 |---|---|---|---|---|
-| tt | -2.30 | -2.31 | -11.94 | 16.17 |
-| slow_hot | -2.44 | -2.44 | -12.08 | 16.00 |
-| slow_cold | -3.71 | -3.72 | -13.37 | 15.95 |
-| fast_cold | -2.42 | -2.43 | -12.06 | 16.09 |
+| tt | -3.88 | -3.88 | -13.54 | 17.26 |
+| slow_hot | -4.92 | -4.92 | -14.58 | 17.83 |
+| slow_cold | -5.87 | -5.87 | -15.52 | 17.47 |
+| fast_cold | -3.02 | -3.02 | -12.67 | 16.25 |
 
-Transistors at tt, extracted lna, twotone_2g4 (2380 and 2420 MHz): IIP3 -2.16 dBm.
+Transistors at tt, extracted lna, twotone_2g4 (2380 and 2420 MHz): IIP3 -4.78 dBm.

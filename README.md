@@ -227,7 +227,7 @@ The supply and band benches print 1000 us when the transient ends off the operat
 |---|---|---|
 | startup_cut | start-up kick of the beta multiplier removed, in spice/ and in the drawn bias block | row settle, signoff/lna.toml |
 | ota_tail_open | OTA tail left open between bias and replica, in spice/ and in the drawn top cell | row settle, signoff/lna.toml |
-| band_inverted | band switch driven by BAND instead of its inverse, in spice/ and in the drawn core | row s11 (1 GHz) at three of the four corners (-8.2 dB at worst), signoff/lna.toml |
+| band_inverted | band switch driven by BAND instead of its inverse, in spice/ and in the drawn core | row s11 (1 GHz), signoff/lna.toml |
 | replica_finger_short | MR drawn with eight of M1's fingers instead of ten, in spice/ and in the drawn replica block | row gm_rf, signoff/lna.toml |
 | vcas_drop_bypassed | the VCAS diode's source on VSS instead of on its resistor drop, in spice/ and in the drawn bias block, so M1 leaves saturation | row core_headroom, signoff/lna.toml |
 | bias_pins_swapped | IREF and ITAIL swapped where the top cell's wires meet the bias block | lvs, signoff/lna_drawn.toml |

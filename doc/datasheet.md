@@ -104,6 +104,7 @@ The band bench prints its settling figure in microseconds, because its row is in
 | Parameter | Limit | Min | Typ | Max | tt | slow_hot | slow_cold | fast_cold | Mismatch at tt | Unit | Netlist |
 |---|---|---|---|---|---|---|---|---|---|---|---|
 | Supply current, enabled (supply) | 4 max at tt | 2.44 | 3.33 | 3.48 | 3.33 | 3.32 | 2.44 | 3.48 |  | mA | extracted |
+| Supply current, hot crossings with low passives (supply, `make crossings`) | | 4.65 | | 4.72 | | | | | | mA | extracted |
 | Supply current, EN low (supply) |  | 0.003 | 0.007 | 0.023 | 0.007 | 0.023 | 0.010 | 0.003 |  | uA | extracted |
 | Output settled within 10 mV, from the ramp start (supply) | 20 max | 11.03 | 11.98 | 13.47 | 11.98 | 13.47 | 12.85 | 11.03 |  | us | extracted |
 | Bias start, worse of ramp and EN restart (supply) | 20 max | 7.75 | 7.75 | 8.53 | 7.75 | 8.04 | 8.53 | 7.77 |  | us | extracted |

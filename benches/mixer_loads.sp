@@ -9,7 +9,7 @@ lna mixer loads: least real part into the pad with series-inductive mixer loads 
 vsrc emf 0 dc 0 ac 1
 rsrc emf coil_in 50
 lcoil coil_in coil_mid {coil_l}
-rcoil coil_mid rfin 10.18{coil_r}
+rcoil coil_mid rfin {coil_r}
 
 * SUPPLY, ENABLE AND BAND
 vdd vdd 0 {vdd}

@@ -50,7 +50,7 @@ M1, MR and MD are at the kit's shortest L of 0.15 um, which gives the lowest cha
 | Port | Direction | Description |
 |---|---|---|
 | RFIN | input | RF pad side of the DC block. The coil and the source are off chip. |
-| RFOUT | output | Cascode drain, at VDD - D (D is 0.46 V at tt, 0.38 to 0.55 V over the corners). Drives the mixer (150 fF). |
+| RFOUT | output | Cascode drain, at VDD - D. D is 0.46 V at tt and 0.38 to 0.55 V over the four corners (replica_op, figure d_core_v, on the leaf schematics). Drives the mixer (150 fF). |
 | EN | input | 1.8 V CMOS. High enables. Low removes all bias current and grounds VBIAS. |
 | BAND | input | 1.8 V CMOS. Low selects the 1 GHz band (Cgs' switched in), high the 2.4 GHz band (Cgs' out, the second Rf string in). |
 | VDD | supply | 1.62 V to 1.98 V. |
